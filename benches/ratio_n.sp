@@ -1,0 +1,17 @@
+ratio_n: 1:8 NMOS SCCT mirror, eight-unit branch against eight times the reference
+.param iref = 3.673u
+
+Vdd vdd 0 {vdd}
+Iref vdd ref {iref}
+Vout0 out0 0 {vdd/2}
+Vout1 out1 0 {vdd/2}
+Xdut ref out0 out1 0 scct_n_1to8
+
+.control
+op
+let iout = -i(Vout1)
+let error = (iout / (8 * 3.673e-6) - 1) * 100
+echo "error_pct = $&error"
+echo "ref_v = $&v(ref)"
+.endc
+.end

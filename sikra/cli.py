@@ -1,0 +1,97 @@
+"""Command line: sikra prim mirror, sikra prim ring, sikra build tiles."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import SikraError
+
+DEFAULT_OUT = "build"
+DEFAULT_CACHE = "build/cache/magic"
+
+
+def dummies_arg(text):
+    try:
+        value = int(text)
+    except ValueError as exc:
+        raise argparse.ArgumentTypeError(f"--dummies takes a whole number, not '{text}'") from exc
+    return value
+
+
+def cmd_mirror(args):
+    from .prims.mirror import Tile
+    tile = Tile.from_args(args.style, args.dev, args.ratio, args.dummies, args.name)
+    if args.netlist_only:
+        path = Path(args.out) / "netlist" / f"{tile.name}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(tile.netlist())
+        print(path)
+        return
+    gds, spice = tile.build(args.out, args.cache)
+    print(gds)
+    print(spice)
+
+
+def cmd_ring(args):
+    from .ring import ring_gds
+    path = Path(args.around)
+    if not path.is_file():
+        raise SikraError(f"no GDS file at {path}")
+    outer = ring_gds(path, args.kind, args.out)
+    print(f"{args.out or path}: ring outer box {outer}")
+
+
+def cmd_build(args):
+    from .prims.mirror import mirror_set
+    if args.what != "tiles":
+        raise SikraError(f"unknown build target '{args.what}': this version builds tiles")
+    for tile in mirror_set():
+        gds, _ = tile.build(args.out, args.cache)
+        print(gds)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="sikra", description="SKY130 5 V analog layout primitives")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    prim = commands.add_parser("prim", help="compile one primitive")
+    prims = prim.add_subparsers(dest="prim", required=True)
+
+    mirror = prims.add_parser("mirror", help="a current-mirror tile")
+    mirror.add_argument("--style", required=True, help="scct")
+    mirror.add_argument("--dev", required=True, help="nfet_g5v0d10v5 or pfet_g5v0d10v5")
+    mirror.add_argument("--ratio", required=True, type=str,
+                        help="output branches in units, such as 1:8; a bias unit is always added")
+    mirror.add_argument("--dummies", type=dummies_arg, default=1, help="dummy units at each row end")
+    mirror.add_argument("--name", help="cell name (default from device and ratio)")
+    mirror.add_argument("--out", default=DEFAULT_OUT)
+    mirror.add_argument("--cache", default=DEFAULT_CACHE)
+    mirror.add_argument("--netlist-only", action="store_true", help="write the netlist, draw nothing")
+    mirror.set_defaults(run=cmd_mirror)
+
+    ring = prims.add_parser("ring", help="a closed guard ring around a GDS")
+    ring.add_argument("--around", required=True, help="GDS file with one top cell")
+    ring.add_argument("--kind", required=True, help="pwell (p+ tap on VSS) or nwell (n+ tap on VDD)")
+    ring.add_argument("--out", help="output GDS (default: in place)")
+    ring.set_defaults(run=cmd_ring)
+
+    build = commands.add_parser("build", help="build a set of cells from source")
+    build.add_argument("what", help="tiles")
+    build.add_argument("--out", default=DEFAULT_OUT)
+    build.add_argument("--cache", default=DEFAULT_CACHE)
+    build.set_defaults(run=cmd_build)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.run(args)
+    except SikraError as exc:
+        print(f"sikra: error: {exc}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

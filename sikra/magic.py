@@ -1,0 +1,103 @@
+"""Magic in batch: draws unit devices with the kit's generators and caches them by their parameters."""
+
+import hashlib
+import json
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import SikraError
+from .kit import device, magicrc
+
+MAGIC_TIMEOUT = 300
+
+GENERATOR_DEFAULTS = {
+    "guard": 0,
+    "topc": 1,
+    "botc": 0,
+    "full_metal": 1,
+    "viasrc": 100,
+    "viadrn": 100,
+    "viagate": 100,
+}
+
+
+def magic_exe():
+    exe = shutil.which("magic")
+    if exe is None:
+        raise SikraError("magic is not on PATH: install Magic 8.3 with the sky130A set-up")
+    return exe
+
+
+def device_key(dev, w, l, nf):
+    """Cell name of one generated device, made from its parameters only."""
+    def fmt(value):
+        return f"{value:g}".replace(".", "p")
+    return f"{dev}_w{fmt(w)}_l{fmt(l)}_nf{nf}"
+
+
+def draw_script(dev, w, l, nf, cell, gds):
+    """Tcl that draws one device with the kit's generator and writes it as GDS."""
+    model = device(dev)["model"]
+    params = dict(GENERATOR_DEFAULTS, w=w, l=l, nf=nf)
+    lines = [
+        "drc off",
+        "snap internal",
+        f"set p [sky130::{model}_defaults]",
+    ]
+    for key, value in params.items():
+        lines.append(f"dict set p {key} {value}")
+    lines += [
+        f"load {cell} -silent",
+        "box 0 0 0 0",
+        f"if {{[catch {{sky130::{model}_draw $p}} message]}} {{puts stderr \"sikra: generator failed: $message\"; exit 3}}",
+        "select top cell",
+        "expand",
+        "property FIXED_BBOX [box values]",
+        f"if {{[catch {{gds write {gds}}} message]}} {{puts stderr \"sikra: gds write failed: $message\"; exit 4}}",
+        "quit -noprompt",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(script_path, folder):
+    """Runs a Tcl script in Magic's batch mode; a failure raises with Magic's own message."""
+    exe = magic_exe()
+    script_path = Path(script_path).resolve()
+    cmd = [exe, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script_path)]
+    try:
+        proc = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, timeout=MAGIC_TIMEOUT,
+                              stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired as exc:
+        raise SikraError(f"magic did not finish {script_path} in {MAGIC_TIMEOUT} s") from exc
+    log = proc.stdout + proc.stderr
+    (Path(folder) / (Path(script_path).stem + ".out")).write_text(log)
+    errors = [line for line in log.splitlines() if line.startswith("sikra:") or line.startswith("Error")]
+    if proc.returncode != 0 or errors:
+        detail = "\n".join(errors) or log[-2000:]
+        raise SikraError(f"magic failed on {script_path} (exit {proc.returncode}):\n{detail}")
+    return log
+
+
+def unit_device(dev, w, l, nf, cache):
+    """GDS of one generated device, drawn once for each set of parameters."""
+    if nf < 1 or w <= 0 or l <= 0:
+        raise SikraError(f"device {dev} needs w > 0, l > 0 and nf >= 1, not w={w} l={l} nf={nf}")
+    device(dev)
+    cell = device_key(dev, w, l, nf)
+    params = {"dev": dev, "w": w, "l": l, "nf": nf, "generator": GENERATOR_DEFAULTS}
+    digest = hashlib.sha1(json.dumps(params, sort_keys=True).encode()).hexdigest()[:10]
+    folder = Path(cache) / f"{cell}-{digest}"
+    gds = folder / f"{cell}.gds"
+    if gds.is_file() and gds.stat().st_size > 0:
+        return gds, cell
+    folder.mkdir(parents=True, exist_ok=True)
+    partial = folder / f"{cell}.part.gds"
+    script = folder / "draw.tcl"
+    script.write_text(draw_script(dev, w, l, nf, cell, partial.name))
+    run(script, folder)
+    if not partial.is_file() or partial.stat().st_size == 0:
+        raise SikraError(f"magic wrote no GDS for {cell} in {folder}")
+    os.replace(partial, gds)
+    return gds, cell

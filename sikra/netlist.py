@@ -1,0 +1,55 @@
+"""SPICE subcircuits written from the tile description, never from the layout."""
+
+import re
+
+from . import SikraError
+from .kit import device
+from .placement import DUMMY
+
+
+def fmt(value):
+    return f"{value:g}"
+
+
+def unit_subckt(unit):
+    """The SCCT unit: the upper device on the drain side, the lower one on the rail, one gate.
+
+    Both bodies go to B, the rail, so the upper device's threshold rises with the inner node.
+    """
+    model = device(unit.dev)["model"]
+    upper, lower = unit.upper, unit.lower
+    return "\n".join([
+        f".subckt {unit.name} D G S B",
+        f"XU D G X B {model} w={fmt(upper.w)} l={fmt(upper.l)} nf={upper.nf}",
+        f"XL X G S B {model} w={fmt(lower.w)} l={fmt(lower.l)} nf={lower.nf}",
+        f".ends {unit.name}",
+    ])
+
+
+def tile_subckt(name, placement, nets, unit):
+    """The tile: one unit instance for each active slot, dummies left out because LVS drops them."""
+    lines = [f"* port order: {' '.join(nets.ports)}", f".subckt {name} {' '.join(nets.ports)}"]
+    index = 0
+    for row, column, group in placement.slots():
+        if group == DUMMY:
+            continue
+        drain = nets.drain[group]
+        gate = nets.gate[group]
+        lines.append(f"X{index} {drain} {gate} {nets.rail} {nets.rail} {unit.name}")
+        index += 1
+    lines.append(f".ends {name}")
+    return "\n".join(lines)
+
+
+def tile_netlist(name, placement, nets, unit):
+    text = "\n".join([f"* {name}, written by sikra.netlist from the tile description",
+                      unit_subckt(unit), "", tile_subckt(name, placement, nets, unit), ""])
+    check_no_multiplier(text)
+    return text
+
+
+def check_no_multiplier(text):
+    """Raises where any instance line carries an m= multiplier."""
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.lstrip().lower().startswith("x") and re.search(r"(^|\s)m\s*=", line, re.IGNORECASE):
+            raise SikraError(f"netlist line {number} has an m= multiplier: {line}")

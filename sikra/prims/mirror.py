@@ -1,0 +1,123 @@
+"""SCCT mirror tiles: a diode-connected bias unit and output branches of repeated units."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import SikraError
+from ..kit import device
+from ..magic import unit_device
+from ..netlist import tile_netlist
+from ..placement import BIAS, parse_ratio, place
+from ..route import TileNets, build_tile, read_device
+
+
+@dataclass(frozen=True)
+class Device:
+    w: float
+    l: float
+    nf: int
+
+    @property
+    def finger(self):
+        return self.w / self.nf
+
+
+@dataclass(frozen=True)
+class Unit:
+    name: str
+    dev: str
+    upper: Device
+    lower: Device
+
+
+# starting sizes of the plan, total width over fingers; the upper device is 16 times the lower in W/L
+UNITS = {
+    "nfet_g5v0d10v5": Unit("scct_n_unit", "nfet_g5v0d10v5", Device(8, 1, 2), Device(1, 2, 1)),
+    "pfet_g5v0d10v5": Unit("scct_p_unit", "pfet_g5v0d10v5", Device(32, 1, 4), Device(4, 2, 1)),
+}
+
+STYLES = ("scct",)
+
+
+def tile_name(dev, counts):
+    letter = device(dev)["polarity"]
+    if len(counts) == 2 and counts[0] == 1:
+        return f"scct_{letter}_1to{counts[1]}"
+    return f"scct_{letter}_" + "_".join(str(count) for count in counts)
+
+
+def mirror_nets(dev, counts):
+    """Every gate on REF, the bias unit's drain; branch k drains to OUTk."""
+    rail = "VSS" if device(dev)["polarity"] == "n" else "VDD"
+    drain = {BIAS: "REF"}
+    gate = {BIAS: "REF"}
+    for index in range(len(counts)):
+        drain[index] = f"OUT{index}"
+        gate[index] = "REF"
+    ports = ["REF"] + [f"OUT{index}" for index in range(len(counts))] + [rail]
+    return TileNets(drain=drain, gate=gate, rail=rail, ports=ports)
+
+
+@dataclass
+class Tile:
+    name: str
+    dev: str
+    counts: list
+    dummies: int
+    rows: int = None
+
+    @classmethod
+    def from_args(cls, style, dev, ratio, dummies=1, name=None, rows=None):
+        if style not in STYLES:
+            raise SikraError(f"unknown style '{style}': this compiler builds {', '.join(STYLES)}")
+        device(dev)
+        counts = parse_ratio(ratio)
+        return cls(name or tile_name(dev, counts), dev, counts, dummies, rows)
+
+    @property
+    def unit(self):
+        return UNITS[self.dev]
+
+    def placement(self):
+        return place(self.counts, self.dummies, self.rows)
+
+    def nets(self):
+        return mirror_nets(self.dev, self.counts)
+
+    def netlist(self):
+        return tile_netlist(self.name, self.placement(), self.nets(), self.unit)
+
+    def build(self, out, cache):
+        """Writes OUT/gds/NAME.gds and OUT/netlist/NAME.spice; returns both paths."""
+        placement = self.placement()
+        nets = self.nets()
+        unit = self.unit
+        polarity = device(self.dev)["polarity"]
+        netlist_text = tile_netlist(self.name, placement, nets, unit)
+
+        import klayout.db as db
+        layout = db.Layout()
+        layout.dbu = 0.001
+        geometry = {}
+        for key in ("upper", "lower"):
+            part = getattr(unit, key)
+            gds, cell = unit_device(self.dev, part.finger, part.l, part.nf, cache)
+            geometry[key] = read_device(gds, cell, layout)
+        layout, top = build_tile(self.name, placement, nets, geometry["lower"], geometry["upper"],
+                                 polarity, layout)
+
+        out = Path(out)
+        gds_path = out / "gds" / f"{self.name}.gds"
+        spice_path = out / "netlist" / f"{self.name}.spice"
+        gds_path.parent.mkdir(parents=True, exist_ok=True)
+        spice_path.parent.mkdir(parents=True, exist_ok=True)
+        partial = gds_path.with_suffix(".part.gds")
+        layout.write(str(partial), db.SaveLayoutOptions())
+        partial.replace(gds_path)
+        spice_path.write_text(netlist_text)
+        return gds_path, spice_path
+
+
+def mirror_set():
+    """The 16 mirror tiles of the tile set: 1:1 to 1:8 of each device."""
+    return [Tile.from_args("scct", dev, f"1:{n}") for dev in UNITS for n in range(1, 9)]

@@ -1,0 +1,114 @@
+"""Closed guard rings of tap around a tile: p+ on VSS in the substrate, n+ on VDD inside the n-well."""
+
+import klayout.db as db
+
+from . import SikraError
+from .kit import LAYERS
+
+TAP_WIDTH = 0.41
+CUT = 0.17
+CUT_PITCH = 0.51
+IMPLANT_OVER_TAP = 0.125
+NWELL_OVER_TAP = 0.43
+HVI_OVER_RING = 0.2
+
+KINDS = {
+    "pwell": {"implant": "psdm", "net": "VSS"},
+    "nwell": {"implant": "nsdm", "net": "VDD"},
+}
+
+
+def kind_of(kind):
+    if kind not in KINDS:
+        raise SikraError(f"unknown ring kind '{kind}': use pwell (p+ tap on VSS) or nwell (n+ tap on VDD)")
+    return KINDS[kind]
+
+
+def layer(layout, name):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def _frame(inner, width):
+    """Four boxes of a closed frame of the given width outside the inner box."""
+    outer = inner.enlarged(width, width)
+    return [
+        db.DBox(outer.left, outer.bottom, outer.right, inner.bottom),
+        db.DBox(outer.left, inner.top, outer.right, outer.top),
+        db.DBox(outer.left, inner.bottom, inner.left, inner.top),
+        db.DBox(inner.right, inner.bottom, outer.right, inner.top),
+    ]
+
+
+def _cuts(inner, width):
+    """Contact squares along the middle of each side of the frame, clear of the corners."""
+    half = CUT / 2
+    middle = inner.enlarged(width / 2, width / 2)
+    squares = []
+
+    def along(start, stop, fixed, horizontal):
+        length = stop - start
+        count = int((length - CUT) // CUT_PITCH) + 1
+        if count < 1:
+            return
+        used = (count - 1) * CUT_PITCH + CUT
+        first = start + (length - used) / 2
+        for index in range(count):
+            low = round((first + index * CUT_PITCH) / 0.005) * 0.005
+            if horizontal:
+                squares.append(db.DBox(low, fixed - half, low + CUT, fixed + half))
+            else:
+                squares.append(db.DBox(fixed - half, low, fixed + half, low + CUT))
+
+    margin = width / 2 + 0.2
+    along(middle.left + margin, middle.right - margin, middle.bottom, True)
+    along(middle.left + margin, middle.right - margin, middle.top, True)
+    along(middle.bottom + margin, middle.top - margin, middle.left, False)
+    along(middle.bottom + margin, middle.top - margin, middle.right, False)
+    return squares
+
+
+def draw_ring(layout, cell, inner, kind, label=True):
+    """Draws the ring with its inner tap edge on the inner box and returns the ring's outer box (met1)."""
+    spec = kind_of(kind)
+    if inner.width() < 2 or inner.height() < 2:
+        raise SikraError(f"ring inner box {inner} is too small to enclose a tile")
+    for name in ("tap", "li", "met1"):
+        for box in _frame(inner, TAP_WIDTH):
+            cell.shapes(layer(layout, name)).insert(box)
+    implant_inner = inner.enlarged(-IMPLANT_OVER_TAP, -IMPLANT_OVER_TAP)
+    for box in _frame(implant_inner, TAP_WIDTH + 2 * IMPLANT_OVER_TAP):
+        cell.shapes(layer(layout, spec["implant"])).insert(box)
+    for name in ("licon", "mcon"):
+        for box in _cuts(inner, TAP_WIDTH):
+            cell.shapes(layer(layout, name)).insert(box)
+    outer = inner.enlarged(TAP_WIDTH, TAP_WIDTH)
+    if kind == "nwell":
+        well = outer.enlarged(NWELL_OVER_TAP, NWELL_OVER_TAP)
+        cell.shapes(layer(layout, "nwell")).insert(well)
+        cell.shapes(layer(layout, "hvi")).insert(well)
+    else:
+        cell.shapes(layer(layout, "hvi")).insert(outer.enlarged(HVI_OVER_RING, HVI_OVER_RING))
+    if label:
+        spot = db.DPoint((outer.left + inner.left) / 2, (inner.bottom + inner.top) / 2)
+        cell.shapes(layer(layout, "met1_label")).insert(db.DText(spec["net"], db.DTrans(spot)))
+    return outer
+
+
+def ring_gds(path, kind, out=None, clearance=0.5):
+    """Adds a ring around everything in the top cell of a GDS file."""
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as exc:
+        raise SikraError(f"cannot read {path} as GDS: {exc}") from exc
+    tops = list(layout.top_cells())
+    if len(tops) != 1:
+        raise SikraError(f"{path} has {len(tops)} top cells: a ring goes around one")
+    top = tops[0]
+    if top.bbox().empty():
+        raise SikraError(f"the top cell {top.name} of {path} is empty")
+    inner = top.dbbox().enlarged(clearance, clearance)
+    outer = draw_ring(layout, top, inner, kind)
+    layout.write(str(out or path))
+    return outer
