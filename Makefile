@@ -1,0 +1,29 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+SIKRA := $(PY) -m sikra
+CONFIGS := signoff/tiles.toml
+
+.PHONY: all venv tiles netlists signoff test clean
+
+all: signoff
+
+$(VENV)/done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(VENV)/done
+
+tiles: venv
+	$(SIKRA) build tiles
+
+signoff: tiles
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: venv
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

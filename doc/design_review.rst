@@ -1,0 +1,233 @@
+Design review
+=============
+
+The first table lists the findings of the first review of the architecture of sikra-tile (DR-1 to DR-12)
+and the status of each against the code in the tree. The second table lists the cases of a second review
+(R2-1 to R2-5) as rules that each part must follow when it is built.
+
+Parts are numbered as in the architecture of sikra-tile, section Order of work. The SCCT mirror tiles 1:1
+to 1:8 of both devices, the guard ring, the netlister and the ratio benches are built. The DAC tiles, the
+compiler's rule check, the sizing study and the parts of the channel and the sample-and-hold are not.
+
+First review
+------------
+
+The first review was made before any design work, by reading the plan against the requirements, with
+hand calculations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 22 18 20
+
+   * - ID
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - status
+   * - DR-1
+     - The centroid rule held each branch to within 0.5 um of the tile centre, and no clean tile passes
+       it. The two one-unit groups of scct_n_1to1 lie one pitch (about 2.9 um) apart, and a DAC has no
+       centre cell for its bias unit or its LSB. The guard-ring fault runs this check as its command, and a
+       command fault must pass on a clean copy, so that fault entry fails as well.
+     - serious
+     - The rule applies only to groups of two or more units. Two single-unit groups are placed side by side
+       about the centre, and the midpoint of their centroids must lie within 0.5 um of it. The dummy rule
+       applies only to tiles built with dummies, and `--dummies 1` is the default.
+     - A test of the rule check that passes on each clean tile and fails on a tile with its LSB moved by
+       one pitch. The guard-ring [[fault]] entry of `signoff run`.
+     - Not covered yet. The rule check and its fault wait for part 2. The placement module already judges
+       groups of two or more units by their centroid and single units by their midpoint.
+   * - DR-2
+     - The area budget was smaller than the devices. A full ring of dummy units gives 36 slots, and the
+       PMOS gates alone take 36 x 40 um2 = 1440 um2 against a tile budget of 1300 um2. At drawn pitches
+       the channel came to about 5000 um2 rather than 3400 um2.
+     - serious
+     - Dummy units stand only at the row ends (20 slots in a DAC tile), and the channel budget is now about
+       4300 um2. The 4000 um2 stretch row is not expected to be met at the starting sizes. The budget is
+       taken again from the drawn tiles.
+     - The tile sign-off prints scct_ndac.area_um2 and scct_pdac.area_um2, the sizing study sets them
+       against the budget, and the area rows of stimchan hold the channel.
+     - Partly. The mirror tiles end each row in one dummy, and the tile sign-off prints each mirror tile's
+       area. The DAC tiles and the sizing study wait for part 2, and the area rows wait for part 4.
+   * - DR-3
+     - The CI estimate assumed 8 cores. On the two cores of the time limit the same steps take 59 to 92
+       minutes. The 15.5 ms discharge tail was most of each pulse transient.
+     - serious
+     - The pulse bench ends at 1.2 ms. The CI table is given in two-core figures, and CI's log times each
+       step. A fault's build remakes only the tile that its patch touches.
+     - The step times in CI's log, with the two-core figure from a run under `taskset -c 0,1`, once when
+       the tiles land and again when the faults land.
+     - Partly. CI prints each step's time. The two-core figure is taken with taskset. The 1.2 ms pulse
+       bench waits for part 4, and the fault builds wait for parts 2 and 4.
+   * - DR-4
+     - A dummy SCCT unit with only its gate, source and drain on the rail keeps a floating inner node, so
+       neither device is shorted and LVS keeps both. With the full ring of dummies first planned,
+       scct_ndac would carry 40 devices that its netlist lacks.
+     - serious
+     - The inner node of a dummy is tied to the rail as well, so both devices are shorted and LVS drops
+       them.
+     - The LVS items of `signoff run signoff/tiles.toml` on each tile built with dummies.
+     - Covered for the sixteen mirror tiles, which are built with one dummy at each row end, by the LVS
+       items of `signoff run signoff/tiles.toml`. scct_ndac and scct_pdac wait for part 2.
+   * - DR-5
+     - If the first figure of `--ratio 1:2:4:8` is read as the reference, the tile holds a reference and
+       branches of 2, 4 and 8 units and no LSB branch. Code 1 then gives 0 A (DNL(1) = -1 LSB), and full
+       scale is 14/15.
+     - serious
+     - A ratio names the output branches only. Every tile adds one bias unit, so `1:2:4:8` is the 16-unit
+       DAC and `1:8` holds a one-unit and an eight-unit branch. `--dev` is given for each cell.
+     - Unit tests of the ratio parser (unit counts) and of the device names, and the dac bench at code 1.
+     - Partly. test_ratio.py checks the unit counts of the ratios 1:1 to 1:8, and test_device.py
+       checks that an unknown device is refused. The dac bench at code 1 waits for part 4.
+   * - DR-6
+     - The half-width 8LSB fault escapes if only the upper device of each unit is halved. The branch then
+       comes to about 7.5 LSB, so full scale is about 0.97 and DNL(8) about -0.45 LSB, inside both rows.
+     - serious
+     - The patch halves both devices of all eight 8LSB units. The branch is then 4 LSB, so full scale is
+       11/15 = 0.733 and DNL(8) is -5.1 LSB. The patch's first lines state these figures.
+     - The two [[fault]] entries, which must fail spec:dnl_cathodic and spec:full_scale_cathodic.
+     - Not covered yet. The NDAC tile waits for part 2 and the two fault entries for part 4. The fault
+       stands among the notes of signoff/pending.
+   * - DR-7
+     - With VDD up and VLOW absent, the cross-coupled shifters keep the state they powered up in. CATH and
+       CODE = 15 latched high sink 55 uA until OUT reaches ground, which leaves 100 nF x 2.5 V = 250 nC on
+       the electrode, nine times the 27.5 nC of a full-scale phase. CATH and ANOD latched high together
+       draw 55 uA x 5 V = 275 uW from VDD to VSS.
+     - serious
+     - A VLOW-good detector on the 5 V side holds CATH, ANOD and CODE low and DISCH high until VLOW is
+       valid. An interlock opens both polarity switches when CATH and ANOD are both asserted. The binding
+       rows startup_charge and overlap_current are added.
+     - The safety bench of stimchan (startup_charge and overlap_current) at the three corners and at the
+       crossings.
+     - Not covered yet. The detector, the interlock and the shifters wait for part 3, the safety bench for
+       part 4 and the crossings for part 5. R2-1 and R2-2 add rules to this fix.
+   * - DR-8
+     - Larger bias units, the plan's first answer to the Monte Carlo rows, fail binding rows at ss and ff.
+       The corner threshold shift depends on device size, so a bias unit with a lower device twice as large
+       moves NDAC full scale by about 3% against the output units. One unit varies by about 2%, so the
+       3-sigma charge mismatch is 3 x 2% x sqrt(2 x 16/15), about 9%, not 3%.
+     - serious
+     - The bias unit stays the same cell as the output units. The Monte Carlo rows stay stretch rows, are
+       expected to stay unmet and are printed with the best figure. Any other bias unit is run at ss and ff
+       before it is adopted.
+     - The Monte Carlo rows of `signoff run`, `make mc`, and the dac bench at ss and ff for any change to
+       the bias unit.
+     - Partly. The mirror tiles use one unit cell for the bias unit and the output units. The Monte Carlo
+       rows and `make mc` wait for part 5, and the dac bench waits for part 4.
+   * - DR-9
+     - The 1.5 MOhm output-resistance rows (table 3.1 of "Design of a current controller for a
+       neurostimulator in an epiretinal prosthesis") are looser than the compliance row. Holding 2% over
+       2.0 V at 55.095 uA needs 2.0 V / (0.02 x 55.095 uA) = 1.82 MOhm. A DAC of 1.5 MOhm meets the
+       stretch row, yet its current moves by 2.0 V / 1.5 MOhm = 1.33 uA, which is 2.4% of full scale
+       against the 2% limit.
+     - minor
+     - The locked rows stay as they are. The plan states 1.82 MOhm as the sizing target.
+     - The compliance rows, and a unit test of the hand calculation 2.0 V / (0.02 x 55.095 uA).
+     - Not covered yet. No test holds the hand calculation, and the compliance rows wait for part 4.
+   * - DR-10
+     - The sizing sweeps used unfolded devices. Folding the PMOS upper device into 8 um fingers moves it
+       into another model bin, so the 0.2% compliance margin at ff 0 C may not carry over.
+     - minor
+     - The sizing study repeats the sweep with the folding that the layout uses.
+     - The compliance rows on the extracted stimchan.
+     - Not covered yet. The mirror tiles fold the PMOS upper device into four 8 um fingers. The repeated
+       sweep waits for part 2 and the compliance rows for part 4.
+   * - DR-11
+     - A CODE change at a phase edge was estimated to need 640 us to recharge the PDAC branch gates from
+       the reference.
+     - none
+     - No fix is needed. The gates hold 15 x 40 um2 x 2.98 fF/um2 = 1.8 pF. They swing from VDD to BIASP,
+       about 1.5 V below VDD, so the reference recharges them in 1.8 pF x 1.5 V / 3.673 uA = 0.73 us,
+       0.15% of a 500 us phase. The first review took a 1.3 V swing (0.64 us), and the 640 us estimate
+       was 1000 times too long.
+     - A pulse-bench case with CODE stepped at the first edge, run once with the crossings.
+     - Not covered yet. The case waits for the pulse bench of the channel in part 4 and runs with the
+       crossings in part 5.
+   * - DR-12
+     - The "m" column of the starting-size table reads as a SPICE multiplier.
+     - minor
+     - The column is named "ratio to lower device".
+     - None is needed.
+     - Closed in the architecture of sikra-tile, section Starting sizes. The netlister also refuses any
+       instance line with an m= multiplier.
+
+Second review
+-------------
+
+The cases of the second review were found by reading the plan and the specification, and nothing was
+simulated. None of them has been simulated for this table either. Every case holds against the plan as
+written, and the judgement column gives the arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 27 20 23 12 12
+
+   * - ID
+     - case
+     - judgement
+     - rule for the part
+     - part
+     - status
+   * - R2-1
+     - The VLOW-good detector releases before the level shifters can correct a wrong power-up state. With
+       VDD up, VLOW at 0 V and the inputs low, the CATH and CODE shifters power up high and the detector
+       masks their outputs. VLOW then rises to 1.8 V over 10 ms. The detector releases at 1.2 V, but a
+       shifter sized to flip at 1.62 V may not flip until about 1.5 V at ss 0 C. For those 0.3 V of the
+       ramp the NDAC sinks 55 uA through the electrode, against the 1 nC limit of startup_charge. The row
+       sets no ramp time.
+     - Holds. 0.3 V of a 1.8 V ramp over 10 ms is 1.67 ms, and 55 uA for 1.67 ms is 92 nC (1.7 ms would
+       give 93.5 nC). OUT falls below the 0.5 V compliance limit after about 35 nC, so the charge is
+       somewhat lower but still far above 1 nC. A 10 us ramp gives 0.09 nC, which passes.
+     - The VLOW-good detector forces the latches of the CATH, ANOD, CODE and DISCH shifters themselves
+       into the safe state, not only their outputs, so that they stay safe after it releases. The safety
+       bench ramps VLOW from 0 V to 1.8 V over 10 ms.
+     - Part 3 (level shifters and detector) and part 4 (safety bench)
+     - Not built yet. The part's rows stand under stimchan:* in signoff/pending.
+   * - R2-2
+     - The start-up bench can miss every shifter state that drives current through the electrode. With a
+       broken detector, all shifters low give no current, all shifters high assert CATH and ANOD
+       together so that the interlock opens both switches, and one shifter high at a time gives none
+       either. The harmful state is CATH high, ANOD low, CODE = 15 and DISCH low. The words "where the
+       netlist allows it" also let the bench skip forced states on the extracted netlist.
+     - Holds. 55 uA for the 1 ms of the row is 55 nC, 55 times the limit. OUT ends near 0.3 V, so the
+       charge is a little under 55 nC.
+     - The safety bench starts with CATH high, ANOD and DISCH low and CODE = 15, then repeats with CATH
+       and ANOD exchanged, and reports the charge largest in magnitude as safety.startup_charge_nc. The
+       bench fails if the extracted netlist does not take a forced state.
+     - Part 4 (safety bench of stimchan)
+     - Not built yet. The part's rows stand under stimchan:* in signoff/pending.
+   * - R2-3
+     - The crossings can pass with a channel that does not turn on. The shortest bench of stimchan is idle
+       (CODE 0, CATH and ANOD low, DISCH high), which is exactly the state that the detector forces while
+       VLOW is too low. At ss, 1.62 V and 0 C the detector's trip point may rise above 1.62 V. The channel
+       then ignores its inputs while idle power stays normal. The sign-off corners run ss only at
+       85 C.
+     - Holds. The idle bench cannot tell a channel held by the detector from a working one, and ss at 0 C
+       is reached only at a crossing.
+     - The dac, pulse and safety benches of stimchan run at each crossing, in place of the shortest
+       bench.
+     - Part 5 (crossings)
+     - Not built yet. The part's rows stand under stimchan:* in signoff/pending.
+   * - R2-4
+     - The level shifter's worst process corner, slow NMOS with fast PMOS, is not simulated. Every corner
+       and crossing is tt, ss or ff. A shifter sized to flip just at ss 0 C may not flip at sf. If CATH was
+       on, it then stays on and 55 uA flows through the electrode.
+     - Holds. The shifter's pull-down NMOS must overcome its PMOS load, so sf is its weakest corner. The
+       kit's combined model library has sf and fs sections and their mismatch variants (sf_mm and fs_mm).
+     - Two crossings are added at VLOW = 1.62 V and 0 C, one at sf (slow NMOS, fast PMOS) and one at fs.
+       The level shifter's switching bench runs there with mismatch, and each shifter must flip in both
+       directions.
+     - Part 3 (level shifters and their benches at the crossings)
+     - Not built yet. The part's rows stand under stimchan:* in signoff/pending.
+   * - R2-5
+     - The sample-and-hold has one control input (SAMPLE) for three phases (precharge, sample and hold),
+       and precharge has no defined time.
+     - Holds. Precharge to VMID needs a switch and a control of its own, and one input can neither order
+       three phases nor set the precharge time. If precharge and sample overlap, VMID is joined to OUT
+       through both switches.
+     - The port table of residual_sh has a PRECHARGE input beside SAMPLE, both 1.8 V logic through level
+       shifters, and states the precharge time. The hold bench runs precharge, both switches open, sample
+       and hold, in that order.
+     - Part 7 (residual_sh)
+     - Not built yet. The part's rows stand under residual_sh:* in signoff/pending.

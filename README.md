@@ -1,0 +1,55 @@
+# sikra-tile
+
+sikra-tile is a Python library that compiles compact analog layout primitives for the SKY130 5 V devices
+(`nfet_g5v0d10v5` and `pfet_g5v0d10v5`) and tiles them into blocks. Each tile is drawn from source: the unit
+devices come from Magic's sky130 device generators, klayout.db places and routes them on met1 and met2 and
+draws a closed guard ring, and the netlister writes the tile's SPICE subcircuit from the same description,
+never from the layout.
+
+The first tiles are the self-cascode (SCCT) current mirrors 1:1 to 1:8 of both devices. They are the unit
+cells of the current DACs of `stimchan`, a 4-bit biphasic current-stimulator channel for a retinal implant.
+
+## Set-up and use
+
+The project needs the tools below on PATH, and PDK_ROOT pointing at a folder that holds sky130A.
+
+| tool | use |
+|---|---|
+| Magic 8.3 | unit devices, extraction for LVS and parasitics |
+| KLayout | DRC deck, and the klayout Python module for placement and routing |
+| Netgen | LVS |
+| ngspice | benches |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows over corners |
+| Python 3.11 or newer, make | the library and its tests |
+
+Two commands do all the set-up on a fresh machine and run the work. Both make the virtual environment
+`.venv` with the package and its test extras first.
+
+    make signoff    # build every tile from source and sign the tile set off
+    make test       # run the tests
+
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
+item stands in `signoff/pending`, which lists what is not built or not met yet.
+
+A single tile is compiled with
+
+    .venv/bin/sikra prim mirror --style scct --dev nfet_g5v0d10v5 --ratio 1:8 --dummies 1
+
+which writes `build/gds/scct_n_1to8.gds` and `build/netlist/scct_n_1to8.spice`. The ratio lists the output
+branches in units, and every tile also holds one diode-connected bias unit, so `--ratio 1:8` has ten units.
+`sikra prim ring --around FILE.gds --kind pwell` (or `nwell`) draws a guard ring around the top cell of any
+GDS file.
+
+## Layout
+
+| path | contents |
+|---|---|
+| sikra/ | the library: kit access, Magic driver, placement, routing, ring, netlister, tiles, command line |
+| benches/ | ngspice decks, one for each bench |
+| signoff/ | sign-off configurations, the copies of the locked limits, and the pending list |
+| doc/ | reference manual and the design review table |
+| tests/ | pytest; cases/ for inputs written here, fixtures/ for files from elsewhere, faults/ for patches |
+| .ci/run | the CI script: install, build, test, sign off, print the pending list |
+
+GDS, waveforms and extraction output are never committed. Everything under `build/` is made again by
+`make signoff`.
