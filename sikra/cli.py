@@ -22,9 +22,10 @@ def cmd_mirror(args):
     from .prims.mirror import Tile
     tile = Tile.from_args(args.style, args.dev, args.ratio, args.dummies, args.name)
     if args.netlist_only:
+        text = tile.netlist()
         path = Path(args.out) / "netlist" / f"{tile.name}.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(tile.netlist())
+        path.write_text(text)
         print(path)
         return
     gds, spice = tile.build(args.out, args.cache)
@@ -50,8 +51,33 @@ def cmd_build(args):
         print(gds)
 
 
+class Parser(argparse.ArgumentParser):
+    """Reports a bad call as a SikraError, so every error leaves the same way."""
+
+    def error(self, message):
+        raise SikraError(f"{self.prog}: {message}")
+
+
+VALUE_OPTIONS = ("--ratio",)
+
+
+def joined(argv):
+    """Writes '--ratio -1:2' as '--ratio=-1:2', so that argparse takes a leading minus as the value."""
+    out = []
+    index = 0
+    while index < len(argv):
+        item = argv[index]
+        if item in VALUE_OPTIONS and index + 1 < len(argv) and argv[index + 1].startswith("-"):
+            out.append(f"{item}={argv[index + 1]}")
+            index += 2
+            continue
+        out.append(item)
+        index += 1
+    return out
+
+
 def parser():
-    top = argparse.ArgumentParser(prog="sikra", description="SKY130 5 V analog layout primitives")
+    top = Parser(prog="sikra", description="SKY130 5 V analog layout primitives")
     commands = top.add_subparsers(dest="command", required=True)
 
     prim = commands.add_parser("prim", help="compile one primitive")
@@ -84,8 +110,9 @@ def parser():
 
 
 def main(argv=None):
-    args = parser().parse_args(argv)
+    argv = sys.argv[1:] if argv is None else list(argv)
     try:
+        args = parser().parse_args(joined(argv))
         args.run(args)
     except SikraError as exc:
         print(f"sikra: error: {exc}", file=sys.stderr)

@@ -8,7 +8,7 @@ import subprocess
 from pathlib import Path
 
 from . import SikraError
-from .kit import device, magicrc
+from .kit import device, magicrc, pdk_root
 
 MAGIC_TIMEOUT = 300
 
@@ -85,8 +85,10 @@ def unit_device(dev, w, l, nf, cache):
     if nf < 1 or w <= 0 or l <= 0:
         raise SikraError(f"device {dev} needs w > 0, l > 0 and nf >= 1, not w={w} l={l} nf={nf}")
     device(dev)
+    rc = magicrc()
     cell = device_key(dev, w, l, nf)
-    params = {"dev": dev, "w": w, "l": l, "nf": nf, "generator": GENERATOR_DEFAULTS}
+    params = {"dev": dev, "w": w, "l": l, "nf": nf, "generator": GENERATOR_DEFAULTS,
+              "kit": str(pdk_root().resolve()), "magicrc": str(rc.resolve())}
     digest = hashlib.sha1(json.dumps(params, sort_keys=True).encode()).hexdigest()[:10]
     folder = Path(cache) / f"{cell}-{digest}"
     gds = folder / f"{cell}.gds"

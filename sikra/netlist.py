@@ -49,7 +49,14 @@ def tile_netlist(name, placement, nets, unit):
 
 
 def check_no_multiplier(text):
-    """Raises where any instance line carries an m= multiplier."""
+    """Raises where any instance, continuation lines included, carries an m= multiplier."""
+    cards = []
     for number, line in enumerate(text.splitlines(), 1):
-        if line.lstrip().lower().startswith("x") and re.search(r"(^|\s)m\s*=", line, re.IGNORECASE):
-            raise SikraError(f"netlist line {number} has an m= multiplier: {line}")
+        stripped = line.strip()
+        if stripped.startswith("+") and cards:
+            cards[-1][1] += " " + stripped[1:]
+        else:
+            cards.append([number, stripped])
+    for number, card in cards:
+        if card.lower().startswith("x") and re.search(r"(^|\s)m\s*=", card, re.IGNORECASE):
+            raise SikraError(f"netlist line {number} has an m= multiplier: {card}")

@@ -1,0 +1,75 @@
+import shutil
+from collections import Counter
+
+import klayout.db as db
+import pytest
+
+from sikra import SikraError
+from sikra.ring import ring_gds
+
+TILES = [
+    ("nfet_g5v0d10v5", "1:2", "scct_n_1to2", "VSS"),
+    ("pfet_g5v0d10v5", "1:8", "scct_p_1to8", "VDD"),
+]
+
+
+def read(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout
+
+
+def shapes(layout, number, datatype):
+    index = layout.find_layer(number, datatype)
+    assert index is not None, f"no shapes on {number}/{datatype}"
+    return layout.top_cell().begin_shapes_rec(index)
+
+
+def region(layout, number, datatype):
+    return db.Region(shapes(layout, number, datatype))
+
+
+@pytest.mark.parametrize("dev, ratio, name, rail", TILES)
+def test_tile_cell_and_labels(draw, dev, ratio, name, rail):
+    layout = read(draw(dev, ratio))
+    assert [cell.name for cell in layout.top_cells()] == [name]
+    labels = [item.shape().text.string for item in shapes(layout, 68, 5).each() if item.shape().is_text()]
+    assert Counter(labels) == {"REF": 1, "OUT0": 1, "OUT1": 1, rail: 1}
+
+
+@pytest.mark.parametrize("dev, ratio, name, rail", TILES)
+def test_tap_ring_encloses_diffusion(draw, dev, ratio, name, rail):
+    layout = read(draw(dev, ratio))
+    tap = list(region(layout, 65, 44).merged().each())
+    assert sum(polygon.holes() for polygon in tap) == 1
+    ring = next(polygon for polygon in tap if polygon.holes())
+    hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
+    diffusion = region(layout, 65, 20)
+    assert not diffusion.is_empty()
+    assert (diffusion - hole).is_empty()
+
+
+def test_nwell_covers_ring(draw):
+    layout = read(draw("pfet_g5v0d10v5", "1:8"))
+    assert (region(layout, 65, 44) - region(layout, 64, 20)).is_empty()
+
+
+def test_ring_missing_file(tmp_path):
+    with pytest.raises(SikraError, match="cannot read .* as GDS"):
+        ring_gds(tmp_path / "missing.gds", "pwell")
+
+
+def test_ring_truncated_file(draw, tmp_path):
+    truncated = tmp_path / "truncated.gds"
+    truncated.write_bytes(draw("nfet_g5v0d10v5", "1:2").read_bytes()[:100])
+    with pytest.raises(SikraError, match="cannot read .* as GDS"):
+        ring_gds(truncated, "pwell")
+
+
+def test_ring_unknown_kind(draw, tmp_path):
+    copy = tmp_path / "tile.gds"
+    shutil.copy(draw("nfet_g5v0d10v5", "1:2"), copy)
+    before = copy.read_bytes()
+    with pytest.raises(SikraError, match="unknown ring kind 'deepnwell'"):
+        ring_gds(copy, "deepnwell")
+    assert copy.read_bytes() == before
