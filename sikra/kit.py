@@ -33,36 +33,31 @@ LAYERS = {
     "hvntm": (125, 20),
 }
 
-# rule values in um, named as in libs.tech/klayout/drc/sky130A_mr.drc;
-# the hv values come from the periphery rules of the kit's magic deck (sky130A.tech, drc section)
+# rule values in um that the compiler draws to, with the rule's name and the kit file that holds it
+KLAYOUT_DECK = "libs.tech/klayout/drc/sky130A_mr.drc"
+MAGIC_TECH = "libs.tech/magic/sky130A.tech"
 RULES = {
-    "difftap.3": 0.27,          # diff or tap spacing
-    "hv.difftap.3": 0.30,       # diff or tap spacing inside hvi
-    "hv.tap.width": 0.29,       # tap width inside hvi
-    "licon.1": 0.17,            # licon size
-    "licon.2": 0.17,            # licon spacing
-    "licon.7": 0.12,            # tap enclosure of licon
-    "li.1": 0.17,               # li width
-    "li.3": 0.17,               # li spacing
-    "li.5": 0.08,               # li enclosure of licon, two adjacent edges
-    "ct.1": 0.17,               # mcon size
-    "ct.2": 0.19,               # mcon spacing
-    "m1.1": 0.14,               # met1 width
-    "m1.2": 0.14,               # met1 spacing
-    "m1.5": 0.06,               # met1 enclosure of mcon, two adjacent edges
-    "via.1a": 0.15,             # via1 size
-    "via.2": 0.17,              # via1 spacing
-    "via.4a": 0.055,            # met1 enclosure of via1
-    "via.5a": 0.085,            # met1 enclosure of via1, two adjacent edges
-    "m2.1": 0.14,               # met2 width
-    "m2.2": 0.14,               # met2 spacing
-    "m2.4": 0.055,              # met2 enclosure of via1
-    "m2.5": 0.085,              # met2 enclosure of via1, two adjacent edges
-    "psdm.1": 0.38,             # implant spacing and width
-    "nwell.1": 0.84,            # nwell width
-    "hv.nwell.enclose_tap": 0.33,  # nwell enclosure of hv n+ tap
-    "hvi.enclose_nwell": 0.0,
+    "via.1a_a": (0.15, KLAYOUT_DECK, "via1 width, and via.1a_b its greatest length"),
+    "via.2": (0.17, KLAYOUT_DECK, "via1 spacing"),
+    "via.4a": (0.055, KLAYOUT_DECK, "met1 enclosure of via1"),
+    "via.5a": (0.085, KLAYOUT_DECK, "met1 enclosure of via1 on one of two adjacent edges"),
+    "m1.2": (0.14, KLAYOUT_DECK, "met1 spacing"),
+    "m2.2": (0.14, KLAYOUT_DECK, "met2 spacing"),
+    "m2.5": (0.085, KLAYOUT_DECK, "met2 enclosure of via1 on one of two adjacent edges"),
+    "licon.3": (0.17, KLAYOUT_DECK, "licon width"),
+    "licon.2": (0.17, KLAYOUT_DECK, "licon spacing"),
+    "ct.1_a": (0.17, KLAYOUT_DECK, "mcon width"),
+    "ct.2": (0.19, KLAYOUT_DECK, "mcon spacing"),
+    "li.5": (0.08, KLAYOUT_DECK, "li enclosure of licon on two adjacent edges"),
+    "difftap.1_c": (0.15, KLAYOUT_DECK, "tap width"),
+    "diff/tap.19": (0.33, MAGIC_TECH, "n-well overlap of a 5 V n+ tap"),
+    "basePSDM": (0.125, MAGIC_TECH, "cifoutput bloat of psdm and nsdm around tap"),
 }
+
+
+def rule(name):
+    """The value of a kit rule in um."""
+    return RULES[name][0]
 
 
 def device(name):

@@ -3,14 +3,19 @@
 import klayout.db as db
 
 from . import SikraError
-from .kit import LAYERS
+from .kit import LAYERS, rule
 
-TAP_WIDTH = 0.41
-CUT = 0.17
+CUT = rule("licon.3")
 CUT_PITCH = 0.51
-IMPLANT_OVER_TAP = 0.125
-NWELL_OVER_TAP = 0.43
+TAP_WIDTH = round(CUT + 2 * 0.12, 3)
+IMPLANT_OVER_TAP = rule("basePSDM")
+NWELL_OVER_TAP = round(rule("diff/tap.19") + 0.1, 3)
 HVI_OVER_RING = 0.2
+
+assert rule("licon.3") == rule("ct.1_a")
+assert CUT_PITCH - CUT >= max(rule("licon.2"), rule("ct.2"))
+assert (TAP_WIDTH - CUT) / 2 >= rule("li.5")
+assert TAP_WIDTH >= rule("difftap.1_c")
 
 KINDS = {
     "pwell": {"implant": "psdm", "net": "VSS"},

@@ -5,19 +5,22 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from . import SikraError
-from .kit import LAYERS
+from .kit import LAYERS, rule
 from .placement import DUMMY
 from .ring import draw_ring
 
-TRACK = 0.32            # met2 track width, 0.085 over a via1 on both long sides
+VIA = rule("via.1a_a")
+TRACK = round(VIA + 2 * rule("m2.5"), 3)
 TRACK_PITCH = 0.5
-VIA = 0.15
-PAD_W = 0.26            # met1 pad across a column, 0.055 beside a via1
-PAD_H = 0.32            # met1 pad along a column, 0.085 beyond a via1
+PAD_W = round(VIA + 2 * rule("via.4a"), 3)
+PAD_H = round(VIA + 2 * rule("via.5a"), 3)
 STRIP = 0.23
 RAIL = 0.4
 RAIL_GAP = 0.2
 CONNECTOR_PITCH = 0.62
+
+assert TRACK_PITCH >= TRACK + rule("m2.2")
+assert CONNECTOR_PITCH >= PAD_W + rule("m1.2")
 RING_CLEARANCE = 0.5
 EDGE_CLEARANCE = 0.3
 STUB_OFFSET = 0.5
