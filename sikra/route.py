@@ -227,7 +227,6 @@ def build_tile(name, placement, nets, lower, upper, polarity, layout=None):
         raise SikraError(f"{name}: the inner-node track collides with the drain tracks")
     first_gate = frame.gate_line.top + 0.3 + TRACK / 2
     gate_y = {net: snap(first_gate + index * TRACK_PITCH) for index, net in enumerate(gate_nets)}
-    channel_top = snap(max(gate_y.values()) + TRACK / 2)
     rail_top = -RAIL_GAP
     rail_bottom = rail_top - RAIL
 
@@ -241,7 +240,6 @@ def build_tile(name, placement, nets, lower, upper, polarity, layout=None):
     row_trans = [db.DTrans()]
     if rows == 2:
         row_trans.append(db.DTrans(db.DTrans.M0, db.DVector(0, 2 * axis)))
-        channel_top = snap(2 * axis - frame.gate_line.top)
 
     connectors = {}
     nets_in_order = drain_nets + [net for net in gate_nets if net not in drain_nets]
