@@ -156,7 +156,8 @@ Second review
 -------------
 
 The cases of the second review were found by reading the plan and the specification, and nothing was
-simulated. None of them has been simulated for this table either. Every case holds against the plan as
+simulated. None of them has been simulated for this table either. The rules in the fourth column change the
+architecture, so each waits for an independent review of the change before its part is built. Every case holds against the plan as
 written, and the judgement column gives the arithmetic.
 
 .. list-table::
