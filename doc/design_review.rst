@@ -156,9 +156,10 @@ Second review
 -------------
 
 The cases of the second review were found by reading the plan and the specification, and nothing was
-simulated. None of them has been simulated for this table either. The rules in the fourth column change the
-architecture, so each waits for an independent review of the change before its part is built. Every case holds against the plan as
-written, and the judgement column gives the arithmetic.
+simulated. The cases themselves have not been simulated here, because none of their parts is built.
+Every case holds against the plan as written, and the judgement column gives the arithmetic. The rules
+in the fourth column change the architecture, so they were tried in an independent review, which
+follows the table with the amendments it found.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +233,65 @@ written, and the judgement column gives the arithmetic.
        and hold, in that order.
      - Part 7 (residual_sh)
      - Not built yet. The part's rows stand under residual_sh:* in signoff/pending.
+
+Review of the second-review rules
+---------------------------------
+
+The rules of the second table were read against the architecture of sikra-tile and its locked limits,
+and tried in ngspice with the kit's models on the plan's level shifter (5 V PMOS loads of 1/0.5 um, NMOS
+pull-downs of 7/0.5 um, a 1.8 V inverter on VLOW), with the detector modelled as an ideal switch at
+1.2 V driving a 2/0.5 um forcing NMOS. Those decks were outside the project and are not kept. The faults
+below amend the rules before their parts are built. Each stays open until its part and bench exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 36 28 28
+
+   * - rule
+     - fault
+     - figures
+     - amendment
+   * - R2-1, R2-2
+     - A latch that the detector forces cannot hold the forced start state of R2-2, so a correct design
+       fails the bench by the bench's own rule.
+     - The CATH latch set to 5 V with VLOW at 0 V fell to 0.15 mV within 1 us. With no detector the
+       same start gave -203 nC.
+     - The start states are set on the latch nodes by a bench source through a stated switch, with the
+       inputs low, and released at a stated instant while VLOW is 0 V. A state counts as taken when its
+       node is within 10% of the rail at release, and charge counts from release.
+   * - R2-1
+     - Forcing the DISCH latch high fights the shifter's own pull-down while VLOW rises, because the
+       input is low and a 7x pull-down already flips the latch near 0.9 V.
+     - 166 to 458 uA peak from VDD, and DISCH at 2.6 to 4.3 V in place of 5 V for about 2 ms. The
+       plan's detector draws well under 1 uW.
+     - A series NMOS in each input leg of the shifter is turned off by the detector while it forces the
+       latch. Tried, this held the supply at about 0.1 uA and DISCH at 5.0 V.
+   * - R2-1, R2-2
+     - The safety bench leaves VMID open during the VDD ramp. Held at 2.5 V from the start, it drives
+       charge through the electrode into the unpowered n-well.
+     - -6.0 to -7.8 nC during the 1 ms ramp, and -0.72 to -0.90 nC left at release with DISCH closed,
+       against the 1 nC limit.
+     - The safety bench drives VMID at VDD/2 throughout.
+   * - R2-1
+     - The 10 ms ramp ends at 1.8 V, not at the corner's VLOW.
+     - The locked corners set 1.62 V at ss and 1.98 V at ff.
+     - The ramp ends at {vlow}.
+   * - R2-4
+     - The kit's section names are the reverse of the rule's reading for the 5 V devices.
+     - At 0 C the 7x shifter flips at 1.04 V in the kit's fs section and 0.87 V in sf.
+     - The crossing that the rule needs is the kit's fs section (slow 5 V NMOS, fast PMOS). Both
+       sections are run, as the rule says.
+   * - R2-5
+     - No time after the second phase has CATH, ANOD and DISCH all low, and a sample taken with DISCH
+       closed sees only the part of the residual across the discharge gate.
+     - The gate's 0.96 to 1.49 kOhm against 30 kOhm reads 3 to 5% of the residual, so a 50 mV residual
+       reads with about 48 mV of error against the 10 mV limit. The track_error row drives an ideal
+       input and cannot see it.
+     - The pulse states a window after the second phase with CATH, ANOD and DISCH low for the 20 us
+       sample. PRECHARGE may run during the second phase, and DISCH follows when SAMPLE falls.
+
+The same trial found that R2-3 holds as written, that the 10 ms ramp leaves every binding row
+measurable, and that the default {vin} of the hold deck should be VMID + 20 mV for the kickback row.
+The judgement of R2-1 above, that a shifter may flip only near 1.5 V at ss 0 C, does not hold for the
+plan's 7x pull-down, which flipped at 0.88 to 1.04 V at 0 C. The case stands because a shifter sized
+weaker, or a slower corner, still flips after the release.
