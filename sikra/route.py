@@ -18,12 +18,12 @@ STRIP = 0.23
 RAIL = 0.4
 RAIL_GAP = 0.2
 CONNECTOR_PITCH = 0.62
-
-assert TRACK_PITCH >= TRACK + rule("m2.2")
-assert CONNECTOR_PITCH >= PAD_W + rule("m1.2")
 RING_CLEARANCE = 0.5
 EDGE_CLEARANCE = 0.3
 STUB_OFFSET = 0.5
+
+assert TRACK_PITCH >= TRACK + rule("m2.2")
+assert CONNECTOR_PITCH >= PAD_W + rule("m1.2")
 
 
 def snap(value):
