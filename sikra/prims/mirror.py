@@ -39,22 +39,37 @@ UNITS = {
 STYLES = ("scct",)
 
 
+def is_dac(counts):
+    """A binary ratio of three or more branches, 1:2:4..., is a DAC switched by its branch gates."""
+    return len(counts) >= 3 and counts == [2 ** index for index in range(len(counts))]
+
+
 def tile_name(dev, counts):
     letter = device(dev)["polarity"]
+    if is_dac(counts):
+        bits = len(counts)
+        return f"scct_{letter}dac" + ("" if bits == 4 else str(bits))
     if len(counts) == 2 and counts[0] == 1:
         return f"scct_{letter}_1to{counts[1]}"
     return f"scct_{letter}_" + "_".join(str(count) for count in counts)
 
 
 def mirror_nets(dev, counts):
-    """Every gate on REF, the bias unit's drain; branch k drains to OUTk."""
+    """Every gate on REF, the bias unit's drain; branch k drains to OUTk.
+
+    A DAC's branch k has its own gate Gk, which the channel switches between the bias line and the rail.
+    """
     rail = "VSS" if device(dev)["polarity"] == "n" else "VDD"
+    split = is_dac(counts)
     drain = {BIAS: "REF"}
     gate = {BIAS: "REF"}
     for index in range(len(counts)):
         drain[index] = f"OUT{index}"
-        gate[index] = "REF"
-    ports = ["REF"] + [f"OUT{index}" for index in range(len(counts))] + [rail]
+        gate[index] = f"G{index}" if split else "REF"
+    ports = ["REF"]
+    if split:
+        ports += [f"G{index}" for index in range(len(counts))]
+    ports += [f"OUT{index}" for index in range(len(counts))] + [rail]
     return TileNets(drain=drain, gate=gate, rail=rail, ports=ports)
 
 
@@ -65,18 +80,21 @@ class Tile:
     counts: list
     dummies: int
     rows: int = None
+    sizes: Unit = None
 
     @classmethod
-    def from_args(cls, style, dev, ratio, dummies=1, name=None, rows=None):
+    def from_args(cls, style, dev, ratio, dummies=1, name=None, rows=None, sizes=None):
         if style not in STYLES:
             raise SikraError(f"unknown style '{style}': this compiler builds {', '.join(STYLES)}")
         device(dev)
         counts = parse_ratio(ratio)
-        return cls(name or tile_name(dev, counts), dev, counts, dummies, rows)
+        if sizes is not None and sizes.dev != dev:
+            raise SikraError(f"unit {sizes.name} is a {sizes.dev}, not a {dev}")
+        return cls(name or tile_name(dev, counts), dev, counts, dummies, rows, sizes)
 
     @property
     def unit(self):
-        return UNITS[self.dev]
+        return self.sizes or UNITS[self.dev]
 
     def placement(self):
         return place(self.counts, self.dummies, self.rows)
@@ -119,5 +137,6 @@ class Tile:
 
 
 def mirror_set():
-    """The 16 mirror tiles of the tile set: 1:1 to 1:8 of each device."""
-    return [Tile.from_args("scct", dev, f"1:{n}") for dev in UNITS for n in range(1, 9)]
+    """The tile set: 1:1 to 1:8 of each device, then the two 4-bit DACs."""
+    tiles = [Tile.from_args("scct", dev, f"1:{n}") for dev in UNITS for n in range(1, 9)]
+    return tiles + [Tile.from_args("scct", dev, "1:2:4:8") for dev in UNITS]
