@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 SIKRA := $(PY) -m sikra
 CONFIGS := signoff/tiles.toml
 
-.PHONY: all venv tiles netlists signoff test clean
+.PHONY: all venv tiles rulecheck signoff test clean
 
 all: signoff
 
@@ -18,6 +18,9 @@ venv: $(VENV)/done
 
 tiles: venv
 	$(SIKRA) build tiles
+
+rulecheck: tiles
+	$(SIKRA) check build/gds/*.gds
 
 signoff: tiles
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

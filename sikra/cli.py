@@ -1,4 +1,4 @@
-"""Command line: sikra prim mirror, sikra prim ring, sikra build tiles."""
+"""Command line: sikra prim mirror, sikra prim ring, sikra check, sikra build tiles."""
 
 import argparse
 import sys
@@ -40,6 +40,31 @@ def cmd_ring(args):
         raise SikraError(f"no GDS file at {path}")
     outer = ring_gds(path, args.kind, args.out)
     print(f"{args.out or path}: ring outer box {outer}")
+
+
+def cmd_check(args):
+    from .rulecheck import check_gds
+    failed = unreadable = 0
+    for path in args.gds:
+        try:
+            failures, worst = check_gds(path)
+        except SikraError as exc:
+            print(f"{path}: error: {exc}")
+            unreadable += 1
+            continue
+        for failure in failures:
+            print(failure)
+        failed += len(failures)
+        for cell, (group, error) in sorted(worst.items()):
+            verdict = "fails" if any(failure.cell == cell for failure in failures) else "passes"
+            print(f"{cell}: {verdict}; worst centroid {error:.3f} um ({group})")
+    if unreadable:
+        raise SikraError(f"{unreadable} of {len(args.gds)} GDS files could not be checked")
+    if failed:
+        print(f"sikra check: {failed} failures in {len(args.gds)} GDS files")
+        return 1
+    print(f"sikra check: {len(args.gds)} GDS files pass")
+    return 0
 
 
 def cmd_build(args):
@@ -101,6 +126,10 @@ def parser():
     ring.add_argument("--out", help="output GDS (default: in place)")
     ring.set_defaults(run=cmd_ring)
 
+    check = commands.add_parser("check", help="the compiler's own rules on finished GDS files")
+    check.add_argument("gds", nargs="+", help="GDS files of device tiles")
+    check.set_defaults(run=cmd_check)
+
     build = commands.add_parser("build", help="build a set of cells from source")
     build.add_argument("what", help="tiles")
     build.add_argument("--out", default=DEFAULT_OUT)
@@ -113,11 +142,11 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     try:
         args = parser().parse_args(joined(argv))
-        args.run(args)
+        status = args.run(args)
     except SikraError as exc:
         print(f"sikra: error: {exc}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,306 @@
+"""The compiler's own layout rules, read from a finished GDS: guard ring, dummy row ends, common centroid."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from . import SikraError
+from .kit import LAYERS
+from .placement import centroid_errors, worst
+
+CENTROID_LIMIT = 0.5
+ROW_TOLERANCE = 0.5
+RAIL = {"n": "VSS", "p": "VDD"}
+RING_KIND = {"n": "p+ tap outside the n-well", "p": "n+ tap inside the n-well"}
+
+
+@dataclass(frozen=True)
+class Failure:
+    cell: str
+    rule: str
+    message: str
+
+    def __str__(self):
+        return f"{self.cell}: {self.rule}: {self.message}"
+
+
+@dataclass
+class Unit:
+    """One SCCT unit as drawn: its box in the tile's um, the net of its drain, and whether it is shorted."""
+    box: db.DBox
+    drain: str
+    dummy: bool
+
+    @property
+    def centre(self):
+        return self.box.center()
+
+
+def read_gds(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SikraError(f"no GDS file at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as exc:
+        raise SikraError(f"{path} cannot be read as GDS: {exc}") from exc
+    if layout.cells() == 0:
+        raise SikraError(f"{path} holds no cells")
+    return layout
+
+
+def layer(layout, name):
+    return layout.find_layer(*LAYERS[name])
+
+
+def own_region(layout, cell, name):
+    index = layer(layout, name)
+    region = db.Region()
+    if index is not None:
+        region.insert(cell.shapes(index))
+    return region.merged()
+
+
+def is_device(layout, cell):
+    """A cell that draws diffusion crossed by poly itself: one device from the generator."""
+    diff = own_region(layout, cell, "diff")
+    poly = own_region(layout, cell, "poly")
+    return not diff.is_empty() and not (diff & poly).is_empty()
+
+
+def polarity_of(layout, cell):
+    diff = own_region(layout, cell, "diff")
+    if not (diff - own_region(layout, cell, "psdm")).is_empty():
+        if (diff - own_region(layout, cell, "nsdm")).is_empty():
+            return "n"
+        raise SikraError(f"device {cell.name} has diffusion under neither implant wholly")
+    return "p"
+
+
+def device_tiles(layout):
+    """Cells that place generated devices directly: every one is a device tile."""
+    devices = {cell.cell_index() for cell in layout.each_cell() if is_device(layout, cell)}
+    tiles = []
+    for cell in layout.each_cell():
+        if cell.cell_index() in devices:
+            continue
+        if any(inst.cell_index in devices for inst in cell.each_inst()):
+            tiles.append(cell)
+    return tiles, devices
+
+
+class Connectivity:
+    """Nets of a tile flattened, from the tap through li and met1 to met2, named by their labels."""
+
+    def __init__(self, layout, cell):
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+        self.layers = {}
+        for name in ("tap", "licon", "li", "mcon", "met1", "via1", "met2"):
+            index = layer(layout, name)
+            self.layers[name] = (self.l2n.make_layer(index, name) if index is not None
+                                 else self.l2n.make_layer(name))
+        chain = ["tap", "licon", "li", "mcon", "met1", "via1", "met2"]
+        for name in chain:
+            self.l2n.connect(self.layers[name])
+        for lower, upper in zip(chain, chain[1:]):
+            self.l2n.connect(self.layers[lower], self.layers[upper])
+        for metal, label in (("li", "li_label"), ("met1", "met1_label"), ("met2", "met2_label")):
+            index = layer(layout, label)
+            if index is not None:
+                text = self.l2n.make_text_layer(index, label)
+                self.l2n.connect(self.layers[metal], text)
+        self.l2n.extract_netlist()
+
+    def net_at(self, name, point):
+        net = self.l2n.probe_net(self.layers[name], point)
+        if net is None:
+            return None
+        return net.name or net.expanded_name()
+
+
+def metal_columns(layout, cell):
+    """The device's met1 source and drain columns, left to right in its own frame."""
+    diff = own_region(layout, cell, "diff").bbox()
+    index = layer(layout, "met1")
+    columns = []
+    for shape in cell.shapes(index).each():
+        box = shape.bbox()
+        if box.top > diff.bottom and box.bottom < diff.top and box.height() > box.width():
+            columns.append(box)
+    columns.sort(key=lambda box: box.left)
+    return columns
+
+
+def read_units(layout, tile, devices, nets):
+    """Each unit at the place of its upper device, grouped by the net of its drains.
+
+    Every unit of a tile is drawn alike, so the upper devices alone give the same centroid
+    offsets as whole units would.
+    """
+    placed = {}
+    for inst in tile.each_inst():
+        if inst.cell_index in devices:
+            placed.setdefault(inst.cell_index, []).append(inst)
+    if not placed:
+        raise SikraError(f"{tile.name} places no devices")
+    kinds = sorted(placed, key=lambda index: own_region(layout, layout.cell(index), "diff").area())
+    if len(kinds) > 2:
+        names = ", ".join(layout.cell(index).name for index in kinds)
+        raise SikraError(f"{tile.name} places {len(kinds)} kinds of device ({names}): a unit has two")
+    uppers = placed[kinds[-1]]
+    if len(kinds) == 2 and len(placed[kinds[0]]) != len(uppers):
+        raise SikraError(f"{tile.name} has {len(uppers)} upper and {len(placed[kinds[0]])} lower devices")
+
+    upper_cell = layout.cell(kinds[-1])
+    columns = metal_columns(layout, upper_cell)
+    if len(columns) < 2:
+        raise SikraError(f"{upper_cell.name} shows {len(columns)} met1 columns, not a source and a drain")
+    units = []
+    for inst in uppers:
+        box = inst.dbbox()
+        found = []
+        for side in (columns[1::2], columns[0::2]):
+            names = {nets.net_at("met1", (inst.trans * column.center()).to_dtype(layout.dbu))
+                     for column in side}
+            if len(names) != 1 or None in names:
+                raise SikraError(f"{tile.name}: the device at {box.center()} has its drains or its "
+                                 f"sources on {len(names)} nets")
+            found.append(names.pop())
+        drain, source = found
+        # a dummy's drain is tied to its inner node, so the upper device is shorted
+        units.append(Unit(box, drain, drain == source))
+    return units
+
+
+def rows_of(units):
+    rows = []
+    for unit in sorted(units, key=lambda item: item.centre.y):
+        if rows and abs(rows[-1][0].centre.y - unit.centre.y) <= ROW_TOLERANCE:
+            rows[-1].append(unit)
+        else:
+            rows.append([unit])
+    return [sorted(row, key=lambda item: item.centre.x) for row in rows]
+
+
+def check_ring(layout, tile, devices, polarity, nets):
+    """A closed tap ring of the tile's type round every device, on the tile's rail."""
+    failures = []
+    flat = db.Region(db.RecursiveShapeIterator(layout, tile, layer(layout, "tap"))) if \
+        layer(layout, "tap") is not None else db.Region()
+    tap = flat.merged()
+    if tap.is_empty():
+        return [Failure(tile.name, "guard_ring", "no guard ring: the tile draws no tap")]
+
+    device_area = db.Region()
+    diff_index = layer(layout, "diff")
+    for inst in tile.each_inst():
+        if inst.cell_index in devices:
+            device_area.insert(db.Region(layout.cell(inst.cell_index).shapes(diff_index)).transformed(
+                inst.cplx_trans))
+    device_area.merge()
+
+    enclosing = None
+    for polygon in tap.each():
+        if polygon.holes() == 0:
+            continue
+        hole = db.Region(db.Polygon(list(polygon.each_point_hull()))) - db.Region(polygon)
+        if (device_area - hole).is_empty():
+            enclosing = polygon
+            break
+    if enclosing is None:
+        return [Failure(tile.name, "guard_ring", "guard ring not closed: no tap ring encloses every device")]
+
+    ring = db.Region(enclosing)
+    implant = "psdm" if polarity == "n" else "nsdm"
+    other = "nsdm" if polarity == "n" else "psdm"
+
+    def flat_of(name):
+        index = layer(layout, name)
+        if index is None:
+            return db.Region()
+        return db.Region(db.RecursiveShapeIterator(layout, tile, index)).merged()
+
+    nwell = flat_of("nwell")
+    wrong_type = not (ring - flat_of(implant)).is_empty() or not (ring & flat_of(other)).is_empty()
+    if polarity == "n":
+        wrong_type = wrong_type or not (ring & nwell).is_empty()
+    else:
+        wrong_type = wrong_type or not (ring - nwell).is_empty()
+    if wrong_type:
+        failures.append(Failure(tile.name, "guard_ring",
+                                f"the ring is not a {RING_KIND[polarity]} for {polarity}-channel devices"))
+
+    # a trapezoid's centre lies inside the ring, where the probe finds its net
+    piece = next(iter(db.Region(enclosing).decompose_trapezoids_to_region().each()))
+    net = nets.net_at("tap", piece.bbox().center().to_dtype(layout.dbu))
+    if net != RAIL[polarity]:
+        failures.append(Failure(tile.name, "guard_ring",
+                                f"the ring is tied to {net or 'no labelled net'}, not {RAIL[polarity]}"))
+    return failures
+
+
+def check_tile(layout, tile, devices, report):
+    """Failures of one tile; report gains the tile's worst centroid error as (group, um)."""
+    polarities = {polarity_of(layout, layout.cell(inst.cell_index))
+                  for inst in tile.each_inst() if inst.cell_index in devices}
+    if len(polarities) != 1:
+        return [Failure(tile.name, "devices", "the tile mixes n- and p-channel devices")]
+    polarity = polarities.pop()
+    nets = Connectivity(layout, tile)
+    failures = check_ring(layout, tile, devices, polarity, nets)
+
+    units = read_units(layout, tile, devices, nets)
+    active = [unit for unit in units if not unit.dummy]
+    if not active:
+        return failures + [Failure(tile.name, "devices", "every unit is a dummy")]
+
+    if len(active) < len(units):
+        for number, row in enumerate(rows_of(units)):
+            for end, unit in (("left", row[0]), ("right", row[-1])):
+                if not unit.dummy:
+                    failures.append(Failure(tile.name, "dummy_ends",
+                                            f"row {number} ends on the {end} in a unit of {unit.drain}, "
+                                            "not a dummy"))
+
+    core = db.DBox()
+    for unit in units:
+        core += unit.box
+    centre = (core.center().x, core.center().y)
+    points, sizes = {}, {}
+    for unit in active:
+        x, y, n = points.get(unit.drain, (0.0, 0.0, 0))
+        points[unit.drain] = (x + unit.centre.x, y + unit.centre.y, n + 1)
+    for name, (x, y, n) in points.items():
+        points[name] = (x / n, y / n)
+        sizes[name] = n
+    errors = {name: round(error, 6) for name, error in centroid_errors(points, sizes, centre).items()}
+    report.append(worst(errors))
+    return failures + centroid_failures(tile.name, errors)
+
+
+def centroid_failures(cell, errors):
+    """A failure for each group (or the single units together) farther than the limit from the centre."""
+    return [Failure(cell, "centroid", f"{name} has its centroid {errors[name]:.3f} um from the tile's, "
+                                      f"limit {CENTROID_LIMIT} um")
+            for name in sorted(errors) if errors[name] > CENTROID_LIMIT]
+
+
+def check_gds(path):
+    """Failures of the compiler's rules in one GDS, and each tile's worst centroid error.
+
+    An unreadable file or a GDS with no device tile raises.
+    """
+    layout = read_gds(path)
+    tiles, devices = device_tiles(layout)
+    if not tiles:
+        raise SikraError(f"{path} holds no device tile: no cell places a generated device")
+    failures, worst_errors = [], {}
+    for tile in tiles:
+        report = []
+        failures.extend(check_tile(layout, tile, devices, report))
+        if report:
+            worst_errors[tile.name] = report[0]
+    return failures, worst_errors
+

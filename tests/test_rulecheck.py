@@ -1,0 +1,198 @@
+import klayout.db as db
+import pytest
+
+from sikra import SikraError
+from sikra.cli import main
+from sikra.placement import worst
+from sikra.prims.mirror import Tile, mirror_set
+from sikra.rulecheck import CENTROID_LIMIT, centroid_failures, check_gds
+
+SET = [(tile.dev, tile.name, ":".join(str(count) for count in tile.counts)) for tile in mirror_set()]
+
+
+def rules(failures):
+    return {(failure.rule, failure.message.split(":")[0]) for failure in failures}
+
+
+def messages(failures):
+    return " | ".join(str(failure) for failure in failures)
+
+
+def rewrite(gds, out, edit):
+    layout = db.Layout()
+    layout.read(str(gds))
+    edit(layout, layout.top_cell())
+    layout.write(str(out))
+    return out
+
+
+def erase(layout, cell, names, box):
+    numbers = {"tap": (65, 44), "li": (67, 20), "met1": (68, 20), "licon": (66, 44), "mcon": (67, 44),
+               "psdm": (94, 20), "nsdm": (93, 44)}
+    cut = db.Region(db.Box(box.to_itype(layout.dbu)))
+    for name in names:
+        index = layout.find_layer(*numbers[name])
+        if index is None:
+            continue
+        kept = db.Region(cell.shapes(index)) - cut
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(kept)
+
+
+class Moved(Tile):
+    """A tile whose placement is edited after the placer, as a layout fault would leave it."""
+    edit = None
+
+    def placement(self):
+        placement = super().placement()
+        type(self).edit(placement)
+        return placement
+
+
+def swap(placement, first, second):
+    (r1, c1), (r2, c2) = first, second
+    rows = placement.rows
+    rows[r1][c1], rows[r2][c2] = rows[r2][c2], rows[r1][c1]
+
+
+def slot_of(placement, name):
+    return next((row, column) for row, column, group in placement.slots() if group == name)
+
+
+def build_moved(tmp_path, magic_cache, dev, ratio, edit, name):
+    cls = type(name, (Moved,), {"edit": staticmethod(edit)})
+    tile = cls.from_args("scct", dev, ratio, name=name)
+    gds, _ = tile.build(tmp_path, magic_cache)
+    return gds
+
+
+@pytest.mark.parametrize("dev, name, ratio", SET, ids=[name for _, name, _ in SET])
+def test_clean_tile_passes(draw, dev, name, ratio):
+    failures, worst = check_gds(draw(dev, ratio))
+    assert failures == []
+    assert list(worst) == [name]
+    assert worst[name][1] < 0.001
+
+
+@pytest.mark.parametrize("dev", ["nfet_g5v0d10v5", "pfet_g5v0d10v5"])
+def test_lsb_moved_one_pitch_fails(tmp_path, magic_cache, dev):
+    def edit(placement):
+        row, column = slot_of(placement, 0)
+        swap(placement, (row, column), (row, column + 1))
+
+    failures, worst = check_gds(build_moved(tmp_path, magic_cache, dev, "1:2:4:8", edit, "lsb_moved"))
+    assert any(failure.message.startswith("OUT0+REF has its centroid") for failure in failures), \
+        messages(failures)
+    assert {failure.rule for failure in failures} == {"centroid"}
+    assert worst["lsb_moved"][1] > CENTROID_LIMIT
+
+
+def test_row_ending_in_an_active_unit_fails(tmp_path, magic_cache):
+    def edit(placement):
+        swap(placement, (0, 0), (0, 1))
+        swap(placement, (1, placement.columns - 1), (1, placement.columns - 2))
+
+    failures, _ = check_gds(build_moved(tmp_path, magic_cache, "nfet_g5v0d10v5", "1:8", edit, "dummy_in"))
+    ends = [failure for failure in failures if failure.rule == "dummy_ends"]
+    assert len(ends) == 2, messages(failures)
+    assert "row 0 ends on the left" in ends[0].message or "row 0 ends on the left" in ends[1].message
+
+
+def test_tile_without_dummies_needs_no_dummy_ends(tmp_path, magic_cache):
+    tile = Tile.from_args("scct", "nfet_g5v0d10v5", "1:8", dummies=0, name="bare")
+    gds, _ = tile.build(tmp_path, magic_cache)
+    failures, _ = check_gds(gds)
+    assert failures == []
+
+
+@pytest.mark.parametrize("dev, ratio", [("nfet_g5v0d10v5", "1:2"), ("pfet_g5v0d10v5", "1:2:4:8")])
+def test_ring_with_a_gap_fails(tmp_path, draw, dev, ratio):
+    def edit(layout, cell):
+        box = cell.dbbox()
+        middle = box.center().x
+        erase(layout, cell, ["tap", "li", "met1", "licon", "mcon"],
+              db.DBox(middle - 0.5, box.top - 3, middle + 0.5, box.top + 1))
+
+    failures, _ = check_gds(rewrite(draw(dev, ratio), tmp_path / "gap.gds", edit))
+    assert ("guard_ring", "guard ring not closed") in rules(failures), messages(failures)
+
+
+@pytest.mark.parametrize("dev, ratio", [("nfet_g5v0d10v5", "1:8"), ("pfet_g5v0d10v5", "1:1")])
+def test_tile_without_ring_fails(tmp_path, draw, dev, ratio):
+    def edit(layout, cell):
+        layout.clear_layer(layout.find_layer(65, 44))
+
+    failures, _ = check_gds(rewrite(draw(dev, ratio), tmp_path / "bare.gds", edit))
+    assert ("guard_ring", "no guard ring") in rules(failures), messages(failures)
+
+
+def test_ring_of_the_wrong_tap_type_fails(tmp_path, draw):
+    def edit(layout, cell):
+        psdm = layout.find_layer(94, 20)
+        nsdm = layout.layer(93, 44)
+        cell.shapes(nsdm).insert(cell.shapes(psdm))
+        cell.shapes(psdm).clear()
+
+    failures, _ = check_gds(rewrite(draw("nfet_g5v0d10v5", "1:2"), tmp_path / "ntap.gds", edit))
+    assert any("not a p+ tap" in failure.message for failure in failures), messages(failures)
+
+
+def test_ring_on_the_wrong_rail_fails(tmp_path, draw):
+    def edit(layout, cell):
+        label = layout.find_layer(68, 5)
+        texts = [shape for shape in cell.shapes(label).each() if shape.text.string == "VSS"]
+        assert len(texts) == 1
+        texts[0].text = db.Text("VDD", texts[0].text.trans)
+
+    failures, _ = check_gds(rewrite(draw("nfet_g5v0d10v5", "1:2"), tmp_path / "rail.gds", edit))
+    assert any("tied to VDD, not VSS" in failure.message for failure in failures), messages(failures)
+
+
+def test_missing_gds_fails(tmp_path, capsys):
+    with pytest.raises(SikraError, match="no GDS file"):
+        check_gds(tmp_path / "none.gds")
+    assert main(["check", str(tmp_path / "none.gds")]) == 2
+
+
+def test_truncated_gds_fails(tmp_path, draw):
+    whole = draw("nfet_g5v0d10v5", "1:2").read_bytes()
+    cut = tmp_path / "cut.gds"
+    cut.write_bytes(whole[: len(whole) // 2])
+    with pytest.raises(SikraError):
+        check_gds(cut)
+    assert main(["check", str(cut)]) == 2
+
+
+def test_gds_without_devices_fails(tmp_path):
+    layout = db.Layout()
+    cell = layout.create_cell("empty_top")
+    cell.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 1000, 1000))
+    path = tmp_path / "empty.gds"
+    layout.write(str(path))
+    with pytest.raises(SikraError, match="no device tile"):
+        check_gds(path)
+
+
+def test_check_exit_status(tmp_path, draw, capsys):
+    assert main(["check", str(draw("nfet_g5v0d10v5", "1:2"))]) == 0
+
+    def edit(layout, cell):
+        layout.clear_layer(layout.find_layer(65, 44))
+
+    bare = rewrite(draw("nfet_g5v0d10v5", "1:2"), tmp_path / "bare.gds", edit)
+    assert main(["check", str(bare)]) == 1
+    assert "scct_n_1to2: guard_ring: no guard ring" in capsys.readouterr().out
+
+
+def test_centroid_limit_edges():
+    assert centroid_failures("tile", {"OUT3": CENTROID_LIMIT}) == []
+    failures = centroid_failures("tile", {"OUT3": CENTROID_LIMIT + 0.001})
+    assert [failure.rule for failure in failures] == ["centroid"]
+
+
+def test_unequal_centroid_errors_in_both_orders():
+    assert worst({"OUT2": 0.2, "OUT3": 0.7}) == ("OUT3", 0.7)
+    assert worst({"OUT3": 0.7, "OUT2": 0.2}) == ("OUT3", 0.7)
+    both = centroid_failures("tile", {"OUT2": 0.6, "OUT3": 0.9})
+    again = centroid_failures("tile", {"OUT3": 0.9, "OUT2": 0.6})
+    assert [str(failure) for failure in both] == [str(failure) for failure in again]
