@@ -55,3 +55,27 @@ def test_plain_instance_passes():
 def test_multiplier_on_continuation_line():
     with pytest.raises(SikraError):
         check_no_multiplier("X1 a b c sub\n+ m=2")
+
+
+@pytest.mark.parametrize("dev", sorted(MODELS))
+@pytest.mark.parametrize("bits, name", [(3, "dac3"), (4, "dac"), (5, "dac5")])
+def test_dac_netlist(dev, bits, name):
+    ratio = ":".join(str(2 ** index) for index in range(bits))
+    tile = Tile.from_args("scct", dev, ratio)
+    assert tile.name == f"scct_{dev[0]}{name}"
+    rail = RAILS[dev]
+    ports, units = subckts(tile.netlist())[tile.name]
+    gates = [f"G{index}" for index in range(bits)]
+    drains = [f"OUT{index}" for index in range(bits)]
+    assert ports == ["REF"] + gates + drains + [rail]
+    assert len(units) == 2 ** bits
+    assert Counter((words[1], words[2]) for words in units) == {
+        ("REF", "REF"): 1, **{(f"OUT{index}", f"G{index}"): 2 ** index for index in range(bits)}}
+
+
+@pytest.mark.parametrize("ratio", ["1:2", "1:2:3", "1:4:8", "1:2:4:4"])
+def test_other_ratios_share_the_gate(ratio):
+    tile = Tile.from_args("scct", "nfet_g5v0d10v5", ratio)
+    ports, units = subckts(tile.netlist())[tile.name]
+    assert not any(port.startswith("G") for port in ports)
+    assert {words[2] for words in units} == {"REF"}
