@@ -30,3 +30,9 @@ test: venv
 
 clean:
 	rm -rf build
+
+.PHONY: sizing
+
+# outside CI: about 30 s of ngspice, at most 3 runs at once
+sizing: venv
+	$(PY) -m sikra.sizing

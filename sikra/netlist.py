@@ -11,17 +11,25 @@ def fmt(value):
     return f"{value:g}"
 
 
+def fingers(prefix, drain, gate, source, body, model, part):
+    """One instance per finger, as Magic extracts a folded device; the finger width picks the model bin."""
+    lines = []
+    for index in range(part.nf):
+        name = prefix if part.nf == 1 else f"{prefix}{index}"
+        lines.append(f"{name} {drain} {gate} {source} {body} {model} w={fmt(part.finger)} l={fmt(part.l)}")
+    return lines
+
+
 def unit_subckt(unit):
     """The SCCT unit: the upper device on the drain side, the lower one on the rail, one gate.
 
     Both bodies go to B, the rail, so the upper device's threshold rises with the inner node.
     """
     model = device(unit.dev)["model"]
-    upper, lower = unit.upper, unit.lower
     return "\n".join([
         f".subckt {unit.name} D G S B",
-        f"XU D G X B {model} w={fmt(upper.w)} l={fmt(upper.l)} nf={upper.nf}",
-        f"XL X G S B {model} w={fmt(lower.w)} l={fmt(lower.l)} nf={lower.nf}",
+        *fingers("XU", "D", "G", "X", "B", model, unit.upper),
+        *fingers("XL", "X", "G", "S", "B", model, unit.lower),
         f".ends {unit.name}",
     ])
 

@@ -36,8 +36,13 @@ def test_tile_netlist(n, dev):
 
     unit_ports, devices = circuits[tile.unit.name]
     assert unit_ports == ["D", "G", "S", "B"]
-    assert [words[5] for words in devices] == [MODELS[dev]] * 2
+    unit = tile.unit
+    assert [words[5] for words in devices] == [MODELS[dev]] * (unit.upper.nf + unit.lower.nf)
     assert all(words[0].startswith("X") for words in devices)
+    # one instance per finger, as the extraction has it
+    widths = sorted(words[6] for words in devices)
+    assert widths == sorted([f"w={unit.upper.finger:g}"] * unit.upper.nf + [f"w={unit.lower.finger:g}"])
+    assert not any(word.startswith("nf=") for words in devices for word in words)
 
     assert not any(re.search(r"(^|\s)m\s*=", line, re.I) for line in text.splitlines())
 

@@ -30,10 +30,11 @@ class Unit:
     lower: Device
 
 
-# starting sizes of the plan, total width over fingers; the upper device is 16 times the lower in W/L
+# sizes from the sizing study, total width over fingers; the upper device's W/L is 16 (NMOS) and
+# 24 (PMOS) times the lower device's
 UNITS = {
     "nfet_g5v0d10v5": Unit("scct_n_unit", "nfet_g5v0d10v5", Device(8, 1, 2), Device(1, 2, 1)),
-    "pfet_g5v0d10v5": Unit("scct_p_unit", "pfet_g5v0d10v5", Device(32, 1, 4), Device(4, 2, 1)),
+    "pfet_g5v0d10v5": Unit("scct_p_unit", "pfet_g5v0d10v5", Device(32, 1, 4), Device(4, 3, 1)),
 }
 
 STYLES = ("scct",)
