@@ -5,9 +5,10 @@ The first table lists the findings of the first review of the architecture of si
 and the status of each against the code in the tree. The second table lists the cases of a second review
 (R2-1 to R2-5) as rules that each part must follow when it is built.
 
-Parts are numbered as in the architecture of sikra-tile, section Order of work. The SCCT mirror tiles 1:1
-to 1:8 of both devices, the guard ring, the netlister and the ratio benches are built. The DAC tiles, the
-compiler's rule check, the sizing study and the parts of the channel and the sample-and-hold are not.
+Parts are numbered as in the architecture of sikra-tile, section Order of work. Parts 1 and 2 are built:
+the SCCT mirror tiles 1:1 to 1:8 and the 4-bit DAC tiles of both devices, the guard ring, the netlister,
+the ratio, rival and sweep benches, the compiler's rule check with its guard-ring fault, and the sizing
+study. The parts of the channel and the sample-and-hold are not.
 
 First review
 ------------
@@ -36,8 +37,10 @@ hand calculations.
        applies only to tiles built with dummies, and `--dummies 1` is the default.
      - A test of the rule check that passes on each clean tile and fails on a tile with its LSB moved by
        one pitch. The guard-ring [[fault]] entry of `signoff run`.
-     - Not covered yet. The rule check and its fault wait for part 2. The placement module already judges
-       groups of two or more units by their centroid and single units by their midpoint.
+     - Covered. tests/test_rulecheck.py passes the rule check on all 18 clean tiles and fails it on a DAC
+       tile with its LSB moved by one pitch, and the guard-ring [[fault]] entry passes in
+       `signoff run signoff/tiles.toml`. In the two-row DAC tiles the bias unit and the LSB sit diagonally
+       across the centre, where their midpoint is the centre.
    * - DR-2
      - The area budget was smaller than the devices. A full ring of dummy units gives 36 slots, and the
        PMOS gates alone take 36 x 40 um2 = 1440 um2 against a tile budget of 1300 um2. At drawn pitches
@@ -48,8 +51,10 @@ hand calculations.
        taken again from the drawn tiles.
      - The tile sign-off prints scct_ndac.area_um2 and scct_pdac.area_um2, the sizing study sets them
        against the budget, and the area rows of stimchan hold the channel.
-     - Partly. The mirror tiles end each row in one dummy, and the tile sign-off prints each mirror tile's
-       area. The DAC tiles and the sizing study wait for part 2, and the area rows wait for part 4.
+     - Partly. Every tile ends each row in one dummy, and the tile sign-off prints each tile's area. At the
+       chosen sizes scct_ndac is 1055.5 um2 against its 600 um2 estimate and scct_pdac 2510.7 um2 against
+       1700 um2. The sizing study puts the channel at about 5570 um2 with these tiles, under the 6400 um2
+       limit and above the 4000 um2 stretch row. The area rows wait for part 4.
    * - DR-3
      - The CI estimate assumed 8 cores. On the two cores of the time limit the same steps take 59 to 92
        minutes. The 15.5 ms discharge tail was most of each pulse transient.
@@ -68,8 +73,8 @@ hand calculations.
      - The inner node of a dummy is tied to the rail as well, so both devices are shorted and LVS drops
        them.
      - The LVS items of `signoff run signoff/tiles.toml` on each tile built with dummies.
-     - Covered for the sixteen mirror tiles, which are built with one dummy at each row end, by the LVS
-       items of `signoff run signoff/tiles.toml`. scct_ndac and scct_pdac wait for part 2.
+     - Covered for all 18 tiles, which are built with one dummy at each row end, by the LVS items of
+       `signoff run signoff/tiles.toml`.
    * - DR-5
      - If the first figure of `--ratio 1:2:4:8` is read as the reference, the tile holds a reference and
        branches of 2, 4 and 8 units and no LSB branch. Code 1 then gives 0 A (DNL(1) = -1 LSB), and full
@@ -87,8 +92,8 @@ hand calculations.
      - The patch halves both devices of all eight 8LSB units. The branch is then 4 LSB, so full scale is
        11/15 = 0.733 and DNL(8) is -5.1 LSB. The patch's first lines state these figures.
      - The two [[fault]] entries, which must fail spec:dnl_cathodic and spec:full_scale_cathodic.
-     - Not covered yet. The NDAC tile waits for part 2 and the two fault entries for part 4. The fault
-       stands among the notes of signoff/pending.
+     - Not covered yet. The NDAC tile is built, and the two fault entries wait for the dac bench of part 4.
+       The fault stands among the notes of signoff/pending.
    * - DR-7
      - With VDD up and VLOW absent, the cross-coupled shifters keep the state they powered up in. CATH and
        CODE = 15 latched high sink 55 uA until OUT reaches ground, which leaves 100 nF x 2.5 V = 250 nC on
@@ -113,8 +118,9 @@ hand calculations.
        before it is adopted.
      - The Monte Carlo rows of `signoff run`, `make mc`, and the dac bench at ss and ff for any change to
        the bias unit.
-     - Partly. The mirror tiles use one unit cell for the bias unit and the output units. The Monte Carlo
-       rows and `make mc` wait for part 5, and the dac bench waits for part 4.
+     - Partly. Every tile uses one unit cell for the bias unit and the output units, and the sizing study
+       changed both together. The Monte Carlo rows and `make mc` wait for part 5, and the dac bench waits
+       for part 4.
    * - DR-9
      - The 1.5 MOhm output-resistance rows (table 3.1 of "Design of a current controller for a
        neurostimulator in an epiretinal prosthesis") are looser than the compliance row. Holding 2% over
@@ -124,15 +130,19 @@ hand calculations.
      - minor
      - The locked rows stay as they are. The plan states 1.82 MOhm as the sizing target.
      - The compliance rows, and a unit test of the hand calculation 2.0 V / (0.02 x 55.095 uA).
-     - Not covered yet. No test holds the hand calculation, and the compliance rows wait for part 4.
+     - Partly. tests/test_sizing.py holds the hand calculation. The sizing study aimed at 1.82 MOhm, and the
+       rival bench gives at least 8.82 MOhm (NMOS) and 5.30 MOhm (PMOS) at the three corners. The
+       compliance rows wait for part 4.
    * - DR-10
      - The sizing sweeps used unfolded devices. Folding the PMOS upper device into 8 um fingers moves it
        into another model bin, so the 0.2% compliance margin at ff 0 C may not carry over.
      - minor
      - The sizing study repeats the sweep with the folding that the layout uses.
      - The compliance rows on the extracted stimchan.
-     - Not covered yet. The mirror tiles fold the PMOS upper device into four 8 um fingers. The repeated
-       sweep waits for part 2 and the compliance rows for part 4.
+     - Partly. The sizing study swept every candidate with the folding of the drawn tiles, one nf=1
+       instance per finger. At the chosen sizes the worst is 1.04% (NMOS, ss) and 1.29% (PMOS, ff), and
+       the sweep bench on the extracted tiles gives 1.035% and 1.320% (ss). The compliance rows wait for
+       part 4.
    * - DR-11
      - A CODE change at a phase edge was estimated to need 640 us to recharge the PDAC branch gates from
        the reference.

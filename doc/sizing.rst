@@ -608,6 +608,26 @@ netlists, with the same 50 mV steps about VDD/2. It was run on the tiles built a
 Both agree well within the expected 10%. The decks of this study carry no diffusion areas or perimeters
 and the extracted netlists do. The 1.9% PMOS difference has not been traced further.
 
+The compliance figure was checked the same way at the chosen sizes. The sweep bench of the tile set puts
+the extracted DAC tiles behind the same polarity switches and sweeps OUT in the same 50 mV steps. It was
+run with `signoff sim signoff/tiles.toml sweep --corner tt,ss,ff` on the tiles rebuilt at the chosen sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - compliance, %
+     - this study, tt / ss / ff
+     - sweep bench, extracted tiles, tt / ss / ff
+   * - NMOS, n_start
+     - 0.862 / 1.034 / 0.811
+     - 0.862 / 1.035 / 0.806
+   * - PMOS, p_m24_l3
+     - 1.25 / 1.25 / 1.29
+     - 1.260 / 1.320 / 1.250
+
+The NMOS figures agree within 0.005 points. The PMOS figures differ by up to 0.07 points, with ss and ff
+in the other order, and every one holds the 2% limit with more than 0.65 points to spare.
+
 Runs
 ----
 
@@ -624,9 +644,9 @@ Not run
 
 * The crossings (ss at 0 C, ff at 85 C, fs and sf) were not run, nor was any corner with mismatch or Monte
   Carlo, so the matching cost of a smaller lower device is argued from its gate area and not simulated.
-* The candidate tiles were drawn but not checked by drc, lvs or pex, and no candidate other than the
-  starting sizes was simulated on an extracted netlist.
+* The candidate tiles were drawn but not checked by drc, lvs or pex. Only the starting sizes and the
+  chosen sizes were simulated on extracted netlists, the chosen ones in the tile sign-off.
 * The polarity switches are not drawn yet and were simulated as single devices of one finger. Their drawn
   folding may move them into another bin.
-* The channel's own dac, compliance and pulse benches were not run with any of these sizes. The tile set
-  and its sign-off still use the starting sizes until the unit sizes of the compiler are changed.
+* The channel's own dac, compliance and pulse benches were not run with any of these sizes, because the
+  channel is not built yet.

@@ -12,8 +12,9 @@ reference current is the LSB.
 Unit sizes
 ----------
 
-The units are drawn at the starting sizes of the architecture of sikra-tile. The sizing study of the DAC
-tiles replaces them.
+The unit sizes come from the sizing study of the DAC units, which swept the 4-bit DAC behind its polarity
+switch at each corner. The NMOS unit keeps the starting sizes of the architecture of sikra-tile, and the
+PMOS unit has a longer lower device.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +22,44 @@ tiles replaces them.
    * - unit
      - upper device W / L, fingers
      - lower device W / L, fingers
+     - upper over lower, W / L
    * - scct_n_unit
      - 8 / 1 um, 2 fingers of 4 um
      - 1 / 2 um, 1 finger
+     - 16
    * - scct_p_unit
      - 32 / 1 um, 4 fingers of 8 um
-     - 4 / 2 um, 1 finger
+     - 4 / 3 um, 1 finger
+     - 24
+
+The netlister writes each finger as its own instance of the kit's device, as Magic extracts it, because
+the model bin follows the finger width.
+
+Tiles
+-----
+
+A ratio lists the output branches in units, and every tile adds the bias unit. The mirror tiles 1:1 to
+1:8 share one gate line, REF. A binary ratio of three or more branches (1:2:4, 1:2:4:8 and so on) is a DAC,
+and each of its branches has its own gate port, so that the channel can switch a branch by connecting its
+gate to the bias line or to the rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - cell
+     - units
+   * - `sikra prim mirror --style scct --dev nfet_g5v0d10v5 --ratio 1:N`
+     - scct_n_1toN (N = 1 to 8)
+     - N + 2
+   * - `sikra prim mirror --style scct --dev nfet_g5v0d10v5 --ratio 1:2:4:8 --dummies 1`
+     - scct_ndac
+     - 16
+   * - the same with `--dev pfet_g5v0d10v5`
+     - scct_p_1toN, scct_pdac
+     - as above
+
+DACs of 3, 5 or 6 bits are named scct_ndac3, scct_ndac5 and so on.
 
 Ports
 -----
@@ -38,20 +71,19 @@ Ports
      - NMOS tile
      - PMOS tile
    * - REF
-     - reference current in, the bias unit's drain and every gate
-     - reference current out, the bias unit's drain and every gate
-   * - OUT0
-     - drain of the first branch of the ratio
+     - reference current in, the bias unit's drain and gate (every gate in a mirror tile)
+     - reference current out, the same
+   * - G0 ... Gk
+     - DAC only, the gate of branch k
      - the same
-   * - OUT1
-     - drain of the second branch
+   * - OUT0 ... OUTk
+     - drain of branch k, in the order of the ratio
      - the same
    * - VSS or VDD
      - VSS, the sources, bodies and the p+ guard ring
      - VDD, the sources, the n-well and the n+ guard ring
 
-The netlist's port order is REF, OUT0, OUT1, then the rail. A tile of a ratio with more branches has one
-OUT port for each, in the order of the ratio.
+The netlist's port order is REF, the gates of a DAC, the drains, then the rail.
 
 Layout
 ------
@@ -59,28 +91,63 @@ Layout
 Each unit is the lower device with the upper device beside it, their diffusions aligned at the bottom.
 Units abut in rows. A row has a met1 rail along its bottom, a met2 drain track for each drain net across
 the upper devices, a met2 track under the drain tracks that joins the upper device's source fingers to the
-lower device's drain, and a shared gate channel of met2 tracks above the gate contacts. A tile of two rows
-has its second row turned over about the middle of the gate channel, so that both rows use one channel.
-Vertical met1 connectors at the left end join each net's tracks and carry the port labels. A p+ tap ring on
-VSS (NMOS) or an n+ tap ring on VDD in one n-well (PMOS) encloses the tile, and the rails join it.
+lower device's drain, and a shared gate channel of met2 tracks above the gate contacts, one track for each
+gate net. A tile of two rows has its second row turned over about the middle of the gate channel, so that
+both rows use one channel. Vertical met1 connectors at the left end join each net's tracks and carry the
+port labels. A p+ tap ring on VSS (NMOS) or an n+ tap ring on VDD in one n-well (PMOS) encloses the tile,
+and the rails join it.
 
-The units are placed common-centroid. The single-unit groups (the bias unit and a one-unit branch) sit
-side by side about the centre, and every larger group takes slot pairs that are symmetric about it. A tile
-of 8 or more units with no odd group above one unit has two rows, turned by a half turn about the centre.
-Every row ends in a dummy unit at each end (`--dummies 1`). A dummy has its gate, drain, source and inner
-node on the rail, so both of its devices are shorted and LVS drops them.
+The units are placed common-centroid. Every group of two or more units takes slot pairs that are symmetric
+about the centre. The single-unit groups (the bias unit and a one-unit branch) take the pair nearest the
+centre. In one row they sit side by side, and in two rows (every DAC) they sit diagonally across the
+centre, because the midpoint of two units side by side in one row would lie half a row pitch off it.
+A tile of 8 or more units with no odd group above one unit has two rows, turned by a half turn about the
+centre. Every row ends in a dummy unit at each end (`--dummies 1`). A dummy has its gate, drain, source and
+inner node on the rail, so both of its devices are shorted and LVS drops them.
 
-Figures
--------
+Rule check
+----------
 
-The figures below come from `signoff run signoff/tiles.toml` (signoff 1.6c) on the tiles built from the
-change that adds this page. The ratio rows are measured on the extracted netlists with the output at
-VDD/2 and IREF = 3.673 uA.
+`sikra check FILE.gds ...` (and `make rulecheck` over every built tile) reads finished GDS files and checks
+the rules that the kit's decks do not check. Every cell that places generated devices is a device tile.
 
 .. list-table::
    :header-rows: 1
 
-   * - row
+   * - rule
+     - requirement
+   * - guard_ring
+     - One closed tap ring encloses every device's diffusion. It is a p+ tap outside any n-well for NMOS
+       devices or an n+ tap inside the n-well for PMOS devices, and its net is labelled VSS or VDD.
+   * - dummy_ends
+     - In a tile that holds dummy units, every row begins and ends in a dummy.
+   * - centroid
+     - Every group of two or more units has its centroid within 0.5 um of the tile's centroid, and the
+       single-unit groups taken together have their mean within 0.5 um of it.
+
+The check finds the units from the drawn layout alone. A unit stands at the place of its upper device,
+because every unit of a tile is drawn alike. Its group is the met1 net of its drains, traced through li,
+met1, vias and met2 to the port labels, and a unit whose drain is on its own inner node is a dummy. The
+tile's centroid is the centre of the box around all units, dummies included. Each failure is printed with the cell and
+the rule, and the command exits with 1 on a failure and 2 on a file that cannot be read.
+
+The guard-ring fault of the tile set (tests/faults/guard_ring_removed.patch) removes the ring from every
+tile, and its [[fault]] entry expects `make rulecheck` to fail and print "no guard ring".
+
+Figures
+-------
+
+The figures below come from `signoff run signoff/tiles.toml` (signoff 1.6c) on the tiles built at the
+sizes above. Every bench runs on the extracted netlists with IREF = 3.673 uA. The ratio rows take the
+output at VDD/2. The rival bench gives each DAC's output resistance at code 15 from two points 50 mV
+either side of VDD/2. The sweep bench puts each DAC at code 15 behind a polarity switch of the starting
+sizes (NMOS 8 / 0.5 um, PMOS 20 / 0.5 um), sweeps OUT from 0.5 V to 4.5 V, and prints the worst of
+abs(I(V) / I(2.5 V) - 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
      - tt
      - ss
      - ff
@@ -91,10 +158,33 @@ VDD/2 and IREF = 3.673 uA.
      - 0.321 %
      - -2 % to 2 %
    * - ratio_p.error_pct
-     - 0.649 %
-     - 0.649 %
-     - 0.664 %
+     - 0.443 %
+     - 0.434 %
+     - 0.461 %
      - -2 % to 2 %
+   * - rival.scct_n_mohm
+     - 9.59
+     - 10.44
+     - 8.82
+     - at least 1.5 (stretch)
+   * - rival.scct_p_mohm
+     - 5.50
+     - 5.68
+     - 5.30
+     - at least 1.5 (stretch)
+   * - sweep.n_compliance_pct
+     - 0.862 %
+     - 1.035 %
+     - 0.806 %
+     - none in the tile set
+   * - sweep.p_compliance_pct
+     - 1.260 %
+     - 1.320 %
+     - 1.250 %
+     - none in the tile set
+
+The sweep figures carry no row of the tile set, because the channel's compliance rows are measured on the
+whole channel. They repeat the sizing study on the drawn tiles.
 
 .. list-table::
    :header-rows: 1
@@ -104,27 +194,33 @@ VDD/2 and IREF = 3.673 uA.
      - PMOS cell, area
    * - 1:1
      - scct_n_1to1, 275.15 um2
-     - scct_p_1to1, 598.25 um2
+     - scct_p_1to1, 659.92 um2
    * - 1:2
      - scct_n_1to2, 323.61 um2
-     - scct_p_1to2, 706.43 um2
+     - scct_p_1to2, 780.44 um2
    * - 1:3
      - scct_n_1to3, 372.08 um2
-     - scct_p_1to3, 814.6 um2
+     - scct_p_1to3, 900.95 um2
    * - 1:4
      - scct_n_1to4, 420.55 um2
-     - scct_p_1to4, 922.78 um2
+     - scct_p_1to4, 1021.5 um2
    * - 1:5
      - scct_n_1to5, 469.02 um2
-     - scct_p_1to5, 1031 um2
+     - scct_p_1to5, 1142 um2
    * - 1:6
      - scct_n_1to6, 542.25 um2
-     - scct_p_1to6, 1241 um2
+     - scct_p_1to6, 1371.1 um2
    * - 1:7
      - scct_n_1to7, 565.95 um2
-     - scct_p_1to7, 1247.3 um2
+     - scct_p_1to7, 1383 um2
    * - 1:8
      - scct_n_1to8, 623.46 um2
-     - scct_p_1to8, 1431.1 um2
+     - scct_p_1to8, 1582.8 um2
+   * - 1:2:4:8
+     - scct_ndac, 1055.5 um2 (budget 600 um2)
+     - scct_pdac, 2510.7 um2 (budget 1700 um2)
+
+Both DAC tiles are above the budgets of the architecture of sikra-tile, which are estimates and not
+limits. The sizing study gives the reasons and the channel total that follows.
 
 Mismatch is not simulated by these rows, which set no sample count.

@@ -6,8 +6,9 @@ devices come from Magic's sky130 device generators, klayout.db places and routes
 draws a closed guard ring, and the netlister writes the tile's SPICE subcircuit from the same description,
 never from the layout.
 
-The first tiles are the self-cascode (SCCT) current mirrors 1:1 to 1:8 of both devices. They are the unit
-cells of the current DACs of `stimchan`, a 4-bit biphasic current-stimulator channel for a retinal implant.
+The tile set holds the self-cascode (SCCT) current mirrors 1:1 to 1:8 and the 4-bit SCCT DACs `scct_ndac`
+and `scct_pdac` of both devices. The DACs are the current sources of `stimchan`, a 4-bit biphasic
+current-stimulator channel for a retinal implant.
 
 ## Set-up and use
 
@@ -26,7 +27,9 @@ Two commands do all the set-up on a fresh machine and run the work. Both make th
 `.venv` with the package and its test extras first.
 
     make signoff    # build every tile from source and sign the tile set off
+    make rulecheck  # build every tile and run the compiler's own layout rules on it
     make test       # run the tests
+    make sizing     # the sizing study of the DAC units (ngspice, about 30 s; not part of CI)
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item stands in `signoff/pending`, which lists what is not built or not met yet.
@@ -37,19 +40,21 @@ A single tile is compiled with
 
 which writes `build/gds/scct_n_1to8.gds` and `build/netlist/scct_n_1to8.spice`. The ratio lists the output
 branches in units, and every tile also holds one diode-connected bias unit, so `--ratio 1:8` has ten units.
-`sikra prim ring --around FILE.gds --kind pwell` (or `nwell`) draws a guard ring around the top cell of any
-GDS file.
+`--ratio 1:2:4:8` builds the DAC, whose branches each have their own gate port. `sikra prim ring --around
+FILE.gds --kind pwell` (or `nwell`) draws a guard ring around the top cell of any GDS file, and
+`sikra check FILE.gds ...` checks the guard ring, the dummy row ends and the common centroid of the device
+tiles in finished GDS files. doc/tiles.rst describes the tiles and doc/sizing.rst the choice of unit sizes.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| sikra/ | the library: kit access, Magic driver, placement, routing, ring, netlister, tiles, command line |
+| sikra/ | the library: kit access, Magic driver, placement, routing, ring, netlister, tiles, rule check, sizing study, command line |
 | benches/ | ngspice decks, one for each bench |
 | signoff/ | sign-off configurations, the copies of the locked limits, and the pending list |
 | doc/ | reference manual and the design review table |
 | tests/ | pytest; cases/ for inputs written here, fixtures/ for files from elsewhere, faults/ for patches |
-| .ci/run | the CI script: install, build, test, sign off, print the pending list |
+| .ci/run | the CI script: install, build, rule check, test, sign off, print the pending list |
 
 GDS, waveforms and extraction output are never committed. Everything under `build/` is made again by
 `make signoff`.
