@@ -68,12 +68,26 @@ def cmd_check(args):
 
 
 def cmd_build(args):
-    from .prims.mirror import mirror_set
-    if args.what != "tiles":
-        raise SikraError(f"unknown build target '{args.what}': this version builds tiles")
-    for tile in mirror_set():
-        gds, _ = tile.build(args.out, args.cache)
-        print(gds)
+    if args.what == "tiles":
+        from .prims.mirror import mirror_set
+        for tile in mirror_set():
+            gds, _ = tile.build(args.out, args.cache)
+            print(gds)
+        return
+    if args.what == "cells":
+        from .prims.cells import cell_set
+        for cell in cell_set():
+            if args.netlist_only:
+                path = Path(args.out) / "netlist" / f"{cell.name}.spice"
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(cell.netlist())
+                print(path)
+                continue
+            from .layout import build_cell
+            gds, _ = build_cell(cell, args.out, args.cache)
+            print(gds)
+        return
+    raise SikraError(f"unknown build target '{args.what}': use tiles or cells")
 
 
 class Parser(argparse.ArgumentParser):
@@ -131,9 +145,10 @@ def parser():
     check.set_defaults(run=cmd_check)
 
     build = commands.add_parser("build", help="build a set of cells from source")
-    build.add_argument("what", help="tiles")
+    build.add_argument("what", help="tiles or cells")
     build.add_argument("--out", default=DEFAULT_OUT)
     build.add_argument("--cache", default=DEFAULT_CACHE)
+    build.add_argument("--netlist-only", action="store_true", help="cells: write the netlists, draw nothing")
     build.set_defaults(run=cmd_build)
     return top
 

@@ -1,0 +1,110 @@
+"""Small mixed cells (switches, level shifters, logic): one description, drawn and netlisted apart."""
+
+import re
+from dataclasses import dataclass
+
+from . import SikraError
+from .kit import device
+from .netlist import check_no_multiplier, fmt
+
+MIN_W = 0.42
+MIN_L = 0.5
+MAX_FINGER = 8.0
+NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
+
+
+@dataclass(frozen=True)
+class Fet:
+    """One 5 V transistor: terminals by net, total width over nf fingers."""
+    name: str
+    dev: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float
+    l: float
+    nf: int = 1
+
+    @property
+    def finger(self):
+        return self.w / self.nf
+
+    @property
+    def polarity(self):
+        return device(self.dev)["polarity"]
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    fets: tuple
+    about: str = ""
+
+    def check(self):
+        """Raises on anything the netlister or the layout builder cannot take."""
+        if not NET.match(self.name):
+            raise SikraError(f"cell name '{self.name}' is not a plain identifier")
+        if not self.fets:
+            raise SikraError(f"cell {self.name} has no transistors")
+        if len(set(self.ports)) != len(self.ports):
+            raise SikraError(f"cell {self.name} names a port twice")
+        names = [fet.name for fet in self.fets]
+        if len(set(names)) != len(names):
+            raise SikraError(f"cell {self.name} names a transistor twice")
+        used = set()
+        for fet in self.fets:
+            device(fet.dev)
+            where = f"{self.name}.{fet.name}"
+            if not NET.match(fet.name):
+                raise SikraError(f"{where}: instance name is not a plain identifier")
+            for net in (fet.d, fet.g, fet.s, fet.b):
+                if not NET.match(net):
+                    raise SikraError(f"{where}: net '{net}' is not a plain identifier")
+                used.add(net)
+            if not isinstance(fet.nf, int) or fet.nf < 1:
+                raise SikraError(f"{where}: nf must be a whole number of fingers, not {fet.nf}")
+            if fet.finger < MIN_W - 1e-9 or fet.finger > MAX_FINGER + 1e-9:
+                raise SikraError(f"{where}: a finger of {fet.finger:g} um is outside {MIN_W} to {MAX_FINGER} um")
+            if fet.l < MIN_L - 1e-9:
+                raise SikraError(f"{where}: L = {fet.l:g} um is below the 5 V device's {MIN_L} um")
+            if fet.polarity == "n" and fet.b != "VSS":
+                raise SikraError(f"{where}: an NMOS body must be VSS, the substrate, not {fet.b}")
+            if fet.polarity == "p" and fet.b not in ("VDD", "VLOW"):
+                raise SikraError(f"{where}: a PMOS body must be an n-well on VDD or VLOW, not {fet.b}")
+        missing = [port for port in self.ports if port not in used]
+        if missing:
+            raise SikraError(f"cell {self.name}: ports {', '.join(missing)} reach no transistor")
+        inner = sorted(used - set(self.ports))
+        rails = [net for net in inner if net in ("VDD", "VSS", "VLOW")]
+        if rails:
+            raise SikraError(f"cell {self.name}: supply {', '.join(rails)} is used but is not a port")
+        return self
+
+    def netlist(self):
+        return cell_netlist(self)
+
+
+def fet_lines(fet):
+    """One instance per finger, as Magic extracts a folded device."""
+    model = device(fet.dev)["model"]
+    lines = []
+    for index in range(fet.nf):
+        name = f"X{fet.name}" if fet.nf == 1 else f"X{fet.name}_{index}"
+        lines.append(f"{name} {fet.d} {fet.g} {fet.s} {fet.b} {model} w={fmt(fet.finger)} l={fmt(fet.l)}")
+    return lines
+
+
+def cell_netlist(cell):
+    cell.check()
+    lines = [f"* {cell.name}, written by sikra.cell from the cell description"]
+    if cell.about:
+        lines.append(f"* {cell.about}")
+    lines.append(f".subckt {cell.name} {' '.join(cell.ports)}")
+    for fet in cell.fets:
+        lines.extend(fet_lines(fet))
+    lines += [f".ends {cell.name}", ""]
+    text = "\n".join(lines)
+    check_no_multiplier(text)
+    return text
