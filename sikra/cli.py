@@ -55,9 +55,13 @@ def cmd_check(args):
         for failure in failures:
             print(failure)
         failed += len(failures)
-        for cell, (group, error) in sorted(worst.items()):
+        for cell, found in sorted(worst.items()):
             verdict = "fails" if any(failure.cell == cell for failure in failures) else "passes"
-            print(f"{cell}: {verdict}; worst centroid {error:.3f} um ({group})")
+            if found is None:
+                print(f"{cell}: {verdict}")
+            else:
+                group, error = found
+                print(f"{cell}: {verdict}; worst centroid {error:.3f} um ({group})")
     if unreadable:
         raise SikraError(f"{unreadable} of {len(args.gds)} GDS files could not be checked")
     if failed:

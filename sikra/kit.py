@@ -27,6 +27,9 @@ LAYERS = {
     "via1": (68, 44),
     "met2": (69, 20),
     "met2_label": (69, 5),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "hvi": (75, 20),
@@ -44,6 +47,11 @@ RULES = {
     "m1.2": (0.14, KLAYOUT_DECK, "met1 spacing"),
     "m2.2": (0.14, KLAYOUT_DECK, "met2 spacing"),
     "m2.5": (0.085, KLAYOUT_DECK, "met2 enclosure of via1 on one of two adjacent edges"),
+    "via2.1a_a": (0.2, KLAYOUT_DECK, "via2 width, and via2.1a_b its greatest length"),
+    "via2.5": (0.085, KLAYOUT_DECK, "met2 enclosure of via2 on two adjacent edges"),
+    "m3.1": (0.3, KLAYOUT_DECK, "met3 width"),
+    "m3.2": (0.3, KLAYOUT_DECK, "met3 spacing"),
+    "m3.4": (0.065, KLAYOUT_DECK, "met3 enclosure of via2"),
     "licon.3": (0.17, KLAYOUT_DECK, "licon width"),
     "licon.2": (0.17, KLAYOUT_DECK, "licon spacing"),
     "ct.1_a": (0.17, KLAYOUT_DECK, "mcon width"),
@@ -52,6 +60,8 @@ RULES = {
     "difftap.1_c": (0.15, KLAYOUT_DECK, "tap width"),
     "diff/tap.19": (0.33, MAGIC_TECH, "n-well overlap of a 5 V n+ tap"),
     "basePSDM": (0.125, MAGIC_TECH, "cifoutput bloat of psdm and nsdm around tap"),
+    "diff/tap.20": (0.76, MAGIC_TECH, "5 V diffusion in an n-well to p+ tap spacing"),
+    "nwell.8": (2.0, MAGIC_TECH, "spacing of 5 V n-wells"),
 }
 
 

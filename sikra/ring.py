@@ -76,7 +76,7 @@ def _cuts(inner, width):
 def draw_ring(layout, cell, inner, kind, label=True):
     """Draws the ring with its inner tap edge on the inner box and returns the ring's outer box (met1)."""
     spec = kind_of(kind)
-    if inner.width() < 2 or inner.height() < 2:
+    if inner.width() < 1 or inner.height() < 1:
         raise SikraError(f"ring inner box {inner} is too small to enclose a tile")
     for name in ("tap", "li", "met1"):
         for box in _frame(inner, TAP_WIDTH):

@@ -11,7 +11,8 @@ from .placement import centroid_errors, worst
 
 CENTROID_LIMIT = 0.5
 ROW_TOLERANCE = 0.5
-RAIL = {"n": "VSS", "p": "VDD"}
+RAILS = {"n": ("VSS",), "p": ("VDD", "VLOW")}
+MIRROR_PREFIXES = ("scct_", "hsccm_")
 RING_KIND = {"n": "p+ tap outside the n-well", "p": "n+ tap inside the n-well"}
 
 
@@ -92,21 +93,22 @@ def device_tiles(layout):
 
 
 class Connectivity:
-    """Nets of a tile flattened, from the tap through li and met1 to met2, named by their labels."""
+    """Nets of a tile flattened, from the tap through li and met1 to met3, named by their labels."""
 
     def __init__(self, layout, cell):
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         self.layers = {}
-        for name in ("tap", "licon", "li", "mcon", "met1", "via1", "met2"):
+        chain = ["tap", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3"]
+        for name in chain:
             index = layer(layout, name)
             self.layers[name] = (self.l2n.make_layer(index, name) if index is not None
                                  else self.l2n.make_layer(name))
-        chain = ["tap", "licon", "li", "mcon", "met1", "via1", "met2"]
         for name in chain:
             self.l2n.connect(self.layers[name])
         for lower, upper in zip(chain, chain[1:]):
             self.l2n.connect(self.layers[lower], self.layers[upper])
-        for metal, label in (("li", "li_label"), ("met1", "met1_label"), ("met2", "met2_label")):
+        for metal, label in (("li", "li_label"), ("met1", "met1_label"), ("met2", "met2_label"),
+                             ("met3", "met3_label")):
             index = layer(layout, label)
             if index is not None:
                 text = self.l2n.make_text_layer(index, label)
@@ -184,37 +186,13 @@ def rows_of(units):
     return [sorted(row, key=lambda item: item.centre.x) for row in rows]
 
 
-def check_ring(layout, tile, devices, polarity, nets):
-    """A closed tap ring of the tile's type round every device, on the tile's rail."""
-    failures = []
-    flat = db.Region(db.RecursiveShapeIterator(layout, tile, layer(layout, "tap"))) if \
-        layer(layout, "tap") is not None else db.Region()
-    tap = flat.merged()
+def check_rings(layout, tile, devices, nets):
+    """Every device inside a closed tap ring of its own type, tied to a rail of that type."""
+    tap_index = layer(layout, "tap")
+    tap = db.Region() if tap_index is None else \
+        db.Region(db.RecursiveShapeIterator(layout, tile, tap_index)).merged()
     if tap.is_empty():
         return [Failure(tile.name, "guard_ring", "no guard ring: the tile draws no tap")]
-
-    device_area = db.Region()
-    diff_index = layer(layout, "diff")
-    for inst in tile.each_inst():
-        if inst.cell_index in devices:
-            device_area.insert(db.Region(layout.cell(inst.cell_index).shapes(diff_index)).transformed(
-                inst.cplx_trans))
-    device_area.merge()
-
-    enclosing = None
-    for polygon in tap.each():
-        if polygon.holes() == 0:
-            continue
-        hole = db.Region(db.Polygon(list(polygon.each_point_hull()))) - db.Region(polygon)
-        if (device_area - hole).is_empty():
-            enclosing = polygon
-            break
-    if enclosing is None:
-        return [Failure(tile.name, "guard_ring", "guard ring not closed: no tap ring encloses every device")]
-
-    ring = db.Region(enclosing)
-    implant = "psdm" if polarity == "n" else "nsdm"
-    other = "nsdm" if polarity == "n" else "psdm"
 
     def flat_of(name):
         index = layer(layout, name)
@@ -222,34 +200,66 @@ def check_ring(layout, tile, devices, polarity, nets):
             return db.Region()
         return db.Region(db.RecursiveShapeIterator(layout, tile, index)).merged()
 
+    implants = {"psdm": flat_of("psdm"), "nsdm": flat_of("nsdm")}
     nwell = flat_of("nwell")
-    wrong_type = not (ring - flat_of(implant)).is_empty() or not (ring & flat_of(other)).is_empty()
-    if polarity == "n":
-        wrong_type = wrong_type or not (ring & nwell).is_empty()
-    else:
-        wrong_type = wrong_type or not (ring - nwell).is_empty()
-    if wrong_type:
-        failures.append(Failure(tile.name, "guard_ring",
-                                f"the ring is not a {RING_KIND[polarity]} for {polarity}-channel devices"))
+    rings = []
+    for polygon in tap.each():
+        if polygon.holes():
+            hole = db.Region(db.Polygon(list(polygon.each_point_hull()))) - db.Region(polygon)
+            rings.append((polygon, hole))
 
-    # a trapezoid's centre lies inside the ring, where the probe finds its net
-    piece = next(iter(db.Region(enclosing).decompose_trapezoids_to_region().each()))
-    net = nets.net_at("tap", piece.bbox().center().to_dtype(layout.dbu))
-    if net != RAIL[polarity]:
-        failures.append(Failure(tile.name, "guard_ring",
-                                f"the ring is tied to {net or 'no labelled net'}, not {RAIL[polarity]}"))
+    failures = []
+    judged = set()
+    diff_index = layer(layout, "diff")
+    for inst in tile.each_inst():
+        if inst.cell_index not in devices:
+            continue
+        polarity = polarity_of(layout, layout.cell(inst.cell_index))
+        area = db.Region(layout.cell(inst.cell_index).shapes(diff_index)).transformed(inst.cplx_trans)
+        enclosing = [index for index, (_, hole) in enumerate(rings) if (area - hole).is_empty()]
+        if not enclosing:
+            where = inst.dbbox().center()
+            failures.append(Failure(tile.name, "guard_ring",
+                                    f"guard ring not closed: no tap ring encloses the {polarity}-channel "
+                                    f"device at ({where.x:.2f}, {where.y:.2f})"))
+            continue
+        index = enclosing[0]
+        if (index, polarity) in judged:
+            continue
+        judged.add((index, polarity))
+        polygon = rings[index][0]
+        ring = db.Region(polygon)
+        implant, other = ("psdm", "nsdm") if polarity == "n" else ("nsdm", "psdm")
+        wrong = not (ring - implants[implant]).is_empty() or not (ring & implants[other]).is_empty()
+        wrong = wrong or (not (ring & nwell).is_empty() if polarity == "n" else not (ring - nwell).is_empty())
+        if wrong:
+            failures.append(Failure(tile.name, "guard_ring",
+                                    f"the ring is not a {RING_KIND[polarity]} for {polarity}-channel devices"))
+
+        # a trapezoid's centre lies inside the ring, where the probe finds its net
+        piece = next(iter(db.Region(polygon).decompose_trapezoids_to_region().each()))
+        net = nets.net_at("tap", piece.bbox().center().to_dtype(layout.dbu))
+        if net not in RAILS[polarity]:
+            failures.append(Failure(tile.name, "guard_ring",
+                                    f"the ring is tied to {net or 'no labelled net'}, not "
+                                    f"{' or '.join(RAILS[polarity])}"))
     return failures
 
 
 def check_tile(layout, tile, devices, report):
-    """Failures of one tile; report gains the tile's worst centroid error as (group, um)."""
+    """Failures of one tile; report gains a mirror tile's worst centroid error as (group, um).
+
+    The guard rings are checked in every cell that places devices, and the dummy and centroid rules
+    in the mirror tiles (scct_ and hsccm_ cells).
+    """
+    nets = Connectivity(layout, tile)
+    failures = check_rings(layout, tile, devices, nets)
+    if not tile.name.startswith(MIRROR_PREFIXES):
+        return failures
     polarities = {polarity_of(layout, layout.cell(inst.cell_index))
                   for inst in tile.each_inst() if inst.cell_index in devices}
     if len(polarities) != 1:
-        return [Failure(tile.name, "devices", "the tile mixes n- and p-channel devices")]
-    polarity = polarities.pop()
-    nets = Connectivity(layout, tile)
-    failures = check_ring(layout, tile, devices, polarity, nets)
+        return failures + [Failure(tile.name, "devices", "the mirror tile mixes n- and p-channel devices")]
 
     units = read_units(layout, tile, devices, nets)
     active = [unit for unit in units if not unit.dummy]
@@ -288,7 +298,7 @@ def centroid_failures(cell, errors):
 
 
 def check_gds(path):
-    """Failures of the compiler's rules in one GDS, and each tile's worst centroid error.
+    """Failures of the compiler's rules in one GDS, and each tile's worst centroid error (None if no units).
 
     An unreadable file or a GDS with no device tile raises.
     """
@@ -300,7 +310,6 @@ def check_gds(path):
     for tile in tiles:
         report = []
         failures.extend(check_tile(layout, tile, devices, report))
-        if report:
-            worst_errors[tile.name] = report[0]
+        worst_errors[tile.name] = report[0] if report else None
     return failures, worst_errors
 

@@ -80,11 +80,11 @@ def test_lsb_moved_one_pitch_fails(tmp_path, magic_cache, dev):
         row, column = slot_of(placement, 0)
         swap(placement, (row, column), (row, column + 1))
 
-    failures, worst = check_gds(build_moved(tmp_path, magic_cache, dev, "1:2:4:8", edit, "lsb_moved"))
+    failures, worst = check_gds(build_moved(tmp_path, magic_cache, dev, "1:2:4:8", edit, "scct_lsb_moved"))
     assert any(failure.message.startswith("OUT0+REF has its centroid") for failure in failures), \
         messages(failures)
     assert {failure.rule for failure in failures} == {"centroid"}
-    assert worst["lsb_moved"][1] > CENTROID_LIMIT
+    assert worst["scct_lsb_moved"][1] > CENTROID_LIMIT
 
 
 def test_row_ending_in_an_active_unit_fails(tmp_path, magic_cache):
@@ -92,14 +92,14 @@ def test_row_ending_in_an_active_unit_fails(tmp_path, magic_cache):
         swap(placement, (0, 0), (0, 1))
         swap(placement, (1, placement.columns - 1), (1, placement.columns - 2))
 
-    failures, _ = check_gds(build_moved(tmp_path, magic_cache, "nfet_g5v0d10v5", "1:8", edit, "dummy_in"))
+    failures, _ = check_gds(build_moved(tmp_path, magic_cache, "nfet_g5v0d10v5", "1:8", edit, "scct_dummy_in"))
     ends = [failure for failure in failures if failure.rule == "dummy_ends"]
     assert len(ends) == 2, messages(failures)
     assert "row 0 ends on the left" in ends[0].message or "row 0 ends on the left" in ends[1].message
 
 
 def test_tile_without_dummies_needs_no_dummy_ends(tmp_path, magic_cache):
-    tile = Tile.from_args("scct", "nfet_g5v0d10v5", "1:8", dummies=0, name="bare")
+    tile = Tile.from_args("scct", "nfet_g5v0d10v5", "1:8", dummies=0, name="scct_bare")
     gds, _ = tile.build(tmp_path, magic_cache)
     failures, _ = check_gds(gds)
     assert failures == []
