@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 SIKRA := $(PY) -m sikra
 CONFIGS := signoff/tiles.toml
 
-.PHONY: all venv tiles rulecheck signoff test clean
+.PHONY: all venv tiles cells rulecheck signoff test clean
 
 all: signoff
 
@@ -19,10 +19,13 @@ venv: $(VENV)/done
 tiles: venv
 	$(SIKRA) build tiles
 
-rulecheck: tiles
+cells: venv
+	$(SIKRA) build cells
+
+rulecheck: tiles cells
 	$(SIKRA) check build/gds/*.gds
 
-signoff: tiles
+signoff: tiles cells
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: venv
