@@ -16,7 +16,7 @@ meas tran rising_threshold_v find v(vlow) when v(good)=$&dd_mid rise=1
 
 * VLOW falls at 1 V/ms to 0 V and stays there for 1 s; a re-armed detector ends with GOOD low
 meas tran good_end_v find v(good) at=1.005
-let rearmed = good_end_v < dd_mid
+let rearmed = good_end_v lt dd_mid
 echo "rearmed = $&rearmed"
 echo "good_end_v = $&good_end_v"
 .endc

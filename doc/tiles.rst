@@ -176,15 +176,16 @@ abs(I(V) / I(2.5 V) - 1).
      - 0.862 %
      - 1.035 %
      - 0.806 %
-     - none in the tile set
+     - at most 2 % (project's own)
    * - sweep.p_compliance_pct
      - 1.260 %
      - 1.320 %
      - 1.250 %
-     - none in the tile set
+     - at most 2 % (project's own)
 
-The sweep figures carry no row of the tile set, because the channel's compliance rows are measured on the
-whole channel. They repeat the sizing study on the drawn tiles.
+The sweep figures are held to 2% by the project's own rows tile_compliance_n and tile_compliance_p. The
+specification's compliance rows are measured on the whole channel, and these rows repeat the sizing study
+on the drawn tiles.
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,9 @@ never from the layout.
 
 The tile set holds the self-cascode (SCCT) current mirrors 1:1 to 1:8 and the 4-bit SCCT DACs `scct_ndac`
 and `scct_pdac` of both devices. The DACs are the current sources of `stimchan`, a 4-bit biphasic
-current-stimulator channel for a retinal implant.
+current-stimulator channel for a retinal implant. The channel's smaller cells (level shifters, code and
+polarity switches, discharge gate, VLOW-good detector and interlock) are drawn by the same compiler from
+transistor-level descriptions and signed off with the tiles.
 
 ## Set-up and use
 
@@ -26,8 +28,8 @@ The project needs the tools below on PATH, and PDK_ROOT pointing at a folder tha
 Two commands do all the set-up on a fresh machine and run the work. Both make the virtual environment
 `.venv` with the package and its test extras first.
 
-    make signoff    # build every tile from source and sign the tile set off
-    make rulecheck  # build every tile and run the compiler's own layout rules on it
+    make signoff    # build every tile and cell from source and sign them off
+    make rulecheck  # build them and run the compiler's own layout rules on them
     make test       # run the tests
     make sizing     # the sizing study of the DAC units (ngspice, about 30 s; not part of CI)
 
@@ -43,14 +45,15 @@ branches in units, and every tile also holds one diode-connected bias unit, so `
 `--ratio 1:2:4:8` builds the DAC, whose branches each have their own gate port. `sikra prim ring --around
 FILE.gds --kind pwell` (or `nwell`) draws a guard ring around the top cell of any GDS file, and
 `sikra check FILE.gds ...` checks the guard ring, the dummy row ends and the common centroid of the device
-tiles in finished GDS files. doc/tiles.rst describes the tiles and doc/sizing.rst the choice of unit sizes.
+tiles in finished GDS files. `sikra build cells` draws the channel's cells. doc/tiles.rst describes the
+tiles, doc/sizing.rst the choice of unit sizes and doc/cells.rst the cells and their figures.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| sikra/ | the library: kit access, Magic driver, placement, routing, ring, netlister, tiles, rule check, sizing study, command line |
-| benches/ | ngspice decks, one for each bench |
+| sikra/ | the library: kit access, Magic driver, placement, routing, ring, netlister, tiles, cell descriptions and their layout builder, rule check, sizing study, command line |
+| benches/ | ngspice decks, one for each bench, and two configurations for `signoff sim` outside sign-off (cells_sim.toml, crossings.toml) |
 | signoff/ | sign-off configurations, the copies of the locked limits, and the pending list |
 | doc/ | reference manual and the design review table |
 | tests/ | pytest; cases/ for inputs written here, fixtures/ for files from elsewhere, faults/ for patches |
