@@ -2,11 +2,11 @@ Channel cells
 =============
 
 The small cells of the channel (the level shifters, the VLOW-good detector, the interlock and the switches)
-are described in sikra/prims/cells.py and netlisted with `sikra build cells --netlist-only`, which writes
-build/netlist/CELL.spice. Every transistor is a 5 V device (nfet_g5v0d10v5 or pfet_g5v0d10v5), the 1.8 V
-inverter of the shifter included. Every NMOS body is VSS. Every PMOS body is VDD, except the shifter's input
-inverter, whose n-well is on VLOW. Sizes below are W / L in um, and a folded device is written as one
-instance for each finger.
+are described in sikra/prims/cells.py. `sikra build cells` (`make cells`) draws each one as
+build/gds/CELL.gds and writes its netlist as build/netlist/CELL.spice. Every transistor is a 5 V device
+(nfet_g5v0d10v5 or pfet_g5v0d10v5), the 1.8 V inverter of the shifter included. Every NMOS body is VSS.
+Every PMOS body is VDD, except the shifter's input inverter, whose n-well is on VLOW. Sizes below are
+W / L in um, and a folded device is written as one instance for each finger.
 
 Level shifters
 --------------
@@ -59,15 +59,15 @@ low without a contest. Output inverters of 0.42 / 0.5 give BAD = not B and GOOD 
 of the seven shifters.
 
 PB is kept weaker than PA so that A rises ahead of B while VDD ramps with VLOW at 0 V, and the latch comes
-up in the BAD state. With PB at 0.42 / 1, the latch came up in the GOOD state at ff and 85 C on the 1 ms VDD
-ramp of the startup testbench, which then failed at the fast and hot crossing, and the PB length was
-raised to 8 um for that reason. That run was the crossings command of the Results section with
-`--out build/signoff/crossings_cells`, before the change. LK (2 / 0.5, gate on VDD) is an off-state
-leaker meant to lift A and re-arm the latch after VLOW falls. Its leakage is comparable to that of NV, so
-the latch re-arms only at fs 0 C (after 472 ms at 0 V) and not within 1 s at any other corner or crossing.
-The detector therefore does not re-arm while VDD stays up, and a brown-out of VLOW is not detected. Note
-also that the contest between NV and PA below the threshold draws current while VLOW is rising, 63 to
-100 uA at the peak of a 1 V/ms ramp.
+up in the BAD state. With PB at 0.42 / 1 the latch came up in the GOOD state at ff and 85 C on the 1 ms VDD
+ramp of the startup testbench, and PB was lengthened to 8 um for that reason.
+
+The detector does not re-arm while VDD stays up. LK (2 / 0.5, gate on VDD) is an off-state leaker meant to
+lift A and re-arm the latch after VLOW falls, but its leakage is comparable to that of NV, and GOOD is
+still high 1 s after VLOW has reached 0 V at every corner and crossing. A brown-out of VLOW is therefore
+not detected. The project's own row detector_rearm is unmet for this reason and is listed as open in
+signoff/pending. Note also that the contest between NV and PA below the threshold draws current while VLOW
+is rising (the peak current on the ramp in the results below).
 
 .. list-table::
    :header-rows: 1
@@ -149,9 +149,64 @@ Switches
      - NMOS 4 / 0.5, gate EN. PMOS 8 / 0.5 in two fingers, gate ENB.
      - Discharge gate between OUT (A) and VMID (B), closed while EN is high.
 
-The code switches only charge branch gates, so their resistance matters little. The discharge gate is
-0.48 to 1.0 kOhm over OUT from 0.5 V to 4.5 V, below the 0.96 to 1.49 kOhm first estimated, which lowers
-the share of the residual that a sample taken with DISCH closed would lose.
+The code switches only charge branch gates, so their resistance matters little. The resistance of the
+discharge gate over the swing of OUT is given in the results below.
+
+Layout
+------
+
+`sikra build cells` draws every cell from its description with the layout builder and writes the netlist
+from the same description. The devices come from Magic's device generators, one cell for each size, and
+stand side by side in one row with their diffusions aligned at the bottom. The NMOS devices share one p+
+tap ring on VSS. The PMOS devices take one n-well with its n+ tap ring for each body net. A VLOW well is
+placed left of the NMOS ring and the VDD well right of it, so the NMOS ring keeps the two wells the 2.0 um
+apart that nwell.8 needs.
+
+Every net runs on a horizontal met3 track. Source and drain columns are reached by a via on the foot of
+each column and a met2 stub down to a band of tracks below the row. Gates are reached from a met1 line over
+the gate contacts by a met2 stub up to a band of tracks above the row. A gate goes down instead when its
+net also has sources or drains and its channel is long enough for the stub to pass between the source and
+drain stubs (L of about 0.75 um and longer). A net with tracks in both bands is joined by a met2 connector
+left of the rings. Tracks in one band share a row where their spans do not overlap. Every port is labelled
+on its met3 track, and each ring reaches its net by a stub from its lower left corner.
+
+The area and the extracted wiring capacitance of each cell (figures CELL.area_um2 and CELL.wiring_fF) are
+from the sign-off run below. The extraction holds no wire resistance, because signoff extracts it only for
+configurations with parasitics = "rc".
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area
+     - wiring capacitance
+   * - shifter
+     - 155.6 um2
+     - 27.5 fF
+   * - shifter_hi
+     - 155.6 um2
+     - 27.3 fF
+   * - vlowgood
+     - 325.6 um2
+     - 58.6 fF
+   * - interlock
+     - 161.4 um2
+     - 31.1 fF
+   * - nswitch
+     - 28.5 um2
+     - 4.3 fF
+   * - pswitch
+     - 41.9 um2
+     - 11.3 fF
+   * - npol
+     - 30.3 um2
+     - 4.5 fF
+   * - ppol
+     - 53.4 um2
+     - 15.7 fF
+   * - tgate
+     - 61.8 um2
+     - 13.5 fF
 
 Testbenches
 -----------
@@ -167,7 +222,7 @@ Each testbench is an ngspice deck under benches/ that prints its figures as "nam
    * - cell_shifter
      - shifter, shifter_hi
      - delay_rise_ns and delay_fall_ns (IN at VLOW/2 to OUT at VDD/2, 2 ns input edges, 20 fF on each
-       output), the same with prefix hi_ for shifter_hi, and static_high_na and static_low_na (VDD and
+       output), the same with prefix ``hi_`` for shifter_hi, and static_high_na and static_low_na (VDD and
        VLOW current of a shifter held at each state)
    * - cell_switches
      - nswitch, pswitch, npol, ppol, tgate
@@ -176,15 +231,15 @@ Each testbench is an ngspice deck under benches/ that prints its figures as "nam
    * - cell_interlock
      - interlock
      - idle_ok, cathodic_ok, anodic_ok and both_open_ok (1 when NG and PG are within 10% of the expected
-       rails), and the NG and PG levels of each case
+       rails), truth_ok (1 when all four are 1), and the NG and PG levels of each case
    * - cell_vlowgood
      - vlowgood
      - BAD at VDD = 1 V and 2 V on a 100 us ramp with VLOW at 0 V, rising_threshold_v on a 1 V/ms VLOW ramp to
        {vlow}, idd_good_na and power_good_uw at VLOW = {vlow}, idd_bad_na at VLOW = 0 V, idd_peak_ua
    * - cell_vlowgood_rearm
      - vlowgood
-     - falling_threshold_v, hysteresis_v and rearm_after_vlow_zero_ms, with VLOW held at 0 V for 1 s after
-       a 1 V/ms fall
+     - rising_threshold_v, then good_end_v (GOOD 1 s after a 1 V/ms fall of VLOW to 0 V, VDD held up) and
+       rearmed (1 when good_end_v is below VDD/2)
    * - startup
      - vlowgood, shifter, shifter_hi
      - eight shifters set by bench switches to OUT high and OUT low while VDD ramps over 1 ms with VLOW at
@@ -193,28 +248,121 @@ Each testbench is an ngspice deck under benches/ that prints its figures as "nam
        IN low after VLOW ramps to {vlow} from 3 ms to 13 ms), and startup_all_ok as the product of all 24
 
 The detector's testbenches and startup set gmin to 1e-15 S. The default of 1 pS leaks more from node A
-than the devices do at 0 C and 37 C. In runs with the default gmin, made before PB was lengthened, the
-latch re-armed 0.87 to 2.1 ms after VLOW reached 0 V, which the devices alone do not do.
+than the devices do at 0 C and 37 C and would re-arm the latch on its own.
 
-The configurations benches/cells_sim.toml (tt, ss and ff, copied from the tile limits) and
-benches/crossings.toml (the six crossings) list these cells and testbenches. signoff refuses an analog
-configuration without a typical corner, so crossings.toml also holds tt, which is not run from it. The
-crossing "slow devices, fast passives" gives the same figures as ss, and "fast devices, slow passives" the
-same as ff, because no cell contains a resistor or capacitor.
+Sign-off rows
+-------------
+
+The project's own rows in signoff/tiles.toml gate the cells in every `signoff run` of the tile set, and
+so in CI (`make signoff`), at tt, ss and ff. The figures below are from the sign-off run, on the extracted
+netlists. tile_compliance_n and tile_compliance_p hold the DAC tiles behind switches of the npol and ppol
+sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - worst of tt, ss, ff
+     - status
+   * - interlock_truth
+     - cell_interlock.truth_ok
+     - at least 1
+     - 1
+     - met
+   * - startup_safe
+     - startup.startup_all_ok
+     - at least 1
+     - 1
+     - met
+   * - shifter_static_high
+     - cell_shifter.static_high_na
+     - at most 10 nA
+     - 0.125 nA (ss)
+     - met
+   * - shifter_static_low
+     - cell_shifter.static_low_na
+     - at most 10 nA
+     - 0.093 nA (ss)
+     - met
+   * - detector_power
+     - cell_vlowgood.power_good_uw
+     - at most 1 uW
+     - 2.2e-4 uW (ss)
+     - met
+   * - detector_threshold
+     - cell_vlowgood.rising_threshold_v
+     - 1.0 V to 1.5 V
+     - 1.269 V to 1.292 V
+     - met
+   * - detector_rearm
+     - cell_vlowgood_rearm.rearmed
+     - at least 1
+     - 0 at tt, ss and ff
+     - unmet, open in signoff/pending
+   * - tile_compliance_n
+     - sweep.n_compliance_pct
+     - at most 2 %
+     - 1.035 % (ss)
+     - met
+   * - tile_compliance_p
+     - sweep.p_compliance_pct
+     - at most 2 %
+     - 1.320 % (ss)
+     - met
+   * - npol_on
+     - cell_switches.npol_ron_mid_ohm
+     - at most 1000 Ohm
+     - 558 Ohm (ss)
+     - met
+   * - ppol_on
+     - cell_switches.ppol_ron_mid_ohm
+     - at most 1000 Ohm
+     - 837 Ohm (ss)
+     - met
+   * - tgate_on
+     - cell_switches.tgate_ron_mid_ohm
+     - at most 1500 Ohm
+     - 727 Ohm (ss)
+     - met
+
+The crossings and the mismatch runs below are run outside CI. The configurations benches/cells_sim.toml
+(tt, ss and ff, copied from the tile limits) and benches/crossings.toml (the six crossings) list the
+cells and testbenches for `signoff sim`. signoff refuses an analog configuration without a typical corner,
+so crossings.toml also holds tt, which is not run from it.
 
 Results
 -------
 
-All figures are from the schematic netlists, because no cell has a layout yet. The corners were run with::
+Every figure in this section is from the extracted netlists of the drawn cells (signoff 1.6c, ngspice 45,
+Magic 8.3.629). The cells were built with `make tiles cells`, and the runs were:
 
-   .venv/bin/python -m sikra build cells --netlist-only
-   signoff sim benches/cells_sim.toml cell_shifter cell_switches cell_interlock cell_vlowgood cell_vlowgood_rearm startup --corner tt,ss,ff --schematic -j 3 --out build/signoff/cells_corners
+.. list-table::
+   :header-rows: 1
 
-and the crossings with::
+   * - run
+     - command
+   * - corners
+     - `signoff sim signoff/tiles.toml cell_shifter cell_switches cell_interlock cell_vlowgood
+       cell_vlowgood_rearm startup --corner tt,ss,ff -j 3 --out build/signoff/cells_extracted_corners`
+   * - crossings
+     - `signoff sim benches/crossings.toml cell_shifter cell_switches cell_interlock cell_vlowgood
+       cell_vlowgood_rearm startup --corner slow_cold,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives,fs,sf
+       -j 3 --out build/signoff/cells_extracted_crossings`
+   * - mismatch
+     - `signoff sim benches/crossings.toml cell_shifter --corner fs,sf --samples 30 -j 3 --out
+       build/signoff/cells_extracted_mismatch`
+   * - sign-off
+     - `signoff run signoff/tiles.toml -j 3 --out build/signoff/cells_area_run`
 
-   signoff sim benches/crossings.toml cell_shifter cell_switches cell_interlock cell_vlowgood cell_vlowgood_rearm startup --corner slow_cold,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives,fs,sf --schematic -j 3 --out build/signoff/cells_crossings
+In each table below, tt, ss and ff are from the corners run and the other rows from the crossings run. The
+crossing "slow devices, fast passives" gave exactly the figures of ss, and "fast devices, slow passives"
+those of ff, so neither has a row of its own. No cell contains a resistor or capacitor device, and the
+res and cap settings of a corner do not scale the extracted wiring capacitance.
 
-Level shifter (shifter), delays in ns and static current in nA. The shifter_hi figures agree within 0.01 ns.
+Level shifter (shifter), delays in ns and static current in nA, from the corners and crossings runs.
+shifter_hi is 0.01 to 0.05 ns faster than shifter in every delay.
 
 .. list-table::
    :header-rows: 1
@@ -225,45 +373,44 @@ Level shifter (shifter), delays in ns and static current in nA. The shifter_hi f
      - static, OUT high
      - static, OUT low
    * - tt
-     - 2.31
-     - 1.45
+     - 2.77
+     - 1.82
      - 0.043
      - 0.030
    * - ss
-     - 3.33
-     - 2.12
+     - 4.09
+     - 2.85
      - 0.125
      - 0.093
    * - ff
-     - 1.76
-     - 1.13
+     - 2.06
+     - 1.35
      - 0.025
-     - 0.018
+     - 0.017
    * - slow and cold
-     - 3.11
-     - 2.15
+     - 3.80
+     - 2.94
      - 0.017
      - 0.012
    * - fast and hot at low supply
-     - 2.58
-     - 1.63
+     - 3.11
+     - 2.08
      - 0.820
      - 0.571
    * - fs
-     - 3.41
-     - 2.40
+     - 4.17
+     - 3.16
      - 0.017
      - 0.012
    * - sf
-     - 2.33
-     - 1.64
+     - 2.77
+     - 2.28
      - 0.044
      - 0.027
 
-With mismatch, 30 samples each at fs and sf (the kit's fs_mm and sf_mm sections, drawn by signoff for
-`--samples`), every sample of both shifters flipped in both directions. The run was::
-
-   signoff sim benches/crossings.toml cell_shifter --corner fs,sf --samples 30 --schematic -j 3 --out build/signoff/cells_mismatch
+Level shifters with mismatch, from the mismatch run (30 samples in each of the kit's fs_mm and sf_mm
+sections, drawn by signoff for `--samples`). Every sample of both shifters flipped in both directions and
+held its static levels.
 
 .. list-table::
    :header-rows: 1
@@ -274,86 +421,88 @@ With mismatch, 30 samples each at fs and sf (the kit's fs_mm and sf_mm sections,
      - delay rising, shifter_hi
      - delay falling, shifter_hi
    * - fs_mm
-     - 3.25 to 3.53 ns
-     - 2.31 to 2.61 ns
-     - 3.18 to 3.55 ns
-     - 2.23 to 2.57 ns
+     - 3.85 to 4.38 ns
+     - 2.92 to 3.29 ns
+     - 3.93 to 4.40 ns
+     - 2.87 to 3.29 ns
    * - sf_mm
-     - 2.26 to 2.38 ns
-     - 1.61 to 1.72 ns
-     - 2.25 to 2.41 ns
-     - 1.60 to 1.68 ns
+     - 2.66 to 2.86 ns
+     - 2.14 to 2.45 ns
+     - 2.69 to 2.85 ns
+     - 2.12 to 2.45 ns
 
-VLOW-good detector. BAD was 0.74 V or more at VDD = 1 V and within 1 mV of 2 V at VDD = 2 V at every corner
-and crossing, and 5 V after the ramp.
+VLOW-good detector, from the corners and crossings runs. BAD was within 0.5 mV of VDD at VDD = 2 V and 5 V
+after the ramp at every corner and crossing. GOOD at the end of the re-arm testbench was 4.989 V at fs
+and 5.000 V elsewhere, so rearmed was 0 everywhere.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - rising threshold
+     - BAD at VDD = 1 V
      - supply current, GOOD at {vlow}
      - supply current, BAD
      - power, GOOD
      - peak current on the ramp
-     - re-arm
    * - tt
      - 1.287 V
+     - 1.000 V
      - 0.013 nA
      - 0.013 nA
-     - 6.7e-5 uW
+     - 6.6e-5 uW
      - 80 uA
-     - none in 1 s
    * - ss
      - 1.269 V
+     - 1.002 V
      - 0.043 nA
      - 0.045 nA
-     - 2.1e-4 uW
+     - 2.2e-4 uW
      - 63 uA
-     - none in 1 s
    * - ff
      - 1.292 V
+     - 1.004 V
      - 0.0055 nA
      - 0.0053 nA
-     - 2.8e-5 uW
+     - 2.7e-5 uW
      - 100 uA
-     - none in 1 s
    * - slow and cold
      - 1.336 V
-     - 0.00086 nA
-     - 0.00056 nA
-     - 4.3e-6 uW
+     - 0.040 V
+     - 0.00081 nA
+     - 0.00052 nA
+     - 4.1e-6 uW
      - 74 uA
-     - none in 1 s
    * - fast and hot at low supply
      - 1.228 V
+     - 1.000 V
      - 0.39 nA
      - 0.39 nA
      - 0.0019 uW
      - 86 uA
-     - none in 1 s
    * - fs
      - 1.410 V
-     - 0.0006 nA
-     - 0.0003 nA
-     - 3.0e-6 uW
+     - 0.056 V
+     - 0.00055 nA
+     - 0.00029 nA
+     - 2.7e-6 uW
      - 86 uA
-     - 472 ms after VLOW reached 0 V
    * - sf
      - 1.219 V
+     - 0.856 V
      - 0.021 nA
      - 0.020 nA
      - 1.0e-4 uW
      - 86 uA
-     - none in 1 s
 
-The falling threshold is 0 V wherever the latch re-arms, so the hysteresis equals the rising threshold
-(1.410 V at fs). cell_vlowgood_rearm fails at every other corner and crossing, because the fall of GOOD
-that it measures never comes.
+At slow and cold and at fs, BAD does not yet follow VDD at 1 V, and it does at 2 V. The startup testbench
+releases its early cases at VDD = 2.5 V, so the start-up states are unaffected, but BAD is not asserted
+over part of the VDD ramp below 2 V at 0 C with slow NMOS.
 
-Switches, resistance in Ohm and leakage in pA. nswitch is measured at G = 1.2 V, pswitch at VDD - 1.5 V,
-npol and ppol at OUT = 2.5 V and at the end of each swing (0.5 V and 4.5 V), and the open polarity
-switches with OUT at the far end (4.5 V for npol, 0.5 V for ppol).
+Switches, resistance in Ohm and leakage in pA, from the corners and crossings runs. nswitch is measured at
+G = 1.2 V, pswitch at VDD - 1.5 V, npol and ppol at OUT = 2.5 V and at the end of each swing (0.5 V and
+4.5 V), and the open polarity switches with OUT at the far end (4.5 V for npol, 0.5 V for ppol). The
+discharge gate is 475 to 1002 Ohm over OUT from 0.5 V to 4.5 V.
 
 .. list-table::
    :header-rows: 1
@@ -375,7 +524,7 @@ switches with OUT at the far end (4.5 V for npol, 0.5 V for ppol).
      - 2374, 1558, 1.7
      - 558, 289, 179
      - 837, 346, 23
-     - 1002, 727, 995, 8.7
+     - 1002, 727, 995, 8.2
    * - ff
      - 932, 778, 2.0
      - 1716, 1177, 1.5
@@ -385,15 +534,15 @@ switches with OUT at the far end (4.5 V for npol, 0.5 V for ppol).
    * - slow and cold
      - 1031, 841, 1.3
      - 1931, 1280, 1.5
-     - 408, 223, 9.8
+     - 408, 223, 9.7
      - 706, 281, 19
      - 865, 559, 847, 8.7
    * - fast and hot at low supply
      - 1220, 989, 115
-     - 2102, 1426, 3.2
+     - 2102, 1426, 3.3
      - 476, 266, 1032
      - 703, 316, 58
-     - 890, 616, 865, 8.8
+     - 890, 616, 865, 8.2
    * - fs
      - 1019, 831, 1.2
      - 1737, 1195, 1.5
@@ -407,14 +556,53 @@ switches with OUT at the far end (4.5 V for npol, 0.5 V for ppol).
      - 714, 277, 20
      - 810, 504, 792, 8.7
 
-The interlock gave all four cases right (each figure 1) at tt, ss, ff and at every crossing, with NG and PG
-within 0.3 uV of their rails. startup_all_ok was 1 at tt, ss, ff and at every crossing, so every forced
-state was taken, held safe by the detector with VLOW at 0 V, and followed IN once VLOW was up.
+In the corners and crossings runs the interlock gave all four cases right (truth_ok = 1) at tt, ss, ff and
+at every crossing, with NG and PG within 0.3 uV of their rails. startup_all_ok was 1 at tt, ss, ff and at
+every crossing, so every forced state was taken, held safe by the detector with VLOW at 0 V, and followed
+IN once VLOW was up.
+
+Extracted against schematic
+---------------------------
+
+The corners, crossings and mismatch runs were repeated on the schematic netlists, each with `--schematic`
+added and its output in build/signoff/cells_schematic_corners, build/signoff/cells_schematic_crossings and
+build/signoff/cells_schematic_mismatch. The extracted figures differ from the schematic ones by more than a
+few percent only in these places:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - extracted against schematic
+     - note
+   * - shifter and shifter_hi delays
+     - rising 17 to 23 % and falling 19 to 39 % longer at every corner and crossing. The mismatch ranges
+       moved by 18 to 46 % (fs_mm 3.25 to 3.53 ns rising and 2.31 to 2.61 ns falling on the schematic).
+       shifter_hi was within 0.01 ns of shifter on the schematic.
+     - the drawn shifter carries 27.5 fF of wiring capacitance
+   * - BAD at VDD = 1 V
+     - 0.040 V at slow and cold (1.009 V on the schematic), 0.056 V at fs (0.745 V), 0.856 V at sf (0.956 V)
+     - not investigated
+   * - re-arm at fs
+     - GOOD 4.989 V at the end, no re-arm. On the schematic the latch re-armed 472 ms after VLOW reached
+       0 V (rearmed = 1), the only corner or crossing where it did.
+     - not investigated
+   * - detector supply current at slow and cold and at fs
+     - 6 to 12 % lower, below 1 pA in both cases
+     - the extracted devices carry drain and source areas (ad, as, pd, ps), which the schematic netlist
+       leaves out
+   * - tgate leakage at ss and at fast and hot at low supply
+     - 6 % lower (8.2 pA against 8.7 and 8.8 pA)
+     - as above
+
+The on-resistances agree to four figures, because no wire resistance is extracted.
 
 Not run
 -------
 
-No cell has a layout yet, so every figure is from the schematic and none from an extracted netlist. The
-shifter's switching testbench was run with mismatch at fs and sf only, and the other testbenches without
-mismatch. The VLOW level at which a shifter flips was not measured by a testbench, only the delay at the
-corner's VLOW.
+No extraction with wire resistance was made. The shifter's switching testbench was run with mismatch at fs
+and sf only, and the other testbenches without mismatch. The VLOW level at which a shifter flips was not
+measured by a testbench, only the delay at the corner's VLOW. The VDD at which BAD starts to follow the
+ramp at slow and cold and at fs was not measured between 1 V and 2 V. benches/cells_sim.toml was not run,
+because its corners are those of the corners run. The earlier PB length of 1 um in the detector was not
+simulated on a layout.
