@@ -19,5 +19,10 @@ meas tran good_end_v find v(good) at=1.005
 let rearmed = good_end_v lt dd_mid
 echo "rearmed = $&rearmed"
 echo "good_end_v = $&good_end_v"
+if rearmed
+  meas tran rearm_at when v(good)=$&dd_mid fall=1
+  let rearm = (rearm_at - 5.2e-3) * 1e3
+  echo "rearm_ms = $&rearm"
+end
 .endc
 .end

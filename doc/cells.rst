@@ -51,22 +51,25 @@ high (for DISCH).
 VLOW-good detector
 ------------------
 
-`vlowgood` is a latch on VDD with no static current in either state. Node A is pulled down by NV
-(1.5 / 1, gate on VLOW) against PA (0.42 / 4, gate on B), and node B is the output of an inverter of PB
-(0.42 / 8) and NB (0.42 / 1) driven by A. With VLOW low, A is high and B is low (the BAD state). Once VLOW
-passes the threshold set by the ratio of NV to PA, A falls, B rises and PA turns off, so NV then holds A
-low without a contest. Output inverters of 0.42 / 0.5 give BAD = not B and GOOD = not A and drive the gates
-of the seven shifters.
+`vlowgood` is a latch on VDD with no static current in either state. Node A is pulled down by a stack of
+two NMOS (NV and NV2, 3 / 1 each, gates on VLOW) against PA (0.42 / 4, gate on B), and node B is the output
+of an inverter of PB (0.42 / 8) and NB (0.42 / 1) driven by A. With VLOW low, A is high and B is low (the
+BAD state). Once VLOW passes the threshold set by the ratio of the stack to PA, A falls, B rises and PA
+turns off, so the stack then holds A low without a contest. Output inverters of 0.42 / 0.5 give BAD = not B
+and GOOD = not A and drive the gates of the seven shifters.
 
 PB is kept weaker than PA so that A rises ahead of B while VDD ramps with VLOW at 0 V, and the latch comes
 up in the BAD state. With PB at 0.42 / 1 the latch came up in the GOOD state at ff and 85 C on the 1 ms VDD
 ramp of the startup testbench, and PB was lengthened to 8 um for that reason.
 
-The detector does not re-arm while VDD stays up. LK (2 / 0.5, gate on VDD) is an off-state leaker meant to
-lift A and re-arm the latch after VLOW falls, but its leakage is comparable to that of NV, and GOOD is
-still high 1 s after VLOW has reached 0 V at every corner and crossing. A brown-out of VLOW is therefore
-not detected. The project's own row detector_rearm is unmet for this reason and is listed as open in
-signoff/pending. Note also that the contest between NV and PA below the threshold draws current while VLOW
+The detector re-arms when VLOW falls while VDD stays up. LK (48 / 0.5 in six fingers of 8 um, gate on
+VDD) is an off-state PMOS that leaks into A. With VLOW at 0 V its leakage outweighs that of the NMOS stack,
+so A rises, the latch returns to the BAD state and the shifters are forced safe again. Two devices in
+series leak far less than one, and the 8 um fingers of LK sit in a model bin that leaks several times more
+per um than 4 um fingers, which is why both are drawn that way. A first version with a single 1.5 / 1 NV
+and a 2 / 0.5 LK never re-armed, and 4 um fingers of LK did not re-arm at sf or at ss 85 C. The re-arm
+takes 0.8 ms to 68 ms after VLOW reaches 0 V, and the project's own row detector_rearm holds it at tt, ss
+and ff. Note also that the contest between the stack and PA below the threshold draws current while VLOW
 is rising (the peak current on the ramp in the results below).
 
 .. list-table::
@@ -187,8 +190,8 @@ configurations with parasitics = "rc".
      - 155.6 um2
      - 27.3 fF
    * - vlowgood
-     - 325.6 um2
-     - 58.6 fF
+     - 625.3 um2
+     - 101.2 fF
    * - interlock
      - 161.4 um2
      - 31.1 fF
@@ -238,8 +241,9 @@ Each testbench is an ngspice deck under benches/ that prints its figures as "nam
        {vlow}, idd_good_na and power_good_uw at VLOW = {vlow}, idd_bad_na at VLOW = 0 V, idd_peak_ua
    * - cell_vlowgood_rearm
      - vlowgood
-     - rising_threshold_v, then good_end_v (GOOD 1 s after a 1 V/ms fall of VLOW to 0 V, VDD held up) and
-       rearmed (1 when good_end_v is below VDD/2)
+     - rising_threshold_v, then good_end_v (GOOD 1 s after a 1 V/ms fall of VLOW to 0 V, VDD held up),
+       rearmed (1 when good_end_v is below VDD/2) and, when rearmed is 1, rearm_ms (the time from VLOW
+       reaching 0 V to GOOD falling through VDD/2)
    * - startup
      - vlowgood, shifter, shifter_hi
      - eight shifters set by bench switches to OUT high and OUT low while VDD ramps over 1 ms with VLOW at
@@ -294,13 +298,13 @@ sizes.
    * - detector_threshold
      - cell_vlowgood.rising_threshold_v
      - 1.0 V to 1.5 V
-     - 1.269 V to 1.292 V
+     - 1.289 V to 1.315 V
      - met
    * - detector_rearm
      - cell_vlowgood_rearm.rearmed
      - at least 1
-     - 0 at tt, ss and ff
-     - unmet, open in signoff/pending
+     - 1 at tt, ss and ff
+     - met
    * - tile_compliance_n
      - sweep.n_compliance_pct
      - at most 2 %
@@ -355,6 +359,18 @@ Magic 8.3.629). The cells were built with `make tiles cells`, and the runs were:
        build/signoff/cells_extracted_mismatch`
    * - sign-off
      - `signoff run signoff/tiles.toml -j 3 --out build/signoff/cells_area_run`
+   * - detector corners
+     - `signoff sim signoff/tiles.toml cell_vlowgood cell_vlowgood_rearm --corner tt,ss,ff -j 6 --out
+       build/signoff/vlowgood_corners`
+   * - detector crossings
+     - `signoff sim benches/crossings.toml cell_vlowgood cell_vlowgood_rearm startup --corner
+       slow_cold,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives,fs,sf -j 6 --out
+       build/signoff/vlowgood_crossings`
+
+The detector was changed after the corners, crossings and sign-off runs (the NMOS stack and the wider LK
+described above). Its figures, those of the startup testbench and the detector's area and sign-off rows
+come from the two detector runs and from a second `signoff run signoff/tiles.toml` made after the change.
+The other cells were not changed, and their testbenches do not contain the detector.
 
 In each table below, tt, ss and ff are from the corners run and the other rows from the crossings run. The
 crossing "slow devices, fast passives" gave exactly the figures of ss, and "fast devices, slow passives"
@@ -431,9 +447,8 @@ held its static levels.
      - 2.69 to 2.85 ns
      - 2.12 to 2.45 ns
 
-VLOW-good detector, from the corners and crossings runs. BAD was within 0.5 mV of VDD at VDD = 2 V and 5 V
-after the ramp at every corner and crossing. GOOD at the end of the re-arm testbench was 4.989 V at fs
-and 5.000 V elsewhere, so rearmed was 0 everywhere.
+VLOW-good detector, from the detector runs. BAD was within 0.5 mV of VDD at VDD = 2 V and 5 V after the
+ramp at every corner and crossing, and rearmed was 1 at every corner and crossing.
 
 .. list-table::
    :header-rows: 1
@@ -445,59 +460,66 @@ and 5.000 V elsewhere, so rearmed was 0 everywhere.
      - supply current, BAD
      - power, GOOD
      - peak current on the ramp
+     - re-arm after VLOW reaches 0 V
    * - tt
-     - 1.287 V
-     - 1.000 V
+     - 1.308 V
+     - 0.999 V
+     - 0.082 nA
      - 0.013 nA
-     - 0.013 nA
-     - 6.6e-5 uW
+     - 4.1e-4 uW
      - 80 uA
+     - 25.5 ms
    * - ss
-     - 1.269 V
-     - 1.002 V
-     - 0.043 nA
-     - 0.045 nA
-     - 2.2e-4 uW
-     - 63 uA
-   * - ff
-     - 1.292 V
-     - 1.004 V
-     - 0.0055 nA
-     - 0.0053 nA
-     - 2.7e-5 uW
-     - 100 uA
-   * - slow and cold
-     - 1.336 V
-     - 0.040 V
-     - 0.00081 nA
-     - 0.00052 nA
-     - 4.1e-6 uW
-     - 74 uA
-   * - fast and hot at low supply
-     - 1.228 V
+     - 1.289 V
      - 1.000 V
-     - 0.39 nA
-     - 0.39 nA
-     - 0.0019 uW
+     - 0.100 nA
+     - 0.040 nA
+     - 5.0e-4 uW
+     - 63 uA
+     - 13.6 ms
+   * - ff
+     - 1.315 V
+     - 1.001 V
+     - 0.100 nA
+     - 0.0052 nA
+     - 5.0e-4 uW
+     - 100 uA
+     - 18.7 ms
+   * - slow and cold
+     - 1.346 V
+     - 0.776 V
+     - 0.052 nA
+     - 0.00054 nA
+     - 2.6e-4 uW
+     - 74 uA
+     - 68.2 ms
+   * - fast and hot at low supply
+     - 1.262 V
+     - 0.999 V
+     - 0.55 nA
+     - 0.38 nA
+     - 0.0027 uW
      - 86 uA
+     - 0.85 ms
    * - fs
-     - 1.410 V
-     - 0.056 V
-     - 0.00055 nA
-     - 0.00029 nA
-     - 2.7e-6 uW
+     - 1.420 V
+     - 0.584 V
+     - 0.069 nA
+     - 0.00032 nA
+     - 3.5e-4 uW
      - 86 uA
+     - 53.2 ms
    * - sf
-     - 1.219 V
-     - 0.856 V
-     - 0.021 nA
+     - 1.242 V
+     - 0.918 V
+     - 0.089 nA
      - 0.020 nA
-     - 1.0e-4 uW
-     - 86 uA
+     - 4.5e-4 uW
+     - 85 uA
+     - 23.7 ms
 
-At slow and cold and at fs, BAD does not yet follow VDD at 1 V, and it does at 2 V. The startup testbench
-releases its early cases at VDD = 2.5 V, so the start-up states are unaffected, but BAD is not asserted
-over part of the VDD ramp below 2 V at 0 C with slow NMOS.
+At slow and cold and at fs, BAD is not yet at VDD when VDD is 1 V, and it follows VDD from 2 V. The
+startup testbench releases its early cases at VDD = 2.5 V, so the start-up states are unaffected.
 
 Switches, resistance in Ohm and leakage in pA, from the corners and crossings runs. nswitch is measured at
 G = 1.2 V, pswitch at VDD - 1.5 V, npol and ppol at OUT = 2.5 V and at the end of each swing (0.5 V and
@@ -580,22 +602,13 @@ few percent only in these places:
        moved by 18 to 46 % (fs_mm 3.25 to 3.53 ns rising and 2.31 to 2.61 ns falling on the schematic).
        shifter_hi was within 0.01 ns of shifter on the schematic.
      - the drawn shifter carries 27.5 fF of wiring capacitance
-   * - BAD at VDD = 1 V
-     - 0.040 V at slow and cold (1.009 V on the schematic), 0.056 V at fs (0.745 V), 0.856 V at sf (0.956 V)
-     - not investigated
-   * - re-arm at fs
-     - GOOD 4.989 V at the end, no re-arm. On the schematic the latch re-armed 472 ms after VLOW reached
-       0 V (rearmed = 1), the only corner or crossing where it did.
-     - not investigated
-   * - detector supply current at slow and cold and at fs
-     - 6 to 12 % lower, below 1 pA in both cases
-     - the extracted devices carry drain and source areas (ad, as, pd, ps), which the schematic netlist
-       leaves out
    * - tgate leakage at ss and at fast and hot at low supply
      - 6 % lower (8.2 pA against 8.7 and 8.8 pA)
      - as above
 
-The on-resistances agree to four figures, because no wire resistance is extracted.
+The on-resistances agree to four figures, because no wire resistance is extracted. The comparison was
+made on the first version of the detector and was not repeated after the detector changed, so the
+detector has no row in the table.
 
 Not run
 -------
@@ -605,4 +618,4 @@ and sf only, and the other testbenches without mismatch. The VLOW level at which
 measured by a testbench, only the delay at the corner's VLOW. The VDD at which BAD starts to follow the
 ramp at slow and cold and at fs was not measured between 1 V and 2 V. benches/cells_sim.toml was not run,
 because its corners are those of the corners run. The earlier PB length of 1 um in the detector was not
-simulated on a layout.
+simulated on a layout. The changed detector was not run on its schematic netlist.

@@ -49,16 +49,18 @@ def shifter_hi():
 
 def vlowgood():
     fets = (
-        # latch: NV pulls A down against PA once VLOW passes the threshold
-        nfet("NV", "A", "VLOW", "VSS", 1.5, 1),
+        # latch: the NV stack pulls A down against PA once VLOW passes the threshold. Two devices
+        # in series leak far less than one with VLOW at 0 V, which lets LK win then.
+        nfet("NV", "A", "VLOW", "N1", 3, 1),
+        nfet("NV2", "N1", "VLOW", "VSS", 3, 1),
         pfet("PA", "A", "B", "VDD", 0.42, 4),
         # PB is kept weaker than PA, so that A wins the race as VDD rises and the latch comes up in BAD
         pfet("PB", "B", "A", "VDD", 0.42, 8),
         nfet("NB", "B", "A", "VSS", 0.42, 1),
 
-        # off-state leakage of LK lifts A again once VLOW has fallen, with no static current.
-        # this re-arms the latch only at some corners, and only long after VLOW reaches 0 V.
-        pfet("LK", "A", "VDD", "VDD", 2, 0.5),
+        # Off-state leakage of LK lifts A again once VLOW has fallen, with no static current. Its
+        # 8 um fingers sit in a model bin that leaks several times more per um than 4 um fingers.
+        pfet("LK", "A", "VDD", "VDD", 48, 0.5, nf=6),
 
         # output inverters
         pfet("PO1", "BAD", "B", "VDD", 0.42, 0.5),
