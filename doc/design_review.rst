@@ -5,10 +5,11 @@ The first table lists the findings of the first review of the architecture of si
 and the status of each against the code in the tree. The second table lists the cases of a second review
 (R2-1 to R2-5) as rules that each part must follow when it is built.
 
-Parts are numbered as in the architecture of sikra-tile, section Order of work. Parts 1 and 2 are built:
+Parts are numbered as in the architecture of sikra-tile, section Order of work. Parts 1 to 3 are built:
 the SCCT mirror tiles 1:1 to 1:8 and the 4-bit DAC tiles of both devices, the guard ring, the netlister,
-the ratio, rival and sweep benches, the compiler's rule check with its guard-ring fault, and the sizing
-study. The parts of the channel and the sample-and-hold are not.
+the ratio, rival and sweep benches, the compiler's rule check with its guard-ring fault, the sizing study,
+and the channel's level shifters, switches, discharge gate, VLOW-good detector and interlock with their
+benches. The channel as a block and the sample-and-hold are not.
 
 First review
 ------------
@@ -105,8 +106,11 @@ hand calculations.
        rows startup_charge and overlap_current are added.
      - The safety bench of stimchan (startup_charge and overlap_current) at the three corners and at the
        crossings.
-     - Not covered yet. The detector, the interlock and the shifters wait for part 3, the safety bench for
-       part 4 and the crossings for part 5. R2-1 and R2-2 add rules to this fix.
+     - Partly. The detector (vlowgood), the interlock and the shifters are built and signed off with the
+       tile set. The project's own rows interlock_truth, startup_safe, detector_power, detector_threshold
+       and detector_rearm hold them at tt, ss and ff, and the same testbenches passed at the six
+       crossings (doc/cells.rst). The safety bench of stimchan waits for part 4 and its crossings for
+       part 5. R2-1 and R2-2 add rules to this fix.
    * - DR-8
      - Larger bias units, the plan's first answer to the Monte Carlo rows, fail binding rows at ss and ff.
        The corner threshold shift depends on device size, so a bias unit with a lower device twice as large
@@ -152,8 +156,8 @@ hand calculations.
        0.15% of a 500 us phase. The first review took a 1.3 V swing (0.64 us), and the 640 us estimate
        was 1000 times too long.
      - A pulse-bench case with CODE stepped at the first edge, run once with the crossings.
-     - Not covered yet. The case waits for the pulse bench of the channel in part 4 and runs with the
-       crossings in part 5.
+     - Not covered yet. The code switches it concerns (nswitch, pswitch) are built, but the case needs the
+       pulse bench of the channel, which comes with part 4, and it runs once with the crossings in part 5.
    * - DR-12
      - The "m" column of the starting-size table reads as a SPICE multiplier.
      - minor
@@ -195,7 +199,10 @@ follows the table with the amendments it found.
        into the safe state, not only their outputs, so that they stay safe after it releases. The safety
        bench ramps VLOW from 0 V to 1.8 V over 10 ms.
      - Part 3 (level shifters and detector) and part 4 (safety bench)
-     - Not built yet. The part's rows stand under stimchan:* in signoff/pending.
+     - Partly. shifter and shifter_hi have a forcing NMOS on a latch node (gate on BAD) and a series NMOS
+       in each input leg held off by GOOD. The startup testbench sets each shifter in each state with VLOW
+       at 0 V and finds it held safe and then following IN at tt, ss, ff and the six crossings (row
+       startup_safe). The 10 ms VLOW ramp of the safety bench waits for part 4.
    * - R2-2
      - The start-up bench can miss every shifter state that drives current through the electrode. With a
        broken detector, all shifters low give no current, all shifters high assert CATH and ANOD
@@ -231,7 +238,10 @@ follows the table with the amendments it found.
        The level shifter's switching bench runs there with mismatch, and each shifter must flip in both
        directions.
      - Part 3 (level shifters and their benches at the crossings)
-     - Not built yet. The part's rows stand under stimchan:* in signoff/pending.
+     - Covered for the shifters. The switching testbench ran at the fs and sf crossings with 30 mismatch
+       samples each (`signoff sim benches/crossings.toml cell_shifter --corner fs,sf --samples 30`), and
+       every sample of both shifters flipped in both directions (doc/cells.rst). The channel's runs at the
+       crossings wait for part 5.
    * - R2-5
      - The sample-and-hold has one control input (SAMPLE) for three phases (precharge, sample and hold),
        and precharge has no defined time.
