@@ -57,6 +57,7 @@ RULES = {
     "ct.1_a": (0.17, KLAYOUT_DECK, "mcon width"),
     "ct.2": (0.19, KLAYOUT_DECK, "mcon spacing"),
     "li.5": (0.08, KLAYOUT_DECK, "li enclosure of licon on two adjacent edges"),
+    "licon.7": (0.12, MAGIC_TECH, "tap enclosure of a tap contact in one direction"),
     "difftap.1_c": (0.15, KLAYOUT_DECK, "tap width"),
     "diff/tap.19": (0.33, MAGIC_TECH, "n-well overlap of a 5 V n+ tap"),
     "basePSDM": (0.125, MAGIC_TECH, "cifoutput bloat of psdm and nsdm around tap"),

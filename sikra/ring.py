@@ -7,15 +7,20 @@ from .kit import LAYERS, rule
 
 CUT = rule("licon.3")
 CUT_PITCH = 0.51
-TAP_WIDTH = round(CUT + 2 * 0.12, 3)
+TAP_WIDTH = round(CUT + 2 * rule("licon.7"), 3)
 IMPLANT_OVER_TAP = rule("basePSDM")
 NWELL_OVER_TAP = round(rule("diff/tap.19") + 0.1, 3)
 HVI_OVER_RING = 0.2
 
-assert rule("licon.3") == rule("ct.1_a")
-assert CUT_PITCH - CUT >= max(rule("licon.2"), rule("ct.2"))
-assert (TAP_WIDTH - CUT) / 2 >= rule("li.5")
-assert TAP_WIDTH >= rule("difftap.1_c")
+# licon and mcon cuts are stacked, so one square serves both
+if rule("licon.3") != rule("ct.1_a"):
+    raise SikraError("licon and mcon widths differ: the ring's stacked cuts need them equal")
+if CUT_PITCH - CUT < max(rule("licon.2"), rule("ct.2")):
+    raise SikraError("the ring's cut pitch leaves less than the licon and mcon spacing")
+if (TAP_WIDTH - CUT) / 2 < rule("li.5"):
+    raise SikraError("the ring's li does not enclose its cuts by li.5")
+if TAP_WIDTH < rule("difftap.1_c"):
+    raise SikraError("the ring's tap is narrower than difftap.1_c")
 
 KINDS = {
     "pwell": {"implant": "psdm", "net": "VSS"},

@@ -22,8 +22,10 @@ RING_CLEARANCE = 0.5
 EDGE_CLEARANCE = 0.3
 STUB_OFFSET = 0.5
 
-assert TRACK_PITCH >= TRACK + rule("m2.2")
-assert CONNECTOR_PITCH >= PAD_W + rule("m1.2")
+if TRACK_PITCH < TRACK + rule("m2.2"):
+    raise SikraError("met2 track pitch is below the track width and met2 spacing")
+if CONNECTOR_PITCH < PAD_W + rule("m1.2"):
+    raise SikraError("met1 connector pitch is below the pad width and met1 spacing")
 
 
 def snap(value):
