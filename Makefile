@@ -2,9 +2,9 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 SIKRA := $(PY) -m sikra
-CONFIGS := signoff/tiles.toml
+CONFIGS := signoff/tiles.toml signoff/stimchan.toml
 
-.PHONY: all venv tiles cells rulecheck signoff test clean
+.PHONY: all venv tiles cells blocks rulecheck signoff test clean
 
 all: signoff
 
@@ -22,10 +22,13 @@ tiles: venv
 cells: venv
 	$(SIKRA) build cells
 
+blocks: venv
+	$(SIKRA) block stimchan --bits 4
+
 rulecheck: tiles cells
 	$(SIKRA) check build/gds/*.gds
 
-signoff: tiles cells
+signoff: tiles cells blocks
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: venv

@@ -1,4 +1,4 @@
-"""Command line: sikra prim mirror, sikra prim ring, sikra check, sikra build tiles."""
+"""Command line: sikra prim mirror, sikra prim ring, sikra check, sikra block, sikra build."""
 
 import argparse
 import sys
@@ -94,6 +94,16 @@ def cmd_build(args):
     raise SikraError(f"unknown build target '{args.what}': use tiles or cells")
 
 
+def cmd_block(args):
+    from .blocks.stimchan import StimChan
+    if args.name != "stimchan":
+        raise SikraError(f"unknown block '{args.name}': this library builds stimchan")
+    chan = StimChan.from_args(args.bits, args.iref, args.load)
+    for path in chan.build(args.out):
+        print(path)
+    print(f"{chan.name}: the layout is not drawn yet, so no GDS is written")
+
+
 class Parser(argparse.ArgumentParser):
     """Reports a bad call as a SikraError, so every error leaves the same way."""
 
@@ -101,7 +111,7 @@ class Parser(argparse.ArgumentParser):
         raise SikraError(f"{self.prog}: {message}")
 
 
-VALUE_OPTIONS = ("--ratio",)
+VALUE_OPTIONS = ("--ratio", "--bits", "--iref", "--load")
 
 
 def joined(argv):
@@ -147,6 +157,14 @@ def parser():
     check = commands.add_parser("check", help="the compiler's own rules on finished GDS files")
     check.add_argument("gds", nargs="+", help="GDS files of device tiles")
     check.set_defaults(run=cmd_check)
+
+    block = commands.add_parser("block", help="assemble a block from its tiles and cells")
+    block.add_argument("name", help="stimchan")
+    block.add_argument("--bits", default="4", help="DAC bits, 3 to 6")
+    block.add_argument("--iref", default=None, help="reference current for benches outside sign-off, such as 3.673u")
+    block.add_argument("--load", default=None, help="electrode for benches outside sign-off, rc:R,C such as rc:30k,100n")
+    block.add_argument("--out", default=DEFAULT_OUT)
+    block.set_defaults(run=cmd_block)
 
     build = commands.add_parser("build", help="build a set of cells from source")
     build.add_argument("what", help="tiles or cells")

@@ -1,0 +1,149 @@
+"""The stimchan channel: NDAC and PDAC tiles, code and polarity switches, discharge gate, shifters, detector, interlock."""
+
+import re
+from dataclasses import dataclass
+
+from .. import SikraError
+from ..assemble import Block
+from ..prims import cells
+from ..prims.mirror import Tile
+
+BITS = range(3, 7)
+IREF = 3.673e-6
+LOAD = ("rc", 30e3, 100e-9)
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text, what):
+    """A positive SPICE number such as 3.673u or 30k."""
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)(meg|[tgkmunpf]?)\s*", str(text).lower())
+    if not match:
+        raise SikraError(f"{what} '{text}' is not a number such as 3.673u or 30k")
+    value = float(match.group(1)) * SUFFIX[match.group(2)]
+    if value <= 0:
+        raise SikraError(f"{what} must be above zero, not '{text}'")
+    return value
+
+
+def parse_bits(text):
+    try:
+        bits = int(str(text))
+    except ValueError:
+        raise SikraError(f"--bits takes a whole number from {BITS.start} to {BITS.stop - 1}, not '{text}'") from None
+    if bits not in BITS:
+        raise SikraError(f"--bits must be from {BITS.start} to {BITS.stop - 1}, not {bits}")
+    return bits
+
+
+def parse_iref(text):
+    if str(text).strip().startswith("-"):
+        raise SikraError(f"--iref must be above zero, not '{text}'")
+    return spice_number(text, "--iref")
+
+
+def parse_load(text):
+    """rc:R,C, the electrode as a resistor in series with a capacitor to VMID."""
+    kind, _, values = str(text).partition(":")
+    if kind != "rc":
+        raise SikraError(f"--load '{text}': the electrode model is rc:R,C, such as rc:30k,100n")
+    parts = values.split(",")
+    if len(parts) != 2:
+        raise SikraError(f"--load '{text}' needs a resistance and a capacitance, such as rc:30k,100n")
+    return ("rc", spice_number(parts[0], "--load resistance"), spice_number(parts[1], "--load capacitance"))
+
+
+@dataclass
+class StimChan:
+    bits: int = 4
+    iref: float = IREF
+    load: tuple = LOAD
+    name: str = "stimchan"
+
+    @classmethod
+    def from_args(cls, bits=4, iref=None, load=None):
+        bits = parse_bits(bits)
+        iref = IREF if iref is None else (parse_iref(iref) if isinstance(iref, str) else float(iref))
+        if iref <= 0:
+            raise SikraError(f"the reference current must be above zero, not {iref}")
+        load = LOAD if load is None else (parse_load(load) if isinstance(load, str) else tuple(load))
+        return cls(bits, iref, load)
+
+    def ratio(self):
+        return ":".join(str(2 ** index) for index in range(self.bits))
+
+    def ports(self):
+        codes = [f"CODE{index}" for index in range(self.bits)]
+        return ["VDD", "VSS", "VLOW", "IREFN", "IREFP", *codes, "CATH", "ANOD", "DISCH", "OUT", "VMID"]
+
+    def description(self):
+        block = Block(self.name, self.ports())
+        ndac = Tile.from_args("scct", "nfet_g5v0d10v5", self.ratio())
+        pdac = Tile.from_args("scct", "pfet_g5v0d10v5", self.ratio())
+        shifter, shifter_hi = cells.shifter(), cells.shifter_hi()
+        supplies = {"GOOD": "GOOD", "BAD": "BAD", "VDD": "VDD", "VLOW": "VLOW", "VSS": "VSS"}
+
+        # inputs through the shifters, the detector holding them safe
+        block.add("detector", cells.vlowgood(), VLOW="VLOW", GOOD="GOOD", BAD="BAD", VDD="VDD", VSS="VSS")
+        for index in range(self.bits):
+            block.add(f"shift_code{index}", shifter, IN=f"CODE{index}", OUT=f"C{index}", OUTB=f"CB{index}",
+                      **supplies)
+        block.add("shift_cath", shifter, IN="CATH", OUT="CATH5", OUTB="CATHB5", **supplies)
+        block.add("shift_anod", shifter, IN="ANOD", OUT="ANOD5", OUTB="ANODB5", **supplies)
+        block.add("shift_disch", shifter_hi, IN="DISCH", OUT="DISCH5", OUTB="DISCHB5", **supplies)
+
+        # DACs and their code switches
+        ndac_pins = {"REF": "IREFN", "VSS": "VSS"}
+        pdac_pins = {"REF": "IREFP", "VDD": "VDD"}
+        for index in range(self.bits):
+            ndac_pins[f"G{index}"] = f"GN{index}"
+            ndac_pins[f"OUT{index}"] = "DN"
+            pdac_pins[f"G{index}"] = f"GP{index}"
+            pdac_pins[f"OUT{index}"] = "DP"
+            block.add(f"nsw{index}", cells.nswitch(), BIAS="IREFN", G=f"GN{index}", EN=f"C{index}",
+                      ENB=f"CB{index}", VSS="VSS")
+            block.add(f"psw{index}", cells.pswitch(), BIAS="IREFP", G=f"GP{index}", EN=f"C{index}",
+                      ENB=f"CB{index}", VDD="VDD")
+        block.add("ndac", ndac, **ndac_pins)
+        block.add("pdac", pdac, **pdac_pins)
+
+        # polarity, interlock and discharge at the OUT end
+        block.add("interlock", cells.interlock(), CATH="CATH5", CATHB="CATHB5", ANOD="ANOD5",
+                  ANODB="ANODB5", NG="NG", PG="PG", VDD="VDD", VSS="VSS")
+        block.add("npol", cells.npol(), D="DN", OUT="OUT", G="NG", VSS="VSS")
+        block.add("ppol", cells.ppol(), D="DP", OUT="OUT", G="PG", VDD="VDD")
+        block.add("discharge", cells.tgate(), A="OUT", B="VMID", EN="DISCH5", ENB="DISCHB5", VDD="VDD",
+                  VSS="VSS")
+        return block.check()
+
+    def netlist(self):
+        return self.description().netlist()
+
+    def bench_text(self):
+        """The reference current and the electrode model that benches outside sign-off read."""
+        kind, resistance, capacitance = self.load
+        return "\n".join([
+            f"* {self.name} bench settings, written by sikra.blocks.stimchan; sign-off uses its own",
+            f".param iref = {self.iref:.6g}",
+            ".subckt electrode OUT VMID",
+            f"Rel OUT mid {resistance:.6g}",
+            f"Cel mid VMID {capacitance:.6g}",
+            ".ends electrode",
+            "",
+        ])
+
+    def build(self, out="build"):
+        """Writes OUT/netlist/stimchan.spice and the bench settings beside it; returns both paths.
+
+        The channel's layout is not drawn yet, so no GDS is written.
+        """
+        from pathlib import Path
+        text = self.netlist()
+        bench = self.bench_text()
+        folder = Path(out) / "netlist"
+        folder.mkdir(parents=True, exist_ok=True)
+        netlist = folder / f"{self.name}.spice"
+        settings = folder / f"{self.name}.bench.spice"
+        netlist.write_text(text)
+        settings.write_text(bench)
+        return netlist, settings

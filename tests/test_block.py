@@ -1,0 +1,158 @@
+import re
+from collections import Counter
+
+import pytest
+
+import sikra
+from sikra import SikraError
+from sikra.blocks.stimchan import StimChan
+from sikra.cli import main
+from sikra.measure import dac_figures, dnl, full_scale, read_printed
+
+
+def subckts(text):
+    found = {}
+    for name, ports, body in re.findall(r"^\.subckt (\S+)(.*?)\n(.*?)^\.ends \1$", text, re.M | re.S):
+        found[name] = (ports.split(), [line.split() for line in body.splitlines()
+                                       if line.strip() and not line.startswith("*")])
+    return found
+
+
+@pytest.mark.parametrize("bits, ndac, pdac", [(3, "scct_ndac3", "scct_pdac3"), (4, "scct_ndac", "scct_pdac"),
+                                              (5, "scct_ndac5", "scct_pdac5")])
+def test_channel_netlist(bits, ndac, pdac):
+    text = StimChan.from_args(bits).netlist()
+    circuits = subckts(text)
+    ports, cards = circuits["stimchan"]
+    assert ports == ["VDD", "VSS", "VLOW", "IREFN", "IREFP", *[f"CODE{k}" for k in range(bits)],
+                     "CATH", "ANOD", "DISCH", "OUT", "VMID"]
+    parts = Counter(card[-1] for card in cards)
+    assert parts == {"vlowgood": 1, "shifter": bits + 2, "shifter_hi": 1, "nswitch": bits, "pswitch": bits,
+                     ndac: 1, pdac: 1, "interlock": 1, "npol": 1, "ppol": 1, "tgate": 1}
+    for tile, unit in ((ndac, "scct_n_unit"), (pdac, "scct_p_unit")):
+        units = [card for card in circuits[tile][1] if card[-1] == unit]
+        assert len(units) == 2 ** bits
+    assert not any(re.search(r"(^|\s)m\s*=", line, re.I) for line in text.splitlines())
+    assert sum(1 for line in text.splitlines() if line.startswith(".subckt scct_n_unit")) == 1
+
+
+def test_python_and_command_line_agree(tmp_path):
+    netlist, settings = sikra.block("stimchan", bits=4).build(tmp_path / "py")
+    assert main(["block", "stimchan", "--bits", "4", "--out", str(tmp_path / "cli")]) == 0
+    assert (tmp_path / "cli" / "netlist" / "stimchan.spice").read_text() == netlist.read_text()
+    assert ".param iref = 3.673e-06" in settings.read_text()
+
+
+def test_bench_settings(tmp_path):
+    chan = StimChan.from_args(4, "2u", "rc:10k,47n")
+    text = chan.bench_text()
+    assert ".param iref = 2e-06" in text
+    assert "Rel OUT mid 10000" in text and "Cel mid VMID 4.7e-08" in text
+
+
+@pytest.mark.parametrize("args, message", [
+    (["--bits", "1"], "from 3 to 6"),
+    (["--bits", "x"], "whole number"),
+    (["--bits", "7"], "from 3 to 6"),
+    (["--iref", "-3u"], "above zero"),
+    (["--iref", "3q"], "not a number"),
+    (["--load", "rc:30k"], "resistance and a capacitance"),
+    (["--load", "lc:1,2"], "rc:R,C"),
+])
+def test_bad_block_values(tmp_path, capsys, args, message):
+    out = tmp_path / "out"
+    assert main(["block", "stimchan", *args, "--out", str(out)]) == 2
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_unknown_block():
+    with pytest.raises(SikraError, match="unknown block"):
+        sikra.block("nokit_block")
+
+
+def currents_with_step(step_code, step):
+    """Ideal 1 uA steps except one code whose step is given."""
+    values = [0.0]
+    for code in range(1, 16):
+        values.append(values[-1] + (step if code == step_code else 1e-6))
+    return values
+
+
+def test_dnl_of_a_known_list():
+    # a step of 2 LSB at code 8 against an endpoint LSB of 16/15 uA
+    worst, code = dnl(currents_with_step(8, 2e-6))
+    assert code == 8
+    assert worst == pytest.approx(2 / (16 / 15) - 1)
+
+
+def test_dnl_just_past_half_an_lsb():
+    worst, _ = dnl(currents_with_step(5, 1.565e-6))
+    assert 0.5 < worst < 0.52
+
+
+def test_dnl_same_worst_in_either_order():
+    low = currents_with_step(3, 1.3e-6)
+    low[12:] = [value + 0.0 for value in low[12:]]
+    early = list(low)
+    late = [0.0]
+    for code in range(1, 16):
+        late.append(late[-1] + (1.3e-6 if code == 12 else 1e-6))
+    assert dnl(early)[0] == pytest.approx(dnl(late)[0])
+    assert (dnl(early)[1], dnl(late)[1]) == (3, 12)
+
+
+def test_half_width_branch_gives_the_fault_figures():
+    # every unit of the 8LSB branch at half width: that branch gives 4 LSB
+    currents = [float(code & 7) + 4.0 * (code >> 3) for code in range(16)]
+    assert full_scale(currents, 1.0) == pytest.approx(11 / 15)
+    worst, code = dnl(currents)
+    assert code == 8
+    assert worst == pytest.approx(abs((4 - 7) / (11 / 15) - 1))
+
+
+@pytest.mark.parametrize("bad", [[0.0, 1e-6, None] + [1e-6] * 13, [0.0, "x"] + [1e-6] * 14, [0.0, float("nan")] * 8])
+def test_dnl_refuses_garbled_currents(bad):
+    with pytest.raises(SikraError):
+        dnl(bad)
+
+
+def test_dnl_refuses_a_flat_dac():
+    with pytest.raises(SikraError, match="endpoint LSB"):
+        dnl([1e-6] * 16)
+
+
+def printed(bits=4, drop=None, extra=""):
+    lines = ["iref = 1e-06"]
+    for polarity in ("cath", "anod"):
+        for code in range(2 ** bits):
+            name = f"{polarity}_{code:0{bits}b}"
+            if name != drop:
+                lines.append(f"{name} = {code * 1e-6:.6e}")
+    return "\n".join(lines) + extra
+
+
+def test_dac_figures_from_a_run_log():
+    figures = dac_figures(read_printed(printed()), 4)
+    assert figures["full_scale_cathodic"] == pytest.approx(1.0)
+    assert figures["dnl_anodic_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["code1_cathodic_lsb"] == pytest.approx(1.0)
+
+
+def test_dac_figures_refuse_a_missing_code():
+    with pytest.raises(SikraError, match="anod_0111"):
+        dac_figures(read_printed(printed(drop="anod_0111")), 4)
+
+
+@pytest.mark.parametrize("extra, message", [("\ncath_0001 = 2e-6", "printed twice"), ("\nfoo = bar", "not a number")])
+def test_run_log_refuses_garbled_lines(extra, message):
+    with pytest.raises(SikraError, match=message):
+        read_printed(printed(extra=extra))
+
+
+def test_measure_command_fails_without_its_log(tmp_path, monkeypatch):
+    from sikra.measure import main as measure
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure(["dac", "4"]) == 1
+    (tmp_path / "run.log").write_text(printed())
+    assert measure(["dac", "4"]) == 0
