@@ -96,6 +96,9 @@ Benches
        full_scale_anodic (I(15) / (15 x IREF)), dnl_cathodic_lsb and dnl_anodic_lsb (worst of codes 1 to
        15, endpoint LSB), the code where each falls, and code1_cathodic_lsb and code1_anodic_lsb
        ((I(1) - I(0)) / IREF)
+   * - compliance
+     - code 15, OUT swept from 0.5 V to 4.5 V in 50 mV steps with CATH high, then with ANOD high
+     - cathodic_pct and anodic_pct, the worst of abs(I(V) / I(2.5 V) - 1)
    * - idle
      - code 0, CATH and ANOD low, DISCH high, both references flowing from supplies of their own, OUT to
        VMID through 30 kOhm and 100 nF
@@ -135,6 +138,14 @@ OPEN, because no row can be met without a layout.
      - dac.dnl_anodic_lsb
      - at most 1.3e-4 LSB
      - at most 0.5 LSB
+   * - compliance_cathodic
+     - compliance.cathodic_pct
+     - 0.806 % (ff) to 1.037 % (ss)
+     - at most 2 %
+   * - compliance_anodic
+     - compliance.anodic_pct
+     - 1.251 % (ff) to 1.322 % (ss)
+     - at most 2 %
    * - idle_power
      - idle.power_uw
      - 9.48 uW (ff) to 9.78 uW (ss)
@@ -158,6 +169,5 @@ At tt the idle power was 9.651 uW against 9.649 uW by hand, with V(IREFN) = 1.22
 Not built yet
 -------------
 
-The channel's layout (and so its drc, lvs, pex, area and density), the pulse, compliance and safety
-benches, the half-width faults of DR-6 and the other faults of the channel are not built. No mismatch
+The channel's layout (and so its drc, lvs, pex, area and density), the pulse and safety benches, the half-width faults of DR-6 and the other faults of the channel are not built. No mismatch
 and no crossing was run on the channel.

@@ -1,0 +1,40 @@
+compliance: output current at code 15 against OUT from 0.5 V to 4.5 V, in each polarity
+.param iref = 3.673u
+
+Vdd vdd 0 {vdd}
+Vlow vlow 0 {vlow}
+Irefn vdd irefn {iref}
+Irefp irefp 0 {iref}
+Vmid vmid 0 {vdd/2}
+Vout out 0 {vdd/2}
+Vc0 code0 0 {vlow}
+Vc1 code1 0 {vlow}
+Vc2 code2 0 {vlow}
+Vc3 code3 0 {vlow}
+Vcath cath 0 {vlow}
+Vanod anod 0 0
+Vdisch disch 0 0
+Xdut vdd 0 vlow irefn irefp code0 code1 code2 code3 cath anod disch out vmid stimchan
+
+.control
+op
+let level = v(vlow)
+set high = $&level
+
+* point 40 of the 50 mV sweep is OUT = 2.5 V
+dc Vout 0.5 4.5 0.05
+let current = -i(Vout)
+let mid = current[40]
+let worst = vecmax(abs(current / mid - 1)) * 100
+set cathodic = $&worst
+
+alter Vcath dc = 0
+alter Vanod dc = $high
+dc Vout 0.5 4.5 0.05
+let current = i(Vout)
+let mid = current[40]
+let worst = vecmax(abs(current / mid - 1)) * 100
+echo "cathodic_pct = $cathodic"
+echo "anodic_pct = $&worst"
+.endc
+.end
