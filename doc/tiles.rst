@@ -125,11 +125,16 @@ the rules that the kit's decks do not check. Every cell that places generated de
      - Every group of two or more units has its centroid within 0.5 um of the tile's centroid, and the
        single-unit groups taken together have their mean within 0.5 um of it.
 
-The check finds the units from the drawn layout alone. A unit stands at the place of its upper device,
+The check finds the units from the drawn layout alone. The guard-ring rule applies to every cell that
+places devices, the channel's cells included, and each device must sit inside a ring of its own type.
+The dummy and centroid rules apply to mirror tiles, which are the cells named scct_ or hsccm_ and any cell
+that places two kinds of device of one type in equal numbers, three or more of each. The lower device of a
+unit is the kind with a source side on the rail, and a unit stands at the place of its upper device,
 because every unit of a tile is drawn alike. Its group is the met1 net of its drains, traced through li,
-met1, vias and met2 to the port labels, and a unit whose drain is on its own inner node is a dummy. The
-tile's centroid is the centre of the box around all units, dummies included. Each failure is printed with the cell and
-the rule, and the command exits with 1 on a failure and 2 on a file that cannot be read.
+met1, vias, met2 and met3 to the port labels, and a unit whose drain is on its own inner node is a dummy.
+The tile's centroid is the centre of the box around all units, dummies included. Each failure is printed
+with the cell and the rule. The command exits with 1 on a failure and with 2 on a file that cannot be
+read, that places a cell it does not define, or that holds a flattened tile beside other top cells.
 
 The guard-ring fault of the tile set (tests/faults/guard_ring_removed.patch) removes the ring from every
 tile, and its [[fault]] entry expects `make rulecheck` to fail and print "no guard ring".

@@ -53,6 +53,12 @@ class Block:
         return list(seen.values())
 
     def check(self):
+        folded = {}
+        for net in list(self.ports) + [net for instance in self.instances for net in instance.pins.values()]:
+            other = folded.setdefault(net.upper(), net)
+            if other != net:
+                raise SikraError(f"block {self.name}: nets {other} and {net} differ only in case, "
+                                 "which SPICE reads as one net")
         nets = {}
         for instance in self.instances:
             instance.card()

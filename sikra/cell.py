@@ -54,6 +54,12 @@ class Cell:
         if len(set(names)) != len(names):
             raise SikraError(f"cell {self.name} names a transistor twice")
         used = set()
+        seen = {}
+        for net in list(self.ports) + [net for fet in self.fets for net in (fet.d, fet.g, fet.s, fet.b)]:
+            other = seen.setdefault(net.upper(), net)
+            if other != net:
+                raise SikraError(f"cell {self.name}: nets {other} and {net} differ only in case, "
+                                 "which SPICE reads as one net")
         for fet in self.fets:
             device(fet.dev)
             where = f"{self.name}.{fet.name}"
@@ -67,6 +73,10 @@ class Cell:
                 raise SikraError(f"{where}: nf must be a whole number of fingers, not {fet.nf}")
             if fet.finger < MIN_W - 1e-9 or fet.finger > MAX_FINGER + 1e-9:
                 raise SikraError(f"{where}: a finger of {fet.finger:g} um is outside {MIN_W} to {MAX_FINGER} um")
+            for size, value in (("W per finger", fet.finger), ("L", fet.l)):
+                if abs(value * 100 - round(value * 100)) > 1e-6:
+                    raise SikraError(f"{where}: {size} of {value:g} um is off the 0.01 um grid that the "
+                                     "device generator draws to")
             if fet.l < MIN_L - 1e-9:
                 raise SikraError(f"{where}: L = {fet.l:g} um is below the 5 V device's {MIN_L} um")
             if fet.polarity == "n" and fet.b != "VSS":

@@ -27,7 +27,8 @@ GROUP_GAP = {("pwell", "nwell"): WELL_TO_PTAP, ("nwell", "pwell"): WELL_TO_PTAP,
              ("nwell", "nwell"): rule("nwell.8")}
 CONNECTOR_PITCH = 0.8
 MIN_TRACK = 1.0
-STUB_ROOM = round(VIA1_PAD / 2 + VIA2_PAD / 2 + rule("m2.2") + 0.02, 3)
+# a gate stub beside a source or drain stub, and two via2 pads side by side on one track of the same net
+STUB_ROOM = round(max(VIA1_PAD / 2 + VIA2_PAD / 2, VIA2_PAD) + rule("m2.2") + 0.02, 3)
 
 if TRACK_PITCH < TRACK + rule("m3.2"):
     raise SikraError("met3 track pitch is below the met3 width and spacing")
@@ -205,8 +206,9 @@ def build_cell(cell, out, cache):
             terminal.side = "down" if terminal.net in sources else "up"
 
     # two bands of met3 tracks: sources and drains below, gates above
-    lowest = min(terminal.y for terminal in device_terminals_only if terminal.side == "down")
-    highest = max(terminal.y for terminal in device_terminals_only if terminal.side == "up")
+    # a band with no terminal of its own still starts next to the row
+    lowest = min(terminal.y for terminal in device_terminals_only)
+    highest = max([terminal.y for terminal in device_terminals_only if terminal.side == "up"] or [lowest])
     bands = {"down": {}, "up": {}}
     for terminal in terminals:
         left, right = bands[terminal.side].get(terminal.net, (terminal.x, terminal.x))

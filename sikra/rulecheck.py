@@ -49,6 +49,9 @@ def read_gds(path):
         raise SikraError(f"{path} cannot be read as GDS: {exc}") from exc
     if layout.cells() == 0:
         raise SikraError(f"{path} holds no cells")
+    ghosts = sorted(cell.name for cell in layout.each_cell() if cell.is_ghost_cell())
+    if ghosts:
+        raise SikraError(f"{path} places cells it does not define: {', '.join(ghosts)}")
     return layout
 
 
@@ -81,8 +84,15 @@ def polarity_of(layout, cell):
 
 
 def device_tiles(layout):
-    """Cells that place generated devices directly: every one is a device tile."""
+    """Cells that place generated devices directly: every one is a device tile.
+
+    A top cell that draws devices itself is a flattened tile, which the check cannot judge, so it raises.
+    """
     devices = {cell.cell_index() for cell in layout.each_cell() if is_device(layout, cell)}
+    flattened = sorted(layout.cell(index).name for index in devices if layout.cell(index).is_top())
+    if flattened and len(list(layout.top_cells())) > 1:
+        raise SikraError(f"top cells {', '.join(flattened)} draw their devices flat: the rule check needs "
+                         "each device as a generated cell")
     tiles = []
     for cell in layout.each_cell():
         if cell.cell_index() in devices:
@@ -147,10 +157,12 @@ def read_units(layout, tile, devices, nets):
             placed.setdefault(inst.cell_index, []).append(inst)
     if not placed:
         raise SikraError(f"{tile.name} places no devices")
-    kinds = sorted(placed, key=lambda index: own_region(layout, layout.cell(index), "diff").area())
-    if len(kinds) > 2:
-        names = ", ".join(layout.cell(index).name for index in kinds)
-        raise SikraError(f"{tile.name} places {len(kinds)} kinds of device ({names}): a unit has two")
+    if len(placed) > 2:
+        names = ", ".join(layout.cell(index).name for index in placed)
+        raise SikraError(f"{tile.name} places {len(placed)} kinds of device ({names}): a unit has two")
+    # the lower device has a side on the rail in every unit, so the upper one sorts last
+    kinds = sorted(placed, key=lambda index: (-rail_sides(layout, placed[index], nets),
+                                              own_region(layout, layout.cell(index), "diff").area()))
     uppers = placed[kinds[-1]]
     if len(kinds) == 2 and len(placed[kinds[0]]) != len(uppers):
         raise SikraError(f"{tile.name} has {len(uppers)} upper and {len(placed[kinds[0]])} lower devices")
@@ -174,6 +186,20 @@ def read_units(layout, tile, devices, nets):
         # a dummy's drain is tied to its inner node, so the upper device is shorted
         units.append(Unit(box, drain, drain == source))
     return units
+
+
+def rail_sides(layout, instances, nets):
+    """How many of these devices have all their sources or all their drains on a rail."""
+    columns = metal_columns(layout, layout.cell(instances[0].cell_index))
+    count = 0
+    for inst in instances:
+        for side in (columns[0::2], columns[1::2]):
+            names = {nets.net_at("met1", (inst.trans * column.center()).to_dtype(layout.dbu))
+                     for column in side}
+            if names and names <= {"VSS", "VDD"}:
+                count += 1
+                break
+    return count
 
 
 def rows_of(units):
@@ -240,10 +266,23 @@ def check_rings(layout, tile, devices, nets):
         piece = next(iter(db.Region(polygon).decompose_trapezoids_to_region().each()))
         net = nets.net_at("tap", piece.bbox().center().to_dtype(layout.dbu))
         if net not in RAILS[polarity]:
+            named = "no net" if net is None else (f"an unlabelled net ({net})" if net.startswith("$") else net)
             failures.append(Failure(tile.name, "guard_ring",
-                                    f"the ring is tied to {net or 'no labelled net'}, not "
-                                    f"{' or '.join(RAILS[polarity])}"))
+                                    f"the ring is tied to {named}, not {' or '.join(RAILS[polarity])}"))
     return failures
+
+
+def is_mirror(layout, tile, devices):
+    """A mirror tile by name, or by form: two kinds of device of one type, equal in number, three or more each."""
+    if tile.name.startswith(MIRROR_PREFIXES):
+        return True
+    counts = {}
+    for inst in tile.each_inst():
+        if inst.cell_index in devices:
+            counts[inst.cell_index] = counts.get(inst.cell_index, 0) + 1
+    if len(counts) != 2 or len(set(counts.values())) != 1 or min(counts.values()) < 3:
+        return False
+    return len({polarity_of(layout, layout.cell(index)) for index in counts}) == 1
 
 
 def check_tile(layout, tile, devices, report):
@@ -254,7 +293,7 @@ def check_tile(layout, tile, devices, report):
     """
     nets = Connectivity(layout, tile)
     failures = check_rings(layout, tile, devices, nets)
-    if not tile.name.startswith(MIRROR_PREFIXES):
+    if not is_mirror(layout, tile, devices):
         return failures
     polarities = {polarity_of(layout, layout.cell(inst.cell_index))
                   for inst in tile.each_inst() if inst.cell_index in devices}
