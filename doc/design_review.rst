@@ -85,7 +85,9 @@ hand calculations.
        DAC and `1:8` holds a one-unit and an eight-unit branch. `--dev` is given for each cell.
      - Unit tests of the ratio parser (unit counts) and of the device names, and the dac bench at code 1.
      - Partly. test_ratio.py checks the unit counts of the ratios 1:1 to 1:8, and test_device.py
-       checks that an unknown device is refused. The dac bench at code 1 waits for part 4.
+       checks that an unknown device is refused. On the schematic netlist of the channel the dac bench
+       gives 1.0027 to 1.0046 LSB at code 1 (the project's rows dac_code1_cathodic and dac_code1_anodic).
+       The rows wait for the channel's layout.
    * - DR-6
      - The half-width 8LSB fault escapes if only the upper device of each unit is halved. The branch then
        comes to about 7.5 LSB, so full scale is about 0.97 and DNL(8) about -0.45 LSB, inside both rows.
@@ -135,8 +137,9 @@ hand calculations.
      - The locked rows stay as they are. The plan states 1.82 MOhm as the sizing target.
      - The compliance rows, and a unit test of the hand calculation 2.0 V / (0.02 x 55.095 uA).
      - Partly. tests/test_sizing.py holds the hand calculation. The sizing study aimed at 1.82 MOhm, and the
-       rival bench gives at least 8.82 MOhm (NMOS) and 5.30 MOhm (PMOS) at the three corners. The
-       compliance rows wait for part 4.
+       rival bench gives at least 8.82 MOhm (NMOS) and 5.30 MOhm (PMOS) at the three corners. On the
+       schematic netlist of the channel the compliance bench gives at most 1.037 % (cathodic) and 1.322 %
+       (anodic). The rows wait for the channel's layout.
    * - DR-10
      - The sizing sweeps used unfolded devices. Folding the PMOS upper device into 8 um fingers moves it
        into another model bin, so the 0.2% compliance margin at ff 0 C may not carry over.
