@@ -1,7 +1,6 @@
 """Layout of a small mixed cell: its devices in one row, a ring for each body, nets on met3 tracks."""
 
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
@@ -9,7 +8,7 @@ from . import SikraError
 from .kit import LAYERS, rule
 from .magic import unit_device
 from .ring import NWELL_OVER_TAP, TAP_WIDTH, draw_ring
-from .route import read_device, snap
+from .route import read_device, snap, write_views
 
 VIA1 = rule("via.1a_a")
 VIA2 = rule("via2.1a_a")
@@ -259,13 +258,4 @@ def build_cell(cell, out, cache):
             left = connector_x[port]
         drawing.label("met3_label", port, left, track_y[side, port])
 
-    out = Path(out)
-    gds_path = out / "gds" / f"{cell.name}.gds"
-    spice_path = out / "netlist" / f"{cell.name}.spice"
-    gds_path.parent.mkdir(parents=True, exist_ok=True)
-    spice_path.parent.mkdir(parents=True, exist_ok=True)
-    partial = gds_path.with_suffix(".part.gds")
-    layout.write(str(partial), db.SaveLayoutOptions())
-    partial.replace(gds_path)
-    spice_path.write_text(netlist_text)
-    return gds_path, spice_path
+    return write_views(layout, cell.name, netlist_text, out)

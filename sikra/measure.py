@@ -12,8 +12,10 @@ LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def as_current(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SikraError(f"{where}: {value!r} is not a current")
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SikraError(f"current at {where} is {value!r}, not a number")
+    if not math.isfinite(value):
+        raise SikraError(f"current at {where} is {value}")
     return float(value)
 
 

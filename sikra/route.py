@@ -1,6 +1,7 @@
 """Tile assembly with klayout.db: unit devices from Magic placed in rows, routed on met1 and met2."""
 
 from dataclasses import dataclass
+from pathlib import Path
 
 import klayout.db as db
 
@@ -76,6 +77,20 @@ def read_device(gds, cell_name, layout):
     if len(columns) < 2 or not pads:
         raise SikraError(f"{cell_name} shows {len(columns)} columns and {len(pads)} gate pads on met1")
     return DeviceGeometry(cell_name, cell.dbbox(), diff, columns, pads)
+
+
+def write_views(layout, name, netlist_text, out):
+    """Writes OUT/gds/NAME.gds (through a partial file, so a crash leaves no half GDS) and OUT/netlist/NAME.spice."""
+    out = Path(out)
+    gds_path = out / "gds" / f"{name}.gds"
+    spice_path = out / "netlist" / f"{name}.spice"
+    gds_path.parent.mkdir(parents=True, exist_ok=True)
+    spice_path.parent.mkdir(parents=True, exist_ok=True)
+    partial = gds_path.with_suffix(".part.gds")
+    layout.write(str(partial), db.SaveLayoutOptions())
+    partial.replace(gds_path)
+    spice_path.write_text(netlist_text)
+    return gds_path, spice_path
 
 
 def moved(box, dx, dy):

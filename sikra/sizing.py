@@ -12,6 +12,7 @@ from pathlib import Path
 
 from . import SikraError
 from .kit import KIT, device, pdk_root
+from .measure import as_current
 from .prims.mirror import UNITS, Device, Tile, Unit
 
 VDD = 5.0
@@ -234,14 +235,6 @@ def read_table(path, points):
     if len(rows) != points:
         raise SikraError(f"{path} holds {len(rows)} points, not {points}")
     return rows
-
-
-def as_current(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise SikraError(f"current at {where} is {value!r}, not a number")
-    if not math.isfinite(value):
-        raise SikraError(f"current at {where} is {value}")
-    return float(value)
 
 
 def compliance(points, mid=MID):

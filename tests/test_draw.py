@@ -3,6 +3,7 @@ from collections import Counter
 
 import klayout.db as db
 import pytest
+from gdsedit import read
 
 from sikra import SikraError
 from sikra.ring import ring_gds
@@ -11,12 +12,6 @@ TILES = [
     ("nfet_g5v0d10v5", "1:2", "scct_n_1to2", "VSS"),
     ("pfet_g5v0d10v5", "1:8", "scct_p_1to8", "VDD"),
 ]
-
-
-def read(gds):
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout
 
 
 def shapes(layout, number, datatype):

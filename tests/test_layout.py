@@ -2,6 +2,7 @@ from collections import Counter
 
 import klayout.db as db
 import pytest
+from gdsedit import read
 
 from sikra import SikraError
 from sikra.cell import Cell, Fet
@@ -27,12 +28,6 @@ CELL = Cell("layout_case", PORTS, FETS)
 @pytest.fixture(scope="module")
 def built(magic_cache, tmp_path_factory):
     return build_cell(CELL, tmp_path_factory.mktemp("cell"), magic_cache)
-
-
-def read(gds):
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout
 
 
 def test_groups_keep_the_wells_apart():

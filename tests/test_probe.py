@@ -2,6 +2,7 @@ import struct
 
 import klayout.db as db
 import pytest
+from gdsedit import messages, rewrite
 
 from sikra import SikraError
 from sikra.cell import Cell, Fet
@@ -14,18 +15,6 @@ from sikra.rulecheck import Connectivity, check_gds
 N, P = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
 LAYER = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "met1": (68, 20), "met1_label": (68, 5),
          "met2": (69, 20), "met3_label": (70, 5), "nsdm": (93, 44), "psdm": (94, 20)}
-
-
-def messages(failures):
-    return " | ".join(str(failure) for failure in failures)
-
-
-def rewrite(gds, out, edit):
-    layout = db.Layout()
-    layout.read(str(gds))
-    edit(layout, layout.top_cell())
-    layout.write(str(out))
-    return out
 
 
 def ring_box(layout, cell):

@@ -1,5 +1,6 @@
 import klayout.db as db
 import pytest
+from gdsedit import messages, rewrite
 
 from sikra import SikraError
 from sikra.cli import main
@@ -12,18 +13,6 @@ SET = [(tile.dev, tile.name, ":".join(str(count) for count in tile.counts)) for 
 
 def rules(failures):
     return {(failure.rule, failure.message.split(":")[0]) for failure in failures}
-
-
-def messages(failures):
-    return " | ".join(str(failure) for failure in failures)
-
-
-def rewrite(gds, out, edit):
-    layout = db.Layout()
-    layout.read(str(gds))
-    edit(layout, layout.top_cell())
-    layout.write(str(out))
-    return out
 
 
 def erase(layout, cell, names, box):

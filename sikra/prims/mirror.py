@@ -1,14 +1,13 @@
 """SCCT mirror tiles: a diode-connected bias unit and output branches of repeated units."""
 
 from dataclasses import dataclass
-from pathlib import Path
 
 from .. import SikraError
 from ..kit import device
 from ..magic import unit_device
 from ..netlist import tile_netlist
 from ..placement import BIAS, parse_ratio, place
-from ..route import TileNets, build_tile, read_device
+from ..route import TileNets, build_tile, read_device, write_views
 
 
 @dataclass(frozen=True)
@@ -125,16 +124,7 @@ class Tile:
         layout, top = build_tile(self.name, placement, nets, geometry["lower"], geometry["upper"],
                                  polarity, layout)
 
-        out = Path(out)
-        gds_path = out / "gds" / f"{self.name}.gds"
-        spice_path = out / "netlist" / f"{self.name}.spice"
-        gds_path.parent.mkdir(parents=True, exist_ok=True)
-        spice_path.parent.mkdir(parents=True, exist_ok=True)
-        partial = gds_path.with_suffix(".part.gds")
-        layout.write(str(partial), db.SaveLayoutOptions())
-        partial.replace(gds_path)
-        spice_path.write_text(netlist_text)
-        return gds_path, spice_path
+        return write_views(layout, self.name, netlist_text, out)
 
 
 def mirror_set():
