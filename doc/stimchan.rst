@@ -163,8 +163,8 @@ OPEN, because no row can be met without a layout.
      - 0.0015 to 0.0042 uW
      - -0.5 to 1 uW (project's own)
 
-At tt the idle power was 9.651 uW against 9.649 uW by hand, with V(IREFN) = 1.226 V and V(IREFP) =
-3.599 V.
+At tt the idle power was 9.651 uW, and the hand formula V(IREFN) x IREF + (VDD - V(IREFP)) x IREF gave
+9.649 uW from the same run's V(IREFN) = 1.226 V and V(IREFP) = 3.599 V.
 
 Not built yet
 -------------
