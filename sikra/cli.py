@@ -99,9 +99,8 @@ def cmd_block(args):
     if args.name != "stimchan":
         raise SikraError(f"unknown block '{args.name}': this library builds stimchan")
     chan = StimChan.from_args(args.bits, args.iref, args.load)
-    for path in chan.build(args.out):
+    for path in chan.build(args.out, args.cache):
         print(path)
-    print(f"{chan.name}: the layout is not drawn yet, so no GDS is written")
 
 
 class Parser(argparse.ArgumentParser):
@@ -164,6 +163,7 @@ def parser():
     block.add_argument("--iref", default=None, help="reference current for benches outside sign-off, such as 3.673u")
     block.add_argument("--load", default=None, help="electrode for benches outside sign-off, rc:R,C such as rc:30k,100n")
     block.add_argument("--out", default=DEFAULT_OUT)
+    block.add_argument("--cache", default=DEFAULT_CACHE)
     block.set_defaults(run=cmd_block)
 
     build = commands.add_parser("build", help="build a set of cells from source")

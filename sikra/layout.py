@@ -167,6 +167,36 @@ def pack(spans):
     return placed, len(rows)
 
 
+def widened_ports(spans, rows, ports, cell_box):
+    """Port tracks stretched along their row over the rings' width, up to their neighbours.
+
+    A block reaches a port by a met2 strip dropped onto its track, so a longer track gives it more places.
+    Two ports side by side share the room between them.
+    """
+    widened = dict(spans)
+    by_row = {}
+    for net, row in rows.items():
+        by_row.setdefault(row, []).append(net)
+    for nets in by_row.values():
+        nets.sort(key=lambda net: spans[net][0])
+        for index, net in enumerate(nets):
+            if net not in ports:
+                continue
+            left, right = spans[net]
+            low, high = cell_box.left, cell_box.right
+            if index > 0:
+                other = nets[index - 1]
+                edge = spans[other][1]
+                low = (edge + left) / 2 + TRACK_GAP / 2 if other in ports else edge + TRACK_GAP
+            if index + 1 < len(nets):
+                other = nets[index + 1]
+                edge = spans[other][0]
+                high = (right + edge) / 2 - TRACK_GAP / 2 if other in ports else edge - TRACK_GAP
+            low, high = max(low, cell_box.left), min(high, cell_box.right)
+            widened[net] = (snap(min(left, low)), snap(max(right, high)))
+    return widened
+
+
 def build_cell(cell, out, cache):
     """Writes OUT/gds/NAME.gds and OUT/netlist/NAME.spice for a cell description; returns both paths."""
     cell.check()
@@ -227,6 +257,7 @@ def build_cell(cell, out, cache):
                 right = left + MIN_TRACK
             spans[net] = (left - TRACK / 2, right + TRACK / 2)
         rows, _ = pack(spans)
+        spans = widened_ports(spans, rows, cell.ports, cell_box)
         for net, row in rows.items():
             y = snap(start + sign * row * TRACK_PITCH)
             track_y[side, net] = y

@@ -11,6 +11,9 @@ from ..prims.mirror import Tile
 BITS = range(3, 7)
 IREF = 3.673e-6
 LOAD = ("rc", 30e3, 100e-9)
+# gaps between parts, for the n-well spacing and routing tracks
+GAP_X = 3.5
+GAP_Y = 4.2
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15}
 
@@ -132,18 +135,70 @@ class StimChan:
             "",
         ])
 
-    def build(self, out="build"):
-        """Writes OUT/netlist/stimchan.spice and the bench settings beside it; returns both paths.
+    def parts_built(self, block, out, cache):
+        """Builds every tile and cell of the block; returns each read back from its GDS."""
+        from ..blocklayout import Part
+        from ..cell import Cell
+        from ..layout import build_cell
+        parts = {}
+        for part in block.parts():
+            if isinstance(part, Cell):
+                gds, _ = build_cell(part, out, cache)
+            else:
+                gds, _ = part.build(out, cache)
+            parts[part.name] = Part.read(gds, part.name)
+        return parts
 
-        The channel's layout is not drawn yet, so no GDS is written.
-        """
+    def floorplan(self, parts):
+        """Rows from the bottom: NDAC and detector, PDAC, switches, code shifters, the other shifters with the
+        interlock and discharge gate. Returns each instance's lower left corner and orientation."""
+        bits = range(self.bits)
+        rows = [
+            ["ndac", "detector"],
+            ["pdac"],
+            [name for index in bits for name in (f"psw{index}", f"nsw{index}")] + ["npol", "ppol"],
+            [f"shift_code{index}" for index in bits],
+            ["shift_cath", "shift_anod", "shift_disch", "interlock", "discharge"],
+        ]
+        parts_of = {instance.name: parts[instance.part.name] for instance in self.description().instances}
+        places = {}
+        y = 0.0
+        for row in rows:
+            x = 0.0
+            height = 0.0
+            for name in row:
+                box = parts_of[name].bbox
+                places[name] = (x, y, "R0")
+                x += box.width() * 0.001 + GAP_X
+                height = max(height, box.height() * 0.001)
+            y += height + GAP_Y
+        return places
+
+    def layout(self, out="build", cache="build/cache/magic"):
+        """The channel's layout, every part built first; raises if a net cannot be routed."""
+        from ..blocklayout import Placed, draw_block, placement
+        block = self.description()
+        parts = self.parts_built(block, out, cache)
+        places = self.floorplan(parts)
+        placed = []
+        for instance in block.instances:
+            x, y, orient = places[instance.name]
+            part = parts[instance.part.name]
+            placed.append(Placed(instance.name, part, placement(part, x, y, orient), instance.pins))
+        layout, failed = draw_block(self.name, block.ports, placed)
+        if failed:
+            raise SikraError(f"{self.name}: nets {', '.join(sorted(failed))} could not be routed")
+        return layout
+
+    def build(self, out="build", cache="build/cache/magic"):
+        """Writes OUT/gds/stimchan.gds, OUT/netlist/stimchan.spice and the bench settings beside the netlist;
+        returns the three paths."""
         from pathlib import Path
+        from ..route import write_views
         text = self.netlist()
         bench = self.bench_text()
-        folder = Path(out) / "netlist"
-        folder.mkdir(parents=True, exist_ok=True)
-        netlist = folder / f"{self.name}.spice"
-        settings = folder / f"{self.name}.bench.spice"
-        netlist.write_text(text)
+        layout = self.layout(out, cache)
+        gds, netlist = write_views(layout, self.name, text, out)
+        settings = Path(out) / "netlist" / f"{self.name}.bench.spice"
         settings.write_text(bench)
-        return netlist, settings
+        return gds, netlist, settings
