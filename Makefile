@@ -25,8 +25,10 @@ cells: venv
 blocks: venv
 	$(SIKRA) block stimchan --bits 4
 
+# the tiles and cells; a block's copies of them carry no labels, so the rule check reads the parts' own GDS
+BLOCK_GDS := build/gds/stimchan.gds
 rulecheck: tiles cells
-	$(SIKRA) check build/gds/*.gds
+	$(SIKRA) check $(filter-out $(BLOCK_GDS),$(wildcard build/gds/*.gds))
 
 signoff: tiles cells blocks
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -52,10 +52,13 @@ hand calculations.
        taken again from the drawn tiles.
      - The tile sign-off prints scct_ndac.area_um2 and scct_pdac.area_um2, the sizing study sets them
        against the budget, and the area rows of stimchan hold the channel.
-     - Partly. Every tile ends each row in one dummy, and the tile sign-off prints each tile's area. At the
-       chosen sizes scct_ndac is 1055.5 um2 against its 600 um2 estimate and scct_pdac 2510.7 um2 against
-       1700 um2. The sizing study puts the channel at about 5570 um2 with these tiles, under the 6400 um2
-       limit and above the 4000 um2 stretch row. The area rows wait for part 4.
+     - Partly, and the channel misses its area row. Every tile ends each row in one dummy, and the tile
+       sign-off prints each tile's area. At the chosen sizes scct_ndac is 1055.5 um2 against its 600 um2
+       estimate and scct_pdac 2510.7 um2 against 1700 um2. The sizing study put the channel at about
+       5570 um2, but it counted the parts and not the gaps between them. The drawn channel's parts take
+       5869 um2, and its bounding box is 9788 um2 in `signoff run signoff/stimchan.toml`, against the
+       6400 um2 limit. doc/stimchan.rst gives the three floorplans tried, and the row stands in
+       signoff/pending as missed.
    * - DR-3
      - The CI estimate assumed 8 cores. On the two cores of the time limit the same steps take 59 to 92
        minutes. The 15.5 ms discharge tail was most of each pulse transient.
@@ -84,10 +87,10 @@ hand calculations.
      - A ratio names the output branches only. Every tile adds one bias unit, so `1:2:4:8` is the 16-unit
        DAC and `1:8` holds a one-unit and an eight-unit branch. `--dev` is given for each cell.
      - Unit tests of the ratio parser (unit counts) and of the device names, and the dac bench at code 1.
-     - Partly. test_ratio.py checks the unit counts of the ratios 1:1 to 1:8, and test_device.py
-       checks that an unknown device is refused. On the schematic netlist of the channel the dac bench
-       gives 1.0027 to 1.0046 LSB at code 1 (the project's rows dac_code1_cathodic and dac_code1_anodic).
-       The rows wait for the channel's layout.
+     - Covered. test_ratio.py checks the unit counts of the ratios 1:1 to 1:8, test_device.py checks that
+       an unknown device is refused, and test_block.py counts 2^bits units in each DAC at 3, 4 and 5 bits.
+       On the extracted channel the dac bench gives 1.0027 to 1.0046 LSB at code 1 at tt, ss and ff (the
+       project's rows dac_code1_cathodic and dac_code1_anodic, limit 0.95 to 1.05).
    * - DR-6
      - The half-width 8LSB fault escapes if only the upper device of each unit is halved. The branch then
        comes to about 7.5 LSB, so full scale is about 0.97 and DNL(8) about -0.45 LSB, inside both rows.
@@ -95,8 +98,12 @@ hand calculations.
      - The patch halves both devices of all eight 8LSB units. The branch is then 4 LSB, so full scale is
        11/15 = 0.733 and DNL(8) is -5.1 LSB. The patch's first lines state these figures.
      - The two [[fault]] entries, which must fail spec:dnl_cathodic and spec:full_scale_cathodic.
-     - Not covered yet. The NDAC tile is built, and the two fault entries wait for the dac bench of part 4.
-       The fault stands among the notes of signoff/pending.
+     - Covered. tests/faults/half_width_8lsb.patch halves both devices of the eight 8LSB units in the
+       layout and the netlist alike, so drc and lvs still pass. Its two [[fault]] entries in
+       signoff/stimchan.toml are caught in `signoff run signoff/stimchan.toml`: under the patch the
+       extracted channel gives cathodic full scale 0.742 to 0.774 and DNL(8) 4.15 to 4.91 LSB at tt, ss
+       and ff. A half-width unit carries about 0.54 of a unit's current in the kit's models, so the
+       figures lie a little nearer nominal than the 0.733 and 5.1 LSB of exact halving.
    * - DR-7
      - With VDD up and VLOW absent, the cross-coupled shifters keep the state they powered up in. CATH and
        CODE = 15 latched high sink 55 uA until OUT reaches ground, which leaves 100 nF x 2.5 V = 250 nC on
@@ -111,8 +118,10 @@ hand calculations.
      - Partly. The detector (vlowgood), the interlock and the shifters are built and signed off with the
        tile set. The project's own rows interlock_truth, startup_safe, detector_power, detector_threshold
        and detector_rearm hold them at tt, ss and ff, and the same testbenches passed at the six
-       crossings (doc/cells.rst). The safety bench of stimchan waits for part 4 and its crossings for
-       part 5. R2-1 and R2-2 add rules to this fix.
+       crossings (doc/cells.rst). The channel is now drawn with the detector, the interlock and every
+       shifter wired as the plan states, and it passes drc and lvs. The safety bench of stimchan is not
+       built yet, so startup_charge and overlap_current stand in signoff/pending. R2-1 and R2-2 add rules
+       to this fix.
    * - DR-8
      - Larger bias units, the plan's first answer to the Monte Carlo rows, fail binding rows at ss and ff.
        The corner threshold shift depends on device size, so a bias unit with a lower device twice as large

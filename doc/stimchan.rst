@@ -70,15 +70,112 @@ Ports
 Building
 --------
 
-`sikra block stimchan --bits 4` (or `sikra.block('stimchan', bits=4).build()` in Python) writes
-build/netlist/stimchan.spice. The block assembler writes it from one description of the instances and the
-nets between their pins, as a hierarchy of the tiles' and cells' own subcircuits. `--bits` from 3 to 6
+`sikra block stimchan --bits 4` (or `sikra.block('stimchan', bits=4).build()` in Python) builds every tile
+and cell of the channel, then writes build/gds/stimchan.gds and build/netlist/stimchan.spice. Both views
+come from one description of the instances and the nets between their pins. The netlist is a hierarchy
+of the tiles' and cells' own subcircuits, and the layout instances the same parts. `--bits` from 3 to 6
 builds a channel with DACs of that many branches (scct_ndac3 and so on). `--iref` and `--load rc:R,C` set
 the reference current and the electrode written to build/netlist/stimchan.bench.spice for benches outside
-sign-off. Sign-off always uses 3.673 uA and 30 kOhm with 100 nF.
+sign-off. Sign-off always uses 3.673 uA and 30 kOhm with 100 nF. `--netlist-only` writes the netlists and
+draws nothing.
 
-The channel's layout is not drawn yet. The assembler writes no GDS, signoff/stimchan.toml names no layout,
-and the rows are met only on the schematic netlist, so each stands in signoff/pending.
+Layout
+------
+
+.. image:: stimchan.png
+
+The picture is drawn from the build by `sikra render build/gds/stimchan.gds doc/stimchan.png`.
+
+The parts stand in rows, each in its own guard ring. From the bottom, the rows are the NDAC with the
+VLOW-good detector beside it, the PDAC, the code switches with npol, ppol, the interlock and the discharge
+gate, the four code shifters, and the CATH, ANOD and DISCH shifters along the top edge, where the 1.8 V
+inputs are labelled. Each code switch pair stands under its shifter. The DACs have their pins on the left
+and their met2 tracks run the full tile width, so a switch reaches its branch gate by a via2 dropped
+straight down onto the track. Parts are 3.5 um apart in x and 4.2 um in y, which keeps 5 V n-wells of
+different parts apart (nwell.8, 2.0 um) and leaves room for the routing.
+
+The nets are routed by sikra.blocklayout on a 0.7 um grid of met2 and met3, with wires as wide as the
+via pads. Over a cell both layers are blocked, because the cell holds its own met2 stubs and met3 tracks.
+A tile holds no met3, so routes pass over the DACs on met3. A cell's port is reached by a met2 strip
+dropped from its met3 track to the cell's nearer edge, clear of every other met2 in the cell. The strips
+of one cell are chosen together before routing, so that no two take the same column. Nets are routed one
+at a time as trees, and a net that cannot be routed is moved to the front and the whole set routed again,
+up to 12 times. A net left unrouted is an error, and nothing is written. Every port is labelled on met2 or
+met3 in the top cell, and the parts' own labels are removed from their copies.
+
+Area
+----
+
+The bounding box is 9788 um2 (116.1 um x 84.3 um, aspect 1.4), against the 6400 um2 limit and the
+4000 um2 stretch row, so the area row is missed and stands in signoff/pending. The parts alone take
+5869 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - instances
+     - area, um2
+   * - scct_pdac
+     - 1
+     - 2510.7
+   * - scct_ndac
+     - 1
+     - 1055.5
+   * - shifter and shifter_hi
+     - 7
+     - 1089.1
+   * - vlowgood
+     - 1
+     - 625.3
+   * - pswitch
+     - 4
+     - 167.6
+   * - interlock
+     - 1
+     - 161.4
+   * - nswitch
+     - 4
+     - 114.0
+   * - tgate
+     - 1
+     - 61.8
+   * - ppol
+     - 1
+     - 53.4
+   * - npol
+     - 1
+     - 30.3
+   * - gaps and routing
+     -
+     - 3919
+
+Three floorplans were tried.
+
+.. list-table::
+   :header-rows: 1
+
+   * - floorplan
+     - gaps x, y (um)
+     - result
+   * - rows as above, interlock and discharge gate beside the CATH, ANOD and DISCH shifters
+     - 3.5, 4.2
+     - routed, 9894 um2
+   * - the same rows with gaps of 2.8 um
+     - 2.8, 2.8
+     - 9101 um2 before routing, and 5 nets left unrouted after 12 passes
+   * - interlock and discharge gate moved into the switch row (the one built)
+     - 3.5, 4.2
+     - routed, 9788 um2
+
+The rows waste height where a short part stands beside a tall one, and every gap carries about 4 routing
+tracks across the block. The limit leaves 531 um2 for both over the parts' own 5869 um2, which no
+arrangement of the present parts reaches. The area has to come from the parts themselves, mainly the
+shifters (each in three rings of its own) and the detector, whose 48/0.5 um leaker sets its height.
+
+The 3-bit and 5-bit channels were built and checked once outside CI with
+`sikra block stimchan --bits 3` (and 5) and `signoff run signoff/stimchan.toml --only drc,lvs`. Both
+passed drc and lvs. Their areas are 8053 um2 and 15723 um2.
 
 Benches
 -------
@@ -112,8 +209,8 @@ calculation within -0.5 uW to 1 uW, which catches a factor of 2 or a sign error 
 Figures
 -------
 
-From `signoff run signoff/stimchan.toml` (signoff 1.6c) on the schematic netlist. The run ends SIGNOFF
-OPEN, because no row can be met without a layout.
+From `signoff run signoff/stimchan.toml` (signoff 1.6c) on the extracted layout, with parasitic
+capacitance. Drc, lvs and pex pass, and the run ends SIGNOFF OPEN on the rows in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -132,11 +229,11 @@ OPEN, because no row can be met without a layout.
      - 0.95 to 1.05
    * - dnl_cathodic
      - dac.dnl_cathodic_lsb
-     - at most 6.2e-5 LSB
+     - at most 5.3e-5 LSB
      - at most 0.5 LSB
    * - dnl_anodic
      - dac.dnl_anodic_lsb
-     - at most 1.3e-4 LSB
+     - at most 1.5e-4 LSB
      - at most 0.5 LSB
    * - compliance_cathodic
      - compliance.cathodic_pct
@@ -162,12 +259,26 @@ OPEN, because no row can be met without a layout.
      - idle.excess_uw
      - 0.0015 to 0.0042 uW
      - -0.5 to 1 uW (project's own)
+   * - area
+     - stimchan.area_um2
+     - 9788 um2
+     - at most 6400 um2, missed
 
-At tt the idle power was 9.651 uW, and the hand formula V(IREFN) x IREF + (VDD - V(IREFP)) x IREF gave
+In an earlier run on the schematic netlist at tt, the idle power was 9.651 uW, and the hand formula V(IREFN) x IREF + (VDD - V(IREFP)) x IREF gave
 9.649 uW from the same run's V(IREFN) = 1.226 V and V(IREFP) = 3.599 V.
+
+Faults
+------
+
+tests/faults/half_width_8lsb.patch is a deliberate test bug that draws both devices of every unit of the
+NDAC's 8LSB branch at half width, in the layout and the netlist alike. Its two [[fault]] entries must fail
+spec:dnl_cathodic and spec:full_scale_cathodic, and `signoff run signoff/stimchan.toml` catches both.
+Under the patch the extracted channel gives a cathodic full scale of 0.742 to 0.774 and a DNL at code 8
+of 4.15 to 4.91 LSB at tt, ss and ff.
 
 Not built yet
 -------------
 
-The channel's layout (and so its drc, lvs, pex, area and density), the pulse and safety benches, the half-width faults of DR-6 and the other faults of the channel are not built. No mismatch
-and no crossing was run on the channel.
+The pulse and safety benches, and with them the charge, start-up and overlap rows, are not built. Nor are
+the faults of the shorted SCCT upper device and of the cut diffusion spacing. No mismatch and no
+crossing was run on the channel.

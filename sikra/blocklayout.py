@@ -9,8 +9,9 @@ on met3 and drops a via2 onto the track. A tile's ring is reached by a via1 and 
 import heapq
 from dataclasses import dataclass, field
 
+import math
+
 import klayout.db as db
-import numpy as np
 
 from . import SikraError
 from .kit import LAYERS, rule
@@ -149,17 +150,36 @@ class Pin:
     accesses: list
 
 
+class Table:
+    """A value for each node of two layers, indexed [layer, i, j] with layer 0 for met2 and 1 for met3."""
+
+    def __init__(self, nx, ny):
+        self.nx, self.ny = nx, ny
+        self.values = [0] * (2 * nx * ny)
+
+    def __getitem__(self, key):
+        layer, i, j = key
+        return self.values[(layer * self.nx + i) * self.ny + j]
+
+    def __setitem__(self, key, value):
+        layer, i, j = key
+        self.values[(layer * self.nx + i) * self.ny + j] = value
+
+    def replace(self, old, new):
+        self.values = [new if value == old else value for value in self.values]
+
+
 class Grid:
     """Nodes (layer, i, j) at (i, j) x PITCH; layer 2 is met2, layer 3 met3."""
 
     def __init__(self, box):
-        self.x0 = int(np.floor(box.left / um(PITCH)))
-        self.y0 = int(np.floor(box.bottom / um(PITCH)))
-        self.nx = int(np.ceil(box.right / um(PITCH))) - self.x0 + 1
-        self.ny = int(np.ceil(box.top / um(PITCH))) - self.y0 + 1
+        self.x0 = math.floor(box.left / um(PITCH))
+        self.y0 = math.floor(box.bottom / um(PITCH))
+        self.nx = math.ceil(box.right / um(PITCH)) - self.x0 + 1
+        self.ny = math.ceil(box.top / um(PITCH)) - self.y0 + 1
         # 0 free, -1 blocked, otherwise the owning net's number
-        self.owner = np.zeros((2, self.nx, self.ny), dtype=np.int32)
-        self.reserved = np.zeros((2, self.nx, self.ny), dtype=np.int32)
+        self.owner = Table(self.nx, self.ny)
+        self.reserved = Table(self.nx, self.ny)
 
     def point(self, node):
         _, i, j = node
@@ -183,7 +203,9 @@ class Grid:
         low_j = max(0, -(-(box.bottom - grow) // um(PITCH)) - self.y0)
         high_j = min(self.ny - 1, (box.top + grow) // um(PITCH) - self.y0)
         if low_i <= high_i and low_j <= high_j:
-            self.owner[layer - 2, low_i:high_i + 1, low_j:high_j + 1] = -1
+            for i in range(low_i, high_i + 1):
+                for j in range(low_j, high_j + 1):
+                    self.owner[layer - 2, i, j] = -1
 
     def free_for(self, node, net):
         layer, i, j = node
@@ -466,8 +488,8 @@ def route_net(grid, number, net, pins):
 
 
 def release(grid, number):
-    grid.owner[grid.owner == number] = 0
-    grid.reserved[grid.reserved == number] = 0
+    grid.owner.replace(number, 0)
+    grid.reserved.replace(number, 0)
 
 
 def search(grid, number, starts, targets):

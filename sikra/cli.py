@@ -99,8 +99,13 @@ def cmd_block(args):
     if args.name != "stimchan":
         raise SikraError(f"unknown block '{args.name}': this library builds stimchan")
     chan = StimChan.from_args(args.bits, args.iref, args.load)
-    for path in chan.build(args.out, args.cache):
+    for path in chan.build(args.out, args.cache, args.netlist_only):
         print(path)
+
+
+def cmd_render(args):
+    from .render import render
+    print(render(args.gds, args.png, args.width, args.height))
 
 
 class Parser(argparse.ArgumentParser):
@@ -164,7 +169,15 @@ def parser():
     block.add_argument("--load", default=None, help="electrode for benches outside sign-off, rc:R,C such as rc:30k,100n")
     block.add_argument("--out", default=DEFAULT_OUT)
     block.add_argument("--cache", default=DEFAULT_CACHE)
+    block.add_argument("--netlist-only", action="store_true", help="write the netlist, draw nothing")
     block.set_defaults(run=cmd_block)
+
+    picture = commands.add_parser("render", help="a PNG picture of a built GDS")
+    picture.add_argument("gds")
+    picture.add_argument("png")
+    picture.add_argument("--width", type=int, default=900)
+    picture.add_argument("--height", type=int, default=650)
+    picture.set_defaults(run=cmd_render)
 
     build = commands.add_parser("build", help="build a set of cells from source")
     build.add_argument("what", help="tiles or cells")

@@ -37,8 +37,8 @@ def test_channel_netlist(bits, ndac, pdac):
 
 
 def test_python_and_command_line_agree(tmp_path):
-    netlist, settings = sikra.block("stimchan", bits=4).build(tmp_path / "py")
-    assert main(["block", "stimchan", "--bits", "4", "--out", str(tmp_path / "cli")]) == 0
+    netlist, settings = sikra.block("stimchan", bits=4).build(tmp_path / "py", netlist_only=True)
+    assert main(["block", "stimchan", "--bits", "4", "--netlist-only", "--out", str(tmp_path / "cli")]) == 0
     assert (tmp_path / "cli" / "netlist" / "stimchan.spice").read_text() == netlist.read_text()
     assert ".param iref = 3.673e-06" in settings.read_text()
 

@@ -156,9 +156,10 @@ class StimChan:
         rows = [
             ["ndac", "detector"],
             ["pdac"],
-            [name for index in bits for name in (f"psw{index}", f"nsw{index}")] + ["npol", "ppol"],
+            [name for index in bits for name in (f"psw{index}", f"nsw{index}")]
+            + ["npol", "ppol", "interlock", "discharge"],
             [f"shift_code{index}" for index in bits],
-            ["shift_cath", "shift_anod", "shift_disch", "interlock", "discharge"],
+            ["shift_cath", "shift_anod", "shift_disch"],
         ]
         parts_of = {instance.name: parts[instance.part.name] for instance in self.description().instances}
         places = {}
@@ -190,15 +191,22 @@ class StimChan:
             raise SikraError(f"{self.name}: nets {', '.join(sorted(failed))} could not be routed")
         return layout
 
-    def build(self, out="build", cache="build/cache/magic"):
+    def build(self, out="build", cache="build/cache/magic", netlist_only=False):
         """Writes OUT/gds/stimchan.gds, OUT/netlist/stimchan.spice and the bench settings beside the netlist;
-        returns the three paths."""
+        returns the paths written. The layout is drawn and routed before anything is written."""
         from pathlib import Path
         from ..route import write_views
         text = self.netlist()
         bench = self.bench_text()
+        folder = Path(out) / "netlist"
+        settings = folder / f"{self.name}.bench.spice"
+        if netlist_only:
+            folder.mkdir(parents=True, exist_ok=True)
+            netlist = folder / f"{self.name}.spice"
+            netlist.write_text(text)
+            settings.write_text(bench)
+            return netlist, settings
         layout = self.layout(out, cache)
         gds, netlist = write_views(layout, self.name, text, out)
-        settings = Path(out) / "netlist" / f"{self.name}.bench.spice"
         settings.write_text(bench)
         return gds, netlist, settings

@@ -1,0 +1,23 @@
+"""PNG pictures of built layouts for the documents."""
+
+from pathlib import Path
+
+from . import SikraError
+
+
+def render(gds, png, width=900, height=650):
+    """Draws every layer of the GDS's top cell, fitted to a width x height PNG."""
+    import klayout.lay as lay
+    gds = Path(gds)
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise SikraError(f"{gds}: no GDS to draw")
+    view = lay.LayoutView()
+    try:
+        view.load_layout(str(gds), True)
+    except RuntimeError as error:
+        raise SikraError(f"{gds}: not a readable GDS ({error})") from None
+    view.max_hier()
+    view.zoom_fit()
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), width, height)
+    return Path(png)

@@ -45,8 +45,9 @@ branches in units, and every tile also holds one diode-connected bias unit, so `
 `--ratio 1:2:4:8` builds the DAC, whose branches each have their own gate port. `sikra prim ring --around
 FILE.gds --kind pwell` (or `nwell`) draws a guard ring around the top cell of any GDS file, and
 `sikra check FILE.gds ...` checks the guard ring, the dummy row ends and the common centroid of the device
-tiles in finished GDS files. `sikra build cells` draws the channel's cells, and `sikra block stimchan --bits 4` writes the channel's
-netlist (its layout is not drawn yet). doc/tiles.rst describes the
+tiles in finished GDS files. `sikra build cells` draws the channel's cells, and `sikra block stimchan --bits 4` builds them and draws
+and routes the whole channel into build/gds/stimchan.gds beside its netlist. `sikra render FILE.gds
+FILE.png` draws a picture of a built layout. doc/tiles.rst describes the
 tiles, doc/sizing.rst the choice of unit sizes, doc/cells.rst the cells and doc/stimchan.rst the channel.
 
 ## Layout
