@@ -56,8 +56,8 @@ hand calculations.
        sign-off prints each tile's area. At the chosen sizes scct_ndac is 1055.5 um2 against its 600 um2
        estimate and scct_pdac 2510.7 um2 against 1700 um2. The sizing study put the channel at about
        5570 um2, but it counted the parts and not the gaps between them. The drawn channel's parts take
-       5869 um2, and its bounding box is 9788 um2 in `signoff run signoff/stimchan.toml`, against the
-       6400 um2 limit. doc/stimchan.rst gives the three floorplans tried, and the row stands in
+       5869 um2, and its bounding box is 9648 um2 in `signoff run signoff/stimchan.toml`, against the
+       6400 um2 limit. doc/stimchan.rst gives the four floorplans tried, and the row stands in
        signoff/pending as missed.
    * - DR-3
      - The CI estimate assumed 8 cores. On the two cores of the time limit the same steps take 59 to 92

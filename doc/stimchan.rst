@@ -74,7 +74,8 @@ Building
 and cell of the channel, then writes build/gds/stimchan.gds and build/netlist/stimchan.spice. Both views
 come from one description of the instances and the nets between their pins. The netlist is a hierarchy
 of the tiles' and cells' own subcircuits, and the layout instances the same parts. `--bits` from 3 to 6
-builds a channel with DACs of that many branches (scct_ndac3 and so on). `--iref` and `--load rc:R,C` set
+gives DACs of that many branches (scct_ndac3 and so on), and 3 to 5 bits are drawn (see Area for 6).
+`--iref` and `--load rc:R,C` set
 the reference current and the electrode written to build/netlist/stimchan.bench.spice for benches outside
 sign-off. Sign-off always uses 3.673 uA and 30 kOhm with 100 nF. `--netlist-only` writes the netlists and
 draws nothing.
@@ -88,8 +89,9 @@ The picture is drawn from the build by `sikra render build/gds/stimchan.gds doc/
 
 The parts stand in rows, each in its own guard ring. From the bottom, the rows are the NDAC with the
 VLOW-good detector beside it, the PDAC, the code switches with npol, ppol, the interlock and the discharge
-gate, the four code shifters, and the CATH, ANOD and DISCH shifters along the top edge, where the 1.8 V
-inputs are labelled. Each code switch pair stands under its shifter. The DACs have their pins on the left
+gate, the four code shifters, and the CATH, ANOD and DISCH shifters along the top edge. The switch row
+holds the code switches in pairs from the left, then the interlock, and npol, the discharge gate and ppol
+side by side, so OUT stays short. The DACs have their pins on the left
 and their met2 tracks run the full tile width, so a switch reaches its branch gate by a via2 dropped
 straight down onto the track. Parts are 3.5 um apart in x and 4.2 um in y, which keeps 5 V n-wells of
 different parts apart (nwell.8, 2.0 um) and leaves room for the routing.
@@ -101,12 +103,15 @@ dropped from its met3 track to the cell's nearer edge, clear of every other met2
 of one cell are chosen together before routing, so that no two take the same column. Nets are routed one
 at a time as trees, and a net that cannot be routed is moved to the front and the whole set routed again,
 up to 12 times. A net left unrouted is an error, and nothing is written. Every port is labelled on met2 or
-met3 in the top cell, and the parts' own labels are removed from their copies.
+met3 in the top cell, and the parts' own labels are removed from their copies. A port is labelled where
+the router first reaches it, just outside its part, so only CATH, ANOD and DISCH are labelled near the
+top edge. CODE0 to CODE3 are labelled in the gap above the code shifters, and the other ports in the gap
+between the PDAC and the switch row.
 
 Area
 ----
 
-The bounding box is 9788 um2 (116.1 um x 84.3 um, aspect 1.4), against the 6400 um2 limit and the
+The bounding box is 9648 um2 (117.3 um x 82.3 um, aspect 1.43), against the 6400 um2 limit and the
 4000 um2 stretch row, so the area row is missed and stands in signoff/pending. The parts alone take
 5869 um2.
 
@@ -148,9 +153,9 @@ The bounding box is 9788 um2 (116.1 um x 84.3 um, aspect 1.4), against the 6400 
      - 30.3
    * - gaps and routing
      -
-     - 3919
+     - 3779
 
-Three floorplans were tried.
+Four floorplans were tried.
 
 .. list-table::
    :header-rows: 1
@@ -164,18 +169,47 @@ Three floorplans were tried.
    * - the same rows with gaps of 2.8 um
      - 2.8, 2.8
      - 9101 um2 before routing, and 5 nets left unrouted after 12 passes
-   * - interlock and discharge gate moved into the switch row (the one built)
+   * - interlock and discharge gate moved into the switch row, after npol and ppol
      - 3.5, 4.2
      - routed, 9788 um2
+   * - the same row ordered interlock, npol, discharge gate, ppol (the one built)
+     - 3.5, 4.2
+     - routed, 9648 um2
 
 The rows waste height where a short part stands beside a tall one, and every gap carries about 4 routing
 tracks across the block. The limit leaves 531 um2 for both over the parts' own 5869 um2, which no
-arrangement of the present parts reaches. The area has to come from the parts themselves, mainly the
-shifters (each in three rings of its own) and the detector, whose 48/0.5 um leaker sets its height.
+arrangement of the present parts reaches. Against the plan's budgets every group is over.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - drawn, um2
+     - budget, um2
+   * - NDAC and PDAC
+     - 3566
+     - 2300
+   * - seven level shifters
+     - 1089
+     - 450
+   * - switches, discharge gate, interlock and detector
+     - 1214
+     - 350
+   * - gaps, rings between parts and routing
+     - 3779
+     - 1200
+
+The DACs are the largest overrun, at the sizes that the sizing study chose for compliance. The 3248 um2
+over the limit has to come from the parts themselves, the DACs' unit pitch, the shifters (each in three
+rings of its own) and the detector, whose 48/0.5 um leaker sets its height, and from routing over the
+parts rather than between them.
 
 The 3-bit and 5-bit channels were built and checked once outside CI with
 `sikra block stimchan --bits 3` (and 5) and `signoff run signoff/stimchan.toml --only drc,lvs`. Both
-passed drc and lvs. Their areas are 8053 um2 and 15723 um2.
+passed drc and lvs. Their areas were 8053 um2 and 15723 um2, with the switch row ordered as in the
+third floorplan above. The 6-bit channel's netlist is written, but its layout is not: the tile builder
+refuses scct_ndac6, because 7 drain tracks and the inner-node track do not fit in the upper device's
+4.00 um, and `sikra block stimchan --bits 6` ends with that error and exit status 2.
 
 Benches
 -------
@@ -261,7 +295,7 @@ capacitance. Drc, lvs and pex pass, and the run ends SIGNOFF OPEN on the rows in
      - -0.5 to 1 uW (project's own)
    * - area
      - stimchan.area_um2
-     - 9788 um2
+     - 9648 um2
      - at most 6400 um2, missed
 
 In an earlier run on the schematic netlist at tt, the idle power was 9.651 uW, and the hand formula V(IREFN) x IREF + (VDD - V(IREFP)) x IREF gave

@@ -157,7 +157,7 @@ class StimChan:
             ["ndac", "detector"],
             ["pdac"],
             [name for index in bits for name in (f"psw{index}", f"nsw{index}")]
-            + ["npol", "ppol", "interlock", "discharge"],
+            + ["interlock", "npol", "discharge", "ppol"],
             [f"shift_code{index}" for index in bits],
             ["shift_cath", "shift_anod", "shift_disch"],
         ]
