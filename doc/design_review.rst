@@ -327,3 +327,42 @@ measurable, and that the default {vin} of the hold deck should be VMID + 20 mV f
 The judgement of R2-1 above, that a shifter may flip only near 1.5 V at ss 0 C, does not hold for the
 plan's 7x pull-down, which flipped at 0.88 to 1.04 V at 0 C. The case stands because a shifter sized
 weaker, or a slower corner, still flips after the release.
+
+Review of the channel layout
+----------------------------
+
+The drawn channel departs from the plan's floorplan. The detector stands beside the NDAC rather than in
+the shifter row, and the switches, interlock and discharge gate stand in one row above the PDAC rather
+than in a column at the DACs' OUT end. A reviewer who had no part in the layout read the plan's channel,
+specification, floorplan and budgets, DR-2 and DR-7, and the change, built the channel at 4, 5 and 6 bits,
+ran drc and lvs at 4 bits and measured the routed wire lengths. No fault of drc, lvs or routing was
+found. The five faults below are minor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - failing case
+     - status
+   * - CL-1
+     - `sikra block stimchan --bits 6` ends with an error from the tile builder (scct_ndac6 has 7 drain
+       tracks and the inner-node track, which do not fit in the upper device's 4.00 um), while the channel
+       document said 3 to 6 bits are built.
+     - Written down. The document states that 3 to 5 bits are drawn and why 6 bits are not. The 6-bit
+       netlist is written.
+   * - CL-2
+     - With the interlock between ppol and the discharge gate, the OUT wire came to 45.5 um of routing.
+     - Mended. The switch row is ordered interlock, npol, discharge gate, ppol, which also brought the area
+       from 9788 um2 to 9648 um2.
+   * - CL-3
+     - Ports are labelled where the router first reaches them, so CODE0 to CODE3 are labelled in the gap
+       above the code shifters, not on the top edge.
+     - Open, and written in doc/stimchan.rst. Labels on the block's edge need the routes carried to it.
+   * - CL-4
+     - The channel document said that each code switch pair stands under its shifter (only code 0 does)
+       and gave the bounding box as 116.1 um x 84.3 um.
+     - Mended in doc/stimchan.rst.
+   * - CL-5
+     - The area section did not set the drawn groups against the plan's budgets, so it understated the
+       DACs' share of the overrun.
+     - Mended. doc/stimchan.rst gives the table, with every group over its budget.
