@@ -420,8 +420,8 @@ def route(grid, pins_by_net, order):
 
 
 def claim(grid, number, access):
-    for node in [access.node]:
-        grid.owner[node[0] - 2, node[1], node[2]] = number
+    layer, i, j = access.node
+    grid.owner[layer - 2, i, j] = number
     for node in access.reserve:
         grid.reserved[node[0] - 2, node[1], node[2]] = number
 
@@ -512,7 +512,6 @@ def search(grid, number, starts, targets):
     for node in starts:
         best[node] = 0.0
         heapq.heappush(heap, (guess(node), 0.0, node))
-    owner, reserved = grid.owner, grid.reserved
     while heap:
         _, cost, node = heapq.heappop(heap)
         if cost > best.get(node, float("inf")):
@@ -532,11 +531,8 @@ def search(grid, number, starts, targets):
             olayer, oi, oj = other
             if not (0 <= oi < grid.nx and 0 <= oj < grid.ny):
                 continue
-            held = owner[olayer - 2, oi, oj]
-            keep = reserved[olayer - 2, oi, oj]
-            if held not in (0, number) or keep not in (0, number):
-                continue
-            if other == (5 - layer, i, j) and not via_room(grid, number, i, j):
+            # a via's far layer is the only new node; the near one is already the net's
+            if not grid.free_for(other, number):
                 continue
             total = cost + step
             if total < best.get(other, float("inf")):
@@ -544,14 +540,6 @@ def search(grid, number, starts, targets):
                 came[other] = node
                 heapq.heappush(heap, (total + guess(other), total, other))
     return None
-
-
-def via_room(grid, number, i, j):
-    """A via needs both layers at the node free for the net."""
-    for layer in (0, 1):
-        if grid.owner[layer, i, j] not in (0, number) or grid.reserved[layer, i, j] not in (0, number):
-            return False
-    return True
 
 
 def draw_net(grid, result, shapes):

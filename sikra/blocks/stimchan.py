@@ -149,7 +149,7 @@ class StimChan:
             parts[part.name] = Part.read(gds, part.name)
         return parts
 
-    def floorplan(self, parts):
+    def floorplan(self, block, parts):
         """Rows from the bottom: NDAC and detector, PDAC, switches, code shifters, the other shifters with the
         interlock and discharge gate. Returns each instance's lower left corner and orientation."""
         bits = range(self.bits)
@@ -161,7 +161,7 @@ class StimChan:
             [f"shift_code{index}" for index in bits],
             ["shift_cath", "shift_anod", "shift_disch"],
         ]
-        parts_of = {instance.name: parts[instance.part.name] for instance in self.description().instances}
+        parts_of = {instance.name: parts[instance.part.name] for instance in block.instances}
         places = {}
         y = 0.0
         for row in rows:
@@ -180,7 +180,7 @@ class StimChan:
         from ..blocklayout import Placed, draw_block, placement
         block = self.description()
         parts = self.parts_built(block, out, cache)
-        places = self.floorplan(parts)
+        places = self.floorplan(block, parts)
         placed = []
         for instance in block.instances:
             x, y, orient = places[instance.name]
