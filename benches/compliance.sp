@@ -20,21 +20,18 @@ Xdut vdd 0 vlow irefn irefp code0 code1 code2 code3 cath anod disch out vmid sti
 op
 let level = v(vlow)
 set high = $&level
+set wr_singlescale
+set wr_vecnames
 
-* point 40 of the 50 mV sweep is OUT = 2.5 V
+* the current out of OUT in each polarity, so both sweeps are positive
 dc Vout 0.5 4.5 0.05
-let current = -i(Vout)
-let mid = current[40]
-let worst = vecmax(abs(current / mid - 1)) * 100
-set cathodic = $&worst
+let cathodic = -i(Vout)
+wrdata compliance_cathodic.txt cathodic
 
 alter Vcath dc = 0
 alter Vanod dc = $high
 dc Vout 0.5 4.5 0.05
-let current = i(Vout)
-let mid = current[40]
-let worst = vecmax(abs(current / mid - 1)) * 100
-echo "cathodic_pct = $cathodic"
-echo "anodic_pct = $&worst"
+let anodic = i(Vout)
+wrdata compliance_anodic.txt anodic
 .endc
 .end

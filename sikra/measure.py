@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import SikraError
 
-LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)((?:\s+[a-z]+=\s*\S+)*)\s*$")
 
 
 def as_current(value, where):
@@ -42,13 +42,14 @@ def full_scale(currents, iref):
 
 
 def read_printed(text):
-    """name = number lines of a run log; a name printed twice or an unparsed value is an error."""
+    """name = number lines of a run log, with the from= and to= that a measure adds; a name printed
+    twice or an unparsed value is an error."""
     values = {}
     for number, line in enumerate(text.splitlines(), 1):
         match = LINE.match(line)
         if not match:
             continue
-        name, word = match.groups()
+        name, word, _ = match.groups()
         try:
             value = float(word)
         except ValueError:
@@ -80,19 +81,189 @@ def dac_figures(values, bits):
     return figures
 
 
+def needed(values, names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SikraError(f"the run printed no {', '.join(missing)}")
+    return [as_current(values[name], name) for name in names]
+
+
+def charge_error(anodic, cathodic, pulse):
+    """Q(anodic) / Q(cathodic) - 1 in percent, from the magnitudes of both phases."""
+    if cathodic <= 0 or anodic <= 0:
+        raise SikraError(f"{pulse}: the cathodic phase gave {cathodic:.4g} C and the anodic {anodic:.4g} C "
+                         "out of and into the electrode; each must be above zero")
+    return (anodic / cathodic - 1) * 100
+
+
+def pulse_figures(values):
+    """Charge errors of both pulses from the charge into the electrode in each window.
+
+    q1 is the first phase and q2 the second; the cathodic-first channel is cf and the anodic-first af.
+    """
+    first_cf, second_cf, first_af, second_af = needed(values, ("q1_cf", "q2_cf", "q1_af", "q2_af"))
+    return {
+        "charge_error_cathodic_first_pct": charge_error(second_cf, -first_cf, "cathodic first"),
+        "charge_error_anodic_first_pct": charge_error(first_af, -second_af, "anodic first"),
+        "cathodic_charge_nc": first_cf * 1e9,
+        "anodic_charge_nc": second_cf * 1e9,
+    }
+
+
+def read_sweep(path):
+    """Two columns under a header line, as ngspice's wrdata writes them with wr_vecnames and one scale."""
+    path = Path(path)
+    if not path.is_file():
+        raise SikraError(f"no sweep at {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise SikraError(f"{path}: a header and at least two points are needed")
+    points = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        try:
+            point = tuple(float(word) for word in words)
+        except ValueError:
+            raise SikraError(f"{path}: line {number} is not two numbers: {line.strip()!r}") from None
+        if len(point) != 2 or not all(math.isfinite(value) for value in point):
+            raise SikraError(f"{path}: line {number} is not two numbers: {line.strip()!r}")
+        points.append(point)
+    return points
+
+
+def compliance(points, middle):
+    """Worst abs(I(V) / I(middle) - 1) in percent, and the output resistance of the worse end.
+
+    The resistance is abs(V - middle) / abs(I(V) - I(middle)) at whichever end of the sweep gives
+    the smaller value, in ohms.
+    """
+    at_middle = [current for volts, current in points if abs(volts - middle) < 1e-6]
+    if len(at_middle) != 1:
+        raise SikraError(f"the sweep has {len(at_middle)} points at {middle:g} V, not one")
+    reference = as_current(at_middle[0], f"{middle:g} V")
+    if reference <= 0:
+        raise SikraError(f"the current at {middle:g} V is {reference:g}, not above zero")
+    worst = max(abs(current / reference - 1) for _, current in points) * 100
+    ends = [min(points), max(points)]
+    resistances = []
+    for volts, current in ends:
+        change = abs(current - reference)
+        resistances.append(math.inf if change == 0 else abs(volts - middle) / change)
+    return worst, min(resistances)
+
+
+def compliance_figures(cathodic, anodic, vdd):
+    figures = {}
+    for word, points in (("cathodic", cathodic), ("anodic", anodic)):
+        worst, resistance = compliance(points, vdd / 2)
+        figures[f"{word}_pct"] = worst
+        figures[f"rout_{word}_mohm"] = resistance / 1e6
+    return figures
+
+
+# latch nodes of the channel that the safety bench forces, and the sense of each in the two start states
+FORCED_HIGH = {
+    "cath": ("cath5", "anodb5", "dischb5", "c0", "c1", "c2", "c3"),
+    "anod": ("anod5", "cathb5", "dischb5", "c0", "c1", "c2", "c3"),
+}
+FORCED_LOW = {
+    "cath": ("cathb5", "anod5", "disch5", "cb0", "cb1", "cb2", "cb3"),
+    "anod": ("anodb5", "cath5", "disch5", "cb0", "cb1", "cb2", "cb3"),
+}
+
+
+def subckt_nets(text, name):
+    """Every net named on a device or instance line of one subcircuit, in lower case."""
+    nets = set()
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+            nets.update(word.lower() for word in words[2:])
+            continue
+        if inside and head.startswith(".ends"):
+            return nets
+        if inside and head[0] not in "*.+":
+            nets.update(word.lower() for word in words[1:] if "=" not in word)
+    raise SikraError(f"the netlist holds no whole subcircuit {name}")
+
+
+def safety_figures(values, netlist):
+    """Start-up charge and overlap current; a forced state not taken, or a forced net that the
+    netlist lacks, is an error, because the bench would then have forced nothing."""
+    nets = subckt_nets(netlist, "stimchan")
+    absent = sorted({node for state in FORCED_HIGH for node in FORCED_HIGH[state] + FORCED_LOW[state]} - nets)
+    if absent:
+        raise SikraError(f"the channel's netlist has no net {', '.join(absent)} for the bench to force")
+    (rail,) = needed(values, ("rail",))
+    if rail <= 0:
+        raise SikraError(f"VDD at the release is {rail:g} V")
+    missed = []
+    for state in ("cath", "anod"):
+        for node in FORCED_HIGH[state]:
+            (level,) = needed(values, (f"set_{state}_{node}",))
+            if level < 0.9 * rail:
+                missed.append(f"{state} start {node} at {level:.3g} V, not above {0.9 * rail:.3g} V")
+        for node in FORCED_LOW[state]:
+            (level,) = needed(values, (f"set_{state}_{node}",))
+            if level > 0.1 * rail:
+                missed.append(f"{state} start {node} at {level:.3g} V, not below {0.1 * rail:.3g} V")
+    if missed:
+        raise SikraError("forced state not taken: " + "; ".join(missed))
+    cathodic, anodic, overlap = needed(values, ("q_cath", "q_anod", "overlap"))
+    return {
+        "startup_charge_nc": larger(cathodic, anodic) * 1e9,
+        "startup_charge_cath_nc": cathodic * 1e9,
+        "startup_charge_anod_nc": anodic * 1e9,
+        "overlap_current_ua": abs(overlap) * 1e6,
+    }
+
+
+def larger(first, second):
+    """The value larger in magnitude, sign kept; the positive one where both are equal in magnitude."""
+    return max(first, second, key=lambda value: (abs(value), value))
+
+
+USAGE = "usage: python -m sikra.measure dac BITS | pulse | compliance | safety (reads $SIGNOFF_DIR)"
+
+
+def figures_of(argv, folder):
+    log = folder / "run.log"
+    if not log.is_file():
+        raise SikraError(f"no run log at {log}")
+    values = read_printed(log.read_text())
+    kind = argv[0]
+    if kind == "dac":
+        return dac_figures(values, int(argv[1]))
+    if kind == "pulse":
+        return pulse_figures(values)
+    if kind == "compliance":
+        vdd = os.environ.get("SIGNOFF_VDD")
+        if not vdd:
+            raise SikraError("SIGNOFF_VDD is not set")
+        return compliance_figures(read_sweep(folder / "compliance_cathodic.txt"),
+                                  read_sweep(folder / "compliance_anodic.txt"), float(vdd))
+    netlist = folder / "cells.spice"
+    if not netlist.is_file():
+        raise SikraError(f"no netlist at {netlist}")
+    return safety_figures(values, netlist.read_text())
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2 or argv[0] != "dac":
-        print("usage: python -m sikra.measure dac BITS (reads $SIGNOFF_DIR/run.log)", file=sys.stderr)
+    shapes = {"dac": 2, "pulse": 1, "compliance": 1, "safety": 1}
+    if not argv or shapes.get(argv[0]) != len(argv):
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise SikraError("SIGNOFF_DIR is not set")
-        log = Path(folder) / "run.log"
-        if not log.is_file():
-            raise SikraError(f"no run log at {log}")
-        figures = dac_figures(read_printed(log.read_text()), int(argv[1]))
+        figures = figures_of(argv, Path(folder))
     except (SikraError, ValueError) as exc:
         print(f"sikra.measure: error: {exc}", file=sys.stderr)
         return 1

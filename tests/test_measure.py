@@ -1,0 +1,239 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from sikra import SikraError
+from sikra.measure import (FORCED_HIGH, FORCED_LOW, compliance, compliance_figures, larger, main,
+                           pulse_figures, read_printed, read_sweep, safety_figures)
+
+CASES = Path(__file__).parent / "cases"
+FULL_SCALE = 15 * 3.673e-6
+PHASE = 500e-6
+
+
+# pulse
+
+def pulse_log(first_cf=-27.55e-9, second_cf=27.60e-9, first_af=27.50e-9, second_af=-27.55e-9):
+    return "\n".join([
+        f"q1_cf               =  {first_cf:.6e} from=  0.00000e+00 to=  5.60000e-04",
+        f"q2_cf               =  {second_cf:.6e} from=  5.60000e-04 to=  1.20000e-03",
+        f"q1_af               =  {first_af:.6e} from=  0.00000e+00 to=  5.60000e-04",
+        f"q2_af               =  {second_af:.6e} from=  5.60000e-04 to=  1.20000e-03",
+    ])
+
+
+def test_pulse_charge_errors():
+    figures = pulse_figures(read_printed(pulse_log()))
+    assert figures["charge_error_cathodic_first_pct"] == pytest.approx((27.60 / 27.55 - 1) * 100)
+    assert figures["charge_error_anodic_first_pct"] == pytest.approx((27.50 / 27.55 - 1) * 100)
+    assert figures["cathodic_charge_nc"] == pytest.approx(-27.55)
+
+
+def test_pulse_charge_against_hand():
+    hand = FULL_SCALE * PHASE * 1e9
+    assert hand == pytest.approx(27.55, abs=0.01)
+    measured = read_printed((CASES / "pulse_tt_code15.log").read_text())
+    charge = -pulse_figures(measured)["cathodic_charge_nc"]
+    assert charge == pytest.approx(hand, rel=0.05)
+    assert not 2 * charge == pytest.approx(hand, rel=0.05)
+    assert not charge / 2 == pytest.approx(hand, rel=0.05)
+
+
+def test_pulse_with_swapped_phases_fails():
+    with pytest.raises(SikraError, match="cathodic first"):
+        pulse_figures(read_printed(pulse_log(first_cf=27.55e-9, second_cf=-27.6e-9)))
+    with pytest.raises(SikraError, match="anodic first"):
+        pulse_figures(read_printed(pulse_log(first_af=-27.5e-9, second_af=27.55e-9)))
+
+
+def test_pulse_with_a_missing_window_fails():
+    text = "\n".join(line for line in pulse_log().splitlines() if not line.startswith("q2_af"))
+    with pytest.raises(SikraError, match="q2_af"):
+        pulse_figures(read_printed(text))
+
+
+def test_pulse_with_a_garbled_charge_fails():
+    with pytest.raises(SikraError, match="not a number"):
+        read_printed(pulse_log().replace("2.760000e-08", "2.76e-08x"))
+
+
+# compliance
+
+def sweep(resistance, middle=2.5, current=FULL_SCALE, low=0.5, high=4.5, step=0.05):
+    count = round((high - low) / step)
+    points = []
+    for index in range(count + 1):
+        volts = round(low + index * step, 6)
+        points.append((volts, current + (volts - middle) / resistance))
+    return points
+
+
+def test_compliance_of_a_linear_source_matches_its_resistance():
+    worst, resistance = compliance(sweep(3e6), 2.5)
+    assert resistance == pytest.approx(3e6)
+    assert worst == pytest.approx(100 * 2.0 / (3e6 * FULL_SCALE))
+
+
+def test_dr9_hand_figure_and_the_tt_sweep():
+    needed = 2.0 / (0.02 * 55.095e-6)
+    assert needed == pytest.approx(1.815e6, rel=1e-3)
+
+    # a source at exactly the needed resistance sits on the limit, and just below it misses
+    assert compliance(sweep(needed, current=55.095e-6), 2.5)[0] == pytest.approx(2.0, rel=1e-9)
+    assert compliance(sweep(0.99 * needed, current=55.095e-6), 2.5)[0] > 2.0
+
+    folder = CASES / "compliance_tt"
+    figures = compliance_figures(read_sweep(folder / "compliance_cathodic.txt"),
+                                 read_sweep(folder / "compliance_anodic.txt"), 5.0)
+    for word in ("cathodic", "anodic"):
+        resistance = figures[f"rout_{word}_mohm"] * 1e6
+        assert resistance > needed
+        assert figures[f"{word}_pct"] < 2.0
+        # the worst point is at an end of the sweep, so the two figures tell the same story
+        implied = 100 * 2.0 / (resistance * middle_current(folder / f"compliance_{word}.txt"))
+        assert figures[f"{word}_pct"] == pytest.approx(implied, rel=0.01)
+
+
+def middle_current(path):
+    return dict(read_sweep(path))[2.5]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_compliance_worst_does_not_depend_on_order(order):
+    points = [(0.5, 54e-6), (2.5, 55e-6), (4.5, 55.5e-6)][::order]
+    worst, resistance = compliance(points, 2.5)
+    assert worst == pytest.approx(100 / 55)
+    assert resistance == pytest.approx(2.0 / 1e-6)
+
+
+def test_compliance_without_a_middle_point_fails():
+    with pytest.raises(SikraError, match="0 points at 2.5 V"):
+        compliance([(0.5, 54e-6), (4.5, 55e-6)], 2.5)
+
+
+def test_compliance_with_a_reversed_current_fails():
+    with pytest.raises(SikraError, match="not above zero"):
+        compliance([(0.5, -54e-6), (2.5, -55e-6), (4.5, -56e-6)], 2.5)
+
+
+def test_sweep_file_checks(tmp_path):
+    with pytest.raises(SikraError, match="no sweep"):
+        read_sweep(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" v-sweep cathodic\n 5.0e-01 5.4e-05\n 5.5e-01 nan\n")
+    with pytest.raises(SikraError, match="line 3"):
+        read_sweep(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text(" v-sweep cathodic\n 5.0e-01\n 5.5e-01 5.4e-05\n")
+    with pytest.raises(SikraError, match="line 2"):
+        read_sweep(short)
+
+
+# safety
+
+NETLIST = """.subckt stimchan VDD VSS VLOW IREFN IREFP CODE0 CODE1 CODE2 CODE3 CATH ANOD DISCH OUT VMID
+X0 cath5 cathb5 anod5 anodb5 disch5 dischb5 VDD VSS latches
+X1 c0 cb0 c1 cb1 c2 cb2 c3 cb3 VDD VSS codes
+.ends stimchan
+"""
+
+
+def safety_log(changes=None, rail=5.0):
+    values = {"rail": rail, "q_cath": 8e-12, "q_anod": -7.8e-12, "overlap": -8.9e-12}
+    for state in ("cath", "anod"):
+        for node in FORCED_HIGH[state]:
+            values[f"set_{state}_{node}"] = 0.9993 * rail
+        for node in FORCED_LOW[state]:
+            values[f"set_{state}_{node}"] = 5e-11
+    values.update(changes or {})
+    return "\n".join(f"{name} = {value:.6e}" for name, value in values.items())
+
+
+def test_safety_figures():
+    figures = safety_figures(read_printed(safety_log()), NETLIST)
+    assert figures["startup_charge_nc"] == pytest.approx(0.008)
+    assert figures["overlap_current_ua"] == pytest.approx(8.9e-6)
+
+
+@pytest.mark.parametrize("level, taken", [(4.51, True), (4.49, False)])
+def test_safety_high_state_at_the_ten_percent_edge(level, taken):
+    values = read_printed(safety_log({"set_cath_cath5": level}))
+    if taken:
+        safety_figures(values, NETLIST)
+    else:
+        with pytest.raises(SikraError, match="cath start cath5"):
+            safety_figures(values, NETLIST)
+
+
+@pytest.mark.parametrize("level, taken", [(0.49, True), (0.51, False)])
+def test_safety_low_state_at_the_ten_percent_edge(level, taken):
+    values = read_printed(safety_log({"set_anod_cath5": level}))
+    if taken:
+        safety_figures(values, NETLIST)
+    else:
+        with pytest.raises(SikraError, match="anod start cath5"):
+            safety_figures(values, NETLIST)
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (0.3e-9, -0.7e-9, -0.7e-9), (-0.7e-9, 0.3e-9, -0.7e-9),
+    (0.7e-9, -0.3e-9, 0.7e-9), (-0.3e-9, 0.7e-9, 0.7e-9),
+])
+def test_startup_charge_takes_the_larger_magnitude_in_either_order(first, second, expected):
+    values = read_printed(safety_log({"q_cath": first, "q_anod": second}))
+    assert safety_figures(values, NETLIST)["startup_charge_nc"] == pytest.approx(expected * 1e9)
+
+
+def test_larger_of_equal_magnitudes_does_not_depend_on_order():
+    assert larger(-1.0, 1.0) == larger(1.0, -1.0) == 1.0
+
+
+def test_safety_with_a_net_the_netlist_lacks_fails():
+    with pytest.raises(SikraError, match="no net cb3"):
+        safety_figures(read_printed(safety_log()), NETLIST.replace(" cb3 ", " cb9 "))
+
+
+def test_safety_without_the_channel_fails():
+    with pytest.raises(SikraError, match="no whole subcircuit"):
+        safety_figures(read_printed(safety_log()), NETLIST.replace(".ends stimchan", ""))
+
+
+@pytest.mark.parametrize("name", ["set_anod_c2", "q_anod", "overlap", "rail"])
+def test_safety_with_a_missing_value_fails(name):
+    text = "\n".join(line for line in safety_log().splitlines() if not line.startswith(f"{name} "))
+    with pytest.raises(SikraError, match=name):
+        safety_figures(read_printed(text), NETLIST)
+
+
+def test_safety_with_a_garbled_value_fails():
+    with pytest.raises(SikraError, match="not a number"):
+        read_printed(safety_log() + "\nq_cath = 8e-12pC")
+
+
+# the post command
+
+def test_post_command(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "5.0")
+    assert main(["safety"]) == 1
+    (tmp_path / "run.log").write_text(safety_log())
+    assert main(["safety"]) == 1
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    assert main(["safety"]) == 0
+    assert "startup_charge_nc = 0.008" in capsys.readouterr().out
+
+    assert main(["compliance"]) == 1
+    for word in ("cathodic", "anodic"):
+        lines = [f" v-sweep {word}"] + [f" {volts:.8e} {current:.8e}" for volts, current in sweep(4e6)]
+        (tmp_path / f"compliance_{word}.txt").write_text("\n".join(lines) + "\n")
+    assert main(["compliance"]) == 0
+    monkeypatch.delenv("SIGNOFF_VDD")
+    assert main(["compliance"]) == 1
+    assert main(["pulse", "extra"]) == 2
+    assert main(["nokind"]) == 2
+
+
+def test_figures_are_finite_numbers():
+    figures = safety_figures(read_printed(safety_log()), NETLIST)
+    assert all(math.isfinite(value) for value in figures.values())
