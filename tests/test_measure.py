@@ -33,7 +33,7 @@ def test_pulse_charge_errors():
 def test_pulse_charge_against_hand():
     hand = FULL_SCALE * PHASE * 1e9
     assert hand == pytest.approx(27.55, abs=0.01)
-    measured = read_printed((CASES / "pulse_tt_code15.log").read_text())
+    measured = read_printed((CASES / "pulse_tt_code15.txt").read_text())
     charge = -pulse_figures(measured)["cathodic_charge_nc"]
     assert charge == pytest.approx(hand, rel=0.05)
     assert not 2 * charge == pytest.approx(hand, rel=0.05)

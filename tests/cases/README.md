@@ -6,5 +6,5 @@ compliance and safety rows). They are kept as they were written.
 
 | file | written by |
 |---|---|
-| pulse_tt_code15.log | benches/pulse.sp at code 15, the ngspice log |
+| pulse_tt_code15.txt | benches/pulse.sp at code 15, the ngspice log (run.log) |
 | compliance_tt/compliance_cathodic.txt, compliance_anodic.txt | benches/compliance.sp, wrdata |
