@@ -1,4 +1,4 @@
-"""Command line: sikra prim mirror, sikra prim ring, sikra check, sikra block, sikra build."""
+"""Command line: sikra prim, check, block, build, render, sim and signoff."""
 
 import argparse
 import sys
@@ -8,6 +8,7 @@ from . import SikraError
 
 DEFAULT_OUT = "build"
 DEFAULT_CACHE = "build/cache/magic"
+BLOCKS = ("stimchan",)
 
 
 def dummies_arg(text):
@@ -16,6 +17,33 @@ def dummies_arg(text):
     except ValueError as exc:
         raise argparse.ArgumentTypeError(f"--dummies takes a whole number, not '{text}'") from exc
     return value
+
+
+def counted(text, least, what):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{what} must be a whole number, not '{text}'") from None
+    if value < least:
+        raise argparse.ArgumentTypeError(f"{what} must be at least {least}, not {value}")
+    return value
+
+
+def samples_arg(text):
+    return counted(text, 0, "the sample count")
+
+
+def seed_arg(text):
+    return counted(text, 0, "the seed")
+
+
+def cores_arg(text):
+    return counted(text, 1, "the core count")
+
+
+def known_block(name):
+    if name not in BLOCKS:
+        raise SikraError(f"unknown block '{name}': this library builds {', '.join(BLOCKS)}")
 
 
 def cmd_mirror(args):
@@ -103,6 +131,24 @@ def cmd_block(args):
         print(path)
 
 
+def cmd_sim(args):
+    from .sim import chosen_corners, load_config, simulate
+    known_block(args.name)
+    config = load_config(args.config or f"signoff/{args.name}.toml")
+    corners = chosen_corners(args.corners, config)
+    simulate(config, corners, args.mc, args.seed, args.cores, args.out)
+
+
+def cmd_signoff(args):
+    import subprocess
+    from .sim import signoff_command
+    known_block(args.name)
+    command = [signoff_command(), "run", f"signoff/{args.name}.toml", *args.passed]
+    sys.stdout.flush()
+    status = subprocess.run(command).returncode
+    return status if status >= 0 else 128 - status
+
+
 def cmd_render(args):
     from .render import render
     print(render(args.gds, args.png, args.width, args.height))
@@ -171,6 +217,21 @@ def parser():
     block.add_argument("--cache", default=DEFAULT_CACHE)
     block.add_argument("--netlist-only", action="store_true", help="write the netlist, draw nothing")
     block.set_defaults(run=cmd_block)
+
+    sim = commands.add_parser("sim", help="a block's benches through signoff sim, with a table and plots")
+    sim.add_argument("name", help="stimchan")
+    sim.add_argument("--corners", default="tt,ss,ff", help="corners of the configuration, with commas between them")
+    sim.add_argument("--mc", type=samples_arg, default=0, help="mismatch samples for the rows that have any")
+    sim.add_argument("--seed", type=seed_arg, default=1)
+    sim.add_argument("--config", help="signoff configuration (default signoff/NAME.toml)")
+    sim.add_argument("--out", default=DEFAULT_OUT, help="signoff runs go in OUT/signoff and plots in OUT/plots")
+    sim.add_argument("-j", dest="cores", type=cores_arg, help="cores for signoff sim")
+    sim.set_defaults(run=cmd_sim)
+
+    signoff = commands.add_parser("signoff", help="signoff run of a block's configuration, output and status as given")
+    signoff.add_argument("name", help="stimchan")
+    signoff.add_argument("passed", nargs=argparse.REMAINDER, help="arguments for signoff run, such as --only drc")
+    signoff.set_defaults(run=cmd_signoff)
 
     picture = commands.add_parser("render", help="a PNG picture of a built GDS")
     picture.add_argument("gds")

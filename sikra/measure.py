@@ -19,15 +19,20 @@ def as_current(value, where):
     return float(value)
 
 
-def dnl(currents):
-    """Worst abs(DNL) in endpoint LSB, and the code where it falls; currents[k] is I(code k)."""
+def dnl_steps(currents):
+    """DNL of codes 1 to N in endpoint LSB, in code order; currents[k] is I(code k)."""
     if len(currents) < 3:
         raise SikraError(f"DNL needs the currents of three or more codes, not {len(currents)}")
     values = [as_current(value, f"code {code}") for code, value in enumerate(currents)]
     lsb = (values[-1] - values[0]) / (len(values) - 1)
     if lsb <= 0:
         raise SikraError(f"the endpoint LSB is {lsb:g}: full scale is not above code 0")
-    steps = [(values[code] - values[code - 1]) / lsb - 1 for code in range(1, len(values))]
+    return [(values[code] - values[code - 1]) / lsb - 1 for code in range(1, len(values))]
+
+
+def dnl(currents):
+    """Worst abs(DNL) in endpoint LSB, and the code where it falls; currents[k] is I(code k)."""
+    steps = dnl_steps(currents)
     code = max(range(len(steps)), key=lambda index: (abs(steps[index]), -index))
     return abs(steps[code]), code + 1
 

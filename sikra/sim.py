@@ -1,0 +1,492 @@
+"""Bench runs of a block outside sign-off, through signoff sim, with a table of the rows and plots."""
+
+import csv
+import math
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import SikraError
+from .measure import dnl_steps, needed, read_printed, read_sweep
+
+SAMPLE = re.compile(r"^(?P<run>.+)_sample_(?P<number>\d+)$")
+PULSE_COLUMNS = ("time", "v(out_cf)", "i(vel_cf)", "v(out_af)", "i(vel_af)")
+POLARITIES = (("cath", "cathodic"), ("anod", "anodic"))
+
+
+@dataclass
+class Config:
+    path: Path
+    corners: list
+    benches: list
+    rows: list
+
+    @property
+    def name(self):
+        return self.path.stem
+
+
+@dataclass
+class Line:
+    row: str
+    condition: str
+    limit: str
+    unit: str
+    status: str
+    figures: dict
+
+
+@dataclass
+class Spread:
+    figure: str
+    run: str
+    values: list
+
+
+def read_toml(path, parent):
+    where = f"{path} (included by {parent})" if parent else str(path)
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except OSError as exc:
+        raise SikraError(f"cannot read the configuration {where}: {exc.strerror or exc}") from None
+    except tomllib.TOMLDecodeError as exc:
+        raise SikraError(f"{where} is not valid TOML: {exc}") from None
+
+
+def load_config(path, root="."):
+    """Corners, benches and spec rows of a configuration and of every file it includes, includes first.
+
+    Included paths are taken from the project's root, as signoff takes them.
+    """
+    path = Path(path)
+    found = {"corner": [], "bench": [], "spec": []}
+    visiting = []
+
+    def visit(file, parent):
+        if file in visiting:
+            raise SikraError(f"{file} includes itself")
+        visiting.append(file)
+        data = read_toml(file, parent)
+        include = data.get("include", [])
+        for name in [include] if isinstance(include, str) else include:
+            visit(Path(root) / name, file)
+        for key, entries in found.items():
+            table = data.get(key, [])
+            if not isinstance(table, list) or not all(isinstance(entry, dict) and isinstance(entry.get("name"), str)
+                                                      for entry in table):
+                raise SikraError(f"{file}: every [[{key}]] needs a name")
+            entries.extend(table)
+        visiting.pop()
+
+    visit(path, None)
+    if not found["corner"]:
+        raise SikraError(f"{path} and its includes have no [[corner]]")
+    if not found["bench"]:
+        raise SikraError(f"{path} and its includes have no [[bench]]")
+    return Config(path, [corner["name"] for corner in found["corner"]],
+                  [bench["name"] for bench in found["bench"]], found["spec"])
+
+
+def chosen_corners(text, config):
+    names = [name.strip() for name in text.split(",")]
+    if not all(names):
+        raise SikraError(f"--corners '{text}' has an empty name")
+    unknown = [name for name in names if name not in config.corners]
+    if unknown:
+        raise SikraError(f"no corner {', '.join(unknown)} in {config.path} or its includes, "
+                         f"which have {', '.join(config.corners)}")
+    if len(set(names)) != len(names):
+        raise SikraError(f"--corners '{text}' names a corner twice")
+    return names
+
+
+def signoff_command():
+    tool = shutil.which("signoff")
+    if tool is None:
+        raise SikraError("no signoff command on PATH")
+    return tool
+
+
+def pyplot():
+    try:
+        import matplotlib
+    except ImportError:
+        raise SikraError("matplotlib is not installed in this Python; run make venv") from None
+    matplotlib.use("Agg")
+    from matplotlib import pyplot as plt
+    return plt
+
+
+def bench_of(row):
+    return str(row.get("figure", "")).split(".")[0]
+
+
+def corner_of(run, corners):
+    """The corner a run folder such as tt_code_15 belongs to; the longest name wins."""
+    matches = [corner for corner in corners if run == corner or run.startswith(corner + "_")]
+    return max(matches, key=len) if matches else None
+
+
+# signoff sim
+
+def run_bench(config, bench, corners, samples, seed, cores, folder):
+    command = [signoff_command(), "sim", str(config.path), bench, "--corner", ",".join(corners),
+               "--samples", str(samples), "--seed", str(seed), "--out", str(folder)]
+    if cores:
+        command += ["-j", str(cores)]
+    shown = " ".join(["signoff", *command[1:]])
+
+    # a stale values.csv would otherwise pass for this run's if the tool stopped before emptying the folder
+    shutil.rmtree(folder, ignore_errors=True)
+    log = folder.with_name(folder.name + ".log")
+    log.parent.mkdir(parents=True, exist_ok=True)
+    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(result.stdout)
+
+    if result.returncode != 0:
+        tail = "\n".join(result.stdout.splitlines()[-15:])
+        raise SikraError(f"{shown} exited with status {result.returncode} (log in {log})\n{tail}")
+    if not (folder / "spec" / "values.csv").is_file():
+        raise SikraError(f"{shown} left no {folder / 'spec' / 'values.csv'} (log in {log})")
+
+
+# results
+
+def read_markdown(path):
+    if not path.is_file():
+        raise SikraError(f"no table at {path}")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip().startswith("|")]
+    if len(lines) < 2:
+        raise SikraError(f"{path} holds no table")
+
+    def cells(line):
+        return [cell.strip() for cell in line.strip("|").split("|")]
+
+    header = cells(lines[0])
+    absent = {"Row", "Limit", "Unit", "Status"} - set(header)
+    if absent:
+        raise SikraError(f"{path} has no column {', '.join(sorted(absent))}")
+    records = []
+    for line in lines[2:]:
+        values = cells(line)
+        if len(values) != len(header):
+            raise SikraError(f"{path}: a line has {len(values)} cells, not {len(header)}: {line}")
+        records.append(dict(zip(header, values)))
+    return records
+
+
+def read_values(path, corners):
+    """Row name -> condition -> corner -> values, from signoff's values.csv."""
+    figures = {}
+    with path.open(newline="") as stream:
+        reader = csv.DictReader(stream)
+        absent = {"row", "where", "value"} - set(reader.fieldnames or ())
+        if absent:
+            raise SikraError(f"{path} has no column {', '.join(sorted(absent))}")
+        for number, record in enumerate(reader, 2):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise SikraError(f"{path}: line {number} has the value {record['value']!r}") from None
+            corner, _, condition = (record["where"] or "").partition(" ")
+            if corner not in corners:
+                raise SikraError(f"{path}: line {number} is at '{record['where']}', "
+                                 f"which is at none of the corners {', '.join(corners)}")
+            by_corner = figures.setdefault(record["row"], {}).setdefault(condition, {})
+            by_corner.setdefault(corner, []).append(value)
+    return figures
+
+
+def bench_lines(config, bench, corners, samples, folder):
+    """Table lines of one bench's rows, one per row and condition, in the configuration's order.
+
+    table.md names a row by its about text, which two rows can share, so its rows are matched to the
+    configuration's by order and the text is only checked.
+    """
+    rows = [row for row in config.rows if bench_of(row) == bench and (samples > 0 or "samples" not in row)]
+    table_path = folder / "spec" / "table.md"
+    values_path = folder / "spec" / "values.csv"
+    table = read_markdown(table_path)
+    if len(table) != len(rows):
+        raise SikraError(f"{table_path} lists {len(table)} rows, where {config.path} gives {bench} {len(rows)}")
+    for row, record in zip(rows, table):
+        if record["Row"] not in (row.get("about"), row["name"]):
+            raise SikraError(f"{table_path} lists '{record['Row']}' where row {row['name']} was expected")
+
+    figures = read_values(values_path, corners)
+    lines = []
+    for row, record in zip(rows, table):
+        measured = figures.pop(row["name"], {})
+        if not measured:
+            lines.append(Line(row["name"], "", record["Limit"], record["Unit"], record["Status"], {}))
+        for condition, by_corner in measured.items():
+            lines.append(Line(row["name"], condition, record["Limit"], record["Unit"], record["Status"], by_corner))
+    if figures:
+        raise SikraError(f"{values_path} holds row {', '.join(figures)}, which {table_path} does not list")
+    return lines
+
+
+def runs_of(folder, bench, corners):
+    """Nominal run folders and sample folders of a bench at the chosen corners, in corner order."""
+    base = folder / "spec" / bench
+    if not base.is_dir():
+        raise SikraError(f"no run folders at {base}")
+    nominal, samples = [], {}
+    for path in sorted(base.iterdir()):
+        if not path.is_dir():
+            continue
+        match = SAMPLE.match(path.name)
+        run = match["run"] if match else path.name
+        if corner_of(run, corners) is None:
+            continue
+        if match:
+            samples.setdefault(run, []).append(path)
+        else:
+            nominal.append(path)
+    nominal.sort(key=lambda path: corners.index(corner_of(path.name, corners)))
+    missing = [corner for corner in corners if all(corner_of(path.name, corners) != corner for path in nominal)]
+    if missing:
+        raise SikraError(f"{base} holds no run at {', '.join(missing)}")
+    return nominal, samples
+
+
+def printed(run):
+    """Every name = number that a run printed, from its ngspice log and then its post script."""
+    values = {}
+    for name in ("run.log", "post.log"):
+        path = run / name
+        if path.is_file():
+            try:
+                values.update(read_printed(path.read_text()))
+            except SikraError as exc:
+                raise SikraError(f"{path}: {exc}") from None
+    return values
+
+
+def bench_spreads(config, bench, corners, samples, folder):
+    """Spread over the mismatch samples of every figure that the bench's rows judge, run by run.
+
+    signoff sim draws the samples for every bench, not only for the rows that ask for them, so each
+    run with sample folders is taken. A row that asks for samples must find them at every corner.
+    """
+    rows = [row for row in config.rows if bench_of(row) == bench]
+    if samples == 0 or not rows:
+        return []
+    _, runs = runs_of(folder, bench, corners)
+    base = folder / "spec" / bench
+    for row in rows:
+        for corner in corners:
+            if "samples" in row and all(corner_of(run, corners) != corner for run in runs):
+                raise SikraError(f"{base} holds no samples at {corner} for row {row['name']}")
+
+    ordered = sorted(runs, key=lambda run: (corners.index(corner_of(run, corners)), run))
+    found = {}
+    spreads = []
+    for figure in dict.fromkeys(row["figure"] for row in rows):
+        name = figure.split(".", 1)[1]
+        for run in ordered:
+            if len(runs[run]) != samples:
+                raise SikraError(f"{base} holds {len(runs[run])} samples of {run}, not {samples}")
+            values = []
+            for path in runs[run]:
+                if path not in found:
+                    found[path] = printed(path)
+                if name not in found[path]:
+                    raise SikraError(f"{path} printed no {name}")
+                values.append(found[path][name])
+            spreads.append(Spread(figure, run, values))
+    return spreads
+
+
+# tables
+
+def figure_text(values):
+    return " to ".join(f"{value:.5g}" for value in values) if values else "-"
+
+
+def aligned(rows):
+    widths = [max(len(row[index]) for row in rows) for index in range(len(rows[0]))]
+    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows)
+
+
+def table_text(lines, corners):
+    header = ["row", "where", "limit", "unit", *corners, "status"]
+    body = [[line.row, line.condition, line.limit, line.unit,
+             *[figure_text(line.figures.get(corner, [])) for corner in corners], line.status] for line in lines]
+    return aligned([header, *body])
+
+
+def spread_text(spreads):
+    header = ["figure", "run", "samples", "mean", "sigma", "least", "greatest"]
+    body = []
+    for spread in spreads:
+        sigma = statistics.stdev(spread.values) if len(spread.values) > 1 else math.nan
+        body.append([spread.figure, spread.run, str(len(spread.values)),
+                     *[f"{value:.5g}" for value in (statistics.fmean(spread.values), sigma,
+                                                    min(spread.values), max(spread.values))]])
+    return aligned([header, *body])
+
+
+# plots
+
+def dac_currents(run):
+    """I(code) of each polarity, from the cath_BBBB and anod_BBBB lines of the dac bench."""
+    log = run / "run.log"
+    if not log.is_file():
+        raise SikraError(f"no run log at {log}")
+    values = printed(run)
+    codes = [name for name in values if re.fullmatch(r"cath_[01]+", name)]
+    if not codes:
+        raise SikraError(f"{log} prints no cath_ currents")
+    bits = max(len(name) for name in codes) - len("cath_")
+    try:
+        return {polarity: needed(values, [f"{polarity}_{code:0{bits}b}" for code in range(2 ** bits)])
+                for polarity, _ in POLARITIES}
+    except SikraError as exc:
+        raise SikraError(f"{log}: {exc}") from None
+
+
+def read_pulse(path):
+    """Columns of the pulse bench's wrdata table, by lower-case name."""
+    if not path.is_file():
+        raise SikraError(f"no pulse waveform at {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise SikraError(f"{path}: a header and at least two points are needed")
+    names = [word.lower() for word in lines[0].split()]
+    if names != list(PULSE_COLUMNS):
+        raise SikraError(f"{path}: the header is {lines[0].strip()!r}, not {' '.join(PULSE_COLUMNS)!r}")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            point = [float(word) for word in line.split()]
+        except ValueError:
+            point = []
+        if len(point) != len(names) or not all(math.isfinite(value) for value in point):
+            raise SikraError(f"{path}: line {number} is not {len(names)} numbers: {line.strip()!r}")
+        for name, value in zip(names, point):
+            columns[name].append(value)
+    return columns
+
+
+def save(plt, figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+    plt.close(figure)
+    return path
+
+
+def traces(runs, samples):
+    """Each run folder with its line style, mismatch samples first so that the corners are drawn over them."""
+    paths = [path for run in sorted(samples) for path in samples[run]]
+    styled = [(path, {"color": "0.75", "linewidth": 0.6, "label": "_nolegend_" if index else "mismatch samples"})
+              for index, path in enumerate(paths)]
+    return styled + [(run, {"marker": "o", "markersize": 3, "label": run.name}) for run in runs]
+
+
+def plot_dnl(plt, runs, samples, path):
+    figure, axes = plt.subplots(1, 2, figsize=(10, 4), sharey=True)
+    for run, style in traces(runs, samples):
+        currents = dac_currents(run)
+        for axis, (polarity, _) in zip(axes, POLARITIES):
+            steps = dnl_steps(currents[polarity])
+            axis.plot(range(1, len(steps) + 1), steps, **style)
+    for axis, (_, word) in zip(axes, POLARITIES):
+        axis.set_title(f"DNL, {word}")
+        axis.set_xlabel("code")
+        axis.grid(True)
+        axis.legend()
+    axes[0].set_ylabel("DNL (LSB, endpoint)")
+    return save(plt, figure, path)
+
+
+def plot_compliance(plt, runs, samples, path):
+    figure, axes = plt.subplots(1, 2, figsize=(10, 4))
+    for run, style in traces(runs, samples):
+        for axis, (_, word) in zip(axes, POLARITIES):
+            points = read_sweep(run / f"compliance_{word}.txt")
+            axis.plot([volts for volts, _ in points], [amps * 1e6 for _, amps in points],
+                      **{**style, "marker": None})
+    for axis, (_, word) in zip(axes, POLARITIES):
+        axis.set_title(f"output current, {word}, code 15")
+        axis.set_xlabel("V(OUT) (V)")
+        axis.set_ylabel("current (uA)")
+        axis.grid(True)
+        axis.legend()
+    return save(plt, figure, path)
+
+
+def plot_pulse(plt, runs, path):
+    waves = [(run.name, read_pulse(run / "pulse.txt")) for run in runs]
+    figure, axes = plt.subplots(2, len(waves), figsize=(5 * len(waves), 6), squeeze=False, sharex=True)
+    for column, (name, wave) in enumerate(waves):
+        time_ms = [value * 1e3 for value in wave["time"]]
+        for channel, label in (("cf", "cathodic first"), ("af", "anodic first")):
+            axes[0][column].plot(time_ms, wave[f"v(out_{channel})"], label=label)
+            axes[1][column].plot(time_ms, [value * 1e6 for value in wave[f"i(vel_{channel})"]], label=label)
+        axes[0][column].set_title(name)
+        axes[0][column].set_ylabel("V(OUT) (V)")
+        axes[1][column].set_ylabel("electrode current (uA)")
+        axes[1][column].set_xlabel("time (ms)")
+        for axis in (axes[0][column], axes[1][column]):
+            axis.grid(True)
+            axis.legend()
+    return save(plt, figure, path)
+
+
+def write_plots(folders, corners, out):
+    plt = pyplot()
+    out.mkdir(parents=True, exist_ok=True)
+    paths = []
+    if "dac" in folders:
+        runs, samples = runs_of(folders["dac"], "dac", corners)
+        paths.append(plot_dnl(plt, runs, samples, out / "dnl.png"))
+    if "compliance" in folders:
+        runs, samples = runs_of(folders["compliance"], "compliance", corners)
+        paths.append(plot_compliance(plt, runs, samples, out / "compliance.png"))
+    if "pulse" in folders:
+        runs, _ = runs_of(folders["pulse"], "pulse", corners)
+        for corner in corners:
+            at_corner = [run for run in runs if corner_of(run.name, corners) == corner]
+            paths.append(plot_pulse(plt, at_corner, out / f"pulse_{corner}.png"))
+    return paths
+
+
+def report(config, folders, corners, samples, out):
+    """Prints the table and the sample spread, writes the plots, and fails on a row left unmeasured."""
+    lines, spreads = [], []
+    for bench, folder in folders.items():
+        lines += bench_lines(config, bench, corners, samples, folder)
+        spreads += bench_spreads(config, bench, corners, samples, folder)
+
+    print(table_text(lines, corners))
+    if spreads:
+        print()
+        print(spread_text(spreads))
+    paths = write_plots(folders, corners, Path(out) / "plots")
+    print()
+    for path in paths:
+        print(path)
+
+    missing = [f"{line.row} at {corner}" for line in lines for corner in corners if not line.figures.get(corner)]
+    if missing:
+        raise SikraError(f"not measured: {', '.join(missing)}")
+
+
+def simulate(config, corners, samples, seed, cores, out):
+    pyplot()
+    folders = {}
+    for bench in config.benches:
+        folder = Path(out) / "signoff" / f"{config.name}.sim.{bench}"
+        start = time.monotonic()
+        run_bench(config, bench, corners, samples, seed, cores, folder)
+        print(f"sikra sim: {bench} at {','.join(corners)} took {time.monotonic() - start:.0f} s", file=sys.stderr)
+        folders[bench] = folder
+    report(config, folders, corners, samples, out)

@@ -1,0 +1,264 @@
+import os
+import sys
+
+import pytest
+
+from sikra.cli import main
+
+IREF = 3.673e-6
+CORNERS = ("tt", "ss")
+
+LIMITS = """
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 5.0
+temp = 37
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 5.0
+temp = 85
+
+[[spec]]
+name = "full_scale_cathodic"
+figure = "dac.full_scale_cathodic"
+min = 0.95
+max = 1.05
+unit = "x"
+about = "full scale over 15 x IREFN"
+
+[[spec]]
+name = "dnl_cathodic"
+figure = "dac.dnl_cathodic_lsb"
+max = 0.5
+unit = "LSB"
+about = "worst DNL"
+
+[[spec]]
+name = "compliance_cathodic"
+figure = "compliance.cathodic_pct"
+max = 2
+unit = "%"
+about = "worst compliance error"
+
+[[spec]]
+name = "charge_cathodic_first"
+figure = "pulse.charge_error_cathodic_first_pct"
+min = -3
+max = 3
+unit = "%"
+about = "charge error"
+at = {code = 15}
+
+[[spec]]
+name = "charge_cathodic_first_mc"
+figure = "pulse.charge_error_cathodic_first_pct"
+min = -3
+max = 3
+unit = "%"
+about = "3 sigma of the charge error"
+at = {code = 15}
+samples = 40
+statistic = "3sigma"
+stretch = true
+"""
+
+CONFIG = """include = "signoff/stimchan.limits.toml"
+
+[[bench]]
+name = "dac"
+deck = "benches/dac.sp"
+
+[[bench]]
+name = "compliance"
+deck = "benches/compliance.sp"
+
+[[bench]]
+name = "pulse"
+deck = "benches/pulse.sp"
+"""
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "stimchan.toml").write_text(CONFIG)
+    (tmp_path / "signoff" / "stimchan.limits.toml").write_text(LIMITS)
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def stand_in(root, monkeypatch, body):
+    """A signoff that logs its arguments to calls.txt and then runs body, put first on PATH."""
+    folder = root / "bin"
+    folder.mkdir(exist_ok=True)
+    script = folder / "signoff"
+    script.write_text("\n".join([
+        f"#!{sys.executable}",
+        "import shutil, sys",
+        "from pathlib import Path",
+        "args = sys.argv[1:]",
+        f"with open({str(root / 'calls.txt')!r}, 'a') as stream:",
+        "    stream.write(' '.join(args) + '\\n')",
+        body,
+    ]) + "\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    return root / "calls.txt"
+
+
+# run folders as signoff sim leaves them
+
+def write_bench(folder, values, table):
+    spec = folder / "spec"
+    spec.mkdir(parents=True, exist_ok=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(
+        f"{row},{where},{value},x,layout\n" for row, where, value in values))
+    (spec / "table.md").write_text("\n".join(
+        ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
+        + [f"| {about} | {limit} | 0 | x | tt | 0 | 0 | {status} |" for about, limit, status in table]) + "\n")
+
+
+def write_runs(root, samples):
+    dac = root / "dac"
+    write_bench(dac, [("full_scale_cathodic", corner, 1.0029) for corner in CORNERS]
+                + [("dnl_cathodic", corner, 4.2e-05) for corner in CORNERS],
+                [("full scale over 15 x IREFN", "at least 0.95, at most 1.05", "met"),
+                 ("worst DNL", "at most 0.5", "met")])
+    lines = ["Doing analysis at TEMP = 37.000000 and TNOM = 27.000000"]
+    for polarity in ("cath", "anod"):
+        lines += [f"{polarity}_{code:04b} = {code * IREF * (1 + 0.001 * (code % 3)):.6e}" for code in range(16)]
+    for corner in CORNERS:
+        for run, scale in [(corner, 1.0)] + [(f"{corner}_sample_{70000 + sample}", 1 + 0.01 * sample)
+                                               for sample in range(1, samples + 1)]:
+            folder = dac / "spec" / "dac" / run
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text("\n".join(lines + [f"iref = {IREF}"]) + "\n")
+            (folder / "post.log").write_text(f"full_scale_cathodic = {scale}\ndnl_cathodic_lsb = {0.02 * scale}\n")
+
+    compliance = root / "compliance"
+    write_bench(compliance, [("compliance_cathodic", corner, 0.86) for corner in CORNERS],
+                [("worst compliance error", "at most 2", "met")])
+    for corner in CORNERS:
+        run = compliance / "spec" / "compliance" / corner
+        run.mkdir(parents=True)
+        for word in ("cathodic", "anodic"):
+            points = [(0.5 + 0.5 * step, 55e-6 * (1 + 0.001 * step)) for step in range(9)]
+            (run / f"compliance_{word}.txt").write_text(
+                f" v-sweep {word}\n" + "".join(f" {volts:.8e} {amps:.8e}\n" for volts, amps in points))
+
+    pulse = root / "pulse"
+    values = [("charge_cathodic_first", f"{corner} code=15", 0.0186) for corner in CORNERS]
+    table = [("charge error", "at least -3, at most 3", "met")]
+    if samples:
+        values += [("charge_cathodic_first_mc", f'"{corner} code=15, 3sigma of {samples} samples"', bound)
+                   for corner in CORNERS for bound in (-1.7, 0.05)]
+        table.append(("3 sigma of the charge error", "at least -3, at most 3", "met (stretch)"))
+    write_bench(pulse, values, table)
+    rows = [" time v(out_cf) i(Vel_cf) v(out_af) i(Vel_af)"] + [
+        f" {time:.4e} {2.5 - level:.4e} {-55e-6 * on:.4e} {2.5 + level:.4e} {55e-6 * on:.4e}"
+        for time, level, on in ((0, 0, 0), (1e-5, 1.6, 1), (5e-4, 1.9, 1), (6e-4, 0.3, 0))]
+    for corner in CORNERS:
+        run = pulse / "spec" / "pulse" / f"{corner}_code_15"
+        run.mkdir(parents=True)
+        (run / "pulse.txt").write_text("\n".join(rows) + "\n")
+        for sample in range(1, samples + 1):
+            run = pulse / "spec" / "pulse" / f"{corner}_code_15_sample_{70000 + sample}"
+            run.mkdir(parents=True)
+            (run / "post.log").write_text(f"charge_error_cathodic_first_pct = {-1.0 + 0.25 * sample}\n")
+
+
+COPY_RUNS = """out = Path(args[args.index('--out') + 1])
+shutil.copytree(Path({runs!r}) / args[2], out, dirs_exist_ok=True)
+print('signoff sim', args[2])"""
+
+
+def test_sim_prints_the_table_and_writes_the_plots(project, monkeypatch, capsys):
+    write_runs(project / "runs", samples=3)
+    calls = stand_in(project, monkeypatch, COPY_RUNS.format(runs=str(project / "runs")))
+    out = project / "build"
+
+    assert main(["sim", "stimchan", "--corners", "tt,ss", "--mc", "3", "--seed", "7", "--out", str(out),
+                 "-j", "3"]) == 0
+    printed = capsys.readouterr().out
+    assert [line.split()[2:] for line in calls.read_text().splitlines()] == [
+        [bench, "--corner", "tt,ss", "--samples", "3", "--seed", "7", "--out",
+         str(out / "signoff" / f"stimchan.sim.{bench}"), "-j", "3"] for bench in ("dac", "compliance", "pulse")]
+
+    full_scale = next(line for line in printed.splitlines() if line.startswith("full_scale_cathodic"))
+    assert "at least 0.95, at most 1.05" in full_scale and full_scale.count("1.0029") == 2
+    bounds = next(line for line in printed.splitlines() if line.startswith("charge_cathodic_first_mc"))
+    assert "-1.7 to 0.05" in bounds and "met (stretch)" in bounds
+    spreads = [line.split() for line in printed.splitlines() if "_sample" not in line and " 3 " in line]
+    assert ["dac.full_scale_cathodic", "ss", "3", "1.02"] in [words[:4] for words in spreads]
+    assert ["pulse.charge_error_cathodic_first_pct", "tt_code_15", "3", "-0.5"] in [words[:4] for words in spreads]
+
+    for name in ("dnl.png", "compliance.png", "pulse_tt.png", "pulse_ss.png"):
+        assert (out / "plots" / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.mark.parametrize("args, message", [
+    (["--corners", "tt,xx"], "no corner xx in signoff/stimchan.toml or its includes, which have tt, ss"),
+    (["--corners", "tt,,ss"], "empty name"),
+    (["--mc", "-1"], "the sample count must be at least 0, not -1"),
+    (["--mc", "forty"], "the sample count must be a whole number, not 'forty'"),
+    (["--config", "signoff/none.toml"], "cannot read the configuration signoff/none.toml"),
+    (["--config", "signoff/broken.toml"], "signoff/broken.toml is not valid TOML"),
+    (["--config", "signoff/orphan.toml"], "cannot read the configuration signoff/gone.toml (included by"),
+    (["--config", "signoff"], "cannot read the configuration signoff"),
+])
+def test_bad_call_fails_before_any_simulation(project, monkeypatch, capsys, args, message):
+    (project / "signoff" / "broken.toml").write_text("include = \n")
+    (project / "signoff" / "orphan.toml").write_text('include = "signoff/gone.toml"\n')
+    calls = stand_in(project, monkeypatch, "")
+    assert main(["sim", "stimchan", *args]) == 2
+    assert message in capsys.readouterr().err
+    assert not calls.exists()
+
+
+@pytest.mark.parametrize("command", ["sim", "signoff"])
+def test_unknown_block_fails(project, monkeypatch, capsys, command):
+    calls = stand_in(project, monkeypatch, "")
+    assert main([command, "stimchain"]) == 2
+    assert "unknown block 'stimchain'" in capsys.readouterr().err
+    assert not calls.exists()
+
+
+def test_sim_fails_when_signoff_sim_fails(project, monkeypatch, capsys):
+    stand_in(project, monkeypatch, "print('ngspice: singular matrix')\nsys.exit(1)")
+    assert main(["sim", "stimchan", "--corners", "tt,ss", "--out", str(project / "build")]) == 2
+    err = capsys.readouterr().err
+    assert "signoff sim signoff/stimchan.toml dac --corner tt,ss --samples 0 --seed 1" in err
+    assert "exited with status 1" in err and "ngspice: singular matrix" in err
+
+
+def test_sim_fails_when_signoff_sim_leaves_no_values(project, monkeypatch, capsys):
+    stand_in(project, monkeypatch, "")
+    assert main(["sim", "stimchan", "--corners", "tt", "--out", str(project / "build")]) == 2
+    assert "left no" in capsys.readouterr().err
+
+
+def test_sim_fails_on_a_row_left_unmeasured(project, monkeypatch, capsys):
+    write_runs(project / "runs", samples=0)
+    (project / "runs" / "compliance" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    stand_in(project, monkeypatch, COPY_RUNS.format(runs=str(project / "runs")))
+    assert main(["sim", "stimchan", "--corners", "tt,ss", "--out", str(project / "build")]) == 2
+    captured = capsys.readouterr()
+    assert "not measured: compliance_cathodic at tt, compliance_cathodic at ss" in captured.err
+    assert "compliance_cathodic" in captured.out
+
+
+def test_signoff_passes_output_and_status_through(project, monkeypatch, capfd):
+    calls = stand_in(project, monkeypatch, "print('drc: 2 errors in stimchan')\n"
+                                           "print('warning: slow', file=sys.stderr)\n"
+                                           "print('SIGNOFF FAIL')\nsys.exit(1)")
+    assert main(["signoff", "stimchan", "--only", "drc", "-v"]) == 1
+    captured = capfd.readouterr()
+    assert captured.out == "drc: 2 errors in stimchan\nSIGNOFF FAIL\n"
+    assert captured.err == "warning: slow\n"
+    assert calls.read_text() == "run signoff/stimchan.toml --only drc -v\n"

@@ -50,12 +50,23 @@ and routes the whole channel into build/gds/stimchan.gds beside its netlist. `si
 FILE.png` draws a picture of a built layout. doc/tiles.rst describes the
 tiles, doc/sizing.rst the choice of unit sizes, doc/cells.rst the cells and doc/stimchan.rst the channel.
 
+The channel's benches run outside sign-off with
+
+    .venv/bin/sikra sim stimchan --corners tt,ss,ff --mc 0 --seed 7 -j 3
+
+which calls `signoff sim` once for each bench of signoff/stimchan.toml (runs in build/signoff/stimchan.sim.BENCH),
+prints every row's figure at each corner beside its limit and status, and writes the DNL, compliance and pulse
+plots into build/plots. It takes about 45 s on three cores. With `--mc N` signoff draws N mismatch samples of
+every bench at each corner, and the mean, sigma and extremes of each figure over the samples are printed too
+(about 7 minutes for `--corners tt --mc 40`). `sikra signoff stimchan` runs `signoff run signoff/stimchan.toml`
+with any further arguments, such as `--only drc`, and gives back its output and exit status unchanged.
+
 ## Layout
 
 | path | contents |
 |---|---|
-| sikra/ | the library: kit access, Magic driver, placement, routing, ring, netlister, tiles, cell descriptions and their layout builder, rule check, sizing study, command line |
-| benches/ | ngspice decks, one for each bench, and two configurations for `signoff sim` outside sign-off (cells_sim.toml, crossings.toml) |
+| sikra/ | the library: kit access, Magic driver, placement, routing, ring, netlister, tiles, cell descriptions and their layout builder, rule check, sizing study, bench runs and plots, command line |
+| benches/ | ngspice decks, one for each bench, and configurations for `signoff sim` outside sign-off (cells_sim.toml, crossings.toml, stimchan_crossings.toml, stimchan_once.toml) |
 | signoff/ | sign-off configurations, the copies of the locked limits, and the pending list |
 | doc/ | reference manual and the design review table |
 | tests/ | pytest; cases/ for inputs written here, fixtures/ for files from elsewhere, faults/ for patches |
