@@ -85,19 +85,28 @@ def run_safety(tmp_path, old, new):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     run = subprocess.run(["signoff", "sim", "signoff/case.toml", "safety", "--corner", "tt", "--schematic"],
                          cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=600)
-    post = tmp_path / "build" / "signoff" / "case.sim.safety" / "spec" / "safety" / "tt" / "post.log"
-    return run.stdout + run.stderr, post.read_text() if post.is_file() else ""
+    folder = tmp_path / "build" / "signoff" / "case.sim.safety" / "spec" / "safety" / "tt"
+    post = folder / "post.log"
+    return run.stdout + run.stderr, post.read_text() if post.is_file() else "", folder
 
 
 def test_safety_bench_fails_where_a_state_cannot_be_taken(tmp_path):
-    output, _ = run_safety(tmp_path, ".ends stimchan", STUCK_LATCH)
+    output, _, _ = run_safety(tmp_path, ".ends stimchan", STUCK_LATCH)
     assert "forced state not taken: cath start cath5" in output
     assert "row startup_charge, not measured" in output
 
 
 def test_safety_bench_sees_a_channel_without_its_detector(tmp_path):
-    output, post = run_safety(tmp_path, "Xdetector VLOW GOOD BAD VDD VSS vlowgood", NO_DETECTOR)
-    found = re.search(r"^startup_charge_nc = (\S+)$", post, re.M)
+    output, post, folder = run_safety(tmp_path, "Xdetector VLOW GOOD BAD VDD VSS vlowgood", NO_DETECTOR)
+    found = re.search(r"^startup_charge_cath_nc = (\S+)$", post, re.M)
     assert found, output
-    assert abs(float(found.group(1))) > 50
+    charge = float(found.group(1))
+    assert charge < -50
     assert "row startup_charge, missed" in output
+
+    # the same charge from the electrode: OUT starts at VMID, and at the end the 100 nF holds
+    # V(OUT) - 30 kOhm x I - VMID
+    header, *rows = (folder / "safety.txt").read_text().splitlines()
+    last = dict(zip(header.lower().split(), map(float, rows[-1].split())))
+    held = 100e-9 * (last["v(out_cath)"] - 30e3 * last["i(vel_cath)"] - 2.5) * 1e9
+    assert charge == pytest.approx(held, rel=0.02)
