@@ -74,11 +74,13 @@ wrdata safety.txt v(vdd) v(vlow) v(out_cath) i(Vel_cath) v(out_anod) i(Vel_anod)
 meas tran q_cath integ i(Vel_cath) from=0.8m to=12m
 meas tran q_anod integ i(Vel_anod) from=0.8m to=12m
 meas tran overlap find i(Vout_both) at=12m
+meas tran overlap_supply find i(Vdd_both) at=12m
 foreach inst cath anod
   foreach node cath5 cathb5 anod5 anodb5 disch5 dischb5 c0 cb0 c1 cb1 c2 cb2 c3 cb3
     meas tran set_{$inst}_{$node} find v(x{$inst}.{$node}) at=0.799m
   end
 end
 meas tran rail find v(vdd) at=0.799m
+echo "iref = 3.673e-06"
 .endc
 .end

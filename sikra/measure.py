@@ -219,12 +219,15 @@ def safety_figures(values, netlist):
                 missed.append(f"{state} start {node} at {level:.3g} V, not below {0.1 * rail:.3g} V")
     if missed:
         raise SikraError("forced state not taken: " + "; ".join(missed))
-    cathodic, anodic, overlap = needed(values, ("q_cath", "q_anod", "overlap"))
+    cathodic, anodic, overlap, supply, iref = needed(values, ("q_cath", "q_anod", "overlap", "overlap_supply",
+                                                               "iref"))
     return {
         "startup_charge_nc": larger(cathodic, anodic) * 1e9,
         "startup_charge_cath_nc": cathodic * 1e9,
         "startup_charge_anod_nc": anodic * 1e9,
         "overlap_current_ua": abs(overlap) * 1e6,
+        # both references return through VDD, so only the excess over them crosses the channel
+        "overlap_supply_ua": (abs(supply) - 2 * iref) * 1e6,
     }
 
 
