@@ -5,11 +5,13 @@ The first table lists the findings of the first review of the architecture of si
 and the status of each against the code in the tree. The second table lists the cases of a second review
 (R2-1 to R2-5) as rules that each part must follow when it is built.
 
-Parts are numbered as in the architecture of sikra-tile, section Order of work. Parts 1 to 3 are built:
+Parts are numbered as in the architecture of sikra-tile, section Order of work. Parts 1 to 4 are built:
 the SCCT mirror tiles 1:1 to 1:8 and the 4-bit DAC tiles of both devices, the guard ring, the netlister,
 the ratio, rival and sweep benches, the compiler's rule check with its guard-ring fault, the sizing study,
-and the channel's level shifters, switches, discharge gate, VLOW-good detector and interlock with their
-benches. The channel as a block and the sample-and-hold are not.
+the channel's level shifters, switches, discharge gate, VLOW-good detector and interlock with their
+benches, and the channel as a block with its dac, compliance, idle, pulse and safety benches and its four
+faults. Of part 5 the crossings of the channel have been run once. The rival and the sample-and-hold are
+not built.
 
 First review
 ------------
@@ -115,13 +117,15 @@ hand calculations.
        rows startup_charge and overlap_current are added.
      - The safety bench of stimchan (startup_charge and overlap_current) at the three corners and at the
        crossings.
-     - Partly. The detector (vlowgood), the interlock and the shifters are built and signed off with the
-       tile set. The project's own rows interlock_truth, startup_safe, detector_power, detector_threshold
-       and detector_rearm hold them at tt, ss and ff, and the same testbenches passed at the six
-       crossings (doc/cells.rst). The channel is now drawn with the detector, the interlock and every
-       shifter wired as the plan states, and it passes drc and lvs. The safety bench of stimchan is not
-       built yet, so startup_charge and overlap_current stand in signoff/pending. R2-1 and R2-2 add rules
-       to this fix.
+     - Covered. The detector (vlowgood), the interlock and the shifters are signed off with the cell set
+       (rows interlock_truth, startup_safe, detector_power, detector_threshold and detector_rearm, and
+       the six crossings in doc/cells.rst). On the extracted channel the safety bench of
+       signoff/stimchan.toml gives startup_charge of 0.0079 nC to 0.0082 nC and overlap_current of at
+       most 8.7e-5 uA at tt, ss and ff, and the same bench run once at the six crossings gives at most
+       0.0086 nC and 5.3e-4 uA. The overlap row alone cannot see a channel without its interlock
+       (BR-1), so the project's row overlap_supply holds the VDD current of the same case, and the
+       interlock_bypassed fault must fail it. The bench sees a channel without its detector: with GOOD held high and
+       BAD low in a copy of the netlist, it counts 196.8 nC at tt (tests/test_safety_bench.py).
    * - DR-8
      - Larger bias units, the plan's first answer to the Monte Carlo rows, fail binding rows at ss and ff.
        The corner threshold shift depends on device size, so a bias unit with a lower device twice as large
@@ -134,8 +138,10 @@ hand calculations.
      - The Monte Carlo rows of `signoff run`, `make mc`, and the dac bench at ss and ff for any change to
        the bias unit.
      - Partly. Every tile uses one unit cell for the bias unit and the output units, and the sizing study
-       changed both together. The Monte Carlo rows and `make mc` wait for part 5, and the dac bench waits
-       for part 4.
+       changed both together. The dac bench holds full scale at 1.0026 to 1.0045 at tt, ss and ff on the
+       extracted channel. The Monte Carlo rows run in every `signoff run signoff/stimchan.toml` and are
+       missed at 7.39 % (cathodic first) and -7.78 % (anodic first), mean plus and minus 3 sigma of 40
+       samples at tt, code 15, as expected. `make mc` is not built yet.
    * - DR-9
      - The 1.5 MOhm output-resistance rows (table 3.1 of "Design of a current controller for a
        neurostimulator in an epiretinal prosthesis") are looser than the compliance row. Holding 2% over
@@ -145,20 +151,21 @@ hand calculations.
      - minor
      - The locked rows stay as they are. The plan states 1.82 MOhm as the sizing target.
      - The compliance rows, and a unit test of the hand calculation 2.0 V / (0.02 x 55.095 uA).
-     - Partly. tests/test_sizing.py holds the hand calculation. The sizing study aimed at 1.82 MOhm, and the
-       rival bench gives at least 8.82 MOhm (NMOS) and 5.30 MOhm (PMOS) at the three corners. On the
-       schematic netlist of the channel the compliance bench gives at most 1.037 % (cathodic) and 1.322 %
-       (anodic). The rows wait for the channel's layout.
+     - Covered. tests/test_sizing.py and tests/test_measure.py hold the hand calculation, and the second
+       checks that a source of exactly 1.815 MOhm sits on the 2% limit. The compliance bench on the
+       extracted channel gives at most 1.037 % (cathodic) and 1.322 % (anodic), at ss. At tt its sweeps
+       imply 4.20 MOhm (cathodic) and 2.87 MOhm (anodic) at the worse end, above the 1.82 MOhm target,
+       and tests/test_measure.py holds that figure and the compliance figure to each other within 1%.
    * - DR-10
      - The sizing sweeps used unfolded devices. Folding the PMOS upper device into 8 um fingers moves it
        into another model bin, so the 0.2% compliance margin at ff 0 C may not carry over.
      - minor
      - The sizing study repeats the sweep with the folding that the layout uses.
      - The compliance rows on the extracted stimchan.
-     - Partly. The sizing study swept every candidate with the folding of the drawn tiles, one nf=1
+     - Covered. The sizing study swept every candidate with the folding of the drawn tiles, one nf=1
        instance per finger. At the chosen sizes the worst is 1.04% (NMOS, ss) and 1.29% (PMOS, ff), and
-       the sweep bench on the extracted tiles gives 1.035% and 1.320% (ss). The compliance rows wait for
-       part 4.
+       the sweep bench on the extracted tiles gives 1.035% and 1.320% (ss). The compliance rows on the
+       extracted channel give at most 1.037 % and 1.322 %, at ss.
    * - DR-11
      - A CODE change at a phase edge was estimated to need 640 us to recharge the PDAC branch gates from
        the reference.
@@ -168,8 +175,13 @@ hand calculations.
        0.15% of a 500 us phase. The first review took a 1.3 V swing (0.64 us), and the 640 us estimate
        was 1000 times too long.
      - A pulse-bench case with CODE stepped at the first edge, run once with the crossings.
-     - Not covered yet. The code switches it concerns (nswitch, pswitch) are built, but the case needs the
-       pulse bench of the channel, which comes with part 4, and it runs once with the crossings in part 5.
+     - Covered by one run outside CI. benches/pulse_code_edge.sp is the pulse bench with CODE stepped from
+       0 to 15 at the first edge, and `signoff sim benches/stimchan_once.toml pulse_code_edge --corner
+       tt,ss,ff` gave charge errors of 0.034 % to 0.084 % (cathodic first) and -0.510 % to -0.505 %
+       (anodic first) on the extracted channel. The same pulses with CODE set before the edge give
+       0.005 % to 0.052 % and -0.411 % to -0.395 % in `signoff run signoff/stimchan.toml`, so the step
+       moves the error by about 0.03 % (cathodic first) and 0.1 % (anodic first), within the 0.15 %
+       estimate.
    * - DR-12
      - The "m" column of the starting-size table reads as a SPICE multiplier.
      - minor
@@ -211,10 +223,11 @@ follows the table with the amendments it found.
        into the safe state, not only their outputs, so that they stay safe after it releases. The safety
        bench ramps VLOW from 0 V to 1.8 V over 10 ms.
      - Part 3 (level shifters and detector) and part 4 (safety bench)
-     - Partly. shifter and shifter_hi have a forcing NMOS on a latch node (gate on BAD) and a series NMOS
+     - Covered. shifter and shifter_hi have a forcing NMOS on a latch node (gate on BAD) and a series NMOS
        in each input leg held off by GOOD. The startup testbench sets each shifter in each state with VLOW
        at 0 V and finds it held safe and then following IN at tt, ss, ff and the six crossings (row
-       startup_safe). The 10 ms VLOW ramp of the safety bench waits for part 4.
+       startup_safe). The safety bench of the channel ramps VLOW over 10 ms to {vlow} and gives at most
+       0.0082 nC at tt, ss and ff.
    * - R2-2
      - The start-up bench can miss every shifter state that drives current through the electrode. With a
        broken detector, all shifters low give no current, all shifters high assert CATH and ANOD
@@ -227,7 +240,11 @@ follows the table with the amendments it found.
        and ANOD exchanged, and reports the charge largest in magnitude as safety.startup_charge_nc. The
        bench fails if the extracted netlist does not take a forced state.
      - Part 4 (safety bench of stimchan)
-     - Not built yet. The part's rows stand under stimchan:* in signoff/pending.
+     - Covered. The safety bench sets both start states on the latch nodes through bench switches
+       released at 0.8 ms with VLOW at 0 V, counts a state as taken within 10% of its rail, counts charge
+       from the release and reports the larger magnitude. It fails on a netlist where CATH5 is tied to VSS
+       through 1 Ohm, because that state is not taken, and on a netlist that lacks a forced net
+       (tests/test_safety_bench.py, tests/test_measure.py).
    * - R2-3
      - The crossings can pass with a channel that does not turn on. The shortest bench of stimchan is idle
        (CODE 0, CATH and ANOD low, DISCH high), which is exactly the state that the detector forces while
@@ -239,7 +256,9 @@ follows the table with the amendments it found.
      - The dac, pulse and safety benches of stimchan run at each crossing, in place of the shortest
        bench.
      - Part 5 (crossings)
-     - Not built yet. The part's rows stand under stimchan:* in signoff/pending.
+     - Covered by one run outside CI. benches/stimchan_crossings.toml runs the dac, compliance, pulse
+       (codes 1 and 15) and safety benches of the extracted channel at the six crossings. Every binding
+       row held at each of them. Mismatch was not run at the crossings.
    * - R2-4
      - The level shifter's worst process corner, slow NMOS with fast PMOS, is not simulated. Every corner
        and crossing is tt, ss or ff. A shifter sized to flip just at ss 0 C may not flip at sf. If CATH was
@@ -366,3 +385,57 @@ found. The five faults below are minor.
      - The area section did not set the drawn groups against the plan's budgets, so it understated the
        DACs' share of the overrun.
      - Mended. doc/stimchan.rst gives the table, with every group over its budget.
+
+Review of the channel's benches
+-------------------------------
+
+The pulse, compliance and safety benches and their measures were read against the plan's channel,
+specification and verification, DR-3, DR-7, DR-9, DR-11, R2-1 and R2-2, by a reviewer who had no part in
+them. It ran variants of the channel's netlist and of the decks with `signoff sim` on the extracted and
+schematic netlists, mostly at tt. The OUT clamp of the safety bench and its release at 0.8 ms were tried
+against an early release with no clamp, which gave at most 0.00026 nC at tt, ss and ff, so they hide
+nothing in the present design. Without the clamp a good channel reads 26.3 nC, the bench's own forced
+charge flowing back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - failing case
+     - severity
+     - status
+   * - BR-1
+     - With the interlock replaced by wires (NG to CATH5, PG to ANODB5), the overlap case reads 0.073 to
+       0.086 uA at tt, ss and ff and meets the locked overlap_current row, while the channel draws
+       62.7 uA from VDD against 7.35 uA with the interlock. abs(I(OUT)) sees only the difference of the
+       two DACs, not the 55 uA from VDD to VSS of DR-7.
+     - serious
+     - Mended. The safety bench also prints overlap_supply_ua, the overlap channel's VDD current less
+       the two references, and the project's row overlap_supply holds it to -0.5 uA to 1 uA. The
+       [[fault]] entry interlock_bypassed (tests/faults/interlock_bypassed.patch) must fail that row,
+       and gives 55.33 to 55.34 uA. The locked row stays as it is.
+   * - BR-2
+     - The CODE-at-the-edge case printed its figures under a name that no row judged. With 30 pF added
+       from each PDAC branch gate to VDD, it printed -9.57 % and still ended with status 0.
+     - minor
+     - Mended. benches/stimchan_once.toml holds the rows charge_code_edge_cathodic_first and
+       charge_code_edge_anodic_first, -3 % to 3 %, and the clean channel meets them (0.035 % to 0.084 %
+       and -0.510 % to -0.505 %).
+   * - BR-3
+     - tests/cases/pulse_tt_code15.log was hidden by the .log rule of .gitignore, so the hand check of
+       the charge failed on a clean clone.
+     - minor
+     - Mended. The case is named pulse_tt_code15.txt.
+   * - BR-4
+     - At the start of each phase at code 15 OUT leaves the 0.5 V to 4.5 V range for 0.07 to 0.37 us,
+       down to 0.286 V and up to 4.75 V, with peaks of 74 to 83 uA, while the DAC's drain node charges
+       through the polarity switch. The plan states that OUT stays between 0.57 V and 4.43 V, and no row
+       checks the edges.
+     - minor
+     - Open. The charge rows count these edges and are met. Holding the DAC's drain node near its
+       working level while the polarity switch is open would shorten the step, and is not tried yet.
+
+The reviewer did not run the crossings, mismatch beyond the one run at tt, code 1 of the CODE-edge
+case, or the layout faults. The startup_charge row speaks of the charge while VDD rises, and the bench
+counts only from the release, after VDD is up. No detector fault that asserts late during the ramp was
+found, so that gap is neither shown nor ruled out.

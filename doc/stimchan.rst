@@ -229,77 +229,288 @@ Benches
        ((I(1) - I(0)) / IREF)
    * - compliance
      - code 15, OUT swept from 0.5 V to 4.5 V in 50 mV steps with CATH high, then with ANOD high
-     - cathodic_pct and anodic_pct, the worst of abs(I(V) / I(2.5 V) - 1)
+     - both sweeps (compliance_cathodic.txt and compliance_anodic.txt in the run folder), then from
+       `python3 -m sikra.measure compliance`: cathodic_pct and anodic_pct, the worst of
+       abs(I(V) / I(VDD/2) - 1), and rout_cathodic_mohm and rout_anodic_mohm, abs(V - VDD/2) /
+       abs(I(V) - I(VDD/2)) at the worse end of the sweep
    * - idle
      - code 0, CATH and ANOD low, DISCH high, both references flowing from supplies of their own, OUT to
        VMID through 30 kOhm and 100 nF
      - power_uw, the sum of V x I into every pin; hand_uw, V(IREFN) x IREF + (VDD - V(IREFP)) x IREF;
        excess_uw, their difference
+   * - pulse
+     - two channels at {code} (1 and 15), each into 30 kOhm and 100 nF returning to VDD/2, one cathodic
+       first and one anodic first; DISCH holds OUT at VMID until 5 us, the first phase runs from 10 us to
+       510 us, the interphase to 610 us and the second phase to 1110 us, and the run stops at 1.2 ms
+     - the charge into the electrode from 0 to 560 us and from 560 us to 1.2 ms, so each window takes in
+       both edges of its phase (q1_cf, q2_cf, q1_af, q2_af), OUT and the electrode current in pulse.txt,
+       then from `python3 -m sikra.measure pulse`: charge_error_cathodic_first_pct and
+       charge_error_anodic_first_pct, Q(anodic) / Q(cathodic) - 1, and cathodic_charge_nc, the first
+       phase of the cathodic-first pulse
+   * - safety
+     - VDD rises from 0 V to 5 V over 0.5 ms, with VMID and the electrode return at VDD/2 throughout and
+       the references rising with VDD. Every input is low. Two channels start from forced states, CATH
+       high, ANOD and DISCH low, CODE = 15, and the same with CATH and ANOD exchanged. Both latch nodes of
+       each shifter are set through 10 Ohm bench switches, and OUT is held at VMID by another, until all
+       open at 0.8 ms. VLOW rises from 0 V at 1 ms to {vlow} at 11 ms, and the run stops at 12 ms. A
+       third channel with supplies of its own holds code 15 with CATH and ANOD high and OUT at VDD/2.
+     - each forced node 1 us before the release, the charge into each electrode from the release to
+       12 ms, then from `python3 -m sikra.measure safety`: startup_charge_nc, the charge larger in
+       magnitude, overlap_current_ua, abs(I(OUT)) of the third channel at 12 ms, and overlap_supply_ua,
+       the third channel's current from VDD less the two references
+
+The safety measure fails, and prints no figure, when a forced node is not within 10% of its rail at the
+release, or when the channel's netlist lacks one of the forced nets. A bench switch on a net that the
+netlist does not hold would otherwise force a node of its own and count as taken. The switch on OUT keeps
+the charge that the forced states drive before the release out of the electrode, so that the charge
+counted after it is the channel's own. A forced cathodic state sinks current until the release, and
+without the switch that charge flows back through the discharge gate once the detector closes it. Run
+that way once on the schematic netlist at tt, the bench counted 26.3 nC and -25.3 nC after the release.
 
 Besides the specification's rows, the project's own rows dac_code1_cathodic and dac_code1_anodic hold
 the code-1 step to one LSB within 5% (DR-5), and idle_against_hand holds the idle power to the hand
 calculation within -0.5 uW to 1 uW, which catches a factor of 2 or a sign error in the pin sum.
+overlap_supply holds overlap_supply_ua between -0.5 uA and 1 uA. The locked overlap_current row reads
+only abs(I(OUT)), where the PDAC's and the NDAC's currents nearly cancel, so a channel whose interlock
+does nothing still meets it (0.073 to 0.086 uA), while its VDD current shows the 55 uA that flows from
+VDD to VSS. pulse_charge_against_hand holds the cathodic charge of a full-scale phase to 15 x 3.673 uA x 500 us =
+27.55 nC within 5%, signed as charge into the electrode (-28.92 nC to -26.17 nC), so a factor of 2 or a
+swapped phase fails it.
+
+Simulation
+----------
+
+`sikra sim stimchan --corners tt,ss,ff --mc 40 --seed 7` runs every bench of signoff/stimchan.toml
+outside sign-off, one `signoff sim` call for each bench at the given corners, samples and seed, on the
+extracted channel. It prints each row's figure at each corner beside its limit, with the mean, sigma and
+extremes over the samples when `--mc` is above 0, and writes the DNL, compliance and pulse plots to
+build/plots. A corner that the configuration lacks, a negative or non-numeric sample count, a missing
+configuration, a failed `signoff sim` or a row left without a figure ends the command with an error.
+Note that `--mc` draws samples for every bench, so `--corners tt --mc 40` took 417 s on 3 cores and
+`--corners tt,ss,ff --mc 0` about 45 s.
+
+`sikra signoff stimchan` runs `signoff run signoff/stimchan.toml`, with any further arguments such as
+`--only drc`, and returns its output and exit status unchanged.
+
+Two configurations hold cases that are run once outside CI: benches/stimchan_crossings.toml (the six
+crossings) and benches/stimchan_once.toml (the CODE-at-the-edge pulse).
 
 Figures
 -------
 
-From `signoff run signoff/stimchan.toml` (signoff 1.6c) on the extracted layout, with parasitic
-capacitance. Drc, lvs and pex pass, and the run ends SIGNOFF OPEN on the rows in signoff/pending.
+The figures below are from `signoff run signoff/stimchan.toml` (signoff 1.6c) on the extracted layout,
+with parasitic capacitance, at the commit that added the overlap_supply row and the interlock_bypassed
+fault. Drc, lvs and pex pass, all five faults are caught, and the run ends SIGNOFF OPEN on the area row
+alone. With `-j 4` the spec check took 94 s and the faults 61 s.
 
 .. list-table::
    :header-rows: 1
 
    * - row
-     - figure
-     - tt, ss, ff
+     - tt
+     - ss
+     - ff
      - limit
    * - full_scale_cathodic
-     - dac.full_scale_cathodic
-     - 1.0026 to 1.0032
+     - 1.0029
+     - 1.0026
+     - 1.0032
      - 0.95 to 1.05
    * - full_scale_anodic
-     - dac.full_scale_anodic
-     - 1.0042 to 1.0045
+     - 1.0043
+     - 1.0042
+     - 1.0045
      - 0.95 to 1.05
-   * - dnl_cathodic
-     - dac.dnl_cathodic_lsb
-     - at most 5.3e-5 LSB
-     - at most 0.5 LSB
-   * - dnl_anodic
-     - dac.dnl_anodic_lsb
-     - at most 1.5e-4 LSB
-     - at most 0.5 LSB
-   * - compliance_cathodic
-     - compliance.cathodic_pct
-     - 0.806 % (ff) to 1.037 % (ss)
-     - at most 2 %
-   * - compliance_anodic
-     - compliance.anodic_pct
-     - 1.251 % (ff) to 1.322 % (ss)
-     - at most 2 %
-   * - idle_power
-     - idle.power_uw
-     - 9.48 uW (ff) to 9.78 uW (ss)
-     - at most 15 uW
-   * - dac_code1_cathodic
-     - dac.code1_cathodic_lsb
-     - 1.0027 to 1.0032
-     - 0.95 to 1.05 (project's own)
-   * - dac_code1_anodic
-     - dac.code1_anodic_lsb
-     - 1.0043 to 1.0046
-     - 0.95 to 1.05 (project's own)
-   * - idle_against_hand
-     - idle.excess_uw
-     - 0.0015 to 0.0042 uW
-     - -0.5 to 1 uW (project's own)
-   * - area
-     - stimchan.area_um2
-     - 9648 um2
-     - at most 6400 um2, missed
+   * - dnl_cathodic, LSB
+     - 4.2e-5
+     - 5.3e-5
+     - 4.5e-5
+     - at most 0.5
+   * - dnl_anodic, LSB
+     - 1.5e-4
+     - 1.3e-4
+     - 1.3e-4
+     - at most 0.5
+   * - charge_cathodic_first, code 1, %
+     - 0.168
+     - 0.184
+     - 0.156
+     - -3 to 3
+   * - charge_cathodic_first, code 15, %
+     - 0.019
+     - 0.052
+     - 0.005
+     - -3 to 3
+   * - charge_anodic_first, code 1, %
+     - 0.161
+     - 0.171
+     - 0.155
+     - -3 to 3
+   * - charge_anodic_first, code 15, %
+     - -0.401
+     - -0.395
+     - -0.411
+     - -3 to 3
+   * - compliance_cathodic, %
+     - 0.863
+     - 1.037
+     - 0.806
+     - at most 2
+   * - compliance_anodic, %
+     - 1.261
+     - 1.322
+     - 1.251
+     - at most 2
+   * - idle_power, uW
+     - 9.65
+     - 9.78
+     - 9.48
+     - at most 15
+   * - startup_charge, nC
+     - 0.0081
+     - 0.0082
+     - 0.0079
+     - -1 to 1
+   * - overlap_current, uA
+     - 8.9e-6
+     - 8.7e-5
+     - 4.0e-6
+     - at most 0.1
+   * - overlap_supply, uA (project's own)
+     - 0.0005
+     - 0.0011
+     - 0.0004
+     - -0.5 to 1
+   * - area, um2
+     - 9648
+     -
+     -
+     - at most 6400, missed
+   * - dac_code1_cathodic (project's own)
+     - 1.0029
+     - 1.0027
+     - 1.0032
+     - 0.95 to 1.05
+   * - dac_code1_anodic (project's own)
+     - 1.0044
+     - 1.0043
+     - 1.0046
+     - 0.95 to 1.05
+   * - pulse_charge_against_hand, code 15, nC (project's own)
+     - -27.48
+     - -27.47
+     - -27.48
+     - -28.92 to -26.17
+   * - idle_against_hand, uW (project's own)
+     - 0.0019
+     - 0.0043
+     - 0.0015
+     - -0.5 to 1
 
-In an earlier run on the schematic netlist at tt, the idle power was 9.651 uW, and the hand formula V(IREFN) x IREF + (VDD - V(IREFP)) x IREF gave
-9.649 uW from the same run's V(IREFN) = 1.226 V and V(IREFP) = 3.599 V.
+The worst margins are compliance_anodic (0.678 % to spare at ss), idle_power (5.2 uW at ss) and the
+charge rows (2.59 % at ff, anodic first at code 15). The compliance sweeps at tt imply 4.20 MOhm
+(cathodic) and 2.87 MOhm (anodic) at the worse end of the swing, against the 1.82 MOhm that the 2 %
+row needs at full scale (DR-9).
+
+.. image:: stimchan_pulse.png
+
+.. image:: stimchan_compliance.png
+
+.. image:: stimchan_dnl.png
+
+The plots are drawn from the extracted channel by `sikra sim stimchan --corners tt,ss,ff --mc 0 --seed 7`
+(see Simulation), which writes them to build/plots (pulse_tt.png, compliance.png and dnl.png). At each
+phase edge OUT overshoots for about 0.2 us while the DAC's drain node charges through the polarity
+switch. At code 15 and tt it reaches 0.29 V and 4.75 V, and the charge of these edges is counted in the
+phase that it starts.
+
+Mismatch
+~~~~~~~~
+
+The stretch rows charge_cathodic_first_mc and charge_anodic_first_mc run the pulse bench on 40
+mismatch samples at tt, code 15, in every sign-off run. The mean plus and minus 3 sigma reaches 7.39 %
+(cathodic first) and -7.78 % (anodic first), against 3 %, so both are missed as DR-8 expects. They gate
+nothing and are named in signoff/pending.
+
+`sikra sim stimchan --corners tt --mc 40 --seed 7` draws the samples for every bench. In that run the
+binding rows, which are judged without mismatch, spread as below. The least cathodic full scale of
+the 40 samples, 0.945, is below the 0.95 limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - mean
+     - sigma
+     - least
+     - greatest
+   * - dac.full_scale_cathodic
+     - 1.003
+     - 0.022
+     - 0.945
+     - 1.044
+   * - dac.dnl_cathodic_lsb
+     - 0.088
+     - 0.048
+     - 0.017
+     - 0.232
+   * - pulse.charge_error_cathodic_first_pct
+     - -0.081
+     - 2.31
+     - -4.74
+     - 3.61
+   * - pulse.charge_error_anodic_first_pct
+     - -0.657
+     - 2.57
+     - -7.30
+     - 4.55
+
+Crossings
+~~~~~~~~~
+
+`signoff sim benches/stimchan_crossings.toml BENCH --corner slow_cold,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives,fs,sf`
+ran the dac, compliance, pulse (`--at code=1,15`) and safety benches of the extracted channel once at the
+six crossings, outside CI. Every binding row held at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - worst over the crossings
+     - crossing
+   * - full scale, cathodic and anodic
+     - 1.003 to 1.005
+     - all
+   * - DNL, cathodic and anodic
+     - at most 1.34e-4 LSB
+     - fast_devices_slow_passives
+   * - compliance, cathodic
+     - 1.037 %
+     - slow_devices_fast_passives
+   * - compliance, anodic
+     - 1.322 %
+     - slow_devices_fast_passives
+   * - charge error, cathodic first
+     - 0.193 % (code 1)
+     - fs
+   * - charge error, anodic first
+     - -0.510 % (code 15)
+     - sf
+   * - start-up charge
+     - -0.0086 nC
+     - fs
+   * - overlap current
+     - 5.3e-4 uA
+     - fast_hot_low
+
+CODE at the phase edge
+~~~~~~~~~~~~~~~~~~~~~~
+
+benches/pulse_code_edge.sp is the pulse bench with CODE stepped from 0 to 15 at the first edge (DR-11).
+`signoff sim benches/stimchan_once.toml pulse_code_edge --corner tt,ss,ff` ran it once outside CI on the
+extracted channel. The charge error was 0.056 %, 0.084 % and 0.035 % (cathodic first) and -0.508 %,
+-0.505 % and -0.510 % (anodic first) at tt, ss and ff. Against the same pulses with CODE set before the
+edge, the step moves the error by about 0.03 % and 0.1 %.
 
 Faults
 ------
@@ -310,9 +521,52 @@ spec:dnl_cathodic and spec:full_scale_cathodic, and `signoff run signoff/stimcha
 Under the patch the extracted channel gives a cathodic full scale of 0.742 to 0.774 and a DNL at code 8
 of 4.15 to 4.91 LSB at tt, ss and ff.
 
+tests/faults/shorted_upper.patch ties the drain of every upper device in scct_ndac to its source (the
+inner node X) with a met1 bar, the bias unit included. Only the layout changes, so LVS fails under the
+patch, and each NMOS unit becomes its lower device alone. Its [[fault]] entry must fail
+spec:compliance_cathodic. The worst cathodic figure is then at OUT = 0.5 V in every corner.
+
+tests/faults/diffusion_spacing_cut.patch places the left dummy of both rows of scct_ndac 0.15 um nearer
+the first unit, so the gap between their diffusions falls from 0.37 um to 0.22 um. The tile keeps its
+size and ports, LVS still passes, and its [[fault]] entry must fail drc.
+
+tests/faults/interlock_bypassed.patch draws the interlock with each NAND gate taking one input twice, so
+NG follows CATH and PG follows ANOD. Its [[fault]] entry must fail the project's overlap_supply row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - check
+     - under the patch
+     - without the patch
+   * - shorted_upper
+     - compliance_cathodic at tt, ss and ff
+     - 7.67, 8.13 and 7.39 %
+     - 0.86, 1.04 and 0.81 %
+   * - diffusion_spacing_cut
+     - KLayout difftap.3 (0.27 um)
+     - 2 errors
+     - none
+   * - diffusion_spacing_cut
+     - Magic diff/tap.15a (0.30 um)
+     - 39 errors
+     - none
+   * - interlock_bypassed
+     - overlap_supply at tt, ss and ff
+     - 55.33 to 55.34 uA
+     - 0.0004 to 0.0011 uA
+   * - interlock_bypassed
+     - overlap_current at tt, ss and ff
+     - 0.073 to 0.086 uA, met
+     - 4.0e-6 to 8.7e-5 uA
+
+The shorted-upper and spacing patches test the NMOS tile only. Under the shorted-upper patch compliance_anodic stays at 1.25 to
+1.32 %. The figures of both patches come from `signoff run signoff/stimchan.toml` with the compliance
+figures still worked out in the deck, before they moved to `sikra.measure`.
+
 Not built yet
 -------------
 
-The pulse and safety benches, and with them the charge, start-up and overlap rows, are not built. Nor are
-the faults of the shorted SCCT upper device and of the cut diffusion spacing. No mismatch and no
-crossing was run on the channel.
+`make mc` (500 samples outside CI) is not built, and no mismatch was run at the crossings. The area row
+is missed, as given under Area.
