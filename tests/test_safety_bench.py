@@ -10,33 +10,7 @@ from sikra.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
 
-CONFIG = """kind = "analog"
-kit = "sky130"
-
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 5.0
-temp = 37
-params = {vlow = 1.8}
-
-[[corner]]
-name = "ss"
-process = "ss"
-vdd = 5.0
-temp = 85
-res = "high"
-cap = "high"
-params = {vlow = 1.62}
-
-[[corner]]
-name = "ff"
-process = "ff"
-vdd = 5.0
-temp = 0
-res = "low"
-cap = "low"
-params = {vlow = 1.98}
+CONFIG = """include = "signoff/stimchan.limits.toml"
 
 [library]
 cells = []
@@ -50,14 +24,6 @@ name = "safety"
 deck = "benches/safety.sp"
 post = "python3 -m sikra.measure safety"
 as_printed = ["overlap_current_ua"]
-
-[[spec]]
-name = "startup_charge"
-figure = "safety.startup_charge_nc"
-min = -1
-max = 1
-unit = "nC"
-cell = "stimchan"
 """
 
 # each case is a change that the test makes to a copy of the channel's netlist
@@ -82,6 +48,7 @@ def run_safety(tmp_path, old, new):
     shutil.copy(ROOT / "benches" / "safety.sp", tmp_path / "benches")
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "case.toml").write_text(CONFIG)
+    shutil.copy(ROOT / "signoff" / "stimchan.limits.toml", tmp_path / "signoff")
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     run = subprocess.run(["signoff", "sim", "signoff/case.toml", "safety", "--corner", "tt", "--schematic"],
                          cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=600)
