@@ -69,8 +69,13 @@ hand calculations.
        step. A fault's build remakes only the tile that its patch touches.
      - The step times in CI's log, with the two-core figure from a run under `taskset -c 0,1`, once when
        the tiles land and again when the faults land.
-     - Partly. CI prints each step's time. The two-core figure is taken with taskset. The 1.2 ms pulse
-       bench waits for part 4, and the fault builds wait for parts 2 and 4.
+     - Covered for the parts built. CI prints each step's time. `.ci/run` on a clean clone under
+       `taskset -c 0,1` with an empty HOME, with the 1.2 ms pulse bench, the 40 Monte Carlo pulses and
+       all six fault entries in, took 379 s: install 17 s, build 15 s, rule check 1 s, tests 37 s,
+       tiles 50 s and the channel 259 s (spec 190 s, the five channel faults 69 s). Each fault builds
+       with `make blocks`, which remakes the channel's parts from the device cache in about 6 s, not
+       only the tile that its patch touches. residual_sh is not built, so its estimated 6 minutes are
+       not in the figure.
    * - DR-4
      - A dummy SCCT unit with only its gate, source and drain on the rail keeps a floating inner node, so
        neither device is shorted and LVS keeps both. With the full ring of dummies first planned,
