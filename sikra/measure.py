@@ -65,32 +65,32 @@ def read_printed(text):
     return values
 
 
+def needed(values, names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SikraError(f"the run printed no {', '.join(missing)}")
+    return [as_current(values[name], name) for name in names]
+
+
+def dac_currents(values, bits):
+    """I(code) of each polarity, from the cath_BBBB and anod_BBBB lines of the dac bench."""
+    return {polarity: needed(values, [f"{polarity}_{code:0{bits}b}" for code in range(2 ** bits)])
+            for polarity in ("cath", "anod")}
+
+
 def dac_figures(values, bits):
     """full scale, DNL and the code-1 step of each polarity from cath_BBBB and anod_BBBB currents."""
-    if "iref" not in values:
-        raise SikraError("the run printed no iref")
-    iref = values["iref"]
+    (iref,) = needed(values, ("iref",))
+    currents_of = dac_currents(values, bits)
     figures = {}
     for polarity, word in (("cath", "cathodic"), ("anod", "anodic")):
-        currents = []
-        for code in range(2 ** bits):
-            name = f"{polarity}_{code:0{bits}b}"
-            if name not in values:
-                raise SikraError(f"the run printed no {name}")
-            currents.append(values[name])
+        currents = currents_of[polarity]
         worst, code = dnl(currents)
         figures[f"full_scale_{word}"] = full_scale(currents, iref)
         figures[f"dnl_{word}_lsb"] = worst
         figures[f"dnl_{word}_code"] = code
         figures[f"code1_{word}_lsb"] = (currents[1] - currents[0]) / iref
     return figures
-
-
-def needed(values, names):
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise SikraError(f"the run printed no {', '.join(missing)}")
-    return [as_current(values[name], name) for name in names]
 
 
 def charge_error(anodic, cathodic, pulse):
@@ -115,25 +115,32 @@ def pulse_figures(values):
     }
 
 
-def read_sweep(path):
-    """Two columns under a header line, as ngspice's wrdata writes them with wr_vecnames and one scale."""
+def read_wrdata(path, what, width=None):
+    """Column names in lower case and rows of numbers, as ngspice's wrdata writes them with
+    wr_vecnames and one scale; width is the count of columns, by default the header's."""
     path = Path(path)
     if not path.is_file():
-        raise SikraError(f"no sweep at {path}")
+        raise SikraError(f"no {what} at {path}")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 3:
         raise SikraError(f"{path}: a header and at least two points are needed")
-    points = []
+    names = [word.lower() for word in lines[0].split()]
+    width = width or len(names)
+    rows = []
     for number, line in enumerate(lines[1:], 2):
-        words = line.split()
         try:
-            point = tuple(float(word) for word in words)
+            point = tuple(float(word) for word in line.split())
         except ValueError:
-            raise SikraError(f"{path}: line {number} is not two numbers: {line.strip()!r}") from None
-        if len(point) != 2 or not all(math.isfinite(value) for value in point):
-            raise SikraError(f"{path}: line {number} is not two numbers: {line.strip()!r}")
-        points.append(point)
-    return points
+            point = ()
+        if len(point) != width or not all(math.isfinite(value) for value in point):
+            raise SikraError(f"{path}: line {number} is not {width} numbers: {line.strip()!r}")
+        rows.append(point)
+    return names, rows
+
+
+def read_sweep(path):
+    """(volts, amps) points of a two-column wrdata sweep."""
+    return read_wrdata(path, "sweep", 2)[1]
 
 
 def compliance(points, middle):

@@ -13,7 +13,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import SikraError
-from .measure import dnl_steps, needed, read_printed, read_sweep
+from . import measure
+from .measure import dnl_steps, read_printed, read_sweep, read_wrdata
 
 SAMPLE = re.compile(r"^(?P<run>.+)_sample_(?P<number>\d+)$")
 PULSE_COLUMNS = ("time", "v(out_cf)", "i(vel_cf)", "v(out_af)", "i(vel_af)")
@@ -347,33 +348,17 @@ def dac_currents(run):
         raise SikraError(f"{log} prints no cath_ currents")
     bits = max(len(name) for name in codes) - len("cath_")
     try:
-        return {polarity: needed(values, [f"{polarity}_{code:0{bits}b}" for code in range(2 ** bits)])
-                for polarity, _ in POLARITIES}
+        return measure.dac_currents(values, bits)
     except SikraError as exc:
         raise SikraError(f"{log}: {exc}") from None
 
 
 def read_pulse(path):
     """Columns of the pulse bench's wrdata table, by lower-case name."""
-    if not path.is_file():
-        raise SikraError(f"no pulse waveform at {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise SikraError(f"{path}: a header and at least two points are needed")
-    names = [word.lower() for word in lines[0].split()]
+    names, rows = read_wrdata(path, "pulse waveform")
     if names != list(PULSE_COLUMNS):
-        raise SikraError(f"{path}: the header is {lines[0].strip()!r}, not {' '.join(PULSE_COLUMNS)!r}")
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            point = [float(word) for word in line.split()]
-        except ValueError:
-            point = []
-        if len(point) != len(names) or not all(math.isfinite(value) for value in point):
-            raise SikraError(f"{path}: line {number} is not {len(names)} numbers: {line.strip()!r}")
-        for name, value in zip(names, point):
-            columns[name].append(value)
-    return columns
+        raise SikraError(f"{path}: the header is {' '.join(names)!r}, not {' '.join(PULSE_COLUMNS)!r}")
+    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
 
 
 def save(plt, figure, path):

@@ -163,23 +163,17 @@ def test_overlap_supply_sees_both_dacs_conducting():
     assert figures["overlap_supply_ua"] == pytest.approx(62.7 - 7.346)
 
 
-@pytest.mark.parametrize("level, taken", [(4.51, True), (4.49, False)])
-def test_safety_high_state_at_the_ten_percent_edge(level, taken):
-    values = read_printed(safety_log({"set_cath_cath5": level}))
+@pytest.mark.parametrize("name, level, taken", [
+    ("set_cath_cath5", 4.51, True), ("set_cath_cath5", 4.49, False),
+    ("set_anod_cath5", 0.49, True), ("set_anod_cath5", 0.51, False),
+])
+def test_safety_state_at_the_ten_percent_edge(name, level, taken):
+    values = read_printed(safety_log({name: level}))
     if taken:
         safety_figures(values, NETLIST)
     else:
-        with pytest.raises(SikraError, match="cath start cath5"):
-            safety_figures(values, NETLIST)
-
-
-@pytest.mark.parametrize("level, taken", [(0.49, True), (0.51, False)])
-def test_safety_low_state_at_the_ten_percent_edge(level, taken):
-    values = read_printed(safety_log({"set_anod_cath5": level}))
-    if taken:
-        safety_figures(values, NETLIST)
-    else:
-        with pytest.raises(SikraError, match="anod start cath5"):
+        state = name.split("_")[1]
+        with pytest.raises(SikraError, match=f"{state} start cath5"):
             safety_figures(values, NETLIST)
 
 
