@@ -1,6 +1,8 @@
 pulse: one biphasic pulse into 30 kOhm and 100 nF returning to VDD/2, cathodic first on xcf and anodic first on xaf
 .param iref = 3.673u
 .param code = 15
+* preset = 0 steps CODE from 0 at the first edge, so the branch gates charge inside the phase
+.param preset = 1
 .param bit0 = {code - 2 * floor(code / 2)}
 .param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
 .param bit2 = {floor(code / 4) - 2 * floor(code / 8)}
@@ -9,10 +11,10 @@ pulse: one biphasic pulse into 30 kOhm and 100 nF returning to VDD/2, cathodic f
 Vdd vdd 0 {vdd}
 Vlow vlow 0 {vlow}
 Vmid vmid 0 {vdd/2}
-Vc0 code0 0 {bit0 * vlow}
-Vc1 code1 0 {bit1 * vlow}
-Vc2 code2 0 {bit2 * vlow}
-Vc3 code3 0 {bit3 * vlow}
+Vc0 code0 0 pwl 0 {preset * bit0 * vlow} 10u {preset * bit0 * vlow} 10.1u {bit0 * vlow}
+Vc1 code1 0 pwl 0 {preset * bit1 * vlow} 10u {preset * bit1 * vlow} 10.1u {bit1 * vlow}
+Vc2 code2 0 pwl 0 {preset * bit2 * vlow} 10u {preset * bit2 * vlow} 10.1u {bit2 * vlow}
+Vc3 code3 0 pwl 0 {preset * bit3 * vlow} 10u {preset * bit3 * vlow} 10.1u {bit3 * vlow}
 
 * DISCH holds OUT at VMID for the operating point and opens at 5 us; the first phase runs
 * from 10 us to 510 us, the interphase to 610 us and the second phase to 1110 us

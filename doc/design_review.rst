@@ -180,10 +180,10 @@ hand calculations.
        0.15% of a 500 us phase. The first review took a 1.3 V swing (0.64 us), and the 640 us estimate
        was 1000 times too long.
      - A pulse-bench case with CODE stepped at the first edge, run once with the crossings.
-     - Covered by one run outside CI. benches/pulse_code_edge.sp is the pulse bench with CODE stepped from
-       0 to 15 at the first edge, and `signoff sim benches/stimchan_once.toml pulse_code_edge --corner
-       tt,ss,ff` gave charge errors of 0.034 % to 0.084 % (cathodic first) and -0.510 % to -0.505 %
-       (anodic first) on the extracted channel. The same pulses with CODE set before the edge give
+     - Covered in every sign-off run. The pulse bench with preset = 0 steps CODE from 0 to 15 at the
+       first edge, and the project's rows charge_code_edge_cathodic_first and
+       charge_code_edge_anodic_first (-3 % to 3 %) give 0.035 % to 0.084 % and -0.510 % to -0.505 % at
+       tt, ss and ff on the extracted channel. The same pulses with CODE set before the edge give
        0.005 % to 0.052 % and -0.411 % to -0.395 % in `signoff run signoff/stimchan.toml`, so the step
        moves the error by about 0.03 % (cathodic first) and 0.1 % (anodic first), within the 0.15 %
        estimate.
@@ -423,9 +423,9 @@ charge flowing back.
      - The CODE-at-the-edge case printed its figures under a name that no row judged. With 30 pF added
        from each PDAC branch gate to VDD, it printed -9.57 % and still ended with status 0.
      - minor
-     - Mended. benches/stimchan_once.toml holds the rows charge_code_edge_cathodic_first and
-       charge_code_edge_anodic_first, -3 % to 3 %, and the clean channel meets them (0.035 % to 0.084 %
-       and -0.510 % to -0.505 %).
+     - Mended. The case is now the pulse bench with preset = 0, judged in every sign-off run by the rows
+       charge_code_edge_cathodic_first and charge_code_edge_anodic_first, -3 % to 3 %. The clean channel
+       meets them (0.035 % to 0.084 % and -0.510 % to -0.505 %).
    * - BR-3
      - tests/cases/pulse_tt_code15.log was hidden by the .log rule of .gitignore, so the hand check of
        the charge failed on a clean clone.

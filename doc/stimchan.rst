@@ -240,7 +240,8 @@ Benches
        excess_uw, their difference
    * - pulse
      - two channels at {code} (1 and 15), each into 30 kOhm and 100 nF returning to VDD/2, one cathodic
-       first and one anodic first; DISCH holds OUT at VMID until 5 us, the first phase runs from 10 us to
+       first and one anodic first, with CODE set before the first edge, or stepped from 0 at it when
+       {preset} is 0; DISCH holds OUT at VMID until 5 us, the first phase runs from 10 us to
        510 us, the interphase to 610 us and the second phase to 1110 us, and the run stops at 1.2 ms
      - the charge into the electrode from 0 to 560 us and from 560 us to 1.2 ms, so each window takes in
        both edges of its phase (q1_cf, q2_cf, q1_af, q2_af), OUT and the electrode current in pulse.txt,
@@ -292,16 +293,15 @@ Note that `--mc` draws samples for every bench, so `--corners tt --mc 40` took 4
 `sikra signoff stimchan` runs `signoff run signoff/stimchan.toml`, with any further arguments such as
 `--only drc`, and returns its output and exit status unchanged.
 
-Two configurations hold cases that are run once outside CI: benches/stimchan_crossings.toml (the six
-crossings) and benches/stimchan_once.toml (the CODE-at-the-edge pulse).
+benches/stimchan_crossings.toml runs the same benches at the six crossings, once outside CI.
 
 Figures
 -------
 
 The figures below are from `signoff run signoff/stimchan.toml` (signoff 1.6c) on the extracted layout,
-with parasitic capacitance, at the commit that added the overlap_supply row and the interlock_bypassed
-fault. Drc, lvs and pex pass, all five faults are caught, and the run ends SIGNOFF OPEN on the area row
-alone. With `-j 4` the spec check took 94 s and the faults 61 s.
+with parasitic capacitance, at the commit that moved the CODE-at-the-edge case into the pulse bench.
+Drc, lvs and pex pass, all five faults are caught, and the run ends SIGNOFF OPEN on the area row alone.
+With `-j 4` the spec check took 99 s and the faults 56 s.
 
 .. list-table::
    :header-rows: 1
@@ -350,6 +350,16 @@ alone. With `-j 4` the spec check took 94 s and the faults 61 s.
      - -0.401
      - -0.395
      - -0.411
+     - -3 to 3
+   * - charge_code_edge_cathodic_first, code 15, % (project's own)
+     - 0.056
+     - 0.084
+     - 0.035
+     - -3 to 3
+   * - charge_code_edge_anodic_first, code 15, % (project's own)
+     - -0.508
+     - -0.505
+     - -0.510
      - -3 to 3
    * - compliance_cathodic, %
      - 0.863
@@ -506,9 +516,9 @@ six crossings, outside CI. Every binding row held at each crossing.
 CODE at the phase edge
 ~~~~~~~~~~~~~~~~~~~~~~
 
-benches/pulse_code_edge.sp is the pulse bench with CODE stepped from 0 to 15 at the first edge (DR-11).
-`signoff sim benches/stimchan_once.toml pulse_code_edge --corner tt,ss,ff` ran it once outside CI on the
-extracted channel. The charge error was 0.056 %, 0.084 % and 0.035 % (cathodic first) and -0.508 %,
+With preset = 0 the pulse bench steps CODE from 0 to 15 at the first edge (DR-11), and the project's
+rows charge_code_edge_cathodic_first and charge_code_edge_anodic_first hold the charge error to -3 % to
+3 %. The charge error was 0.056 %, 0.084 % and 0.035 % (cathodic first) and -0.508 %,
 -0.505 % and -0.510 % (anodic first) at tt, ss and ff. Against the same pulses with CODE set before the
 edge, the step moves the error by about 0.03 % and 0.1 %.
 

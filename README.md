@@ -66,7 +66,7 @@ with any further arguments, such as `--only drc`, and gives back its output and 
 | path | contents |
 |---|---|
 | sikra/ | the library: kit access, Magic driver, placement, routing, ring, netlister, tiles, cell descriptions and their layout builder, rule check, sizing study, bench runs and plots, command line |
-| benches/ | ngspice decks, one for each bench, and configurations for `signoff sim` outside sign-off (cells_sim.toml, crossings.toml, stimchan_crossings.toml, stimchan_once.toml) |
+| benches/ | ngspice decks, one for each bench, and configurations for `signoff sim` outside sign-off (cells_sim.toml, and crossings.toml and stimchan_crossings.toml, which share crossing_corners.toml) |
 | signoff/ | sign-off configurations, the copies of the locked limits, and the pending list |
 | doc/ | reference manual and the design review table |
 | tests/ | pytest; cases/ for inputs written here, fixtures/ for files from elsewhere, faults/ for patches |
