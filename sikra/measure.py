@@ -138,17 +138,39 @@ def read_wrdata(path, what, width=None):
     return names, rows
 
 
-def read_sweep(path):
-    """(volts, amps) points of a two-column wrdata sweep."""
-    return read_wrdata(path, "sweep", 2)[1]
+# OUT from 0.5 V to 4.5 V as the compliance rows ask, in the benches' 50 mV steps
+SPAN = (0.5, 4.5, 0.05)
 
 
-def compliance(points, middle):
+def read_sweep(path, column):
+    """(volts, amps) points of a two-column wrdata sweep of a DC source, the current named column."""
+    names, rows = read_wrdata(path, "sweep", 2)
+    if names != ["v-sweep", column.lower()]:
+        raise SikraError(f"{path}: the header is {' '.join(names)!r}, not 'v-sweep {column.lower()}'")
+    return rows
+
+
+def check_span(points, span=SPAN):
+    """Fails unless the points, in any order, stand one at each step from start to stop."""
+    start, stop, step = span
+    count = round((stop - start) / step) + 1
+    volts = sorted(point[0] for point in points)
+    if len(volts) != count:
+        raise SikraError(f"the sweep has {len(volts)} points, not the {count} from {start:g} V to {stop:g} V "
+                         f"in steps of {step:g} V")
+    for index, value in enumerate(volts):
+        if abs(value - (start + index * step)) > 1e-6:
+            raise SikraError(f"the sweep's point {index} is at {value:g} V, not {start + index * step:g} V "
+                             f"(from {start:g} V to {stop:g} V in steps of {step:g} V)")
+
+
+def compliance(points, middle, span=SPAN):
     """Worst abs(I(V) / I(middle) - 1) in percent, and the output resistance of the worse end.
 
     The resistance is abs(V - middle) / abs(I(V) - I(middle)) at whichever end of the sweep gives
-    the smaller value, in ohms.
+    the smaller value, in ohms. A sweep that does not cover the span point by point fails.
     """
+    check_span(points, span)
     at_middle = [current for volts, current in points if abs(volts - middle) < 1e-6]
     if len(at_middle) != 1:
         raise SikraError(f"the sweep has {len(at_middle)} points at {middle:g} V, not one")
@@ -260,8 +282,8 @@ def figures_of(argv, folder):
         vdd = os.environ.get("SIGNOFF_VDD")
         if not vdd:
             raise SikraError("SIGNOFF_VDD is not set")
-        return compliance_figures(read_sweep(folder / "compliance_cathodic.txt"),
-                                  read_sweep(folder / "compliance_anodic.txt"), float(vdd))
+        return compliance_figures(read_sweep(folder / "compliance_cathodic.txt", "cathodic"),
+                                  read_sweep(folder / "compliance_anodic.txt", "anodic"), float(vdd))
     netlist = folder / "cells.spice"
     if not netlist.is_file():
         raise SikraError(f"no netlist at {netlist}")

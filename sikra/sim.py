@@ -396,7 +396,7 @@ def plot_compliance(plt, runs, samples, path):
     figure, axes = plt.subplots(1, 2, figsize=(10, 4))
     for run, style in traces(runs, samples):
         for axis, (_, word) in zip(axes, POLARITIES):
-            points = read_sweep(run / f"compliance_{word}.txt")
+            points = read_sweep(run / f"compliance_{word}.txt", word)
             axis.plot([volts for volts, _ in points], [amps * 1e6 for _, amps in points],
                       **{**style, "marker": None})
     for axis, (_, word) in zip(axes, POLARITIES):

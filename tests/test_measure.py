@@ -84,50 +84,101 @@ def test_dr9_hand_figure_and_the_tt_sweep():
     assert compliance(sweep(0.99 * needed, current=55.095e-6), 2.5)[0] > 2.0
 
     folder = CASES / "compliance_tt"
-    figures = compliance_figures(read_sweep(folder / "compliance_cathodic.txt"),
-                                 read_sweep(folder / "compliance_anodic.txt"), 5.0)
+    figures = compliance_figures(read_sweep(folder / "compliance_cathodic.txt", "cathodic"),
+                                 read_sweep(folder / "compliance_anodic.txt", "anodic"), 5.0)
     for word in ("cathodic", "anodic"):
         resistance = figures[f"rout_{word}_mohm"] * 1e6
         assert resistance > needed
         assert figures[f"{word}_pct"] < 2.0
         # the worst point is at an end of the sweep, so the two figures tell the same story
-        implied = 100 * 2.0 / (resistance * middle_current(folder / f"compliance_{word}.txt"))
+        implied = 100 * 2.0 / (resistance * middle_current(folder / f"compliance_{word}.txt", word))
         assert figures[f"{word}_pct"] == pytest.approx(implied, rel=0.01)
 
 
-def middle_current(path):
-    return dict(read_sweep(path))[2.5]
+def middle_current(path, column):
+    return dict(read_sweep(path, column))[2.5]
+
+
+def flat(low=55e-6, high=55e-6):
+    """A whole sweep at 55 uA, with the given currents at 0.5 V and 4.5 V."""
+    points = sweep(1e30, current=55e-6)
+    return [(points[0][0], low), *points[1:-1], (points[-1][0], high)]
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_compliance_worst_does_not_depend_on_order(order):
-    points = [(0.5, 54e-6), (2.5, 55e-6), (4.5, 55.5e-6)][::order]
+    points = flat(54e-6, 55.5e-6)[::order]
     worst, resistance = compliance(points, 2.5)
     assert worst == pytest.approx(100 / 55)
     assert resistance == pytest.approx(2.0 / 1e-6)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_compliance_worse_end_does_not_depend_on_order(order):
+    worst, resistance = compliance(flat(55.5e-6, 54e-6)[::order], 2.5)
+    assert worst == pytest.approx(100 / 55)
+    assert resistance == pytest.approx(2.0 / 1e-6)
+
+
 def test_compliance_without_a_middle_point_fails():
-    with pytest.raises(SikraError, match="0 points at 2.5 V"):
-        compliance([(0.5, 54e-6), (4.5, 55e-6)], 2.5)
+    points = [(volts + 0.01, current) if volts == 2.5 else (volts, current) for volts, current in flat()]
+    with pytest.raises(SikraError, match="point 40 is at 2.51 V"):
+        compliance(points, 2.5)
+    with pytest.raises(SikraError, match="0 points at 2.525 V"):
+        compliance(flat(), 2.525)
 
 
 def test_compliance_with_a_reversed_current_fails():
     with pytest.raises(SikraError, match="not above zero"):
-        compliance([(0.5, -54e-6), (2.5, -55e-6), (4.5, -56e-6)], 2.5)
+        compliance([(volts, -current) for volts, current in flat()], 2.5)
+
+
+@pytest.mark.parametrize("points, message", [
+    (flat()[39:42], "3 points, not the 81 from 0.5 V to 4.5 V"),
+    (flat()[:-1], "80 points, not the 81"),
+    (flat()[1:], "80 points, not the 81"),
+    (flat() + [(4.55, 55e-6)], "82 points, not the 81"),
+    (flat()[:40] + [(2.45, 55e-6)] + flat()[41:], "point 40 is at 2.45 V"),
+    (sweep(1e30, current=55e-6, low=0.6, high=4.6), "point 0 is at 0.6 V, not 0.5 V"),
+    (sweep(1e30, current=55e-6, step=0.1), "41 points, not the 81"),
+], ids=["three_about_the_middle", "no_top", "no_bottom", "one_past_the_top", "middle_twice", "shifted",
+        "coarse"])
+def test_compliance_of_a_partial_sweep_fails(points, message):
+    with pytest.raises(SikraError, match=message):
+        compliance(points, 2.5)
+
+
+def test_compliance_of_the_whole_sweep_passes():
+    assert compliance(flat(), 2.5)[0] == 0
 
 
 def test_sweep_file_checks(tmp_path):
     with pytest.raises(SikraError, match="no sweep"):
-        read_sweep(tmp_path / "absent.txt")
+        read_sweep(tmp_path / "absent.txt", "cathodic")
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(" v-sweep cathodic\n 5.0e-01 5.4e-05\n 5.5e-01 nan\n")
     with pytest.raises(SikraError, match="line 3"):
-        read_sweep(garbled)
+        read_sweep(garbled, "cathodic")
     short = tmp_path / "short.txt"
     short.write_text(" v-sweep cathodic\n 5.0e-01\n 5.5e-01 5.4e-05\n")
     with pytest.raises(SikraError, match="line 2"):
-        read_sweep(short)
+        read_sweep(short, "cathodic")
+
+
+@pytest.mark.parametrize("header", ["v-sweep anodic", "time cathodic", "cathodic v-sweep", "v-sweep",
+                                    "v-sweep cathodic anodic"])
+def test_sweep_with_other_columns_fails(tmp_path, header):
+    path = tmp_path / "sweep.txt"
+    width = len(header.split())
+    path.write_text(f" {header}\n" + "".join(f" {0.5 + index * 0.05:.4e}" + " 5.4e-05" * (width - 1) + "\n"
+                                             for index in range(3)))
+    with pytest.raises(SikraError, match="header|numbers"):
+        read_sweep(path, "cathodic")
+
+
+def test_sweep_file_of_the_bench_is_read(tmp_path):
+    points = read_sweep(CASES / "compliance_tt" / "compliance_anodic.txt", "anodic")
+    assert len(points) == 81 and points[0][0] == 0.5 and points[-1][0] == 4.5
 
 
 # safety
