@@ -1,4 +1,4 @@
-safety: start-up from two forced latch states with VLOW at 0 V, and CATH and ANOD asserted together
+safety: start-up from two forced latch states and from none with VLOW at 0 V, and CATH and ANOD asserted together
 .param iref = 3.673u
 
 * VDD rises over 0.5 ms, the bench switches open at 0.8 ms, VLOW rises from 1 ms to 11 ms
@@ -55,6 +55,14 @@ Vel_anod ret_anod 0 pwl 0 0 0.5m {vdd/2}
 Xforce_anod out_anod vmid xanod.cath5 xanod.cathb5 xanod.anod5 xanod.anodb5 xanod.disch5 xanod.dischb5
 + xanod.c0 xanod.cb0 xanod.c1 xanod.cb1 xanod.c2 xanod.cb2 xanod.c3 xanod.cb3 vdd hold forced cath=0 anod=1
 
+* third state: nothing forced and OUT free from the start, every input low
+Irefn_free vdd irefn_free pwl 0 0 0.5m {iref}
+Irefp_free irefp_free 0 pwl 0 0 0.5m {iref}
+Xfree vdd 0 vlow irefn_free irefp_free in in in in in in in out_free vmid stimchan
+Rel_free out_free mid_free 30k
+Cel_free mid_free ret_free 100n
+Vel_free ret_free 0 pwl 0 0 0.5m {vdd/2}
+
 * overlap: code 15 with CATH and ANOD both high, OUT held at VDD/2, supplies of its own
 Vdd_both vdd_both 0 {vdd}
 Vlow_both vlow_both 0 {vlow}
@@ -70,9 +78,10 @@ Xboth vdd_both 0 vlow_both irefn_both irefp_both high_both high_both high_both h
 tran 2u 12m 0 20u
 set wr_singlescale
 set wr_vecnames
-wrdata safety.txt v(vdd) v(vlow) v(out_cath) i(Vel_cath) v(out_anod) i(Vel_anod)
+wrdata safety.txt v(vdd) v(vlow) v(out_cath) i(Vel_cath) v(out_anod) i(Vel_anod) v(out_free) i(Vel_free)
 meas tran q_cath integ i(Vel_cath) from=0.8m to=12m
 meas tran q_anod integ i(Vel_anod) from=0.8m to=12m
+meas tran q_free integ i(Vel_free) from=0 to=12m
 meas tran overlap find i(Vout_both) at=12m
 meas tran overlap_supply find i(Vdd_both) at=12m
 foreach inst cath anod
@@ -81,6 +90,7 @@ foreach inst cath anod
   end
 end
 meas tran rail find v(vdd) at=0.799m
-echo "iref = 3.673e-06"
+let iref = @irefn_both[dc]
+echo "iref = $&iref"
 .endc
 .end

@@ -227,8 +227,9 @@ def subckt_nets(text, name):
 
 
 def safety_figures(values, netlist):
-    """Start-up charge and overlap current; a forced state not taken, or a forced net that the
-    netlist lacks, is an error, because the bench would then have forced nothing."""
+    """Start-up charge of the two forced states and of the free start, and the overlap current; a forced
+    state not taken, or a forced net that the netlist lacks, is an error, because the bench would then
+    have forced nothing."""
     nets = subckt_nets(netlist, "stimchan")
     absent = sorted({node for state in FORCED_HIGH for node in FORCED_HIGH[state] + FORCED_LOW[state]} - nets)
     if absent:
@@ -248,21 +249,22 @@ def safety_figures(values, netlist):
                 missed.append(f"{state} start {node} at {level:.3g} V, not below {0.1 * rail:.3g} V")
     if missed:
         raise SikraError("forced state not taken: " + "; ".join(missed))
-    cathodic, anodic, overlap, supply, iref = needed(values, ("q_cath", "q_anod", "overlap", "overlap_supply",
-                                                               "iref"))
+    cathodic, anodic, free, overlap, supply, iref = needed(
+        values, ("q_cath", "q_anod", "q_free", "overlap", "overlap_supply", "iref"))
     return {
-        "startup_charge_nc": larger(cathodic, anodic) * 1e9,
+        "startup_charge_nc": largest(cathodic, anodic, free) * 1e9,
         "startup_charge_cath_nc": cathodic * 1e9,
         "startup_charge_anod_nc": anodic * 1e9,
+        "startup_charge_free_nc": free * 1e9,
         "overlap_current_ua": abs(overlap) * 1e6,
         # both references return through VDD, so only the excess over them crosses the channel
         "overlap_supply_ua": (abs(supply) - 2 * iref) * 1e6,
     }
 
 
-def larger(first, second):
-    """The value larger in magnitude, sign kept; the positive one where both are equal in magnitude."""
-    return max(first, second, key=lambda value: (abs(value), value))
+def largest(*values):
+    """The value largest in magnitude, sign kept; the positive one where two are equal in magnitude."""
+    return max(values, key=lambda value: (abs(value), value))
 
 
 USAGE = "usage: python -m sikra.measure dac BITS | pulse | compliance | safety (reads $SIGNOFF_DIR)"

@@ -1,10 +1,11 @@
+import itertools
 import math
 from pathlib import Path
 
 import pytest
 
 from sikra import SikraError
-from sikra.measure import (FORCED_HIGH, FORCED_LOW, compliance, compliance_figures, larger, main,
+from sikra.measure import (FORCED_HIGH, FORCED_LOW, compliance, compliance_figures, largest, main,
                            pulse_figures, read_printed, read_sweep, safety_figures)
 
 CASES = Path(__file__).parent / "cases"
@@ -191,7 +192,7 @@ X1 c0 cb0 c1 cb1 c2 cb2 c3 cb3 VDD VSS codes
 
 
 def safety_log(changes=None, rail=5.0):
-    values = {"rail": rail, "q_cath": 8e-12, "q_anod": -7.8e-12, "overlap": -8.9e-12,
+    values = {"rail": rail, "q_cath": 8e-12, "q_anod": -7.8e-12, "q_free": 2e-12, "overlap": -8.9e-12,
               "overlap_supply": -7.3501e-06, "iref": 3.673e-06}
     for state in ("cath", "anod"):
         for node in FORCED_HIGH[state]:
@@ -228,17 +229,24 @@ def test_safety_state_at_the_ten_percent_edge(name, level, taken):
             safety_figures(values, NETLIST)
 
 
-@pytest.mark.parametrize("first, second, expected", [
-    (0.3e-9, -0.7e-9, -0.7e-9), (-0.7e-9, 0.3e-9, -0.7e-9),
-    (0.7e-9, -0.3e-9, 0.7e-9), (-0.3e-9, 0.7e-9, 0.7e-9),
-])
-def test_startup_charge_takes_the_larger_magnitude_in_either_order(first, second, expected):
-    values = read_printed(safety_log({"q_cath": first, "q_anod": second}))
-    assert safety_figures(values, NETLIST)["startup_charge_nc"] == pytest.approx(expected * 1e9)
+@pytest.mark.parametrize("charges", list(itertools.permutations((0.3e-9, -0.7e-9, 0.1e-9)))
+                         + list(itertools.permutations((-0.3e-9, 0.7e-9, -0.1e-9))))
+def test_startup_charge_takes_the_largest_magnitude_in_any_order(charges):
+    values = read_printed(safety_log(dict(zip(("q_cath", "q_anod", "q_free"), charges))))
+    expected = -0.7 if -0.7e-9 in charges else 0.7
+    assert safety_figures(values, NETLIST)["startup_charge_nc"] == pytest.approx(expected)
 
 
-def test_larger_of_equal_magnitudes_does_not_depend_on_order():
-    assert larger(-1.0, 1.0) == larger(1.0, -1.0) == 1.0
+@pytest.mark.parametrize("free, figure", [(-1.01e-9, -1.01), (0.99e-9, 0.99)])
+def test_startup_charge_of_the_free_start_counts(free, figure):
+    values = read_printed(safety_log({"q_free": free}))
+    figures = safety_figures(values, NETLIST)
+    assert figures["startup_charge_nc"] == pytest.approx(figure)
+    assert figures["startup_charge_free_nc"] == pytest.approx(figure)
+
+
+def test_largest_of_equal_magnitudes_does_not_depend_on_order():
+    assert largest(-1.0, 1.0, 0.5) == largest(1.0, -1.0, 0.5) == largest(0.5, -1.0, 1.0) == 1.0
 
 
 def test_safety_with_a_net_the_netlist_lacks_fails():
@@ -251,7 +259,7 @@ def test_safety_without_the_channel_fails():
         safety_figures(read_printed(safety_log()), NETLIST.replace(".ends stimchan", ""))
 
 
-@pytest.mark.parametrize("name", ["set_anod_c2", "q_anod", "overlap", "rail", "overlap_supply", "iref"])
+@pytest.mark.parametrize("name", ["set_anod_c2", "q_anod", "q_free", "overlap", "rail", "overlap_supply", "iref"])
 def test_safety_with_a_missing_value_fails(name):
     text = "\n".join(line for line in safety_log().splitlines() if not line.startswith(f"{name} "))
     with pytest.raises(SikraError, match=name):
