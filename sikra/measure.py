@@ -115,6 +115,12 @@ def pulse_figures(values):
     }
 
 
+def swing_figures(wave):
+    """Least and greatest OUT of both channels over the whole pulse run."""
+    levels = wave["v(out_cf)"] + wave["v(out_af)"]
+    return {"out_least_v": min(levels), "out_greatest_v": max(levels)}
+
+
 def read_wrdata(path, what, width=None):
     """Column names in lower case and rows of numbers, as ngspice's wrdata writes them with
     wr_vecnames and one scale; width is the count of columns, by default the header's."""
@@ -140,6 +146,17 @@ def read_wrdata(path, what, width=None):
 
 # OUT from 0.5 V to 4.5 V as the compliance rows ask, in the benches' 50 mV steps
 SPAN = (0.5, 4.5, 0.05)
+
+
+PULSE_COLUMNS = ("time", "v(out_cf)", "i(vel_cf)", "v(out_af)", "i(vel_af)")
+
+
+def read_pulse(path):
+    """Columns of the pulse bench's wrdata table, by lower-case name."""
+    names, rows = read_wrdata(path, "pulse waveform")
+    if names != list(PULSE_COLUMNS):
+        raise SikraError(f"{path}: the header is {' '.join(names)!r}, not {' '.join(PULSE_COLUMNS)!r}")
+    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
 
 
 def read_sweep(path, column):
@@ -279,7 +296,7 @@ def figures_of(argv, folder):
     if kind == "dac":
         return dac_figures(values, int(argv[1]))
     if kind == "pulse":
-        return pulse_figures(values)
+        return {**pulse_figures(values), **swing_figures(read_pulse(folder / "pulse.txt"))}
     if kind == "compliance":
         vdd = os.environ.get("SIGNOFF_VDD")
         if not vdd:

@@ -14,10 +14,9 @@ from pathlib import Path
 
 from . import SikraError
 from . import measure
-from .measure import dnl_steps, read_printed, read_sweep, read_wrdata
+from .measure import dnl_steps, read_printed, read_pulse, read_sweep
 
 SAMPLE = re.compile(r"^(?P<run>.+)_sample_(?P<number>\d+)$")
-PULSE_COLUMNS = ("time", "v(out_cf)", "i(vel_cf)", "v(out_af)", "i(vel_af)")
 POLARITIES = (("cath", "cathodic"), ("anod", "anodic"))
 
 
@@ -351,14 +350,6 @@ def dac_currents(run):
         return measure.dac_currents(values, bits)
     except SikraError as exc:
         raise SikraError(f"{log}: {exc}") from None
-
-
-def read_pulse(path):
-    """Columns of the pulse bench's wrdata table, by lower-case name."""
-    names, rows = read_wrdata(path, "pulse waveform")
-    if names != list(PULSE_COLUMNS):
-        raise SikraError(f"{path}: the header is {' '.join(names)!r}, not {' '.join(PULSE_COLUMNS)!r}")
-    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
 
 
 def save(plt, figure, path):

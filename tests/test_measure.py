@@ -1,12 +1,14 @@
 import itertools
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from sikra import SikraError
 from sikra.measure import (FORCED_HIGH, FORCED_LOW, compliance, compliance_figures, largest, main,
-                           pulse_figures, read_printed, read_sweep, safety_figures)
+                           pulse_figures, read_printed, read_pulse, read_sweep, safety_figures, swing_figures)
 
 CASES = Path(__file__).parent / "cases"
 FULL_SCALE = 15 * 3.673e-6
@@ -297,3 +299,66 @@ def test_post_command(tmp_path, monkeypatch, capsys):
 def test_figures_are_finite_numbers():
     figures = safety_figures(read_printed(safety_log()), NETLIST)
     assert all(math.isfinite(value) for value in figures.values())
+
+
+# OUT swing of the pulse bench
+
+PULSE_HEADER = " time v(out_cf) i(vel_cf) v(out_af) i(vel_af)"
+
+
+def wave(cathodic_first, anodic_first):
+    return {"time": [index * 1e-6 for index in range(len(cathodic_first))], "v(out_cf)": cathodic_first,
+            "i(vel_cf)": [0.0] * len(cathodic_first), "v(out_af)": anodic_first,
+            "i(vel_af)": [0.0] * len(anodic_first)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_swing_takes_the_extremes_of_both_channels_in_either_order(order):
+    cathodic_first = [2.5, 0.49, 2.5, 4.3, 2.5][::order]
+    anodic_first = [2.5, 4.51, 2.5, 0.7, 2.5][::order]
+    figures = swing_figures(wave(cathodic_first, anodic_first))
+    assert figures == {"out_least_v": 0.49, "out_greatest_v": 4.51}
+    figures = swing_figures(wave(anodic_first, cathodic_first))
+    assert figures == {"out_least_v": 0.49, "out_greatest_v": 4.51}
+
+
+def test_pulse_table_with_other_columns_fails(tmp_path):
+    path = tmp_path / "pulse.txt"
+    rows = "".join(f" {index * 1e-6:.4e} 2.5 0 2.5 0\n" for index in range(3))
+    path.write_text(PULSE_HEADER.replace("v(out_af)", "v(out_cf)") + "\n" + rows)
+    with pytest.raises(SikraError, match="header"):
+        read_pulse(path)
+    path.write_text(PULSE_HEADER + "\n" + rows.replace(" 2.5 0\n", " 2.5x 0\n", 1))
+    with pytest.raises(SikraError, match="line 2"):
+        read_pulse(path)
+    with pytest.raises(SikraError, match="no pulse waveform"):
+        read_pulse(tmp_path / "absent.txt")
+
+
+def test_swing_of_an_ideal_pulse_against_hand(tmp_path):
+    """A 55.095 uA pulse of the bench's timing into the electrode: the cathodic-first OUT ends its first
+    phase at VMID - I x R - I x T / C, and the anodic-first OUT as far above VMID."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("needs ngspice on PATH")
+    deck = [
+        "ideal biphasic pulse into the electrode, written as the pulse bench writes it",
+        "Icf out_cf vmid pwl 0 0 10u 0 10.1u 55.095u 510u 55.095u 510.1u 0 610u 0 610.1u -55.095u "
+        "1110u -55.095u 1110.1u 0",
+        "Iaf out_af vmid pwl 0 0 10u 0 10.1u -55.095u 510u -55.095u 510.1u 0 610u 0 610.1u 55.095u "
+        "1110u 55.095u 1110.1u 0",
+        "Vmid vmid 0 2.5",
+        "Rcf out_cf mid_cf 30k", "Ccf mid_cf ret_cf 100n", "Vel_cf ret_cf 0 2.5",
+        "Raf out_af mid_af 30k", "Caf mid_af ret_af 100n", "Vel_af ret_af 0 2.5",
+        ".control", "set num_threads=1", "tran 0.5u 1.2m 0 2u", "set wr_singlescale", "set wr_vecnames",
+        "wrdata pulse.txt v(out_cf) i(Vel_cf) v(out_af) i(Vel_af)", ".endc", ".end",
+    ]
+    (tmp_path / "pulse.sp").write_text("\n".join(deck) + "\n")
+    run = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    figures = swing_figures(read_pulse(tmp_path / "pulse.txt"))
+    current = 55.095e-6
+    step = current * 30e3
+    ramp = current * 500e-6 / 100e-9
+    assert 2.5 - step - ramp == pytest.approx(0.572, abs=1e-3)
+    assert figures["out_least_v"] == pytest.approx(2.5 - step - ramp, abs=5e-3)
+    assert figures["out_greatest_v"] == pytest.approx(2.5 + step + ramp, abs=5e-3)
