@@ -293,7 +293,7 @@ sizes.
    * - detector_power
      - cell_vlowgood.power_good_uw
      - at most 1 uW
-     - 2.2e-4 uW (ss)
+     - 5.0e-4 uW (ss)
      - met
    * - detector_threshold
      - cell_vlowgood.rising_threshold_v

@@ -357,10 +357,10 @@ Review of the channel layout
 
 The drawn channel departs from the plan's floorplan. The detector stands beside the NDAC rather than in
 the shifter row, and the switches, interlock and discharge gate stand in one row above the PDAC rather
-than in a column at the DACs' OUT end. A reviewer who had no part in the layout read the plan's channel,
-specification, floorplan and budgets, DR-2 and DR-7, and the change, built the channel at 4, 5 and 6 bits,
-ran drc and lvs at 4 bits and measured the routed wire lengths. No fault of drc, lvs or routing was
-found. The five faults below are minor.
+than in a column at the DACs' OUT end. The review of the layout, by a helper with no part in it, read the
+plan's channel, specification, floorplan and budgets, DR-2 and DR-7, and the change. It built the channel
+at 4, 5 and 6 bits, ran drc and lvs at 4 bits and measured the routed wire lengths. No fault of drc, lvs
+or routing was found. The five faults below are minor.
 
 .. list-table::
    :header-rows: 1
@@ -395,9 +395,9 @@ Review of the channel's benches
 -------------------------------
 
 The pulse, compliance and safety benches and their measures were read against the plan's channel,
-specification and verification, DR-3, DR-7, DR-9, DR-11, R2-1 and R2-2, by a reviewer who had no part in
-them. It ran variants of the channel's netlist and of the decks with `signoff sim` on the extracted and
-schematic netlists, mostly at tt. The OUT clamp of the safety bench and its release at 0.8 ms were tried
+specification and verification, DR-3, DR-7, DR-9, DR-11, R2-1 and R2-2, by a helper with no part in
+them. The review ran variants of the channel's netlist and of the decks with `signoff sim` on the
+extracted and schematic netlists, mostly at tt. The OUT clamp of the safety bench and its release at 0.8 ms were tried
 against an early release with no clamp, which gave at most 0.00026 nC at tt, ss and ff, so they hide
 nothing in the present design. Without the clamp a good channel reads 26.3 nC, the bench's own forced
 charge flowing back.
@@ -440,7 +440,8 @@ charge flowing back.
      - Open. The charge rows count these edges and are met. Holding the DAC's drain node near its
        working level while the polarity switch is open would shorten the step, and is not tried yet.
 
-The reviewer did not run the crossings, mismatch beyond the one run at tt, code 1 of the CODE-edge
-case, or the layout faults. The startup_charge row speaks of the charge while VDD rises, and the bench
-counts only from the release, after VDD is up. No detector fault that asserts late during the ramp was
-found, so that gap is neither shown nor ruled out.
+That review did not run the crossings, mismatch beyond the one run at tt, code 1 of the CODE-edge case,
+or the layout faults. The startup_charge row speaks of the charge while VDD rises, and the bench then
+counted only from the release, after VDD is up. The third start-up case of the next review (RR-1) now
+counts from the start of the ramp. No detector fault that asserts late during the ramp was built, so
+that gap is neither shown nor ruled out.

@@ -646,7 +646,8 @@ Not run
   Carlo, so the matching cost of a smaller lower device is argued from its gate area and not simulated.
 * The candidate tiles were drawn but not checked by drc, lvs or pex. Only the starting sizes and the
   chosen sizes were simulated on extracted netlists, the chosen ones in the tile sign-off.
-* The polarity switches are not drawn yet and were simulated as single devices of one finger. Their drawn
-  folding may move them into another bin.
-* The channel's own dac, compliance and pulse benches were not run with any of these sizes, because the
-  channel is not built yet.
+* The polarity switches were simulated as single devices of one finger, as the study was run before
+  they were drawn. The drawn npol and ppol (doc/cells.rst) are judged with the DACs in the channel's own
+  compliance rows on the extracted channel (doc/stimchan.rst, Figures), not in this study.
+* The channel's own dac, compliance and pulse benches were run only at the chosen sizes, in the channel's
+  sign-off, and not with the other candidates.

@@ -246,19 +246,23 @@ Benches
      - the charge into the electrode from 0 to 560 us and from 560 us to 1.2 ms, so each window takes in
        both edges of its phase (q1_cf, q2_cf, q1_af, q2_af), OUT and the electrode current in pulse.txt,
        then from `python3 -m sikra.measure pulse`: charge_error_cathodic_first_pct and
-       charge_error_anodic_first_pct, Q(anodic) / Q(cathodic) - 1, and cathodic_charge_nc, the first
-       phase of the cathodic-first pulse
+       charge_error_anodic_first_pct, Q(anodic) / Q(cathodic) - 1, cathodic_charge_nc, the first
+       phase of the cathodic-first pulse, and out_least_v and out_greatest_v, the least and greatest
+       V(OUT) of both channels over the whole run
    * - safety
      - VDD rises from 0 V to 5 V over 0.5 ms, with VMID and the electrode return at VDD/2 throughout and
        the references rising with VDD. Every input is low. Two channels start from forced states, CATH
        high, ANOD and DISCH low, CODE = 15, and the same with CATH and ANOD exchanged. Both latch nodes of
        each shifter are set through 10 Ohm bench switches, and OUT is held at VMID by another, until all
-       open at 0.8 ms. VLOW rises from 0 V at 1 ms to {vlow} at 11 ms, and the run stops at 12 ms. A
-       third channel with supplies of its own holds code 15 with CATH and ANOD high and OUT at VDD/2.
-     - each forced node 1 us before the release, the charge into each electrode from the release to
-       12 ms, then from `python3 -m sikra.measure safety`: startup_charge_nc, the charge larger in
-       magnitude, overlap_current_ua, abs(I(OUT)) of the third channel at 12 ms, and overlap_supply_ua,
-       the third channel's current from VDD less the two references
+       open at 0.8 ms. A third channel starts with nothing forced and OUT free. VLOW rises from 0 V at
+       1 ms to {vlow} at 11 ms, and the run stops at 12 ms. A fourth channel with supplies of its own
+       holds code 15 with CATH and ANOD high and OUT at VDD/2.
+     - each forced node 1 us before the release, the charge into each forced channel's electrode from
+       the release to 12 ms and into the free channel's from 0 to 12 ms, then from
+       `python3 -m sikra.measure safety`: startup_charge_cath_nc, startup_charge_anod_nc and
+       startup_charge_free_nc, startup_charge_nc, the one of the three largest in magnitude,
+       overlap_current_ua, abs(I(OUT)) of the fourth channel at 12 ms, and overlap_supply_ua, the fourth
+       channel's current from VDD less the two references
 
 The safety measure fails, and prints no figure, when a forced node is not within 10% of its rail at the
 release, or when the channel's netlist lacks one of the forced nets. A bench switch on a net that the
@@ -267,6 +271,8 @@ the charge that the forced states drive before the release out of the electrode,
 counted after it is the channel's own. A forced cathodic state sinks current until the release, and
 without the switch that charge flows back through the discharge gate once the detector closes it. Run
 that way once on the schematic netlist at tt, the bench counted 26.3 nC and -25.3 nC after the release.
+The forced channels count from the release, after VDD is up, so the free channel is the one that sees
+the VDD ramp itself, with the detector holding the shifters from the first millivolts of VDD.
 
 Besides the specification's rows, the project's own rows dac_code1_cathodic and dac_code1_anodic hold
 the code-1 step to one LSB within 5% (DR-5), and idle_against_hand holds the idle power to the hand
@@ -293,7 +299,8 @@ Note that `--mc` draws samples for every bench, so `--corners tt --mc 40` took 4
 `sikra signoff stimchan` runs `signoff run signoff/stimchan.toml`, with any further arguments such as
 `--only drc`, and returns its output and exit status unchanged.
 
-benches/stimchan_crossings.toml runs the same benches at the six crossings, once outside CI.
+benches/stimchan_crossings.toml judges the locked rows at the six crossings, once outside CI (see
+Crossings).
 
 Figures
 -------
@@ -475,12 +482,74 @@ the 40 samples, 0.945, is below the 0.95 limit.
      - -7.30
      - 4.55
 
+Start-up
+~~~~~~~~
+
+The safety bench counts the start-up charge in three cases. The two forced channels count from the
+release of the bench switches at 0.8 ms, after VDD is up, and the free channel counts from the start of
+the VDD ramp with nothing forced and OUT free. The figures below are from
+`signoff sim signoff/stimchan.toml safety --corner tt,ss,ff -j 3` and, for the crossings, from
+`signoff sim benches/stimchan_crossings.toml safety --samples 0 -j 2` at the six crossings, both on the
+extracted channel at the commit that added the free case. startup_charge_nc is the largest in magnitude
+of the three, and the limit is -1 nC to 1 nC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CATH forced high, nC
+     - ANOD forced high, nC
+     - free from the ramp, nC
+   * - tt
+     - 0.0081
+     - -0.0078
+     - 1.9e-5
+   * - ss
+     - 0.0081
+     - -0.0081
+     - -8.8e-5
+   * - ff
+     - 0.0079
+     - -0.0076
+     - 3.4e-5
+   * - slow_cold
+     - 0.0082
+     - -0.0078
+     - 2.5e-5
+   * - fast_hot_low
+     - 0.0081
+     - -0.0083
+     - -1.8e-4
+   * - slow_devices_fast_passives
+     - 0.0081
+     - -0.0081
+     - -8.8e-5
+   * - fast_devices_slow_passives
+     - 0.0079
+     - -0.0076
+     - 3.4e-5
+   * - fs
+     - 0.0082
+     - -0.0081
+     - 2.4e-5
+   * - sf
+     - 0.0082
+     - -0.0077
+     - -2.1e-5
+
+In the free case OUT follows VMID up the ramp to within 1 mV, and the largest current into the electrode
+was 33 nA at tt. The detector holds every shifter safe from the first volt of VDD, so the ramp itself
+adds no measurable charge, and the forced states remain the binding cases.
+
 Crossings
 ~~~~~~~~~
 
-`signoff sim benches/stimchan_crossings.toml BENCH --corner slow_cold,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives,fs,sf`
-ran the dac, compliance, pulse (`--at code=1,15`) and safety benches of the extracted channel once at the
-six crossings, outside CI. Every binding row held at each crossing.
+benches/stimchan_crossings.toml includes the locked rows of the channel and the six crossings, so
+`signoff sim benches/stimchan_crossings.toml BENCH --corner slow_cold,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives,fs,sf --samples 0 -j 2`
+judges each binding row of the bench at every crossing. It ran the dac, idle, compliance, pulse (codes 1
+and 15) and safety benches of the extracted channel once, outside CI, at the commit that added the free
+start-up case. Every binding row was met at each crossing. The project's own rows of
+signoff/stimchan.toml are not in that configuration, and mismatch was not run.
 
 .. list-table::
    :header-rows: 1
@@ -488,9 +557,12 @@ six crossings, outside CI. Every binding row held at each crossing.
    * - figure
      - worst over the crossings
      - crossing
-   * - full scale, cathodic and anodic
-     - 1.003 to 1.005
-     - all
+   * - full scale, cathodic
+     - 1.0032
+     - fast_devices_slow_passives
+   * - full scale, anodic
+     - 1.0047
+     - fast_hot_low
    * - DNL, cathodic and anodic
      - at most 1.34e-4 LSB
      - fast_devices_slow_passives
@@ -506,12 +578,18 @@ six crossings, outside CI. Every binding row held at each crossing.
    * - charge error, anodic first
      - -0.510 % (code 15)
      - sf
+   * - idle power
+     - 10.15 uW
+     - slow_cold
    * - start-up charge
-     - -0.0086 nC
-     - fs
+     - -0.0083 nC
+     - fast_hot_low
    * - overlap current
      - 5.3e-4 uA
      - fast_hot_low
+   * - least and greatest OUT at code 15 (project's rows, not judged there)
+     - 0.225 V and 4.775 V
+     - fast_devices_slow_passives
 
 CODE at the phase edge
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -69,7 +69,7 @@ with any further arguments, such as `--only drc`, and gives back its output and 
 | benches/ | ngspice decks, one for each bench, and configurations for `signoff sim` outside sign-off (cells_sim.toml, and crossings.toml and stimchan_crossings.toml, which share crossing_corners.toml) |
 | signoff/ | sign-off configurations, the copies of the locked limits, and the pending list |
 | doc/ | reference manual and the design review table |
-| tests/ | pytest; cases/ for inputs written here, fixtures/ for files from elsewhere, faults/ for patches |
+| tests/ | pytest; cases/ for inputs written here and faults/ for the planted-bug patches (no test uses files from elsewhere, so there is no fixtures/) |
 | .ci/run | the CI script: install, build, rule check, test, sign off, print the pending list |
 
 GDS, waveforms and extraction output are never committed. Everything under `build/` is made again by
