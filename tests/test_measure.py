@@ -362,3 +362,21 @@ def test_swing_of_an_ideal_pulse_against_hand(tmp_path):
     assert 2.5 - step - ramp == pytest.approx(0.572, abs=1e-3)
     assert figures["out_least_v"] == pytest.approx(2.5 - step - ramp, abs=5e-3)
     assert figures["out_greatest_v"] == pytest.approx(2.5 + step + ramp, abs=5e-3)
+
+
+def test_overlap_of_a_channel_without_its_interlock_against_the_dac_bench():
+    """With the interlock bypassed both DACs conduct at code 15. VDD then feeds the PDAC's full scale
+    (15 x IREF by hand, the dac bench's anod_1111 by simulation), and OUT carries only the difference
+    of the two DACs' full-scale currents from the dac bench."""
+    fault = safety_figures(read_printed((CASES / "safety_interlock_bypassed_tt.txt").read_text()), NETLIST)
+    dac = read_printed((CASES / "dac_tt.txt").read_text())
+    hand = 15 * dac["iref"] * 1e6
+    assert hand == pytest.approx(55.095, abs=1e-3)
+    assert fault["overlap_supply_ua"] == pytest.approx(hand, rel=0.01)
+    assert fault["overlap_supply_ua"] == pytest.approx(dac["anod_1111"] * 1e6, rel=1e-3)
+    assert not fault["overlap_supply_ua"] == pytest.approx(2 * hand, rel=0.01)
+    difference = (dac["anod_1111"] - dac["cath_1111"]) * 1e6
+    assert difference == pytest.approx(0.0771, abs=1e-4)
+    assert fault["overlap_current_ua"] == pytest.approx(difference, rel=0.05)
+    assert not fault["overlap_current_ua"] == pytest.approx(2 * difference, rel=0.05)
+    assert not fault["overlap_current_ua"] == pytest.approx(difference / 2, rel=0.05)

@@ -1,10 +1,13 @@
 # Test cases
 
-The files here were written by the project's own benches, from the extracted 4-bit channel at
-tt, in `signoff run signoff/stimchan.toml` of 2026-12-22 (the run that first measured the pulse,
-compliance and safety rows). They are kept as they were written.
+The files here were written by the project's own benches from the extracted 4-bit channel at tt. The
+first two were written in the `signoff run signoff/stimchan.toml` of 2026-12-22 that first measured the
+pulse, compliance and safety rows, and are kept as they were written. The last two hold only the
+name = number lines of their ngspice logs, unchanged.
 
 | file | written by |
 |---|---|
 | pulse_tt_code15.txt | benches/pulse.sp at code 15, the ngspice log (run.log) |
 | compliance_tt/compliance_cathodic.txt, compliance_anodic.txt | benches/compliance.sp, wrdata |
+| dac_tt.txt | benches/dac.sp on the extracted channel at tt, the name = number lines of its ngspice log, from the `signoff run signoff/stimchan.toml` of `.ci/run` on a clean clone at the commit that moved the CODE-at-the-edge case into the pulse bench |
+| safety_interlock_bypassed_tt.txt | benches/safety.sp at tt on the extracted channel built with tests/faults/interlock_bypassed.patch applied, the name = number lines of its ngspice log, from `signoff sim signoff/stimchan.toml safety --corner tt` at the commit that added the free start-up case |
