@@ -120,21 +120,30 @@ the rules that the kit's decks do not check. Every cell that places generated de
      - One closed tap ring encloses every device's diffusion. It is a p+ tap outside any n-well for NMOS
        devices or an n+ tap inside the n-well for PMOS devices, and its net is labelled VSS or VDD.
    * - dummy_ends
-     - In a tile that holds dummy units, every row begins and ends in a dummy.
+     - Every row begins and ends in as many dummy units as the tile records, none for a tile that
+       records 0. A mirror tile with no record, or with a record that cannot be read, fails.
    * - centroid
      - Every group of two or more units has its centroid within 0.5 um of the tile's centroid, and the
        single-unit groups taken together have their mean within 0.5 um of it.
 
-The check finds the units from the drawn layout alone. The guard-ring rule applies to every cell that
-places devices, the channel's cells included, and each device must sit inside a ring of its own type.
+The check finds the units from the drawn layout. The guard-ring rule applies to every cell that places
+devices, the channel's cells included, and each device must sit inside a ring of its own type.
 The dummy and centroid rules apply to mirror tiles, which are the cells named scct_ or hsccm_ and any cell
 that places two kinds of device of one type in equal numbers, three or more of each. The lower device of a
 unit is the kind with a source side on the rail, and a unit stands at the place of its upper device,
 because every unit of a tile is drawn alike. Its group is the met1 net of its drains, traced through li,
 met1, vias, met2 and met3 to the port labels, and a unit whose drain is on its own inner node is a dummy.
-The tile's centroid is the centre of the box around all units, dummies included. Each failure is printed
-with the cell and the rule. The command exits with 1 on a failure and with 2 on a file that cannot be
-read, that places a cell it does not define, or that holds a flattened tile beside other top cells.
+The tile's centroid is the centre of the box around all units, dummies included.
+
+The builder records the dummies at each row end in the tile's GDS as property 103 on the first row's met1
+rail, with the value `sikra_dummies=N` (N = 0 for `--dummies 0`). The rule takes the count from this
+record, not from the units it finds, so a tile whose dummy devices were deleted still records them and
+fails. A property draws nothing, so the tiles' DRC and LVS are the same with it, and it stays on the tile
+when a block copies it.
+
+Each failure is printed with the cell and the rule. The command exits with 1 on a failure and with 2 on a
+file that cannot be read, that places a cell it does not define, or that holds a flattened tile beside
+other top cells.
 
 The guard-ring fault of the tile set (tests/faults/guard_ring_removed.patch) removes the ring from every
 tile, and its [[fault]] entry expects `make rulecheck` to fail and print "no guard ring".

@@ -22,6 +22,9 @@ CONNECTOR_PITCH = 0.62
 RING_CLEARANCE = 0.5
 EDGE_CLEARANCE = 0.3
 STUB_OFFSET = 0.5
+# the dummies at each row end, a gds property on the first row's rail that the rule check reads
+DUMMY_PROPERTY = 103
+DUMMY_RECORD = "sikra_dummies={}"
 
 if TRACK_PITCH < TRACK + rule("m2.2"):
     raise SikraError("met2 track pitch is below the track width and met2 spacing")
@@ -109,7 +112,7 @@ class Canvas:
         return self.layout.layer(*LAYERS[name])
 
     def box(self, name, box):
-        self.cell.shapes(self.layer(name)).insert(self.trans * box)
+        return self.cell.shapes(self.layer(name)).insert(self.trans * box)
 
     def via1(self, x, y):
         half = VIA / 2
@@ -325,7 +328,9 @@ def build_tile(name, placement, nets, lower, upper, polarity, layout=None):
     outer = draw_ring(layout, top, inner, ring_kind, label=False)
     for row in range(rows):
         canvas.trans = row_trans[row]
-        canvas.box("met1", db.DBox(inner.left - 0.01, rail_bottom, inner.right + 0.01, rail_top))
+        rail = canvas.box("met1", db.DBox(inner.left - 0.01, rail_bottom, inner.right + 0.01, rail_top))
+        if row == 0:
+            rail.set_property(DUMMY_PROPERTY, DUMMY_RECORD.format(placement.dummies))
     canvas.trans = db.DTrans()
     top.shapes(canvas.layer("hvi")).insert(device_box)
 

@@ -1,5 +1,6 @@
 """The compiler's own layout rules, read from a finished GDS: guard ring, dummy row ends, common centroid."""
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -8,12 +9,14 @@ import klayout.db as db
 from . import SikraError
 from .kit import LAYERS
 from .placement import centroid_errors, worst
+from .route import DUMMY_PROPERTY, DUMMY_RECORD
 
 CENTROID_LIMIT = 0.5
 ROW_TOLERANCE = 0.5
 RAILS = {"n": ("VSS",), "p": ("VDD", "VLOW")}
 MIRROR_PREFIXES = ("scct_", "hsccm_")
 RING_KIND = {"n": "p+ tap outside the n-well", "p": "n+ tap inside the n-well"}
+RECORD = re.compile(DUMMY_RECORD.format("([0-9]+)"))
 
 
 @dataclass(frozen=True)
@@ -305,13 +308,11 @@ def check_tile(layout, tile, devices, report):
     if not active:
         return failures + [Failure(tile.name, "devices", "every unit is a dummy")]
 
-    if len(active) < len(units):
-        for number, row in enumerate(rows_of(units)):
-            for end, unit in (("left", row[0]), ("right", row[-1])):
-                if not unit.dummy:
-                    failures.append(Failure(tile.name, "dummy_ends",
-                                            f"row {number} ends on the {end} in a unit of {unit.drain}, "
-                                            "not a dummy"))
+    recorded, problem = read_record(recorded_values(layout, tile))
+    if problem:
+        failures.append(Failure(tile.name, "dummy_ends", problem))
+    else:
+        failures.extend(end_failures(tile.name, rows_of(units), recorded))
 
     core = db.DBox()
     for unit in units:
@@ -327,6 +328,51 @@ def check_tile(layout, tile, devices, report):
     errors = {name: round(error, 6) for name, error in centroid_errors(points, sizes, centre).items()}
     report.append(worst(errors))
     return failures + centroid_failures(tile.name, errors)
+
+
+def recorded_values(layout, tile):
+    """Values of the dummy record on the tile's own shapes, whatever layer they are on."""
+    values = []
+    for index in layout.layer_indexes():
+        for shape in tile.shapes(index).each():
+            if shape.prop_id:
+                value = shape.property(DUMMY_PROPERTY)
+                if value is not None:
+                    values.append(value)
+    return values
+
+
+def read_record(values):
+    """The dummies at each row end that a tile records, or None and the reason it cannot be told."""
+    texts = sorted({str(value) for value in values})
+    if not texts:
+        return None, (f"the tile records no dummy count (gds property {DUMMY_PROPERTY}), so its row ends "
+                      "cannot be judged")
+    if len(texts) > 1:
+        return None, f"the tile records more than one dummy count: {', '.join(texts)}"
+    match = RECORD.fullmatch(texts[0])
+    if match is None:
+        return None, (f"the dummy record '{texts[0]}' cannot be read: it must be "
+                      f"{DUMMY_RECORD.format('N')} with N a whole number")
+    return int(match.group(1)), None
+
+
+def end_failures(cell, rows, recorded):
+    """A failure for each row end whose run of dummies is not the recorded count."""
+    failures = []
+    for number, row in enumerate(rows):
+        for end, ordered in (("left", row), ("right", row[::-1])):
+            count = next((index for index, unit in enumerate(ordered) if not unit.dummy), len(ordered))
+            if count == recorded:
+                continue
+            if count == 0:
+                message = f"row {number} ends on the {end} in a unit of {ordered[0].drain}, not a dummy"
+            else:
+                units = "unit" if count == 1 else "units"
+                message = (f"row {number} has {count} dummy {units} at its {end} end, and the tile "
+                           f"records {recorded}")
+            failures.append(Failure(cell, "dummy_ends", message))
+    return failures
 
 
 def centroid_failures(cell, errors):
