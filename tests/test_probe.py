@@ -247,17 +247,25 @@ def test_net_names_differing_only_in_case_refused(ports, fets):
         Cell("case_pair", ports, fets).check()
 
 
-def test_finger_width_drawn_as_written(tmp_path, magic_cache):
-    cell = Cell("odd_width", ("A", "G", "B", "VSS"), (Fet("M", N, "A", "G", "B", "VSS", 0.425, 0.5),))
-    try:
-        gds, _ = build_cell(cell, tmp_path, magic_cache)
-    except SikraError:
-        return
+@pytest.mark.parametrize("dev, width, nf", [(N, 0.47, 1), (P, 1.37, 1), (N, 2.74, 2)])
+def test_finger_width_drawn_as_written(tmp_path, magic_cache, dev, width, nf):
+    # finger widths on the builder's 0.01 um grid but not on a 0.05 um step
+    body = "VSS" if dev == N else "VDD"
+    cell = Cell("odd_width", ("A", "G", "B", body), (Fet("M", dev, "A", "G", "B", body, width, 0.5, nf),))
+    gds, netlist = build_cell(cell, tmp_path, magic_cache)
     layout = db.Layout()
     layout.read(str(gds))
-    device = next(item for item in layout.each_cell() if item.name.startswith(N))
-    diff = db.Region(device.shapes(layout.find_layer(*LAYER["diff"]))).bbox().to_dtype(layout.dbu)
-    assert round(diff.height(), 3) == 0.425
+    devices = [item for item in layout.each_cell() if item.name.startswith(dev)]
+    assert len(devices) == 1
+    diff = db.Region(devices[0].shapes(layout.find_layer(*LAYER["diff"]))).bbox().to_dtype(layout.dbu)
+    assert round(diff.height(), 3) == round(width / nf, 3)
+    assert f"w={width / nf:g} " in netlist.read_text()
+
+
+def test_finger_width_off_the_grid_refused(tmp_path, magic_cache):
+    cell = Cell("odd_width", ("A", "G", "B", "VSS"), (Fet("M", N, "A", "G", "B", "VSS", 0.425, 0.5),))
+    with pytest.raises(SikraError, match="W per finger of 0.425 um is off the 0.01 um grid"):
+        build_cell(cell, tmp_path, magic_cache)
 
 
 @pytest.mark.parametrize("dev, rail", [(N, "VSS"), (P, "VDD")])
