@@ -227,12 +227,9 @@ def test_empty_or_text_file_fails(tmp_path, content):
 
 # layout builder
 
-def test_cell_with_every_gate_down_draws_or_refuses(tmp_path, magic_cache):
+def test_cell_with_every_gate_down_draws(tmp_path, magic_cache):
     cell = Cell("diode_long", ("A", "VSS"), (Fet("MD", N, "A", "A", "VSS", "VSS", 2, 1),))
-    try:
-        gds, _ = build_cell(cell, tmp_path, magic_cache)
-    except SikraError:
-        return
+    gds, _ = build_cell(cell, tmp_path, magic_cache)
     assert port_nets(gds) == {"A": "A", "VSS": "VSS"}
 
 
