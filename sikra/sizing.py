@@ -4,13 +4,12 @@ import argparse
 import csv
 import math
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import SikraError
+from . import SikraError, ngspice
 from .kit import KIT, device, pdk_root
 from .measure import as_current
 from .prims.mirror import UNITS, Device, Tile, Unit
@@ -24,7 +23,6 @@ ROUT_STEP = 0.05
 LIMIT_PCT = 2.0
 ROUT_TARGET_MOHM = 2.0 / (0.02 * OUTPUT_UNITS * IREF) / 1e6
 MAX_JOBS = 3
-NGSPICE_TIMEOUT = 600
 
 OUT = Path("build/sizing")
 CACHE = Path("build/cache/magic")
@@ -208,9 +206,8 @@ def deck(cand, corner):
         "quit 0",
         ".endc",
         ".end",
-        "",
     ]
-    return "\n".join(lines)
+    return ngspice.bounded("\n".join(lines))
 
 
 def read_table(path, points):
@@ -279,21 +276,7 @@ def output_resistance(low, high, step=2 * ROUT_STEP):
 
 def run_ngspice(folder, deck_name):
     log = folder / deck_name.replace(".sp", ".log")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=NGSPICE_TIMEOUT)
-    except FileNotFoundError:
-        raise SikraError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SikraError(f"ngspice did not finish {folder / deck_name} in {NGSPICE_TIMEOUT} s") from None
-    log.write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        raise SikraError(f"ngspice failed on {folder / deck_name} (exit {proc.returncode}), see {log}")
-    for line in (proc.stdout + proc.stderr).splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "singular matrix" in lowered or "no convergence" in lowered:
-            raise SikraError(f"ngspice reported '{line.strip()}' on {folder / deck_name}, see {log}")
+    ngspice.run(folder, deck_name, log)
     return log
 
 
