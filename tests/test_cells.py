@@ -1,6 +1,5 @@
 import re
 import shutil
-import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -8,6 +7,7 @@ import pytest
 
 from sikra import SikraError
 from sikra.cell import Cell, Fet
+from sikra.ngspice import bounded, run
 from sikra.prims.cells import cell_set
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -127,11 +127,12 @@ def test_shifter_delay_measures_known_edges(tmp_path):
         ".endc",
         ".end",
     ]
-    (tmp_path / "delay.sp").write_text("\n".join(deck) + "\n")
-    run = subprocess.run(["ngspice", "-b", "delay.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert run.returncode == 0, run.stdout + run.stderr
-    found = dict(re.findall(r"^(\w+_ns) = (\S+)$", run.stdout, re.M))
+
+    # 5 us in steps of 0.1 ns takes about 50000 points
+    (tmp_path / "delay.sp").write_text(bounded("\n".join(deck), 60000))
+    output = run(tmp_path, "delay.sp")
+    found = dict(re.findall(r"^(\w+_ns) = (\S+)$", output, re.M))
     expected = {"delay_rise_ns": 10, "delay_fall_ns": 4, "hi_delay_rise_ns": 7, "hi_delay_fall_ns": 3}
-    assert set(found) == set(expected), run.stdout
+    assert set(found) == set(expected), output
     for name, value in expected.items():
         assert float(found[name]) == pytest.approx(value, abs=0.05), name
