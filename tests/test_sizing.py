@@ -2,9 +2,10 @@ import pytest
 
 from sikra import SikraError
 from sikra.netlist import check_no_multiplier
+from sikra.ngspice import OPTIONS, POINTS
 from sikra.prims.mirror import UNITS, Device, Unit
-from sikra.sizing import (ROUT_TARGET_MOHM, change_at, check_unit, compliance, output_resistance, read_table,
-                          unit_subckt)
+from sikra.sizing import (CANDIDATES, CORNERS, ROUT_TARGET_MOHM, change_at, check_unit, compliance, deck,
+                          output_resistance, read_table, unit_subckt)
 
 FULL_SCALE = 55.095e-6
 
@@ -118,3 +119,9 @@ def test_compliance_duplicate_point():
     points = sweep([FULL_SCALE] * 9) + [(2.5, FULL_SCALE)]
     with pytest.raises(SikraError, match="two points"):
         compliance(points)
+
+
+def test_deck_is_bounded(kit):
+    lines = deck(CANDIDATES[0], CORNERS[0]).splitlines()
+    start = lines.index(".control")
+    assert lines[start - 1:start + 2] == [OPTIONS, ".control", f"stop after {POINTS}"]
