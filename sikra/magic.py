@@ -10,8 +10,6 @@ from pathlib import Path
 from . import SikraError
 from .kit import device, magicrc, pdk_root
 
-MAGIC_TIMEOUT = 300
-
 GENERATOR_DEFAULTS = {
     "guard": 0,
     "topc": 1,
@@ -66,11 +64,10 @@ def run(script_path, folder):
     exe = magic_exe()
     script_path = Path(script_path).resolve()
     cmd = [exe, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script_path)]
-    try:
-        proc = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, timeout=MAGIC_TIMEOUT,
-                              stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired as exc:
-        raise SikraError(f"magic did not finish {script_path} in {MAGIC_TIMEOUT} s") from exc
+
+    # no time limit is set: the script is a list of commands with no loop of its own, and with stdin
+    # closed Magic exits at end of input, after the last command or the first one that fails
+    proc = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = proc.stdout + proc.stderr
     (Path(folder) / (Path(script_path).stem + ".out")).write_text(log)
     errors = [line for line in log.splitlines() if line.startswith("sikra:") or line.startswith("Error")]

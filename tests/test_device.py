@@ -82,3 +82,19 @@ def test_magic_error_stops_build(kit, tmp_path, monkeypatch):
     with pytest.raises(SikraError, match="no_such_generator"):
         unit_device(NMOS, 1, 2, 1, tmp_path)
     assert gds_files(tmp_path) == []
+
+
+@pytest.mark.parametrize("script, message", [
+    ("puts stdout finished\n", None),
+    ("puts stdout started\nsky130::no_such_generator\nputs stdout finished\n", "no_such_generator"),
+])
+def test_magic_exits_at_the_end_of_a_script_without_quit(kit, tmp_path, script, message):
+    import sikra.magic as magic
+
+    path = tmp_path / "open.tcl"
+    path.write_text(script)
+    if message is None:
+        assert "finished" in magic.run(path, tmp_path)
+    else:
+        with pytest.raises(SikraError, match=message):
+            magic.run(path, tmp_path)
