@@ -185,6 +185,8 @@ def read_markdown(path):
 
 def read_values(path, corners):
     """Row name -> condition -> corner -> values, from signoff's values.csv."""
+    if not path.is_file():
+        raise SikraError(f"no values at {path}")
     figures = {}
     with path.open(newline="") as stream:
         reader = csv.DictReader(stream)
@@ -195,7 +197,9 @@ def read_values(path, corners):
             try:
                 value = float(record["value"])
             except (TypeError, ValueError):
-                raise SikraError(f"{path}: line {number} has the value {record['value']!r}") from None
+                value = math.nan
+            if not math.isfinite(value):
+                raise SikraError(f"{path}: line {number} has the value {record['value']!r}")
             corner, _, condition = (record["where"] or "").partition(" ")
             if corner not in corners:
                 raise SikraError(f"{path}: line {number} is at '{record['where']}', "
@@ -301,6 +305,8 @@ def bench_spreads(config, bench, corners, samples, folder):
                     found[path] = printed(path)
                 if name not in found[path]:
                     raise SikraError(f"{path} printed no {name}")
+                if not math.isfinite(found[path][name]):
+                    raise SikraError(f"{path} printed {name} = {found[path][name]}")
                 values.append(found[path][name])
             spreads.append(Spread(figure, run, values))
     return spreads

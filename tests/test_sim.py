@@ -1,8 +1,10 @@
 import os
+import re
 import sys
 
 import pytest
 
+from sikra import SikraError, sim
 from sikra.cli import main
 
 IREF = 3.673e-6
@@ -262,3 +264,214 @@ def test_signoff_passes_output_and_status_through(project, monkeypatch, capfd):
     assert captured.out == "drc: 2 errors in stimchan\nSIGNOFF FAIL\n"
     assert captured.err == "warning: slow\n"
     assert calls.read_text() == "run signoff/stimchan.toml --only drc -v\n"
+
+
+# readers
+
+DAC_TABLE = [("full scale over 15 x IREFN", "at least 0.95, at most 1.05", "met"), ("worst DNL", "at most 0.5", "met")]
+DAC_VALUES = [("full_scale_cathodic", "tt", 1.0029), ("full_scale_cathodic", "ss", 1.0031),
+              ("dnl_cathodic", "tt", 4.2e-05), ("dnl_cathodic", "ss", 5.1e-05)]
+HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+
+
+@pytest.fixture
+def config(project):
+    return sim.load_config("signoff/stimchan.toml")
+
+
+def values_file(tmp_path, body):
+    path = tmp_path / "values.csv"
+    path.write_text(body)
+    return path
+
+
+def test_read_markdown(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("intro\n\n" + HEADER + "| worst DNL | at most 0.5 | 0 | LSB | tt | 0 | 0 | met |\n")
+    assert sim.read_markdown(path) == [{"Row": "worst DNL", "Limit": "at most 0.5", "Worst": "0", "Unit": "LSB",
+                                        "Where": "tt", "Least": "0", "Greatest": "0", "Status": "met"}]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no table at"),
+    ("no table was written\n", "holds no table"),
+    (HEADER.splitlines()[0] + "\n", "holds no table"),
+    (HEADER.replace("| Status |", "|").replace("---|\n", "\n", 1), "has no column Status"),
+    (HEADER.replace("Limit", "Bound").replace("Unit", "Units"), "has no column Limit, Unit"),
+    (HEADER + "| worst DNL | at most 0.5 | 0 | LSB | tt | 0 | met |\n", "a line has 7 cells, not 8"),
+    (HEADER + "| worst DNL | at most 0.5 | 0 | LSB | tt | 0 | 0 | met | x |\n", "a line has 9 cells, not 8"),
+])
+def test_read_markdown_refuses(tmp_path, text, message):
+    path = tmp_path / "table.md"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SikraError, match=re.escape(message)):
+        sim.read_markdown(path)
+
+
+def test_read_values(tmp_path):
+    path = values_file(tmp_path, "row,where,value,unit,netlist\n"
+                                 "dnl,tt,0.25,LSB,layout\n"
+                                 'charge,"ss code=15, 3sigma of 40 samples",-1.5,%,layout\n'
+                                 "dnl,ss,0.5,LSB,layout\n"
+                                 "dnl,tt,0.75,LSB,layout\n")
+    assert sim.read_values(path, ["tt", "ss"]) == {
+        "dnl": {"": {"tt": [0.25, 0.75], "ss": [0.5]}},
+        "charge": {"code=15, 3sigma of 40 samples": {"ss": [-1.5]}},
+    }
+
+
+@pytest.mark.parametrize("body, message", [
+    (None, "no values at"),
+    ("", "has no column row, value, where"),
+    ("row,where,unit\ndnl,tt,LSB\n", "has no column value"),
+    ("row,where,value\ndnl,tt,0.2.5\n", "line 2 has the value '0.2.5'"),
+    ("row,where,value\ndnl,tt,0.25\ndnl,ss,\n", "line 3 has the value ''"),
+    ("row,where,value\ndnl,tt\n", "line 2 has the value None"),
+    ("row,where,value\ndnl,tt,nan\n", "line 2 has the value 'nan'"),
+    ("row,where,value\ndnl,tt,-inf\n", "line 2 has the value '-inf'"),
+    ("row,where,value\ndnl,ff,0.25\n", "line 2 is at 'ff', which is at none of the corners tt, ss"),
+    ("row,where,value\ndnl,tt_hot code=15,0.25\n", "line 2 is at 'tt_hot code=15'"),
+    ("row,where,value\ndnl,,0.25\n", "line 2 is at ''"),
+])
+def test_read_values_refuses(tmp_path, body, message):
+    path = tmp_path / "values.csv" if body is None else values_file(tmp_path, body)
+    with pytest.raises(SikraError, match=re.escape(message)):
+        sim.read_values(path, ["tt", "ss"])
+
+
+def test_bench_lines(config, project):
+    write_bench(project / "dac", DAC_VALUES, DAC_TABLE)
+    lines = sim.bench_lines(config, "dac", ["tt", "ss"], 0, project / "dac")
+    assert [(line.row, line.condition, line.figures) for line in lines] == [
+        ("full_scale_cathodic", "", {"tt": [1.0029], "ss": [1.0031]}),
+        ("dnl_cathodic", "", {"tt": [4.2e-05], "ss": [5.1e-05]}),
+    ]
+    assert (lines[1].limit, lines[1].status) == ("at most 0.5", "met")
+
+
+@pytest.mark.parametrize("values, table, message", [
+    (DAC_VALUES, DAC_TABLE[:1], "lists 1 rows, where signoff/stimchan.toml gives dac 2"),
+    (DAC_VALUES, DAC_TABLE + [("worst INL", "at most 1", "met")], "lists 3 rows, where"),
+    (DAC_VALUES, DAC_TABLE[::-1], "lists 'worst DNL' where row full_scale_cathodic was expected"),
+    (DAC_VALUES, [DAC_TABLE[0], ("worst INL", "at most 0.5", "met")],
+     "lists 'worst INL' where row dnl_cathodic was expected"),
+    (DAC_VALUES + [("inl_cathodic", "tt", 0.1)], DAC_TABLE, "holds row inl_cathodic, which"),
+    (DAC_VALUES + [("dnl_cathodic", "ff", 0.1)], DAC_TABLE, "is at 'ff', which is at none of the corners"),
+])
+def test_bench_lines_refuses(config, project, values, table, message):
+    write_bench(project / "dac", values, table)
+    with pytest.raises(SikraError, match=re.escape(message)):
+        sim.bench_lines(config, "dac", ["tt", "ss"], 0, project / "dac")
+
+
+@pytest.mark.parametrize("missing, message", [("table.md", "no table at"), ("values.csv", "no values at")])
+def test_bench_lines_missing_file(config, project, missing, message):
+    write_bench(project / "dac", DAC_VALUES, DAC_TABLE)
+    (project / "dac" / "spec" / missing).unlink()
+    with pytest.raises(SikraError, match=re.escape(message)):
+        sim.bench_lines(config, "dac", ["tt", "ss"], 0, project / "dac")
+
+
+def test_bench_lines_takes_the_sample_row_only_with_samples(config, project):
+    table = [("charge error", "at least -3, at most 3", "met")]
+    write_bench(project / "pulse", [("charge_cathodic_first", "tt code=15", 0.02)], table)
+    assert len(sim.bench_lines(config, "pulse", ["tt"], 0, project / "pulse")) == 1
+    with pytest.raises(SikraError, match="lists 1 rows, where signoff/stimchan.toml gives pulse 2"):
+        sim.bench_lines(config, "pulse", ["tt"], 3, project / "pulse")
+
+
+def run_folders(root, names):
+    for name in names:
+        (root / "spec" / "dac" / name).mkdir(parents=True)
+    return root
+
+
+@pytest.mark.parametrize("corners", [["tt", "ss"], ["ss", "tt"]])
+def test_runs_of_in_corner_order(tmp_path, corners):
+    folder = run_folders(tmp_path, ["ss", "ss_sample_70001", "tt", "tt_sample_70001", "tt_sample_70002", "ff"])
+    (folder / "spec" / "dac" / "notes.txt").write_text("not a run\n")
+    nominal, samples = sim.runs_of(folder, "dac", corners)
+    assert [path.name for path in nominal] == corners
+    assert {run: [path.name for path in paths] for run, paths in samples.items()} == {
+        "ss": ["ss_sample_70001"], "tt": ["tt_sample_70001", "tt_sample_70002"]}
+
+
+@pytest.mark.parametrize("names, message", [
+    (None, "no run folders at"),
+    (["tt"], "holds no run at ss"),
+    ([], "holds no run at tt, ss"),
+    (["tt", "ss_sample_70001"], "holds no run at ss"),
+    (["tt", "ff"], "holds no run at ss"),
+])
+def test_runs_of_refuses(tmp_path, names, message):
+    if names is not None:
+        run_folders(tmp_path, names)
+        (tmp_path / "spec" / "dac").mkdir(parents=True, exist_ok=True)
+    with pytest.raises(SikraError, match=re.escape(message)):
+        sim.runs_of(tmp_path, "dac", ["tt", "ss"])
+
+
+def pulse_runs(root, counts, figure="charge_error_cathodic_first_pct", value="0.5"):
+    """Nominal pulse runs and their sample folders, each sample's post.log printing one figure."""
+    for corner, count in counts.items():
+        (root / "spec" / "pulse" / f"{corner}_code_15").mkdir(parents=True)
+        for sample in range(1, count + 1):
+            folder = root / "spec" / "pulse" / f"{corner}_code_15_sample_{70000 + sample}"
+            folder.mkdir(parents=True)
+            (folder / "post.log").write_text(f"{figure} = {value}\n")
+    return root
+
+
+def test_bench_spreads(config, project):
+    folder = pulse_runs(project / "pulse", {"tt": 2, "ss": 2})
+    (folder / "spec" / "pulse" / "ss_code_15_sample_70002" / "post.log").write_text(
+        "charge_error_cathodic_first_pct = -0.25\n")
+    spreads = sim.bench_spreads(config, "pulse", ["tt", "ss"], 2, folder)
+    assert [(spread.run, spread.values) for spread in spreads] == [("tt_code_15", [0.5, 0.5]),
+                                                                    ("ss_code_15", [0.5, -0.25])]
+    assert sim.bench_spreads(config, "pulse", ["tt", "ss"], 0, folder) == []
+
+
+@pytest.mark.parametrize("counts, post, message", [
+    ({"tt": 2}, None, "holds no samples at ss for row charge_cathodic_first_mc"),
+    ({"tt": 2, "ss": 1}, None, "holds 1 samples of ss_code_15, not 2"),
+    ({"tt": 3, "ss": 2}, None, "holds 3 samples of tt_code_15, not 2"),
+    ({"tt": 2, "ss": 2}, "other_pct = 0.5\n", "printed no charge_error_cathodic_first_pct"),
+    ({"tt": 2, "ss": 2}, "", "printed no charge_error_cathodic_first_pct"),
+    ({"tt": 2, "ss": 2}, "charge_error_cathodic_first_pct = high\n", "is not a number"),
+    ({"tt": 2, "ss": 2}, "charge_error_cathodic_first_pct = 1\ncharge_error_cathodic_first_pct = 2\n",
+     "is printed twice"),
+    ({"tt": 2, "ss": 2}, "charge_error_cathodic_first_pct = nan\n", "printed charge_error_cathodic_first_pct = nan"),
+])
+def test_bench_spreads_refuses(config, project, counts, post, message):
+    folder = pulse_runs(project / "pulse", counts)
+    (folder / "spec" / "pulse" / "ss_code_15").mkdir(parents=True, exist_ok=True)
+    if post is not None:
+        (folder / "spec" / "pulse" / "ss_code_15_sample_70002" / "post.log").write_text(post)
+    with pytest.raises(SikraError, match=re.escape(message)):
+        sim.bench_spreads(config, "pulse", ["tt", "ss"], 2, folder)
+
+
+def spread_columns(values):
+    header, row = sim.spread_text([sim.Spread("pulse.charge", "tt_code_15", values)]).splitlines()
+    return dict(zip(header.split(), row.split()))
+
+
+@pytest.mark.parametrize("values", [[1.0, 4.0, 2.5], [2.5, 4.0, 1.0], [4.0, 1.0, 2.5]])
+def test_spread_least_and_greatest_in_any_order(values):
+    columns = spread_columns(values)
+    assert (columns["samples"], columns["mean"], columns["sigma"]) == ("3", "2.5", "1.5")
+    assert (columns["least"], columns["greatest"]) == ("1", "4")
+
+
+@pytest.mark.parametrize("values", [[-2.0, 0.5], [0.5, -2.0]])
+def test_spread_least_is_signed(values):
+    columns = spread_columns(values)
+    assert (columns["least"], columns["greatest"]) == ("-2", "0.5")
+
+
+def test_spread_of_one_sample_has_no_sigma():
+    columns = spread_columns([0.75])
+    assert (columns["mean"], columns["sigma"], columns["least"], columns["greatest"]) == ("0.75", "nan", "0.75",
+                                                                                         "0.75")
