@@ -635,7 +635,9 @@ Every figure on this page comes from two runs on this machine. The study is run 
 with `python -m sikra.sizing` (or `make sizing`), which draws the candidate tiles in build/sizing/gds,
 runs 96 ngspice decks in build/sizing/run0 to run2 (three at a time, one thread each) and writes the table
 doc/sizing.csv. Each row of the table names the deck that made it, next to its sweep and log. The whole
-study takes about 25 s. `python -m sikra.sizing --only NAME ...` reruns some candidates and writes
+study takes about 25 s. No deck has a time limit. Each is written with ngspice's iteration limits and a
+bound of 20000 points for every analysis (`sikra.ngspice`), and a run that reaches the bound fails.
+`python -m sikra.sizing --only NAME ...` reruns some candidates and writes
 build/sizing/partial.csv instead. The cross-check is the rival bench command above, whose runs are in
 build/sizing/rival/spec.
 

@@ -575,6 +575,14 @@ The shorted-upper and spacing patches test the NMOS tile only. Under the shorted
 1.32 %. The figures of both patches come from `signoff run signoff/stimchan.toml` with the compliance
 figures still worked out in the deck, before they moved to `sikra.measure`.
 
+Two more deliberate test bugs serve the safety bench's pytest (tests/test_safety_bench.py), which copies
+the library into a scratch folder, applies the patch there, builds the channel's netlist with
+`--netlist-only` and runs the bench on the schematic at tt. Both change the netlist only, so they have no
+[[fault]] entry. tests/faults/stuck_latch.patch ties CATH5 to VSS through 1 ohm, and the bench must report
+the cathodic start state as not taken. tests/faults/no_detector.patch leaves out the VLOW-good detector
+and holds GOOD high and BAD low, and the startup_charge row must be missed. In a run of that test,
+startup_charge_cath_nc was -195.06 nC.
+
 Not built yet
 -------------
 
