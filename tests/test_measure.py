@@ -1,12 +1,12 @@
 import itertools
 import math
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from sikra import SikraError
+from sikra import SikraError, ngspice
+from sikra.ngspice import bounded
 from sikra.measure import (FORCED_HIGH, FORCED_LOW, compliance, compliance_figures, largest, main,
                            pulse_figures, read_printed, read_pulse, read_sweep, safety_figures, swing_figures)
 
@@ -349,12 +349,13 @@ def test_swing_of_an_ideal_pulse_against_hand(tmp_path):
         "Vmid vmid 0 2.5",
         "Rcf out_cf mid_cf 30k", "Ccf mid_cf ret_cf 100n", "Vel_cf ret_cf 0 2.5",
         "Raf out_af mid_af 30k", "Caf mid_af ret_af 100n", "Vel_af ret_af 0 2.5",
+        # a path for the operating point across each capacitor, 1e5 s against the 1.2 ms run
+        "Rdc_cf mid_cf ret_cf 1e12", "Rdc_af mid_af ret_af 1e12",
         ".control", "set num_threads=1", "tran 0.5u 1.2m 0 2u", "set wr_singlescale", "set wr_vecnames",
         "wrdata pulse.txt v(out_cf) i(Vel_cf) v(out_af) i(Vel_af)", ".endc", ".end",
     ]
-    (tmp_path / "pulse.sp").write_text("\n".join(deck) + "\n")
-    run = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=tmp_path, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
+    (tmp_path / "pulse.sp").write_text(bounded("\n".join(deck) + "\n"))
+    ngspice.run(tmp_path, "pulse.sp")
     figures = swing_figures(read_pulse(tmp_path / "pulse.txt"))
     current = 55.095e-6
     step = current * 30e3
