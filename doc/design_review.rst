@@ -9,9 +9,9 @@ Parts are numbered as in the architecture of sikra-tile, section Order of work. 
 the SCCT mirror tiles 1:1 to 1:8 and the 4-bit DAC tiles of both devices, the guard ring, the netlister,
 the ratio, rival and sweep benches, the compiler's rule check with its guard-ring fault, the sizing study,
 the channel's level shifters, switches, discharge gate, VLOW-good detector and interlock with their
-benches, and the channel as a block with its dac, compliance, idle, pulse and safety benches and its four
-faults. Of part 5 the crossings of the channel have been run once. The rival and the sample-and-hold are
-not built.
+benches, and the channel as a block with its dac, compliance, idle, pulse and safety benches and its
+faults, run once at the six crossings. Part 5, the repairs that the review of the checks called for, is
+the last table. The compact DACs, the grouped cells, the rival and the sample-and-hold are not built.
 
 First review
 ------------
@@ -442,6 +442,6 @@ charge flowing back.
 
 That review did not run the crossings, mismatch beyond the one run at tt, code 1 of the CODE-edge case,
 or the layout faults. The startup_charge row speaks of the charge while VDD rises, and the bench then
-counted only from the release, after VDD is up. The third start-up case of the next review (RR-1) now
-counts from the start of the ramp. No detector fault that asserts late during the ramp was built, so
+counted only from the release, after VDD is up. The free start-up case of the review of the checks
+(CR-1) now counts from the start of the ramp. No detector fault that asserts late during the ramp was built, so
 that gap is neither shown nor ruled out.
