@@ -243,7 +243,169 @@ def larger(first, second):
     return max(first, second, key=lambda value: (abs(value), value))
 
 
-USAGE = "usage: python -m sikra.measure dac BITS | pulse | compliance | safety (reads $SIGNOFF_DIR)"
+def above_zero(value, what):
+    if value <= 0:
+        raise SikraError(f"{what} is {value:g}, not above zero")
+    return value
+
+
+def ratio_figures(values, units):
+    """I(out) / (units x IREF) - 1 of a mirror in percent, IREF as the deck set it."""
+    if units < 1:
+        raise SikraError(f"a mirror of {units} units")
+    current, iref = needed(values, ("iout", "iref"))
+    above_zero(iref, "IREF")
+    above_zero(current, "the output current")
+    return {"error_pct": (current / (units * iref) - 1) * 100}
+
+
+SWEEP_MIDDLE = 2.5
+
+
+def sweep_figures(ndac, pdac):
+    """Compliance of each DAC tile behind its switch against I(2.5 V), and I(2.5 V) in uA."""
+    figures = {}
+    for word, points in (("n", ndac), ("p", pdac)):
+        figures[f"{word}_compliance_pct"], _ = compliance(points, SWEEP_MIDDLE)
+    for word, points in (("n", ndac), ("p", pdac)):
+        (middle,) = [current for volts, current in points if abs(volts - SWEEP_MIDDLE) < 1e-6]
+        figures[f"{word}_full_scale_ua"] = middle * 1e6
+    return figures
+
+
+def output_resistance(low, high, sense, what):
+    """dV / dI of an output from (volts, amps) at two levels; the current is what a sink takes in or
+    what a source gives out, so it rises with V for a sink and falls for a source."""
+    (low_volts, low_current), (high_volts, high_current) = low, high
+    if high_volts <= low_volts:
+        raise SikraError(f"{what}: the high level {high_volts:g} V is not above the low {low_volts:g} V")
+    above_zero(low_current, f"{what}: the current at {low_volts:g} V")
+    above_zero(high_current, f"{what}: the current at {high_volts:g} V")
+    change = high_current - low_current if sense == "sink" else low_current - high_current
+    if change <= 0:
+        raise SikraError(f"{what}: the current goes from {low_current:.6g} A to {high_current:.6g} A, "
+                         f"which a {sense} does not")
+    return (high_volts - low_volts) / change
+
+
+def rival_figures(values):
+    """Output resistance in MOhm and the mean current in uA of each DAC, from two levels of OUT."""
+    figures = {}
+    for word, sense in (("n", "sink"), ("p", "source")):
+        low_volts, low_current, high_volts, high_current = needed(
+            values, (f"v{word}_low", f"i{word}_low", f"v{word}_high", f"i{word}_high"))
+        resistance = output_resistance((low_volts, low_current), (high_volts, high_current), sense,
+                                       f"scct_{word}")
+        figures[f"scct_{word}_mohm"] = resistance / 1e6
+    for word in ("n", "p"):
+        low_current, high_current = needed(values, (f"i{word}_low", f"i{word}_high"))
+        figures[f"scct_{word}_ua"] = (low_current + high_current) / 2 * 1e6
+    return figures
+
+
+IDLE_PINS = ("vdd", "vlow", "vmid", "code0", "code1", "code2", "code3", "cath", "anod", "disch")
+
+
+def idle_figures(values):
+    """Power absorbed at every pin in uW, the two references' share by hand, and the excess.
+
+    Each pin's source current is read into its + node, so the pin absorbs V x -I. IREFN flows into
+    its pin and IREFP out of its own, each at the value that the deck set.
+    """
+    pins = 0.0
+    for pin in IDLE_PINS:
+        level, current = needed(values, (f"{pin}_v", f"{pin}_i"))
+        pins += level * -current
+    vdd, irefn_v, irefp_v, irefn, irefp = needed(values, ("vdd_v", "irefn_v", "irefp_v", "irefn", "irefp"))
+    above_zero(irefn, "IREFN")
+    above_zero(irefp, "IREFP")
+    power = pins + irefn_v * irefn - irefp_v * irefp
+    hand = irefn_v * irefn + (vdd - irefp_v) * irefp
+    return {"power_uw": power * 1e6, "hand_uw": hand * 1e6, "excess_uw": (power - hand) * 1e6}
+
+
+# figure, then the deck's name of each case: on-resistance from one case, leakage the worst of its cases
+SWITCH_RESISTANCES = {
+    "nswitch_ron_ohm": "nswitch_on", "nswitch_tie_ohm": "nswitch_tie",
+    "pswitch_ron_ohm": "pswitch_on", "pswitch_tie_ohm": "pswitch_tie",
+    "npol_ron_mid_ohm": "npol_mid", "npol_ron_low_ohm": "npol_low",
+    "ppol_ron_mid_ohm": "ppol_mid", "ppol_ron_high_ohm": "ppol_high",
+    "tgate_ron_low_ohm": "tgate_low", "tgate_ron_mid_ohm": "tgate_mid", "tgate_ron_high_ohm": "tgate_high",
+}
+SWITCH_LEAKAGES = {
+    "nswitch_leak_pa": ("nswitch_leak",), "pswitch_leak_pa": ("pswitch_leak",),
+    "npol_leak_pa": ("npol_leak",), "ppol_leak_pa": ("ppol_leak",),
+    "tgate_leak_pa": ("tgate_leak_low", "tgate_leak_high"),
+}
+
+
+def on_resistance(drop, current, what):
+    """Drop over current, both in the sense of the drop; a current against the drop is an error."""
+    above_zero(drop, f"{what}: the drop")
+    above_zero(current, f"{what}: the current in the sense of the drop")
+    return drop / current
+
+
+def switch_figures(values):
+    """On-resistance in Ohm of each closed switch and the worst leakage in pA of each open one."""
+    figures = {}
+    for figure, case in SWITCH_RESISTANCES.items():
+        drop, current = needed(values, (f"{case}_v", f"{case}_i"))
+        figures[figure] = on_resistance(drop, current, case)
+    for figure, cases in SWITCH_LEAKAGES.items():
+        currents = needed(values, [f"{case}_i" for case in cases])
+        figures[figure] = max(abs(current) for current in currents) * 1e12
+    return figures
+
+
+def held_state(level, rail, high, what):
+    """A static level within 10% of its rail, or an error."""
+    above_zero(rail, "the rail")
+    if high and level < 0.9 * rail:
+        raise SikraError(f"{what} is {level:.3g} V, not above {0.9 * rail:.3g} V")
+    if not high and level > 0.1 * rail:
+        raise SikraError(f"{what} is {level:.3g} V, not below {0.1 * rail:.3g} V")
+
+
+SHIFTER_DELAYS = {"delay_rise_ns": "rise_s", "delay_fall_ns": "fall_s",
+                  "hi_delay_rise_ns": "hi_rise_s", "hi_delay_fall_ns": "hi_fall_s"}
+
+
+def shifter_figures(values):
+    """Static current in nA of a shifter held in each state, and the four delays in ns."""
+    out_high, out_low, rail = needed(values, ("static_out_high_v", "static_out_low_v", "static_rail_v"))
+    held_state(out_high, rail, True, "OUT of the shifter held with IN high")
+    held_state(out_low, rail, False, "OUT of the shifter held with IN low")
+    figures = {}
+    for state in ("high", "low"):
+        vdd, vlow = needed(values, (f"static_{state}_vdd_i", f"static_{state}_vlow_i"))
+        figures[f"static_{state}_na"] = -(vdd + vlow) * 1e9
+    for figure, name in SHIFTER_DELAYS.items():
+        (delay,) = needed(values, (name,))
+        figures[figure] = above_zero(delay, name) * 1e9
+    return figures
+
+
+def detector_figures(values):
+    """Supply currents of the VLOW-good detector, drawn from VDD, and its power with VLOW valid."""
+    good, bad, peak, ramped, rail = needed(values, ("idd_good", "idd_bad", "idd_peak", "idd_good_x1",
+                                                    "good_rail_v"))
+    above_zero(rail, "VDD of the detector held good")
+    return {
+        "idd_good_na": -good * 1e9,
+        "idd_bad_na": -bad * 1e9,
+        "power_good_uw": -good * rail * 1e6,
+        "idd_peak_ua": -peak * 1e6,
+        "idd_after_ramp_na": -ramped * 1e9,
+    }
+
+
+# posts that need only the printed values
+VALUE_FIGURES = {"rival": rival_figures, "idle": idle_figures, "switches": switch_figures,
+                 "shifter": shifter_figures, "detector": detector_figures}
+
+USAGE = ("usage: python -m sikra.measure dac BITS | pulse | compliance | safety | ratio UNITS | sweep | rival"
+         " | idle | switches | shifter | detector (reads $SIGNOFF_DIR)")
 
 
 def figures_of(argv, folder):
@@ -254,6 +416,12 @@ def figures_of(argv, folder):
     kind = argv[0]
     if kind == "dac":
         return dac_figures(values, int(argv[1]))
+    if kind == "ratio":
+        return ratio_figures(values, int(argv[1]))
+    if kind == "sweep":
+        return sweep_figures(read_sweep(folder / "sweep_ndac.txt"), read_sweep(folder / "sweep_pdac.txt"))
+    if kind in VALUE_FIGURES:
+        return VALUE_FIGURES[kind](values)
     if kind == "pulse":
         return pulse_figures(values)
     if kind == "compliance":
@@ -270,7 +438,8 @@ def figures_of(argv, folder):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    shapes = {"dac": 2, "pulse": 1, "compliance": 1, "safety": 1}
+    shapes = {"dac": 2, "pulse": 1, "compliance": 1, "safety": 1, "ratio": 2, "sweep": 1}
+    shapes.update(dict.fromkeys(VALUE_FIGURES, 1))
     if not argv or shapes.get(argv[0]) != len(argv):
         print(USAGE, file=sys.stderr)
         return 2
