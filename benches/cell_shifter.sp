@@ -23,14 +23,16 @@ Xs0 0 s0 s0b good bad vdd0 vlow0 0 shifter
 
 .control
 op
-let static_high = -(i(vdd1) + i(vlow1)) * 1e9
-let static_low = -(i(vdd0) + i(vlow0)) * 1e9
-let out_high = v(s1)
-let out_low = v(s0)
-echo "static_high_na = $&static_high"
-echo "static_low_na = $&static_low"
-echo "static_out_high_v = $&out_high"
-echo "static_out_low_v = $&out_low"
+set numdgt = 16
+let static_high_vdd_i = i(vdd1)
+let static_high_vlow_i = i(vlow1)
+let static_low_vdd_i = i(vdd0)
+let static_low_vlow_i = i(vlow0)
+let static_out_high_v = v(s1)
+let static_out_low_v = v(s0)
+let static_rail_v = v(vdd1)
+print static_high_vdd_i static_high_vlow_i static_low_vdd_i static_low_vlow_i
+print static_out_high_v static_out_low_v static_rail_v
 tran 1n 5u
 
 * delays, from IN at VLOW/2 to OUT at VDD/2
@@ -40,13 +42,5 @@ meas tran rise_s trig v(in) val=$&low_mid rise=1 targ v(out) val=$&dd_mid rise=1
 meas tran fall_s trig v(in) val=$&low_mid fall=1 targ v(out) val=$&dd_mid fall=1
 meas tran hi_rise_s trig v(in) val=$&low_mid rise=1 targ v(outh) val=$&dd_mid rise=1
 meas tran hi_fall_s trig v(in) val=$&low_mid fall=1 targ v(outh) val=$&dd_mid fall=1
-let delay_rise = rise_s * 1e9
-let delay_fall = fall_s * 1e9
-let hi_delay_rise = hi_rise_s * 1e9
-let hi_delay_fall = hi_fall_s * 1e9
-echo "delay_rise_ns = $&delay_rise"
-echo "delay_fall_ns = $&delay_fall"
-echo "hi_delay_rise_ns = $&hi_delay_rise"
-echo "hi_delay_fall_ns = $&hi_delay_fall"
 .endc
 .end

@@ -61,38 +61,44 @@ Xt5 ta5 mid 0 vdd vdd 0 tgate
 
 .control
 op
-let step = 0.01
-let nswitch_on = step / abs(i(vnon))
-let nswitch_tie = step / abs(i(vnoff))
-let nswitch_leak = abs(i(vnleak)) * 1e12
-let pswitch_on = step / abs(i(vpon))
-let pswitch_tie = step / abs(i(vpoff))
-let pswitch_leak = abs(i(vpleak)) * 1e12
-let npol_mid = step / abs(i(vnpo1))
-let npol_low = step / abs(i(vnpo2))
-let npol_leak = abs(i(vnpo3)) * 1e12
-let ppol_mid = step / abs(i(vppo1))
-let ppol_high = step / abs(i(vppo2))
-let ppol_leak = abs(i(vppo3)) * 1e12
-let tgate_low = (v(mid) - 0.5) / abs(i(vta1))
-let tgate_mid = step / abs(i(vta2))
-let tgate_high = (4.5 - v(mid)) / abs(i(vta3))
-let tgate_leak = max(abs(i(vta4)), abs(i(vta5))) * 1e12
-echo "nswitch_ron_ohm = $&nswitch_on"
-echo "nswitch_tie_ohm = $&nswitch_tie"
-echo "nswitch_leak_pa = $&nswitch_leak"
-echo "pswitch_ron_ohm = $&pswitch_on"
-echo "pswitch_tie_ohm = $&pswitch_tie"
-echo "pswitch_leak_pa = $&pswitch_leak"
-echo "npol_ron_mid_ohm = $&npol_mid"
-echo "npol_ron_low_ohm = $&npol_low"
-echo "npol_leak_pa = $&npol_leak"
-echo "ppol_ron_mid_ohm = $&ppol_mid"
-echo "ppol_ron_high_ohm = $&ppol_high"
-echo "ppol_leak_pa = $&ppol_leak"
-echo "tgate_ron_low_ohm = $&tgate_low"
-echo "tgate_ron_mid_ohm = $&tgate_mid"
-echo "tgate_ron_high_ohm = $&tgate_high"
-echo "tgate_leak_pa = $&tgate_leak"
+set numdgt = 16
+
+* each closed switch: the voltage across it and the current through it, both in the sense of the drop
+let nswitch_on_v = v(gnon) - v(biasn)
+let nswitch_on_i = -i(vnon)
+let nswitch_tie_v = v(gnoff)
+let nswitch_tie_i = -i(vnoff)
+let pswitch_on_v = v(biasp) - v(gpon)
+let pswitch_on_i = i(vpon)
+let pswitch_tie_v = v(vdd) - v(gpoff)
+let pswitch_tie_i = i(vpoff)
+print nswitch_on_v nswitch_on_i nswitch_tie_v nswitch_tie_i
+print pswitch_on_v pswitch_on_i pswitch_tie_v pswitch_tie_i
+let npol_mid_v = v(npo1) - v(npd1)
+let npol_mid_i = -i(vnpo1)
+let npol_low_v = v(npo2) - v(npd2)
+let npol_low_i = -i(vnpo2)
+let ppol_mid_v = v(ppd1) - v(ppo1)
+let ppol_mid_i = i(vppo1)
+let ppol_high_v = v(ppd2) - v(ppo2)
+let ppol_high_i = i(vppo2)
+print npol_mid_v npol_mid_i npol_low_v npol_low_i
+print ppol_mid_v ppol_mid_i ppol_high_v ppol_high_i
+let tgate_low_v = v(mid) - v(ta1)
+let tgate_low_i = i(vta1)
+let tgate_mid_v = v(ta2) - v(mid)
+let tgate_mid_i = -i(vta2)
+let tgate_high_v = v(ta3) - v(mid)
+let tgate_high_i = -i(vta3)
+print tgate_low_v tgate_low_i tgate_mid_v tgate_mid_i tgate_high_v tgate_high_i
+
+* each open switch: the current of the source on its BIAS side (code switches) or on OUT or A
+let nswitch_leak_i = i(vnleak)
+let pswitch_leak_i = i(vpleak)
+let npol_leak_i = i(vnpo3)
+let ppol_leak_i = i(vppo3)
+let tgate_leak_low_i = i(vta4)
+let tgate_leak_high_i = i(vta5)
+print nswitch_leak_i pswitch_leak_i npol_leak_i ppol_leak_i tgate_leak_low_i tgate_leak_high_i
 .endc
 .end

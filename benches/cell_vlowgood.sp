@@ -36,15 +36,8 @@ meas tran idd_good avg i(vdd2) from=20m to=25m
 meas tran idd_bad avg i(vdd) from=0.15m to=0.2m
 meas tran idd_peak min i(vdd) from=0.2m to=25m
 meas tran idd_good_x1 avg i(vdd) from=20m to=25m
-let good_na = -idd_good * 1e9
-let bad_na = -idd_bad * 1e9
-let power = -idd_good * v(vdd2)[0] * 1e6
-let peak = -idd_peak * 1e6
-let ramped_na = -idd_good_x1 * 1e9
-echo "idd_good_na = $&good_na"
-echo "idd_bad_na = $&bad_na"
-echo "power_good_uw = $&power"
-echo "idd_peak_ua = $&peak"
-echo "idd_after_ramp_na = $&ramped_na"
+set numdgt = 16
+let good_rail_v = v(vdd2)[0]
+print good_rail_v
 .endc
 .end

@@ -55,6 +55,8 @@ foreach polarity cath anod
     end
   end
 end
-echo "iref = 3.673e-06"
+set numdgt = 16
+let iref = @irefn[dc]
+print iref
 .endc
 .end

@@ -22,20 +22,37 @@ Xdut vdd 0 vlow irefn irefp code0 code1 code2 code3 cath anod disch out vmid sti
 
 .control
 op
-* each source's current is into its + node from the pin, so a pin absorbs V x -i
-let pins = v(vdd) * -i(Vdd) + v(vlow) * -i(Vlow) + v(vmid) * -i(Vmid)
-let inputs = v(code0) * -i(Vc0) + v(code1) * -i(Vc1) + v(code2) * -i(Vc2) + v(code3) * -i(Vc3)
-let inputs = inputs + v(cath) * -i(Vcath) + v(anod) * -i(Vanod) + v(disch) * -i(Vdisch)
-let references = v(irefn) * 3.673e-6 - v(irefp) * 3.673e-6
-let power = (pins + inputs + references) * 1e6
-let hand = (v(irefn) * 3.673e-6 + (v(vdd) - v(irefp)) * 3.673e-6) * 1e6
-let vrefn = v(irefn)
-let vrefp = v(irefp)
-let excess = power - hand
-echo "power_uw = $&power"
-echo "hand_uw = $&hand"
-echo "excess_uw = $&excess"
-echo "irefn_v = $&vrefn"
-echo "irefp_v = $&vrefp"
+set numdgt = 16
+
+* every pin's level, and the current into the + node of its source, so a pin absorbs V x -I
+let vdd_v = v(vdd)
+let vlow_v = v(vlow)
+let vmid_v = v(vmid)
+let code0_v = v(code0)
+let code1_v = v(code1)
+let code2_v = v(code2)
+let code3_v = v(code3)
+let cath_v = v(cath)
+let anod_v = v(anod)
+let disch_v = v(disch)
+let irefn_v = v(irefn)
+let irefp_v = v(irefp)
+print vdd_v vlow_v vmid_v code0_v code1_v code2_v code3_v cath_v anod_v disch_v irefn_v irefp_v
+let vdd_i = i(Vdd)
+let vlow_i = i(Vlow)
+let vmid_i = i(Vmid)
+let code0_i = i(Vc0)
+let code1_i = i(Vc1)
+let code2_i = i(Vc2)
+let code3_i = i(Vc3)
+let cath_i = i(Vcath)
+let anod_i = i(Vanod)
+let disch_i = i(Vdisch)
+print vdd_i vlow_i vmid_i code0_i code1_i code2_i code3_i cath_i anod_i disch_i
+
+* the references as the deck sets them, into IREFN and out of IREFP
+let irefn = @irefn[dc]
+let irefp = @irefp[dc]
+print irefn irefp
 .endc
 .end

@@ -9,9 +9,10 @@ Xdut ref out0 out1 vdd scct_p_1to8
 
 .control
 op
+set numdgt = 16
 let iout = i(Vout1)
-let error = (iout / (8 * 3.673e-6) - 1) * 100
-echo "error_pct = $&error"
-echo "ref_v = $&v(ref)"
+let iref = @iref[dc]
+let ref_v = v(ref)
+print iout iref ref_v
 .endc
 .end

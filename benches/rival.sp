@@ -12,28 +12,25 @@ Xndac refn refn refn refn refn outn outn outn outn 0 scct_ndac
 Xpdac refp refp refp refp refp outp outp outp outp vdd scct_pdac
 
 .control
-* both outputs step 50 mV either side of VDD/2; each op is a new plot, so the first currents are kept as variables
+set numdgt = 16
+
+* both outputs step 50 mV either side of VDD/2; each op is a new plot, so its levels are printed before the next
 alter Vsn dc = -0.05
 alter Vsp dc = -0.05
 op
-let current = -i(Vn)
-set in_low = $&current
-let current = i(Vp)
-set ip_low = $&current
+let in_low = -i(Vn)
+let ip_low = i(Vp)
+let vn_low = v(outn)
+let vp_low = v(outp)
+print in_low ip_low vn_low vp_low
+
 alter Vsn dc = 0.05
 alter Vsp dc = 0.05
 op
 let in_high = -i(Vn)
 let ip_high = i(Vp)
-let in_low = $in_low
-let ip_low = $ip_low
-let rn = 0.1 / (in_high - in_low) / 1e6
-let rp = 0.1 / (ip_low - ip_high) / 1e6
-let in_mid = (in_low + in_high) / 2 * 1e6
-let ip_mid = (ip_low + ip_high) / 2 * 1e6
-echo "scct_n_mohm = $&rn"
-echo "scct_p_mohm = $&rp"
-echo "scct_n_ua = $&in_mid"
-echo "scct_p_ua = $&ip_mid"
+let vn_high = v(outn)
+let vp_high = v(outp)
+print in_high ip_high vn_high vp_high
 .endc
 .end

@@ -13,22 +13,15 @@ Vn outn 0 2.5
 Vp outp 0 2.5
 
 .control
-* point 40 of the 50 mV sweep is OUT = 2.5 V
+set wr_singlescale
+set wr_vecnames
+
+* the current that each DAC sinks or sources, so both sweeps are positive
 dc Vn 0.5 4.5 0.05
-let current = -i(Vn)
-let mid = current[40]
-let n_pct = vecmax(abs(current / mid - 1)) * 100
-let n_ua = mid * 1e6
-set n_pct = $&n_pct
-set n_ua = $&n_ua
+let ndac = -i(Vn)
+wrdata sweep_ndac.txt ndac
 dc Vp 0.5 4.5 0.05
-let current = i(Vp)
-let mid = current[40]
-let p_pct = vecmax(abs(current / mid - 1)) * 100
-let p_ua = mid * 1e6
-echo "n_compliance_pct = $n_pct"
-echo "p_compliance_pct = $&p_pct"
-echo "n_full_scale_ua = $n_ua"
-echo "p_full_scale_ua = $&p_ua"
+let pdac = i(Vp)
+wrdata sweep_pdac.txt pdac
 .endc
 .end
