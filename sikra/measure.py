@@ -115,6 +115,12 @@ def pulse_figures(values):
     }
 
 
+def swing_figures(wave):
+    """Least and greatest OUT of both channels over the whole pulse run."""
+    levels = wave["v(out_cf)"] + wave["v(out_af)"]
+    return {"out_least_v": min(levels), "out_greatest_v": max(levels)}
+
+
 def read_wrdata(path, what, width=None):
     """Column names in lower case and rows of numbers, as ngspice's wrdata writes them with
     wr_vecnames and one scale; width is the count of columns, by default the header's."""
@@ -138,17 +144,50 @@ def read_wrdata(path, what, width=None):
     return names, rows
 
 
-def read_sweep(path):
-    """(volts, amps) points of a two-column wrdata sweep."""
-    return read_wrdata(path, "sweep", 2)[1]
+# OUT from 0.5 V to 4.5 V as the compliance rows ask, in the benches' 50 mV steps
+SPAN = (0.5, 4.5, 0.05)
 
 
-def compliance(points, middle):
+PULSE_COLUMNS = ("time", "v(out_cf)", "i(vel_cf)", "v(out_af)", "i(vel_af)")
+
+
+def read_pulse(path):
+    """Columns of the pulse bench's wrdata table, by lower-case name."""
+    names, rows = read_wrdata(path, "pulse waveform")
+    if names != list(PULSE_COLUMNS):
+        raise SikraError(f"{path}: the header is {' '.join(names)!r}, not {' '.join(PULSE_COLUMNS)!r}")
+    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
+
+
+def read_sweep(path, column):
+    """(volts, amps) points of a two-column wrdata sweep of a DC source, the current named column."""
+    names, rows = read_wrdata(path, "sweep", 2)
+    if names != ["v-sweep", column.lower()]:
+        raise SikraError(f"{path}: the header is {' '.join(names)!r}, not 'v-sweep {column.lower()}'")
+    return rows
+
+
+def check_span(points, span=SPAN):
+    """Fails unless the points, in any order, stand one at each step from start to stop."""
+    start, stop, step = span
+    count = round((stop - start) / step) + 1
+    volts = sorted(point[0] for point in points)
+    if len(volts) != count:
+        raise SikraError(f"the sweep has {len(volts)} points, not the {count} from {start:g} V to {stop:g} V "
+                         f"in steps of {step:g} V")
+    for index, value in enumerate(volts):
+        if abs(value - (start + index * step)) > 1e-6:
+            raise SikraError(f"the sweep's point {index} is at {value:g} V, not {start + index * step:g} V "
+                             f"(from {start:g} V to {stop:g} V in steps of {step:g} V)")
+
+
+def compliance(points, middle, span=SPAN):
     """Worst abs(I(V) / I(middle) - 1) in percent, and the output resistance of the worse end.
 
     The resistance is abs(V - middle) / abs(I(V) - I(middle)) at whichever end of the sweep gives
-    the smaller value, in ohms.
+    the smaller value, in ohms. A sweep that does not cover the span point by point fails.
     """
+    check_span(points, span)
     at_middle = [current for volts, current in points if abs(volts - middle) < 1e-6]
     if len(at_middle) != 1:
         raise SikraError(f"the sweep has {len(at_middle)} points at {middle:g} V, not one")
@@ -205,8 +244,9 @@ def subckt_nets(text, name):
 
 
 def safety_figures(values, netlist):
-    """Start-up charge and overlap current; a forced state not taken, or a forced net that the
-    netlist lacks, is an error, because the bench would then have forced nothing."""
+    """Start-up charge of the two forced states and of the free start, and the overlap current; a forced
+    state not taken, or a forced net that the netlist lacks, is an error, because the bench would then
+    have forced nothing."""
     nets = subckt_nets(netlist, "stimchan")
     absent = sorted({node for state in FORCED_HIGH for node in FORCED_HIGH[state] + FORCED_LOW[state]} - nets)
     if absent:
@@ -226,21 +266,22 @@ def safety_figures(values, netlist):
                 missed.append(f"{state} start {node} at {level:.3g} V, not below {0.1 * rail:.3g} V")
     if missed:
         raise SikraError("forced state not taken: " + "; ".join(missed))
-    cathodic, anodic, overlap, supply, iref = needed(values, ("q_cath", "q_anod", "overlap", "overlap_supply",
-                                                               "iref"))
+    cathodic, anodic, free, overlap, supply, iref = needed(
+        values, ("q_cath", "q_anod", "q_free", "overlap", "overlap_supply", "iref"))
     return {
-        "startup_charge_nc": larger(cathodic, anodic) * 1e9,
+        "startup_charge_nc": largest(cathodic, anodic, free) * 1e9,
         "startup_charge_cath_nc": cathodic * 1e9,
         "startup_charge_anod_nc": anodic * 1e9,
+        "startup_charge_free_nc": free * 1e9,
         "overlap_current_ua": abs(overlap) * 1e6,
         # both references return through VDD, so only the excess over them crosses the channel
         "overlap_supply_ua": (abs(supply) - 2 * iref) * 1e6,
     }
 
 
-def larger(first, second):
-    """The value larger in magnitude, sign kept; the positive one where both are equal in magnitude."""
-    return max(first, second, key=lambda value: (abs(value), value))
+def largest(*values):
+    """The value largest in magnitude, sign kept; the positive one where two are equal in magnitude."""
+    return max(values, key=lambda value: (abs(value), value))
 
 
 def above_zero(value, what):
@@ -419,17 +460,18 @@ def figures_of(argv, folder):
     if kind == "ratio":
         return ratio_figures(values, int(argv[1]))
     if kind == "sweep":
-        return sweep_figures(read_sweep(folder / "sweep_ndac.txt"), read_sweep(folder / "sweep_pdac.txt"))
+        return sweep_figures(read_sweep(folder / "sweep_ndac.txt", "ndac"),
+                             read_sweep(folder / "sweep_pdac.txt", "pdac"))
     if kind in VALUE_FIGURES:
         return VALUE_FIGURES[kind](values)
     if kind == "pulse":
-        return pulse_figures(values)
+        return {**pulse_figures(values), **swing_figures(read_pulse(folder / "pulse.txt"))}
     if kind == "compliance":
         vdd = os.environ.get("SIGNOFF_VDD")
         if not vdd:
             raise SikraError("SIGNOFF_VDD is not set")
-        return compliance_figures(read_sweep(folder / "compliance_cathodic.txt"),
-                                  read_sweep(folder / "compliance_anodic.txt"), float(vdd))
+        return compliance_figures(read_sweep(folder / "compliance_cathodic.txt", "cathodic"),
+                                  read_sweep(folder / "compliance_anodic.txt", "anodic"), float(vdd))
     netlist = folder / "cells.spice"
     if not netlist.is_file():
         raise SikraError(f"no netlist at {netlist}")

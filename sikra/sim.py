@@ -14,10 +14,9 @@ from pathlib import Path
 
 from . import SikraError
 from . import measure
-from .measure import dnl_steps, read_printed, read_sweep, read_wrdata
+from .measure import dnl_steps, read_printed, read_pulse, read_sweep
 
 SAMPLE = re.compile(r"^(?P<run>.+)_sample_(?P<number>\d+)$")
-PULSE_COLUMNS = ("time", "v(out_cf)", "i(vel_cf)", "v(out_af)", "i(vel_af)")
 POLARITIES = (("cath", "cathodic"), ("anod", "anodic"))
 
 
@@ -353,14 +352,6 @@ def dac_currents(run):
         raise SikraError(f"{log}: {exc}") from None
 
 
-def read_pulse(path):
-    """Columns of the pulse bench's wrdata table, by lower-case name."""
-    names, rows = read_wrdata(path, "pulse waveform")
-    if names != list(PULSE_COLUMNS):
-        raise SikraError(f"{path}: the header is {' '.join(names)!r}, not {' '.join(PULSE_COLUMNS)!r}")
-    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
-
-
 def save(plt, figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=120)
@@ -396,7 +387,7 @@ def plot_compliance(plt, runs, samples, path):
     figure, axes = plt.subplots(1, 2, figsize=(10, 4))
     for run, style in traces(runs, samples):
         for axis, (_, word) in zip(axes, POLARITIES):
-            points = read_sweep(run / f"compliance_{word}.txt")
+            points = read_sweep(run / f"compliance_{word}.txt", word)
             axis.plot([volts for volts, _ in points], [amps * 1e6 for _, amps in points],
                       **{**style, "marker": None})
     for axis, (_, word) in zip(axes, POLARITIES):

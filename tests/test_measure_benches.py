@@ -103,19 +103,22 @@ def test_sweep_worst_does_not_depend_on_order(order):
     assert figures["p_compliance_pct"] == pytest.approx(1)
 
 
-def test_sweep_without_its_middle_point_fails():
-    points = [point for point in sweep(4e6) if point[0] != 2.5]
-    with pytest.raises(SikraError, match="at 2.5 V"):
-        sweep_figures(points, sweep(4e6))
+def test_sweep_without_its_middle_point_or_short_of_the_span_fails():
+    with pytest.raises(SikraError, match="80 points"):
+        sweep_figures([point for point in sweep(4e6) if point[0] != 2.5], sweep(4e6))
+    with pytest.raises(SikraError, match="80 points"):
+        sweep_figures(sweep(4e6), sweep(4e6)[:-1])
 
 
 def test_sweep_file_missing_or_garbled_fails(tmp_path):
     with pytest.raises(SikraError, match="no sweep"):
-        read_sweep(tmp_path / "sweep_ndac.txt")
+        read_sweep(tmp_path / "sweep_ndac.txt", "ndac")
     path = write_sweep(tmp_path / "sweep_ndac.txt", "ndac", sweep(4e6))
+    with pytest.raises(SikraError, match="not 'v-sweep pdac'"):
+        read_sweep(path, "pdac")
     path.write_text(path.read_text().replace("5.50000000e-01", "5.5O000000e-01"))
     with pytest.raises(SikraError, match="line 3"):
-        read_sweep(path)
+        read_sweep(path, "ndac")
 
 
 # rival
