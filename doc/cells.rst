@@ -214,7 +214,11 @@ configurations with parasitics = "rc".
 Testbenches
 -----------
 
-Each testbench is an ngspice deck under benches/ that prints its figures as "name = number".
+Each testbench is an ngspice deck under benches/ that prints as "name = number". The cell_shifter,
+cell_switches and cell_vlowgood decks print currents and levels, and the figures below are worked out of
+them by `python3 -m sikra.measure shifter`, `switches` and `detector`, which signoff runs after each deck.
+The shifter measure fails when a held OUT is not within 10% of its rail, and the switch measure fails
+when a closed switch carries current against its drop.
 
 .. list-table::
    :header-rows: 1

@@ -223,10 +223,10 @@ Benches
    * - dac
      - IREFN and IREFP at 3.673 uA, OUT held at VDD/2, every code 0 to 15 with CATH high, then with ANOD
        high
-     - the 32 currents, then from `python3 -m sikra.measure dac 4`: full_scale_cathodic and
-       full_scale_anodic (I(15) / (15 x IREF)), dnl_cathodic_lsb and dnl_anodic_lsb (worst of codes 1 to
-       15, endpoint LSB), the code where each falls, and code1_cathodic_lsb and code1_anodic_lsb
-       ((I(1) - I(0)) / IREF)
+     - the 32 currents and iref, the value of IREFN's source, then from `python3 -m sikra.measure dac 4`:
+       full_scale_cathodic and full_scale_anodic (I(15) / (15 x IREF)), dnl_cathodic_lsb and
+       dnl_anodic_lsb (worst of codes 1 to 15, endpoint LSB), the code where each falls, and
+       code1_cathodic_lsb and code1_anodic_lsb ((I(1) - I(0)) / IREF)
    * - compliance
      - code 15, OUT swept from 0.5 V to 4.5 V in 50 mV steps with CATH high, then with ANOD high
      - both sweeps (compliance_cathodic.txt and compliance_anodic.txt in the run folder), then from
@@ -236,8 +236,9 @@ Benches
    * - idle
      - code 0, CATH and ANOD low, DISCH high, both references flowing from supplies of their own, OUT to
        VMID through 30 kOhm and 100 nF
-     - power_uw, the sum of V x I into every pin; hand_uw, V(IREFN) x IREF + (VDD - V(IREFP)) x IREF;
-       excess_uw, their difference
+     - every pin's level and source current, and irefn and irefp, the values of the two reference
+       sources, then from `python3 -m sikra.measure idle`: power_uw, the sum of V x I into every pin;
+       hand_uw, V(IREFN) x IREFN + (VDD - V(IREFP)) x IREFP; excess_uw, their difference
    * - pulse
      - two channels at {code} (1 and 15), each into 30 kOhm and 100 nF returning to VDD/2, one cathodic
        first and one anodic first, with CODE set before the first edge, or stepped from 0 at it when

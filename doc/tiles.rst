@@ -146,8 +146,9 @@ The figures below come from `signoff run signoff/tiles.toml` (signoff 1.6c) on t
 sizes above. Every bench runs on the extracted netlists with IREF = 3.673 uA. The ratio rows take the
 output at VDD/2. The rival bench gives each DAC's output resistance at code 15 from two points 50 mV
 either side of VDD/2. The sweep bench puts each DAC at code 15 behind a polarity switch of the starting
-sizes (NMOS 8 / 0.5 um, PMOS 20 / 0.5 um), sweeps OUT from 0.5 V to 4.5 V, and prints the worst of
-abs(I(V) / I(2.5 V) - 1).
+sizes (NMOS 8 / 0.5 um, PMOS 20 / 0.5 um), sweeps OUT from 0.5 V to 4.5 V, and gives the worst of
+abs(I(V) / I(2.5 V) - 1). The decks print currents and levels, the ratio decks with IREF as read from
+their own source, and `python3 -m sikra.measure` (ratio 8, rival, sweep) works out the figures.
 
 .. list-table::
    :header-rows: 1
@@ -170,12 +171,12 @@ abs(I(V) / I(2.5 V) - 1).
    * - rival.scct_n_mohm
      - 9.59
      - 10.44
-     - 8.82
+     - 8.79
      - at least 1.5 (stretch)
    * - rival.scct_p_mohm
      - 5.50
      - 5.68
-     - 5.30
+     - 5.29
      - at least 1.5 (stretch)
    * - sweep.n_compliance_pct
      - 0.862 %
