@@ -365,7 +365,7 @@ def idle_figures(values):
     return {"power_uw": power * 1e6, "hand_uw": hand * 1e6, "excess_uw": (power - hand) * 1e6}
 
 
-# figure, then the deck's name of each case: on-resistance from one case, leakage the worst of its cases
+# each figure and the names of its cases in the deck
 SWITCH_RESISTANCES = {
     "nswitch_ron_ohm": "nswitch_on", "nswitch_tie_ohm": "nswitch_tie",
     "pswitch_ron_ohm": "pswitch_on", "pswitch_tie_ohm": "pswitch_tie",
