@@ -8,6 +8,7 @@ import pytest
 
 from sikra import SikraError
 from sikra.cell import Cell, Fet
+from sikra.measure import SHIFTER_DELAYS, read_printed
 from sikra.prims.cells import cell_set
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -101,7 +102,7 @@ def delay_lines():
     """The shifter bench's mid-level sources and its delay block, copied as they stand."""
     text = (BENCHES / "cell_shifter.sp").read_text()
     sources = [line for line in text.splitlines() if line.startswith("Vmid")]
-    block = text[text.index("* delays"):].split("\n\n")[0].splitlines()[1:]
+    block = text[text.index("* delays"):text.index(".endc")].split("\n\n")[0].splitlines()[1:]
     if len(sources) != 2 or not any(line.startswith("meas tran") for line in block):
         raise AssertionError("the shifter bench has no delay block to copy")
     return sources, block
@@ -130,8 +131,9 @@ def test_shifter_delay_measures_known_edges(tmp_path):
     (tmp_path / "delay.sp").write_text("\n".join(deck) + "\n")
     run = subprocess.run(["ngspice", "-b", "delay.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stdout + run.stderr
-    found = dict(re.findall(r"^(\w+_ns) = (\S+)$", run.stdout, re.M))
+    printed = read_printed(run.stdout)
+    found = {figure: printed[name] * 1e9 for figure, name in SHIFTER_DELAYS.items() if name in printed}
     expected = {"delay_rise_ns": 10, "delay_fall_ns": 4, "hi_delay_rise_ns": 7, "hi_delay_fall_ns": 3}
     assert set(found) == set(expected), run.stdout
     for name, value in expected.items():
-        assert float(found[name]) == pytest.approx(value, abs=0.05), name
+        assert found[name] == pytest.approx(value, abs=0.05), name
