@@ -8,6 +8,10 @@ import pytest
 
 from sikra.cli import main
 from sikra.measure import detector_figures, read_printed, shifter_figures, switch_figures
+from sikra.ngspice import bounded, failures, run
+
+# the longest analysis is the 10 ms transient in 10 us steps, about 1000 points
+POINTS = 20000
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -51,6 +55,7 @@ Vretl retl 0 0
 Xlow 0 sl slb good bad vdd vlow retl shifter
 
 .control
+set num_threads = 1
 set numdgt = 16
 op
 let static_high_i = i(vreth)
@@ -91,6 +96,7 @@ Vret ret 0 0
 X1 vlow good bad vdd ret vlowgood
 
 .control
+set num_threads = 1
 set numdgt = 16
 op
 let return_i = i(vret)
@@ -107,12 +113,9 @@ def simulate(tmp_path, deck):
     assert main(["build", "cells", "--netlist-only", "--out", str(tmp_path)]) == 0
     library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     folder = tmp_path / "netlist"
-    (folder / "second.sp").write_text(deck.format(library=library))
-    run = subprocess.run(["ngspice", "-b", "second.sp"], cwd=folder, capture_output=True, text=True,
-                         timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert "error" not in run.stdout.lower(), run.stdout
-    return read_printed("\n".join(line for line in run.stdout.splitlines() if re.match(r"^[a-z_]+ = ", line)))
+    (folder / "second.sp").write_text(bounded(deck.format(library=library), POINTS))
+    output = run(folder, "second.sp")
+    return read_printed("\n".join(line for line in output.splitlines() if re.match(r"^[a-z_]+ = ", line)))
 
 
 def bench(name):
@@ -200,18 +203,21 @@ def test_ratio_bench_follows_the_reference_it_is_given(tmp_path):
     assert main(["prim", "mirror", "--style", "scct", "--dev", "nfet_g5v0d10v5", "--ratio", "1:8",
                  "--netlist-only", "--out", str(out)]) == 0
     (tmp_path / "benches").mkdir()
-    shutil.copy(ROOT / "benches" / "ratio_n.sp", tmp_path / "benches")
+    (tmp_path / "benches" / "ratio_n.sp").write_text(bounded((ROOT / "benches" / "ratio_n.sp").read_text(), POINTS))
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "case.toml").write_text(TILE_CONFIG)
     shutil.copy(ROOT / "signoff" / "tiles.limits.toml", tmp_path / "signoff")
+    # no time-out: the deck stops at its point bound, which fails the test below
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    run = subprocess.run(["signoff", "sim", "signoff/case.toml", "ratio_n", "--corner", "tt", "--schematic",
-                          "--at", "iref=3.673u,2u", "-j", "2"],
-                         cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=600)
-    output = run.stdout + run.stderr
+    bench = subprocess.run(["signoff", "sim", "signoff/case.toml", "ratio_n", "--corner", "tt", "--schematic",
+                            "--at", "iref=3.673u,2u", "-j", "2"],
+                           cwd=tmp_path, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    output = bench.stdout + bench.stderr
     folders = {"3.673u": "tt_iref_3.673u", "2u": "tt_iref_2u"}
     for iref, folder in folders.items():
         run_folder = tmp_path / "build" / "signoff" / "case.sim.ratio_n" / "spec" / "ratio_n" / folder
+        assert (run_folder / "run.log").is_file(), output
+        assert not failures((run_folder / "run.log").read_text()), output
         assert (run_folder / "post.log").is_file(), output
         values = read_printed((run_folder / "run.log").read_text())
         figures = read_printed((run_folder / "post.log").read_text())
