@@ -56,7 +56,8 @@ foreach polarity cath anod
   end
 end
 set numdgt = 16
-let iref = @irefn[dc]
-print iref
+let irefn = @irefn[dc]
+let irefp = @irefp[dc]
+print irefn irefp
 .endc
 .end

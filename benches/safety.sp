@@ -90,7 +90,9 @@ foreach inst cath anod
   end
 end
 meas tran rail find v(vdd) at=0.799m
-let iref = @irefn_both[dc]
-echo "iref = $&iref"
+set numdgt = 16
+let irefn = @irefn_both[dc]
+let irefp = @irefp_both[dc]
+print irefn irefp
 .endc
 .end

@@ -79,12 +79,14 @@ def dac_currents(values, bits):
 
 
 def dac_figures(values, bits):
-    """full scale, DNL and the code-1 step of each polarity from cath_BBBB and anod_BBBB currents."""
-    (iref,) = needed(values, ("iref",))
+    """full scale, DNL and the code-1 step of each polarity from cath_BBBB and anod_BBBB currents, each
+    polarity against its own reference (IREFN for the NDAC, IREFP for the PDAC)."""
+    references = dict(zip(("cath", "anod"), needed(values, ("irefn", "irefp"))))
     currents_of = dac_currents(values, bits)
     figures = {}
     for polarity, word in (("cath", "cathodic"), ("anod", "anodic")):
         currents = currents_of[polarity]
+        iref = references[polarity]
         worst, code = dnl(currents)
         figures[f"full_scale_{word}"] = full_scale(currents, iref)
         figures[f"dnl_{word}_lsb"] = worst
@@ -266,8 +268,8 @@ def safety_figures(values, netlist):
                 missed.append(f"{state} start {node} at {level:.3g} V, not below {0.1 * rail:.3g} V")
     if missed:
         raise SikraError("forced state not taken: " + "; ".join(missed))
-    cathodic, anodic, free, overlap, supply, iref = needed(
-        values, ("q_cath", "q_anod", "q_free", "overlap", "overlap_supply", "iref"))
+    cathodic, anodic, free, overlap, supply, irefn, irefp = needed(
+        values, ("q_cath", "q_anod", "q_free", "overlap", "overlap_supply", "irefn", "irefp"))
     return {
         "startup_charge_nc": largest(cathodic, anodic, free) * 1e9,
         "startup_charge_cath_nc": cathodic * 1e9,
@@ -275,7 +277,7 @@ def safety_figures(values, netlist):
         "startup_charge_free_nc": free * 1e9,
         "overlap_current_ua": abs(overlap) * 1e6,
         # both references return through VDD, so only the excess over them crosses the channel
-        "overlap_supply_ua": (abs(supply) - 2 * iref) * 1e6,
+        "overlap_supply_ua": (abs(supply) - irefn - irefp) * 1e6,
     }
 
 

@@ -123,7 +123,7 @@ def test_dnl_refuses_a_flat_dac():
 
 
 def printed(bits=4, drop=None, extra=""):
-    lines = ["iref = 1e-06"]
+    lines = ["irefn = 1e-06", "irefp = 1e-06"]
     for polarity in ("cath", "anod"):
         for code in range(2 ** bits):
             name = f"{polarity}_{code:0{bits}b}"
@@ -137,6 +137,22 @@ def test_dac_figures_from_a_run_log():
     assert figures["full_scale_cathodic"] == pytest.approx(1.0)
     assert figures["dnl_anodic_lsb"] == pytest.approx(0.0, abs=1e-9)
     assert figures["code1_cathodic_lsb"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("irefn, irefp", [(1e-6, 2e-6), (2e-6, 1e-6)])
+def test_dac_figures_take_each_polarity_against_its_own_reference(irefn, irefp):
+    text = printed().replace("irefn = 1e-06", f"irefn = {irefn}").replace("irefp = 1e-06", f"irefp = {irefp}")
+    figures = dac_figures(read_printed(text), 4)
+    assert figures["full_scale_cathodic"] == pytest.approx(1e-6 / irefn)
+    assert figures["full_scale_anodic"] == pytest.approx(1e-6 / irefp)
+    assert figures["code1_anodic_lsb"] == pytest.approx(1e-6 / irefp)
+
+
+@pytest.mark.parametrize("name", ["irefn", "irefp"])
+def test_dac_figures_refuse_a_missing_reference(name):
+    text = "\n".join(line for line in printed().splitlines() if not line.startswith(f"{name} "))
+    with pytest.raises(SikraError, match=name):
+        dac_figures(read_printed(text), 4)
 
 
 def test_dac_figures_refuse_a_missing_code():

@@ -195,7 +195,7 @@ X1 c0 cb0 c1 cb1 c2 cb2 c3 cb3 VDD VSS codes
 
 def safety_log(changes=None, rail=5.0):
     values = {"rail": rail, "q_cath": 8e-12, "q_anod": -7.8e-12, "q_free": 2e-12, "overlap": -8.9e-12,
-              "overlap_supply": -7.3501e-06, "iref": 3.673e-06}
+              "overlap_supply": -7.3501e-06, "irefn": 3.673e-06, "irefp": 3.673e-06}
     for state in ("cath", "anod"):
         for node in FORCED_HIGH[state]:
             values[f"set_{state}_{node}"] = 0.9993 * rail
@@ -215,6 +215,12 @@ def test_safety_figures():
 def test_overlap_supply_sees_both_dacs_conducting():
     figures = safety_figures(read_printed(safety_log({"overlap_supply": -62.7e-6})), NETLIST)
     assert figures["overlap_supply_ua"] == pytest.approx(62.7 - 7.346)
+
+
+@pytest.mark.parametrize("irefn, irefp", [(2e-6, 5e-6), (5e-6, 2e-6)])
+def test_overlap_supply_takes_off_both_references(irefn, irefp):
+    values = read_printed(safety_log({"overlap_supply": -62.7e-6, "irefn": irefn, "irefp": irefp}))
+    assert safety_figures(values, NETLIST)["overlap_supply_ua"] == pytest.approx(62.7 - 7.0)
 
 
 @pytest.mark.parametrize("name, level, taken", [
@@ -261,7 +267,8 @@ def test_safety_without_the_channel_fails():
         safety_figures(read_printed(safety_log()), NETLIST.replace(".ends stimchan", ""))
 
 
-@pytest.mark.parametrize("name", ["set_anod_c2", "q_anod", "q_free", "overlap", "rail", "overlap_supply", "iref"])
+@pytest.mark.parametrize("name", ["set_anod_c2", "q_anod", "q_free", "overlap", "rail", "overlap_supply",
+                                  "irefn", "irefp"])
 def test_safety_with_a_missing_value_fails(name):
     text = "\n".join(line for line in safety_log().splitlines() if not line.startswith(f"{name} "))
     with pytest.raises(SikraError, match=name):

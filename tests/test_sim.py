@@ -140,7 +140,7 @@ def write_runs(root, samples):
                                                for sample in range(1, samples + 1)]:
             folder = dac / "spec" / "dac" / run
             folder.mkdir(parents=True)
-            (folder / "run.log").write_text("\n".join(lines + [f"iref = {IREF}"]) + "\n")
+            (folder / "run.log").write_text("\n".join(lines + [f"irefn = {IREF}", f"irefp = {IREF}"]) + "\n")
             (folder / "post.log").write_text(f"full_scale_cathodic = {scale}\ndnl_cathodic_lsb = {0.02 * scale}\n")
 
     compliance = root / "compliance"
