@@ -445,3 +445,103 @@ or the layout faults. The startup_charge row speaks of the charge while VDD rise
 counted only from the release, after VDD is up. The free start-up case of the review of the checks
 (CR-1) now counts from the start of the ramp. No detector fault that asserts late during the ramp was built, so
 that gap is neither shown nor ruled out.
+
+Review of the checks
+--------------------
+
+Once every electrical row of the channel was met after extraction, its checks, tests and documents were
+read for places where a check could pass a case that it should fail, or where a figure had no test. The
+cases below are that review's findings, with what became of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 52
+
+   * - ID
+     - failing case
+     - severity
+     - status
+   * - CR-1
+     - The startup_charge row counts the charge while VDD rises, but the safety bench clamped OUT to VMID
+       until 0.8 ms and counted from then, when VDD had been up since 0.5 ms.
+     - serious
+     - Mended. A third channel starts with nothing forced and OUT free, every input low, and its charge
+       counts from 0 to 12 ms. startup_charge_nc is the largest in magnitude of the three cases. The free
+       case gives 1.9e-5, -8.8e-5 and 3.4e-5 nC at tt, ss and ff, and at most 1.8e-4 nC at the six
+       crossings, so the forced cases (at most 0.0083 nC) stay the binding ones (doc/stimchan.rst,
+       Start-up).
+   * - CR-2
+     - The compliance measure took a sweep of any length. Three points about 2.5 V gave 0.002 %.
+     - serious
+     - Mended. `sikra.measure.compliance` fails unless the sweep holds the 81 points from 0.5 V to 4.5 V in
+       50 mV steps, in any order, and `read_sweep` checks the header against v-sweep and the named
+       column. Tests cover a sweep three points long, one point short at either end, one point over, a
+       middle point repeated, a shifted and a coarse sweep, and every wrong header.
+   * - CR-3
+     - The ratio error, the sweep's middle point, the rival's output resistance, the idle power sums, the
+       switches' on-resistance and leakage, the shifters' static current and the detector's current and
+       power were worked out in the decks, where no test reached them.
+     - serious
+     - Mended. The decks print raw currents and levels, and `sikra.measure` works out each figure behind a
+       post, with tests past each limit, in both orders where a worst is taken, and for missing and
+       garbled input. The figures came out as before at tt, ss and ff, except the rival's output
+       resistance, which moved by up to 0.4 % because the old deck rounded a current to six digits.
+       Second simulations on the built netlists at tt hold the on-resistance of npol, ppol and tgate, the
+       leakage of npol and ppol, both static currents of the shifter and the detector's supply current to
+       the bench's figure within 5 %, and the overlap current and supply of a channel without its
+       interlock are held to the dac bench's full-scale currents and to 15 x IREF. The code switches'
+       on-resistance and the other switches' leakage have no second simulation.
+   * - CR-4
+     - dac.sp and safety.sp printed iref = 3.673e-06, and ratio_n.sp, ratio_p.sp and idle.sp typed
+       3.673e-6, so a run with another reference computed its figures against the old one.
+     - minor
+     - Mended. Each deck reads its references from its own sources, and each DAC's figures and the
+       overlap supply take off their own reference. The ratio bench run at 2 uA gives an error of 0.40 %,
+       where the old deck gave -45.3 %.
+   * - CR-5
+     - The finger-width case of tests/test_probe.py returned without an assertion when the builder
+       refused the width, and it always refused it.
+     - minor
+     - Mended. The case draws widths off the usual steps (0.47 um, 1.37 um and 2.74 um in two fingers) and
+       asserts the drawn diffusion and the netlist's w, and the refusal of 0.425 um is a case of its own.
+       The every-gate-down case had the same pattern and now asserts in every path.
+   * - CR-6
+     - The readers of sikra.sim had error paths that no test reached.
+     - minor
+     - Mended. tests/test_sim.py gives each reader every bad input that it raises on, and the spread's
+       least and greatest in either order. Three faults came to light and were mended: a missing
+       values.csv raised a bare Python error, and a non-finite value or sample figure passed.
+   * - CR-7
+     - The dummy rule applied only when some units of a tile were dummies, so a tile whose dummies had
+       all been deleted passed.
+     - serious
+     - Mended. A tile records its dummy count at each row end as a GDS property on its first met1 rail,
+       and the rule check fails a tile without a readable record or with a row end that does not hold
+       that many dummies. Deleting every dummy, or one end's, from a built tile fails the check. A tile
+       whose record was also rewritten to 0 still passes, because the GDS cannot tell it from a tile built
+       with `--dummies 0`.
+   * - CR-8
+     - The safety bench's test planted its bugs (a latch node tied to VSS, a channel without its
+       detector) by editing the netlist inside the test.
+     - minor
+     - Mended. Each is a patch under tests/faults/ whose first lines say that it is a deliberate test
+       bug, applied with git to a copy of the sources in the test's own folder.
+   * - CR-9
+     - Runs in tests/test_cells.py, tests/test_safety_bench.py and the sizing study were bounded by
+       seconds.
+     - minor
+     - Mended. ngspice runs of the project's own go through sikra.ngspice, which sets the Newton limits
+       and stops an analysis after a stated count of points, and a run that reaches the count fails. The
+       Magic driver's time limit was dropped as well, because its scripts hold no loop and, with standard
+       input closed, Magic exits after the last command or the first that fails. The sign-off benches run
+       under signoff's own limits.
+   * - CR-10
+     - signoff/pending and the documents left out open items or disagreed with each other and with the
+       code.
+     - minor
+     - Mended. The OUT excursion at each phase start (BR-4) is judged by the project's rows out_least and
+       out_greatest, which stand in signoff/pending as missed. The pending list also names the mismatch
+       sample of full scale at 0.945, the datasheet and views not built, and why residual_sh waits. The
+       detector power, the worst charge margin, the sizing study's stale lines, the crossings, DR-3 and
+       the README's test folders were brought into line with the runs, and the review sentences now say
+       what was read and run.
