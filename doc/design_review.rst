@@ -69,13 +69,14 @@ hand calculations.
        step. A fault's build remakes only the tile that its patch touches.
      - The step times in CI's log, with the two-core figure from a run under `taskset -c 0,1`, once when
        the tiles land and again when the faults land.
-     - Covered for the parts built. CI prints each step's time. `.ci/run` on a clean clone under
-       `taskset -c 0,1` with an empty HOME, with the 1.2 ms pulse bench, the 40 Monte Carlo pulses and
-       all six fault entries in, took 379 s: install 17 s, build 15 s, rule check 1 s, tests 37 s,
-       tiles 50 s and the channel 259 s (spec 190 s, the five channel faults 69 s). Each fault builds
-       with `make blocks`, which remakes the channel's parts from the device cache in about 6 s, not
-       only the tile that its patch touches. residual_sh is not built, so its estimated 6 minutes are
-       not in the figure.
+     - Partly. CI prints each step's time, and the 1.2 ms pulse bench is in. `.ci/run` on a clean clone
+       under `taskset -c 0,1` with an empty HOME, with the 40 Monte Carlo pulses, the safety bench's four
+       channels and all six fault entries in, took 560 s at the commit that made each DAC's figures take
+       off its own reference: install 16 s, build 13 s, rule check 1 s, tests 67 s, tiles 56 s and the
+       channel 407 s (spec 290 s, the five channel faults 116 s). The fix's last part is not done: each
+       fault builds with `make blocks`, which remakes all the channel's parts from the device cache in
+       about 6 s, not only the tile that its patch touches. residual_sh is not built, so its estimated
+       6 minutes are not in the figure.
    * - DR-4
      - A dummy SCCT unit with only its gate, source and drain on the rail keeps a floating inner node, so
        neither device is shorted and LVS keeps both. With the full ring of dummies first planned,
@@ -127,7 +128,8 @@ hand calculations.
        the six crossings in doc/cells.rst). On the extracted channel the safety bench of
        signoff/stimchan.toml gives startup_charge of 0.0079 nC to 0.0082 nC and overlap_current of at
        most 8.7e-5 uA at tt, ss and ff, and the same bench run once at the six crossings gives at most
-       0.0086 nC and 5.3e-4 uA. The overlap row alone cannot see a channel without its interlock
+       0.0083 nC and 5.3e-4 uA. Since CR-1 the figure also takes in a channel that starts free from the
+       VDD ramp. The overlap row alone cannot see a channel without its interlock
        (BR-1), so the project's row overlap_supply holds the VDD current of the same case, and the
        interlock_bypassed fault must fail it. The bench sees a channel without its detector: with GOOD held high and
        BAD low in a copy of the netlist, it counts 196.8 nC at tt (tests/test_safety_bench.py).
@@ -261,9 +263,10 @@ follows the table with the amendments it found.
      - The dac, pulse and safety benches of stimchan run at each crossing, in place of the shortest
        bench.
      - Part 5 (crossings)
-     - Covered by one run outside CI. benches/stimchan_crossings.toml runs the dac, compliance, pulse
-       (codes 1 and 15) and safety benches of the extracted channel at the six crossings. Every binding
-       row held at each of them. Mismatch was not run at the crossings.
+     - Covered by one run outside CI. benches/stimchan_crossings.toml includes the locked rows and runs
+       the dac, idle, compliance, pulse (codes 1 and 15) and safety benches of the extracted channel at
+       the six crossings, where signoff judges every binding row. Every one was met at each crossing.
+       Mismatch was not run at the crossings.
    * - R2-4
      - The level shifter's worst process corner, slow NMOS with fast PMOS, is not simulated. Every corner
        and crossing is tt, ss or ff. A shifter sized to flip just at ss 0 C may not flip at sf. If CATH was
@@ -437,8 +440,11 @@ charge flowing back.
        through the polarity switch. The plan states that OUT stays between 0.57 V and 4.43 V, and no row
        checks the edges.
      - minor
-     - Open. The charge rows count these edges and are met. Holding the DAC's drain node near its
-       working level while the polarity switch is open would shorten the step, and is not tried yet.
+     - Open, and judged in every sign-off run. The project's rows out_least and out_greatest hold the
+       least and greatest OUT of the pulse bench to 0.5 V and 4.5 V at codes 1 and 15. They are met at
+       code 1 and missed at code 15 (0.225 V and 4.775 V at ff), and stand in signoff/pending. The charge
+       rows count these edges and are met. Holding the DAC's drain node near its working level while the
+       polarity switch is open would shorten the step, and is not tried yet.
 
 That review did not run the crossings, mismatch beyond the one run at tt, code 1 of the CODE-edge case,
 or the layout faults. The startup_charge row speaks of the charge while VDD rises, and the bench then

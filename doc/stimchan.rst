@@ -307,9 +307,10 @@ Figures
 -------
 
 The figures below are from `signoff run signoff/stimchan.toml` (signoff 1.6c) on the extracted layout,
-with parasitic capacitance, at the commit that moved the CODE-at-the-edge case into the pulse bench.
-Drc, lvs and pex pass, all five faults are caught, and the run ends SIGNOFF OPEN on the area row alone.
-With `-j 4` the spec check took 99 s and the faults 56 s.
+with parasitic capacitance, in `.ci/run` on a clean clone under `taskset -c 0,1` at the commit that made
+each DAC's figures take off its own reference. Drc, lvs and pex pass, all five faults are caught, and the
+run ends SIGNOFF OPEN on the rows area, out_least and out_greatest, which stand in signoff/pending. On the
+two cores the spec check took 290 s and the faults 116 s.
 
 .. list-table::
    :header-rows: 1
@@ -424,11 +425,32 @@ With `-j 4` the spec check took 99 s and the faults 56 s.
      - 0.0043
      - 0.0015
      - -0.5 to 1
+   * - out_least, code 1, V (project's own)
+     - 0.915
+     - 1.479
+     - 1.284
+     - at least 0.5
+   * - out_least, code 15, V (project's own)
+     - 0.286
+     - 0.292
+     - 0.225
+     - at least 0.5, missed
+   * - out_greatest, code 1, V (project's own)
+     - 4.466
+     - 4.071
+     - 4.241
+     - at most 4.5
+   * - out_greatest, code 15, V (project's own)
+     - 4.750
+     - 4.744
+     - 4.775
+     - at most 4.5, missed
 
-The worst margins are compliance_anodic (0.678 % to spare at ss), idle_power (5.2 uW at ss) and the
-charge rows (2.59 % at ff, anodic first at code 15). The compliance sweeps at tt imply 4.20 MOhm
-(cathodic) and 2.87 MOhm (anodic) at the worse end of the swing, against the 1.82 MOhm that the 2 %
-row needs at full scale (DR-9).
+The worst margins of the rows that are met are compliance_anodic (0.678 % to spare at ss), idle_power
+(5.2 uW at ss) and the charge rows, where the CODE-at-the-edge row anodic first leaves 2.49 % at ff
+(-0.510 %) and the specification's own charge rows 2.59 % (-0.411 %, anodic first at code 15, ff). The
+compliance sweeps at tt imply 4.20 MOhm (cathodic) and 2.87 MOhm (anodic) at the worse end of the swing,
+against the 1.82 MOhm that the 2 % row needs at full scale (DR-9).
 
 .. image:: stimchan_pulse.png
 
@@ -438,9 +460,10 @@ row needs at full scale (DR-9).
 
 The plots are drawn from the extracted channel by `sikra sim stimchan --corners tt,ss,ff --mc 0 --seed 7`
 (see Simulation), which writes them to build/plots (pulse_tt.png, compliance.png and dnl.png). At each
-phase edge OUT overshoots for about 0.2 us while the DAC's drain node charges through the polarity
-switch. At code 15 and tt it reaches 0.29 V and 4.75 V, and the charge of these edges is counted in the
-phase that it starts.
+phase start OUT overshoots for 0.07 to 0.37 us while the DAC's drain node charges through the polarity
+switch. At code 15 and tt it reaches 0.29 V and 4.75 V, outside the 0.5 V to 4.5 V range, so the
+project's rows out_least and out_greatest are missed there (BR-4). The charge of these edges is counted
+in the phase that they start.
 
 Mismatch
 ~~~~~~~~
@@ -666,4 +689,5 @@ Not built yet
 -------------
 
 `make mc` (500 samples outside CI) is not built, and no mismatch was run at the crossings. The area row
-is missed, as given under Area.
+is missed, as given under Area, and the rows out_least and out_greatest are missed at code 15 (BR-4).
+No design change for the phase-start excursion has been tried.
