@@ -262,7 +262,8 @@ Sign-off rows
 -------------
 
 The project's own rows in signoff/tiles.toml gate the cells in every `signoff run` of the tile set, and
-so in CI (`make signoff`), at tt, ss and ff. The figures below are from the sign-off run, on the extracted
+so in CI (`make signoff`), at tt, ss and ff. The figures below are from the sign-off run in `.ci/run` on
+a clean clone at the commit that made each DAC's figures take off its own reference, on the extracted
 netlists. tile_compliance_n and tile_compliance_p hold the DAC tiles behind switches of the npol and ppol
 sizes.
 

@@ -152,7 +152,8 @@ Figures
 -------
 
 The figures below come from `signoff run signoff/tiles.toml` (signoff 1.6c) on the tiles built at the
-sizes above. Every bench runs on the extracted netlists with IREF = 3.673 uA. The ratio rows take the
+sizes above, in `.ci/run` on a clean clone at the commit that made each DAC's figures take off its own
+reference. Every bench runs on the extracted netlists with IREF = 3.673 uA. The ratio rows take the
 output at VDD/2. The rival bench gives each DAC's output resistance at code 15 from two points 50 mV
 either side of VDD/2. The sweep bench puts each DAC at code 15 behind a polarity switch of the starting
 sizes (NMOS 8 / 0.5 um, PMOS 20 / 0.5 um), sweeps OUT from 0.5 V to 4.5 V, and gives the worst of
