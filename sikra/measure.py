@@ -39,9 +39,7 @@ def dnl(currents):
 
 def full_scale(currents, iref):
     """I(full scale) over (codes x IREF)."""
-    iref = as_current(iref, "IREF")
-    if iref <= 0:
-        raise SikraError(f"IREF is {iref:g}, not above zero")
+    iref = above_zero(as_current(iref, "IREF"), "IREF")
     top = as_current(currents[-1], f"code {len(currents) - 1}")
     return top / ((len(currents) - 1) * iref)
 
@@ -183,6 +181,14 @@ def check_span(points, span=SPAN):
                              f"(from {start:g} V to {stop:g} V in steps of {step:g} V)")
 
 
+def current_at(points, volts):
+    """The current of the one point of a sweep at the given level, which must be above zero."""
+    found = [current for level, current in points if abs(level - volts) < 1e-6]
+    if len(found) != 1:
+        raise SikraError(f"the sweep has {len(found)} points at {volts:g} V, not one")
+    return above_zero(as_current(found[0], f"{volts:g} V"), f"the current at {volts:g} V")
+
+
 def compliance(points, middle, span=SPAN):
     """Worst abs(I(V) / I(middle) - 1) in percent, and the output resistance of the worse end.
 
@@ -190,12 +196,7 @@ def compliance(points, middle, span=SPAN):
     the smaller value, in ohms. A sweep that does not cover the span point by point fails.
     """
     check_span(points, span)
-    at_middle = [current for volts, current in points if abs(volts - middle) < 1e-6]
-    if len(at_middle) != 1:
-        raise SikraError(f"the sweep has {len(at_middle)} points at {middle:g} V, not one")
-    reference = as_current(at_middle[0], f"{middle:g} V")
-    if reference <= 0:
-        raise SikraError(f"the current at {middle:g} V is {reference:g}, not above zero")
+    reference = current_at(points, middle)
     worst = max(abs(current / reference - 1) for _, current in points) * 100
     ends = [min(points), max(points)]
     resistances = []
@@ -311,8 +312,7 @@ def sweep_figures(ndac, pdac):
     for word, points in (("n", ndac), ("p", pdac)):
         figures[f"{word}_compliance_pct"], _ = compliance(points, SWEEP_MIDDLE)
     for word, points in (("n", ndac), ("p", pdac)):
-        (middle,) = [current for volts, current in points if abs(volts - SWEEP_MIDDLE) < 1e-6]
-        figures[f"{word}_full_scale_ua"] = middle * 1e6
+        figures[f"{word}_full_scale_ua"] = current_at(points, SWEEP_MIDDLE) * 1e6
     return figures
 
 
