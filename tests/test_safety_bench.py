@@ -28,7 +28,7 @@ post = "python3 -m sikra.measure safety"
 as_printed = ["overlap_current_ua"]
 """
 
-# the bench takes about 650 time points at tt
+# the bench takes about 700 time points at tt
 POINTS = 20000
 
 
