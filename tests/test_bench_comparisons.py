@@ -1,11 +1,11 @@
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from benchcopy import bench_project, run as run_command
 from sikra.cli import main
 from sikra.measure import detector_figures, read_printed, shifter_figures, switch_figures
 from sikra.ngspice import bounded, failures, run
@@ -202,16 +202,11 @@ def test_ratio_bench_follows_the_reference_it_is_given(tmp_path):
     out = tmp_path / "build"
     assert main(["prim", "mirror", "--style", "scct", "--dev", "nfet_g5v0d10v5", "--ratio", "1:8",
                  "--netlist-only", "--out", str(out)]) == 0
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "ratio_n.sp").write_text(bounded((ROOT / "benches" / "ratio_n.sp").read_text(), POINTS))
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "case.toml").write_text(TILE_CONFIG)
-    shutil.copy(ROOT / "signoff" / "tiles.limits.toml", tmp_path / "signoff")
+    bench_project(tmp_path, "ratio_n", TILE_CONFIG, "tiles.limits.toml", POINTS)
     # no time-out: the deck stops at its point bound, which fails the test below
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    bench = subprocess.run(["signoff", "sim", "signoff/case.toml", "ratio_n", "--corner", "tt", "--schematic",
-                            "--at", "iref=3.673u,2u", "-j", "2"],
-                           cwd=tmp_path, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    bench = run_command(["signoff", "sim", "signoff/case.toml", "ratio_n", "--corner", "tt", "--schematic",
+                         "--at", "iref=3.673u,2u", "-j", "2"], tmp_path, environment)
     output = bench.stdout + bench.stderr
     folders = {"3.673u": "tt_iref_3.673u", "2u": "tt_iref_2u"}
     for iref, folder in folders.items():

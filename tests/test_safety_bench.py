@@ -1,13 +1,13 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from sikra.ngspice import bounded, failures
+from benchcopy import bench_project, run
+from sikra.ngspice import failures
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
@@ -32,11 +32,6 @@ as_printed = ["overlap_current_ua"]
 POINTS = 20000
 
 
-def run(command, cwd, environment):
-    return subprocess.run(command, cwd=cwd, env=environment, stdin=subprocess.DEVNULL, capture_output=True,
-                          text=True)
-
-
 def run_safety(tmp_path, fault=None, planted=None, points=POINTS):
     """Copies the project's source, applies the fault patch, builds the channel's netlist from the copy
     and runs the safety bench on it at tt. Returns the bench's output, its post.log and its run folder."""
@@ -45,11 +40,7 @@ def run_safety(tmp_path, fault=None, planted=None, points=POINTS):
             pytest.fail(f"needs {tool} on PATH")
     project = tmp_path / "project"
     shutil.copytree(ROOT / "sikra", project / "sikra", ignore=shutil.ignore_patterns("__pycache__"))
-    (project / "benches").mkdir()
-    (project / "benches" / "safety.sp").write_text(bounded((ROOT / "benches" / "safety.sp").read_text(), points))
-    (project / "signoff").mkdir()
-    (project / "signoff" / "case.toml").write_text(CONFIG)
-    shutil.copy(ROOT / "signoff" / "stimchan.limits.toml", project / "signoff")
+    bench_project(project, "safety", CONFIG, "stimchan.limits.toml", points)
 
     # git would apply the patch to an enclosing repository if it found one above the copy
     environment = dict(os.environ, PYTHONPATH=str(project), GIT_CEILING_DIRECTORIES=str(tmp_path))
