@@ -1,5 +1,8 @@
 idle: power absorbed at every pin of the channel, code 0, CATH and ANOD low, DISCH high
 .param iref = 3.673u
+* electrode
+.param rel = 30k
+.param cel = 100n
 
 Vdd vdd 0 {vdd}
 Vlow vlow 0 {vlow}
@@ -9,8 +12,8 @@ Irefn supply irefn {iref}
 Irefp irefp 0 {iref}
 Vmid vmid 0 {vdd/2}
 Vel vmidel 0 {vdd/2}
-Rel out mid 30k
-Cel mid vmidel 100n
+Rel out mid {rel}
+Cel mid vmidel {cel}
 Vc0 code0 0 0
 Vc1 code1 0 0
 Vc2 code2 0 0

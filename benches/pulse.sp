@@ -1,5 +1,8 @@
-pulse: one biphasic pulse into 30 kOhm and 100 nF returning to VDD/2, cathodic first on xcf and anodic first on xaf
+pulse: one biphasic pulse into the electrode returning to VDD/2, cathodic first on xcf and anodic first on xaf
 .param iref = 3.673u
+* electrode
+.param rel = 30k
+.param cel = 100n
 .param code = 15
 * preset = 0 steps CODE from 0 at the first edge, so the branch gates charge inside the phase
 .param preset = 1
@@ -26,16 +29,16 @@ Vsecond second 0 pwl 0 0 610u 0 610.1u {vlow} 1110u {vlow} 1110.1u 0
 Irefn_cf vdd irefn_cf {iref}
 Irefp_cf irefp_cf 0 {iref}
 Xcf vdd 0 vlow irefn_cf irefp_cf code0 code1 code2 code3 first second disch out_cf vmid stimchan
-Rel_cf out_cf mid_cf 30k
-Cel_cf mid_cf ret_cf 100n
+Rel_cf out_cf mid_cf {rel}
+Cel_cf mid_cf ret_cf {cel}
 Vel_cf ret_cf 0 {vdd/2}
 
 * anodic first
 Irefn_af vdd irefn_af {iref}
 Irefp_af irefp_af 0 {iref}
 Xaf vdd 0 vlow irefn_af irefp_af code0 code1 code2 code3 second first disch out_af vmid stimchan
-Rel_af out_af mid_af 30k
-Cel_af mid_af ret_af 100n
+Rel_af out_af mid_af {rel}
+Cel_af mid_af ret_af {cel}
 Vel_af ret_af 0 {vdd/2}
 
 .control
@@ -49,5 +52,10 @@ meas tran q1_cf integ i(Vel_cf) from=0 to=560u
 meas tran q2_cf integ i(Vel_cf) from=560u to=1.2m
 meas tran q1_af integ i(Vel_af) from=0 to=560u
 meas tran q2_af integ i(Vel_af) from=560u to=1.2m
+
+* OUT and VMID just before the first phase ends
+meas tran out_end_cf find v(out_cf) at=509u
+meas tran out_end_af find v(out_af) at=509u
+meas tran vmid_end find v(vmid) at=509u
 .endc
 .end

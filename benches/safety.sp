@@ -1,5 +1,8 @@
 safety: start-up from two forced latch states and from none with VLOW at 0 V, and CATH and ANOD asserted together
 .param iref = 3.673u
+* electrode
+.param rel = 30k
+.param cel = 100n
 
 * VDD rises over 0.5 ms, the bench switches open at 0.8 ms, VLOW rises from 1 ms to 11 ms
 Vdd vdd 0 pwl 0 0 0.5m {vdd}
@@ -39,8 +42,8 @@ Scb3 cb3 0 hold 0 bench
 Irefn_cath vdd irefn_cath pwl 0 0 0.5m {iref}
 Irefp_cath irefp_cath 0 pwl 0 0 0.5m {iref}
 Xcath vdd 0 vlow irefn_cath irefp_cath in in in in in in in out_cath vmid stimchan
-Rel_cath out_cath mid_cath 30k
-Cel_cath mid_cath ret_cath 100n
+Rel_cath out_cath mid_cath {rel}
+Cel_cath mid_cath ret_cath {cel}
 Vel_cath ret_cath 0 pwl 0 0 0.5m {vdd/2}
 Xforce_cath out_cath vmid xcath.cath5 xcath.cathb5 xcath.anod5 xcath.anodb5 xcath.disch5 xcath.dischb5
 + xcath.c0 xcath.cb0 xcath.c1 xcath.cb1 xcath.c2 xcath.cb2 xcath.c3 xcath.cb3 vdd hold forced cath=1 anod=0
@@ -49,8 +52,8 @@ Xforce_cath out_cath vmid xcath.cath5 xcath.cathb5 xcath.anod5 xcath.anodb5 xcat
 Irefn_anod vdd irefn_anod pwl 0 0 0.5m {iref}
 Irefp_anod irefp_anod 0 pwl 0 0 0.5m {iref}
 Xanod vdd 0 vlow irefn_anod irefp_anod in in in in in in in out_anod vmid stimchan
-Rel_anod out_anod mid_anod 30k
-Cel_anod mid_anod ret_anod 100n
+Rel_anod out_anod mid_anod {rel}
+Cel_anod mid_anod ret_anod {cel}
 Vel_anod ret_anod 0 pwl 0 0 0.5m {vdd/2}
 Xforce_anod out_anod vmid xanod.cath5 xanod.cathb5 xanod.anod5 xanod.anodb5 xanod.disch5 xanod.dischb5
 + xanod.c0 xanod.cb0 xanod.c1 xanod.cb1 xanod.c2 xanod.cb2 xanod.c3 xanod.cb3 vdd hold forced cath=0 anod=1
@@ -59,8 +62,8 @@ Xforce_anod out_anod vmid xanod.cath5 xanod.cathb5 xanod.anod5 xanod.anodb5 xano
 Irefn_free vdd irefn_free pwl 0 0 0.5m {iref}
 Irefp_free irefp_free 0 pwl 0 0 0.5m {iref}
 Xfree vdd 0 vlow irefn_free irefp_free in in in in in in in out_free vmid stimchan
-Rel_free out_free mid_free 30k
-Cel_free mid_free ret_free 100n
+Rel_free out_free mid_free {rel}
+Cel_free mid_free ret_free {cel}
 Vel_free ret_free 0 pwl 0 0 0.5m {vdd/2}
 
 * overlap: code 15 with CATH and ANOD both high, OUT held at VDD/2, supplies of its own

@@ -132,11 +132,26 @@ def cmd_block(args):
 
 
 def cmd_sim(args):
+    from .settings import Settings, read_settings, settings_path
     from .sim import chosen_corners, load_config, simulate
     known_block(args.name)
     config = load_config(args.config or f"signoff/{args.name}.toml")
     corners = chosen_corners(args.corners, config)
-    simulate(config, corners, args.mc, args.seed, args.cores, args.out)
+
+    # the block's own settings, unless both are given here
+    path = settings_path(args.name)
+    if args.iref is not None and args.load is not None:
+        base, source = Settings(), "given to sikra sim"
+    else:
+        if not path.is_file():
+            raise SikraError(f"no bench settings at {path}: build the block first (sikra block {args.name}), "
+                             "or give both --iref and --load")
+        base = read_settings(path)
+        source = f"as built, from {path}"
+        if args.iref is not None or args.load is not None:
+            source = f"{'--iref' if args.iref is not None else '--load'} given to sikra sim, the rest from {path}"
+    settings = Settings.given(args.iref, args.load, base)
+    simulate(config, corners, args.mc, args.seed, args.cores, args.out, settings, source, args.schematic)
 
 
 def cmd_signoff(args):
@@ -211,8 +226,11 @@ def parser():
     block = commands.add_parser("block", help="assemble a block from its tiles and cells")
     block.add_argument("name", help="stimchan")
     block.add_argument("--bits", default="4", help="DAC bits, 3 to 6")
-    block.add_argument("--iref", default=None, help="reference current for benches outside sign-off, such as 3.673u")
-    block.add_argument("--load", default=None, help="electrode for benches outside sign-off, rc:R,C such as rc:30k,100n")
+    block.add_argument("--iref", default=None,
+                       help="reference current that sikra sim runs the benches with, such as 3.673u (0.1 uA to 100 uA)")
+    block.add_argument("--load", default=None,
+                       help="electrode that sikra sim runs the benches with, rc:R,C such as rc:30k,100n "
+                            "(100 Ohm to 10 MOhm, 1 nF to 10 uF)")
     block.add_argument("--out", default=DEFAULT_OUT)
     block.add_argument("--cache", default=DEFAULT_CACHE)
     block.add_argument("--netlist-only", action="store_true", help="write the netlist, draw nothing")
@@ -226,6 +244,11 @@ def parser():
     sim.add_argument("--config", help="signoff configuration (default signoff/NAME.toml)")
     sim.add_argument("--out", default=DEFAULT_OUT, help="signoff runs go in OUT/signoff and plots in OUT/plots")
     sim.add_argument("-j", dest="cores", type=cores_arg, help="cores for signoff sim")
+    sim.add_argument("--iref", help="reference current in place of the block's, such as 2u (0.1 uA to 100 uA)")
+    sim.add_argument("--load", help="electrode in place of the block's, rc:R,C such as rc:10k,100n "
+                                    "(100 Ohm to 10 MOhm, 1 nF to 10 uF)")
+    sim.add_argument("--schematic", action="store_true",
+                     help="run on the block's netlist in place of the extracted layout, without parasitics")
     sim.set_defaults(run=cmd_sim)
 
     signoff = commands.add_parser("signoff", help="signoff run of a block's configuration, output and status as given")

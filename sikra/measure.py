@@ -115,6 +115,15 @@ def pulse_figures(values):
     }
 
 
+def phase_swing_figures(values):
+    """OUT's step away from VMID at the end of the first phase: down for cathodic first, up for anodic first.
+
+    Against the electrode, it is I x R + I x T / C for a phase of length T.
+    """
+    out_cf, out_af, vmid = needed(values, ("out_end_cf", "out_end_af", "vmid_end"))
+    return {"phase_swing_cathodic_v": vmid - out_cf, "phase_swing_anodic_v": out_af - vmid}
+
+
 def swing_figures(wave):
     """Least and greatest OUT of both channels over the whole pulse run."""
     levels = wave["v(out_cf)"] + wave["v(out_af)"]
@@ -467,7 +476,8 @@ def figures_of(argv, folder):
     if kind in VALUE_FIGURES:
         return VALUE_FIGURES[kind](values)
     if kind == "pulse":
-        return {**pulse_figures(values), **swing_figures(read_pulse(folder / "pulse.txt"))}
+        wave = read_pulse(folder / "pulse.txt")
+        return {**pulse_figures(values), **phase_swing_figures(values), **swing_figures(wave)}
     if kind == "compliance":
         vdd = os.environ.get("SIGNOFF_VDD")
         if not vdd:

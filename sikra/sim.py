@@ -1,6 +1,7 @@
 """Bench runs of a block outside sign-off, through signoff sim, with a table of the rows and plots."""
 
 import csv
+import itertools
 import math
 import re
 import shutil
@@ -15,9 +16,13 @@ from pathlib import Path
 from . import SikraError
 from . import measure
 from .measure import dnl_steps, read_printed, read_pulse, read_sweep
+from .settings import Settings
 
 SAMPLE = re.compile(r"^(?P<run>.+)_sample_(?P<number>\d+)$")
 POLARITIES = (("cath", "cathodic"), ("anod", "anodic"))
+# seconds between looks at the run folders, and between progress lines
+PROGRESS_POLL = 2
+PROGRESS_EVERY = 20
 
 
 @dataclass
@@ -26,10 +31,16 @@ class Config:
     corners: list
     benches: list
     rows: list
+    entries: dict = None
 
     @property
     def name(self):
         return self.path.stem
+
+    def deck(self, bench):
+        """The deck of a bench, None for a bench that runs a command."""
+        deck = (self.entries or {}).get(bench, {}).get("deck")
+        return Path(deck) if deck else None
 
 
 @dataclass
@@ -47,6 +58,16 @@ class Spread:
     figure: str
     run: str
     values: list
+    row: dict = None
+
+    def limits(self):
+        return (self.row or {}).get("min"), (self.row or {}).get("max")
+
+    def outside(self):
+        """Samples beyond the row's limit; a sample on the limit meets it."""
+        least, greatest = self.limits()
+        return sum(1 for value in self.values
+                   if (least is not None and value < least) or (greatest is not None and value > greatest))
 
 
 def read_toml(path, parent):
@@ -91,7 +112,8 @@ def load_config(path, root="."):
     if not found["bench"]:
         raise SikraError(f"{path} and its includes have no [[bench]]")
     return Config(path, [corner["name"] for corner in found["corner"]],
-                  [bench["name"] for bench in found["bench"]], found["spec"])
+                  [bench["name"] for bench in found["bench"]], found["spec"],
+                  {bench["name"]: bench for bench in found["bench"]})
 
 
 def chosen_corners(text, config):
@@ -136,25 +158,111 @@ def corner_of(run, corners):
 
 # signoff sim
 
-def run_bench(config, bench, corners, samples, seed, cores, folder):
+def deck_parameters(config, bench):
+    """Names that a bench's deck sets with .param, which signoff sim --at may set in its place."""
+    deck = config.deck(bench)
+    if deck is None:
+        return set()
+    try:
+        text = deck.read_text()
+    except OSError as exc:
+        raise SikraError(f"cannot read the deck {deck} of bench {bench}: {exc.strerror or exc}") from None
+    names = set()
+    for line in text.splitlines():
+        found = re.match(r"\s*\.param\s+(.*)", line, re.I)
+        if found:
+            names.update(name.lower() for name in re.findall(r"(\w+)\s*=", found.group(1)))
+    return names
+
+
+def bench_settings(config, bench, settings):
+    """The settings that a bench's deck takes, as deck parameter -> value."""
+    taken = deck_parameters(config, bench)
+    return {name: value for name, value in settings.parameters().items() if name in taken}
+
+
+def combinations(row):
+    """Every parameter combination of a row's at, as a frozenset of (name, value) pairs."""
+    at = row.get("at", {})
+    names = sorted(at)
+    lists = [at[name] if isinstance(at[name], list) else [at[name]] for name in names]
+    return {frozenset(zip(names, values)) for values in itertools.product(*lists)}
+
+
+def expected_runs(config, bench, corners, samples):
+    """Runs that signoff sim makes of a bench: each combination of its rows' at at every corner, and the
+    samples of the combinations whose rows ask for samples (of all, where no row asks)."""
+    rows = [row for row in config.rows if bench_of(row) == bench and (samples > 0 or "samples" not in row)]
+    nominal = set().union(*[combinations(row) for row in rows]) if rows else {frozenset()}
+    sampled = [row for row in rows if "samples" in row]
+    drawn = set().union(*[combinations(row) for row in sampled]) if sampled else nominal
+    return len(corners) * (len(nominal) + (samples * len(drawn) if samples else 0))
+
+
+def finished_runs(folder, bench, has_post):
+    """Run folders of a bench that hold a post.log (or a run.log, for a bench without a post)."""
+    base = folder / "spec" / bench
+    if not base.is_dir():
+        return 0
+    marker = "post.log" if has_post else "run.log"
+    return sum(1 for path in base.iterdir() if (path / marker).is_file())
+
+
+def run_bench(config, bench, corners, samples, seed, cores, folder, parameters=None, expected=None,
+              schematic=False):
     command = [signoff_command(), "sim", str(config.path), bench, "--corner", ",".join(corners),
                "--samples", str(samples), "--seed", str(seed), "--out", str(folder)]
     if cores:
         command += ["-j", str(cores)]
+    if schematic:
+        command.append("--schematic")
+    for name, value in (parameters or {}).items():
+        command += ["--at", f"{name}={value}"]
     shown = " ".join(["signoff", *command[1:]])
 
     # a stale values.csv would otherwise pass for this run's if the tool stopped before emptying the folder
     shutil.rmtree(folder, ignore_errors=True)
     log = folder.with_name(folder.name + ".log")
     log.parent.mkdir(parents=True, exist_ok=True)
-    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
+    has_post = bool((config.entries or {}).get(bench, {}).get("post"))
+    start = time.monotonic()
+    with log.open("w") as stream:
+        process = subprocess.Popen(command, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                   text=True)
+        shown_count, shown_at = -1, start
+        while True:
+            try:
+                status = process.wait(timeout=PROGRESS_POLL)
+            except subprocess.TimeoutExpired:
+                status = None
+            count = finished_runs(folder, bench, has_post)
+            now = time.monotonic()
+            if count != shown_count and (status is not None or now - shown_at >= PROGRESS_EVERY):
+                total = f" of {expected}" if expected else ""
+                progress(f"{bench}: {count}{total} runs done, {now - start:.0f} s")
+                shown_count, shown_at = count, now
+            if status is not None:
+                break
 
-    if result.returncode != 0:
-        tail = "\n".join(result.stdout.splitlines()[-15:])
-        raise SikraError(f"{shown} exited with status {result.returncode} (log in {log})\n{tail}")
+    output = log.read_text()
+    if status != 0 and not (status == 1 and only_missed(output)):
+        tail = "\n".join(output.splitlines()[-15:])
+        raise SikraError(f"{shown} exited with status {status} (log in {log})\n{tail}")
     if not (folder / "spec" / "values.csv").is_file():
         raise SikraError(f"{shown} left no {folder / 'spec' / 'values.csv'} (log in {log})")
+
+
+def only_missed(output):
+    """Whether signoff sim ran to its end and its exit status 1 stands for rows missed, each one measured."""
+    lines = [line for line in output.splitlines() if line.strip()]
+    if not lines or not lines[-1].startswith("Not a sign-off."):
+        return False
+    verdicts = [re.match(r"row \S+, (met|missed)[:,]", line) for line in lines if line.startswith("row ")]
+    return bool(verdicts) and all(verdicts) and any(verdict.group(1) == "missed" for verdict in verdicts)
+
+
+def progress(text):
+    print(f"sikra sim: {text}", file=sys.stderr, flush=True)
 
 
 # results
@@ -182,8 +290,9 @@ def read_markdown(path):
     return records
 
 
-def read_values(path, corners):
-    """Row name -> condition -> corner -> values, from signoff's values.csv."""
+def read_values(path, corners, hidden=()):
+    """Row name -> condition -> corner -> values, from signoff's values.csv; the parameters named in hidden
+    are left out of the condition."""
     if not path.is_file():
         raise SikraError(f"no values at {path}")
     figures = {}
@@ -200,6 +309,8 @@ def read_values(path, corners):
             if not math.isfinite(value):
                 raise SikraError(f"{path}: line {number} has the value {record['value']!r}")
             corner, _, condition = (record["where"] or "").partition(" ")
+            for name in hidden:
+                condition = re.sub(rf"\s*\b{re.escape(name)}=[^\s,]+", "", condition).strip()
             if corner not in corners:
                 raise SikraError(f"{path}: line {number} is at '{record['where']}', "
                                  f"which is at none of the corners {', '.join(corners)}")
@@ -208,7 +319,7 @@ def read_values(path, corners):
     return figures
 
 
-def bench_lines(config, bench, corners, samples, folder):
+def bench_lines(config, bench, corners, samples, folder, hidden=()):
     """Table lines of one bench's rows, one per row and condition, in the configuration's order.
 
     table.md names a row by its about text, which two rows can share, so its rows are matched to the
@@ -224,7 +335,7 @@ def bench_lines(config, bench, corners, samples, folder):
         if record["Row"] not in (row.get("about"), row["name"]):
             raise SikraError(f"{table_path} lists '{record['Row']}' where row {row['name']} was expected")
 
-    figures = read_values(values_path, corners)
+    figures = read_values(values_path, corners, hidden)
     lines = []
     for row, record in zip(rows, table):
         measured = figures.pop(row["name"], {})
@@ -274,11 +385,37 @@ def printed(run):
     return values
 
 
-def bench_spreads(config, bench, corners, samples, folder):
-    """Spread over the mismatch samples of every figure that the bench's rows judge, run by run.
+def run_condition(run, corner, hidden=()):
+    """The parameters of a run folder such as tt_code_15_preset_0, as name -> value text, less those in hidden."""
+    words = run[len(corner):].lstrip("_").split("_") if run != corner else []
+    if len(words) % 2:
+        raise SikraError(f"run folder {run} does not read as {corner} and name_value pairs")
+    pairs = dict(zip(words[::2], words[1::2]))
+    return {name: value for name, value in pairs.items() if name not in hidden}
 
-    signoff sim draws the samples for every bench, not only for the rows that ask for them, so each
-    run with sample folders is taken. A row that asks for samples must find them at every corner.
+
+def same_value(given, text):
+    try:
+        return float(given) == float(text)
+    except (TypeError, ValueError):
+        return str(given) == text
+
+
+def row_takes(row, condition):
+    """Whether a run at the condition is one of the row's at combinations."""
+    for combination in combinations(row):
+        values = dict(combination)
+        if set(values) == set(condition) and all(same_value(values[name], condition[name]) for name in values):
+            return True
+    return False
+
+
+def bench_spreads(config, bench, corners, samples, folder, hidden=()):
+    """Spread over the mismatch samples of every row that a run with samples bears on, run by run.
+
+    signoff sim draws the samples for the combinations of the rows that ask for them, or for every run
+    where none asks, so each run with sample folders is taken with each row whose at it matches. A row
+    that asks for samples must find them at every corner.
     """
     rows = [row for row in config.rows if bench_of(row) == bench]
     if samples == 0 or not rows:
@@ -293,9 +430,11 @@ def bench_spreads(config, bench, corners, samples, folder):
     ordered = sorted(runs, key=lambda run: (corners.index(corner_of(run, corners)), run))
     found = {}
     spreads = []
-    for figure in dict.fromkeys(row["figure"] for row in rows):
-        name = figure.split(".", 1)[1]
+    for row in rows:
+        name = row["figure"].split(".", 1)[1]
         for run in ordered:
+            if not row_takes(row, run_condition(run, corner_of(run, corners), hidden)):
+                continue
             if len(runs[run]) != samples:
                 raise SikraError(f"{base} holds {len(runs[run])} samples of {run}, not {samples}")
             values = []
@@ -307,7 +446,12 @@ def bench_spreads(config, bench, corners, samples, folder):
                 if not math.isfinite(found[path][name]):
                     raise SikraError(f"{path} printed {name} = {found[path][name]}")
                 values.append(found[path][name])
-            spreads.append(Spread(figure, run, values))
+            spreads.append(Spread(row["figure"], run, values, row))
+    for row in rows:
+        for corner in corners:
+            if "samples" in row and not any(spread.row is row and corner_of(spread.run, corners) == corner
+                                            for spread in spreads):
+                raise SikraError(f"{base} holds no run at {corner} that row {row['name']} takes samples of")
     return spreads
 
 
@@ -329,14 +473,40 @@ def table_text(lines, corners):
     return aligned([header, *body])
 
 
+def limit_text(row):
+    least, greatest = row.get("min"), row.get("max")
+    parts = ([f"at least {least:g}"] if least is not None else []) + ([f"at most {greatest:g}"] if greatest is not None
+                                                                     else [])
+    text = ", ".join(parts) or "none"
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def judged_text(spread):
+    """What signoff judges of the samples: each one, or a statistic, given with its value."""
+    statistic = (spread.row or {}).get("statistic")
+    if not statistic:
+        return "each sample"
+    mean = statistics.fmean(spread.values)
+    sigma = statistics.stdev(spread.values) if len(spread.values) > 1 else math.nan
+    if statistic == "3sigma":
+        return f"3sigma: {mean - 3 * sigma:.5g} to {mean + 3 * sigma:.5g}"
+    if statistic == "sigma":
+        return f"sigma: {sigma:.5g}"
+    if statistic == "sigma/mean":
+        return f"sigma/mean: {sigma / mean:.5g}" if mean else "sigma/mean: -"
+    return f"{statistic}: {mean:.5g}"
+
+
 def spread_text(spreads):
-    header = ["figure", "run", "samples", "mean", "sigma", "least", "greatest"]
+    header = ["row", "run", "unit", "limit", "samples", "mean", "sigma", "least", "greatest", "outside", "judged"]
     body = []
     for spread in spreads:
+        row = spread.row or {"name": spread.figure}
         sigma = statistics.stdev(spread.values) if len(spread.values) > 1 else math.nan
-        body.append([spread.figure, spread.run, str(len(spread.values)),
+        body.append([row["name"], spread.run, row.get("unit", "-"), limit_text(row), str(len(spread.values)),
                      *[f"{value:.5g}" for value in (statistics.fmean(spread.values), sigma,
-                                                    min(spread.values), max(spread.values))]])
+                                                    min(spread.values), max(spread.values))],
+                     str(spread.outside()), judged_text(spread)])
     return aligned([header, *body])
 
 
@@ -441,12 +611,24 @@ def write_plots(folders, corners, out):
     return paths
 
 
-def report(config, folders, corners, samples, out):
+def settings_lines(settings, source, taken):
+    """What the benches ran with, and which benches take the electrode."""
+    lines = [f"bench settings: {settings.text()} ({source})"]
+    electrode = [bench for bench, parameters in taken.items() if {"rel", "cel"} & set(parameters)]
+    if electrode:
+        lines.append(f"the electrode is in the benches {', '.join(electrode)}")
+    if not settings.is_specification():
+        lines.append(f"note: the limits are the specification's, for {Settings().text()}")
+    return lines
+
+
+def report(config, folders, corners, samples, out, hidden=None):
     """Prints the table and the sample spread, writes the plots, and fails on a row left unmeasured."""
+    hidden = hidden or {}
     lines, spreads = [], []
     for bench, folder in folders.items():
-        lines += bench_lines(config, bench, corners, samples, folder)
-        spreads += bench_spreads(config, bench, corners, samples, folder)
+        lines += bench_lines(config, bench, corners, samples, folder, hidden.get(bench, ()))
+        spreads += bench_spreads(config, bench, corners, samples, folder, hidden.get(bench, ()))
 
     print(table_text(lines, corners))
     if spreads:
@@ -462,13 +644,25 @@ def report(config, folders, corners, samples, out):
         raise SikraError(f"not measured: {', '.join(missing)}")
 
 
-def simulate(config, corners, samples, seed, cores, out):
+def simulate(config, corners, samples, seed, cores, out, settings=None, source="the specification's",
+             schematic=False):
     pyplot()
+    settings = settings or Settings()
+    taken = {bench: bench_settings(config, bench, settings) for bench in config.benches}
+    expected = {bench: expected_runs(config, bench, corners, samples) for bench in config.benches}
+    for line in settings_lines(settings, source, taken):
+        print(line)
+    print(flush=True)
+    benches = f"{len(config.benches)} bench{'es' if len(config.benches) > 1 else ''}"
+    progress(f"{benches}, {sum(expected.values())} runs at {','.join(corners)}"
+             + (f" with {samples} mismatch samples" if samples else ""))
+
     folders = {}
     for bench in config.benches:
         folder = Path(out) / "signoff" / f"{config.name}.sim.{bench}"
         start = time.monotonic()
-        run_bench(config, bench, corners, samples, seed, cores, folder)
-        print(f"sikra sim: {bench} at {','.join(corners)} took {time.monotonic() - start:.0f} s", file=sys.stderr)
+        progress(f"{bench}: {expected[bench]} runs")
+        run_bench(config, bench, corners, samples, seed, cores, folder, taken[bench], expected[bench], schematic)
+        progress(f"{bench} at {','.join(corners)} took {time.monotonic() - start:.0f} s")
         folders[bench] = folder
-    report(config, folders, corners, samples, out)
+    report(config, folders, corners, samples, out, taken)

@@ -8,6 +8,7 @@ from sikra import SikraError
 from sikra.blocks.stimchan import StimChan
 from sikra.cli import main
 from sikra.measure import dac_figures, dnl, full_scale, read_printed
+from sikra.settings import Settings, read_settings
 
 
 def subckts(text):
@@ -40,22 +41,25 @@ def test_python_and_command_line_agree(tmp_path):
     netlist, settings = sikra.block("stimchan", bits=4).build(tmp_path / "py", netlist_only=True)
     assert main(["block", "stimchan", "--bits", "4", "--netlist-only", "--out", str(tmp_path / "cli")]) == 0
     assert (tmp_path / "cli" / "netlist" / "stimchan.spice").read_text() == netlist.read_text()
-    assert ".param iref = 3.673e-06" in settings.read_text()
+    assert read_settings(settings) == Settings()
 
 
 def test_bench_settings(tmp_path):
-    chan = StimChan.from_args(4, "2u", "rc:10k,47n")
-    text = chan.bench_text()
-    assert ".param iref = 2e-06" in text
-    assert "Rel OUT mid 10000" in text and "Cel mid VMID 4.7e-08" in text
+    assert main(["block", "stimchan", "--iref", "2u", "--load", "rc:10k,47n", "--netlist-only", "--out",
+                 str(tmp_path)]) == 0
+    settings = read_settings(tmp_path / "netlist" / "stimchan.bench.toml")
+    assert settings.parameters() == {"iref": "2u", "rel": "10k", "cel": "47n"}
 
 
 @pytest.mark.parametrize("args, message", [
     (["--bits", "1"], "from 3 to 6"),
     (["--bits", "x"], "whole number"),
     (["--bits", "7"], "from 3 to 6"),
-    (["--iref", "-3u"], "above zero"),
-    (["--iref", "3q"], "not a number"),
+    (["--iref", "-3u"], "--iref '-3u': the reference current of -3 uA is negative"),
+    (["--iref", "3q"], "--iref '3q' is not the reference current such as 3.673u"),
+    (["--iref", "3.673"], "--iref '3.673': the reference current of 3.673 A is outside 100 nA to 100 uA"),
+    (["--load", "rc:30k,100"], "the electrode capacitance of 100 F is outside 1 nF to 10 uF"),
+    (["--load", "rc:-30k,100n"], "the electrode resistance of -30 kOhm is negative"),
     (["--load", "rc:30k"], "resistance and a capacitance"),
     (["--load", "lc:1,2"], "rc:R,C"),
 ])

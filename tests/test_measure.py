@@ -8,7 +8,8 @@ import pytest
 from sikra import SikraError, ngspice
 from sikra.ngspice import bounded
 from sikra.measure import (FORCED_HIGH, FORCED_LOW, compliance, compliance_figures, largest, main,
-                           pulse_figures, read_printed, read_pulse, read_sweep, safety_figures, swing_figures)
+                           phase_swing_figures, pulse_figures, read_printed, read_pulse, read_sweep, safety_figures,
+                           swing_figures)
 
 CASES = Path(__file__).parent / "cases"
 FULL_SCALE = 15 * 3.673e-6
@@ -388,3 +389,23 @@ def test_overlap_of_a_channel_without_its_interlock_against_the_dac_bench():
     assert fault["overlap_current_ua"] == pytest.approx(difference, rel=0.05)
     assert not fault["overlap_current_ua"] == pytest.approx(2 * difference, rel=0.05)
     assert not fault["overlap_current_ua"] == pytest.approx(difference / 2, rel=0.05)
+
+
+# OUT's step at the end of the first phase
+
+def test_phase_swing_is_signed_away_from_vmid():
+    figures = phase_swing_figures({"out_end_cf": 0.58, "out_end_af": 4.42, "vmid_end": 2.5})
+    assert figures == pytest.approx({"phase_swing_cathodic_v": 1.92, "phase_swing_anodic_v": 1.92})
+
+
+def test_phase_swing_of_swapped_phases_is_negative():
+    figures = phase_swing_figures({"out_end_cf": 4.42, "out_end_af": 0.58, "vmid_end": 2.5})
+    assert figures["phase_swing_cathodic_v"] < 0 and figures["phase_swing_anodic_v"] < 0
+
+
+@pytest.mark.parametrize("missing", ["out_end_cf", "out_end_af", "vmid_end"])
+def test_phase_swing_needs_every_level(missing):
+    values = {"out_end_cf": 0.58, "out_end_af": 4.42, "vmid_end": 2.5}
+    del values[missing]
+    with pytest.raises(SikraError, match=f"the run printed no {missing}"):
+        phase_swing_figures(values)

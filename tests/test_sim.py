@@ -1,11 +1,13 @@
 import os
 import re
 import sys
+from pathlib import Path
 
 import pytest
 
 from sikra import SikraError, sim
 from sikra.cli import main
+from sikra.settings import Settings
 
 IREF = 3.673e-6
 CORNERS = ("tt", "ss")
@@ -86,11 +88,23 @@ deck = "benches/pulse.sp"
 """
 
 
+DECKS = {
+    "dac": "dac\n.param iref = 3.673u\n",
+    "compliance": "compliance\n.param iref = 3.673u code = 15\n",
+    "pulse": "pulse\n.param iref = 3.673u\n.param rel = 30k\n.param cel = 100n\n.param code = 15\n",
+}
+
+
 @pytest.fixture
 def project(tmp_path, monkeypatch):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "stimchan.toml").write_text(CONFIG)
     (tmp_path / "signoff" / "stimchan.limits.toml").write_text(LIMITS)
+    (tmp_path / "benches").mkdir()
+    for bench, deck in DECKS.items():
+        (tmp_path / "benches" / f"{bench}.sp").write_text(deck)
+    (tmp_path / "build" / "netlist").mkdir(parents=True)
+    (tmp_path / "build" / "netlist" / "stimchan.bench.toml").write_text(Settings().toml("stimchan"))
     monkeypatch.chdir(tmp_path)
     return tmp_path
 
@@ -187,21 +201,56 @@ def test_sim_prints_the_table_and_writes_the_plots(project, monkeypatch, capsys)
 
     assert main(["sim", "stimchan", "--corners", "tt,ss", "--mc", "3", "--seed", "7", "--out", str(out),
                  "-j", "3"]) == 0
-    printed = capsys.readouterr().out
+    captured = capsys.readouterr()
+    printed, err = captured.out, captured.err
+    settings = {"dac": ["--at", "iref=3.673u"], "compliance": ["--at", "iref=3.673u"],
+                "pulse": ["--at", "iref=3.673u", "--at", "rel=30k", "--at", "cel=100n"]}
     assert [line.split()[2:] for line in calls.read_text().splitlines()] == [
         [bench, "--corner", "tt,ss", "--samples", "3", "--seed", "7", "--out",
-         str(out / "signoff" / f"stimchan.sim.{bench}"), "-j", "3"] for bench in ("dac", "compliance", "pulse")]
+         str(out / "signoff" / f"stimchan.sim.{bench}"), "-j", "3", *settings[bench]]
+        for bench in ("dac", "compliance", "pulse")]
+    assert printed.startswith("bench settings: IREF 3.673 uA, electrode 30 kOhm in series with 100 nF (as built, "
+                              "from build/netlist/stimchan.bench.toml)\nthe electrode is in the benches pulse\n")
 
     full_scale = next(line for line in printed.splitlines() if line.startswith("full_scale_cathodic"))
     assert "at least 0.95, at most 1.05" in full_scale and full_scale.count("1.0029") == 2
     bounds = next(line for line in printed.splitlines() if line.startswith("charge_cathodic_first_mc"))
     assert "-1.7 to 0.05" in bounds and "met (stretch)" in bounds
-    spreads = [line.split() for line in printed.splitlines() if "_sample" not in line and " 3 " in line]
-    assert ["dac.full_scale_cathodic", "ss", "3", "1.02"] in [words[:4] for words in spreads]
-    assert ["pulse.charge_error_cathodic_first_pct", "tt_code_15", "3", "-0.5"] in [words[:4] for words in spreads]
+    spreads = columns_of(printed, "row  ")[1]
+    assert {"row": "full_scale_cathodic", "run": "ss", "unit": "x", "limit": "at least 0.95, at most 1.05",
+            "samples": "3", "mean": "1.02", "sigma": "0.01", "least": "1.01", "greatest": "1.03", "outside": "0",
+            "judged": "each sample"} in spreads
+    assert {"row": "charge_cathodic_first_mc", "run": "tt_code_15", "unit": "%",
+            "limit": "at least -3, at most 3 (stretch)", "samples": "3", "mean": "-0.5", "sigma": "0.25",
+            "least": "-0.75", "greatest": "-0.25", "outside": "0", "judged": "3sigma: -1.25 to 0.25"} in spreads
+    assert [(spread["row"], spread["run"]) for spread in spreads if spread["row"].startswith("charge")] == [
+        ("charge_cathodic_first", "tt_code_15"), ("charge_cathodic_first", "ss_code_15"),
+        ("charge_cathodic_first_mc", "tt_code_15"), ("charge_cathodic_first_mc", "ss_code_15")]
 
     for name in ("dnl.png", "compliance.png", "pulse_tt.png", "pulse_ss.png"):
         assert (out / "plots" / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+    # each bench: one condition at each corner, and its 3 samples
+    assert "sikra sim: 3 benches, 24 runs at tt,ss with 3 mismatch samples\n" in err
+    assert "sikra sim: dac: 8 runs\n" in err and "sikra sim: dac: 8 of 8 runs done" in err
+
+
+def columns_of(printed, start):
+    """The aligned tables of the printed text whose header starts so, each line as column -> text; the last
+    such table is returned with its header's names."""
+    lines = printed.splitlines()
+    header_at = max(index for index, line in enumerate(lines) if line.startswith(start) and "  " in line)
+    header = lines[header_at]
+    names = header.split()
+    starts = [header.index(f"{name} ") if index < len(names) - 1 else header.rindex(name)
+              for index, name in enumerate(names)]
+    records = []
+    for line in lines[header_at + 1:]:
+        if not line.strip():
+            break
+        bounds = starts[1:] + [None]
+        records.append({name: line[begin:end].strip() for name, begin, end in zip(names, starts, bounds)})
+    return names, records
 
 
 @pytest.mark.parametrize("args, message", [
@@ -223,6 +272,50 @@ def test_bad_call_fails_before_any_simulation(project, monkeypatch, capsys, args
     assert not calls.exists()
 
 
+def test_sim_takes_its_own_settings(project, monkeypatch, capsys):
+    write_runs(project / "runs", samples=0)
+    calls = stand_in(project, monkeypatch, COPY_RUNS.format(runs=str(project / "runs")))
+    assert main(["sim", "stimchan", "--corners", "tt,ss", "--iref", "2uA", "--out", str(project / "build")]) == 0
+    printed = capsys.readouterr().out
+    assert printed.startswith("bench settings: IREF 2 uA, electrode 30 kOhm in series with 100 nF (--iref given to "
+                              "sikra sim, the rest from build/netlist/stimchan.bench.toml)\n")
+    assert "note: the limits are the specification's, for IREF 3.673 uA" in printed
+    assert calls.read_text().splitlines()[2].endswith("--at iref=2u --at rel=30k --at cel=100n")
+
+
+def test_sim_runs_with_the_settings_the_block_was_built_with(project, monkeypatch, capsys):
+    write_runs(project / "runs", samples=0)
+    (project / "build" / "netlist" / "stimchan.bench.toml").write_text(Settings(1e-6, 10e3, 1e-6).toml("stimchan"))
+    calls = stand_in(project, monkeypatch, COPY_RUNS.format(runs=str(project / "runs")))
+    assert main(["sim", "stimchan", "--corners", "tt,ss", "--out", str(project / "build")]) == 0
+    assert calls.read_text().splitlines()[2].endswith("--at iref=1u --at rel=10k --at cel=1u")
+    assert "IREF 1 uA, electrode 10 kOhm in series with 1 uF (as built" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("settings, args, message", [
+    (None, [], "no bench settings at build/netlist/stimchan.bench.toml: build the block first"),
+    (None, ["--iref", "2u"], "no bench settings at"),
+    ("iref = 2e-6\n", [], "has no load, resistance, capacitance"),
+    ("iref = \n", [], "is not valid TOML"),
+    ('iref = "2u"\nload = "rc"\nresistance = 1e4\ncapacitance = 1e-7\n', [], "the reference current must be a number"),
+    ("iref = 2e-6\nload = \"rc\"\nresistance = 1e4\ncapacitance = 1e-3\n", [],
+     "the electrode capacitance of 1 mF is outside 1 nF to 10 uF"),
+    (None, ["--iref", "3.673", "--load", "rc:30k,100n"], "--iref '3.673': the reference current of 3.673 A is outside"),
+    (None, ["--iref", "-1u", "--load", "rc:30k,100n"], "the reference current of -1 uA is negative"),
+    (None, ["--iref", "1u", "--load", "rc:30,100n"], "the electrode resistance of 30 Ohm is outside 100 Ohm to 10 MOhm"),
+])
+def test_sim_refuses_bad_settings(project, monkeypatch, capsys, settings, args, message):
+    path = project / "build" / "netlist" / "stimchan.bench.toml"
+    if settings is None:
+        path.unlink()
+    else:
+        path.write_text(settings)
+    calls = stand_in(project, monkeypatch, "")
+    assert main(["sim", "stimchan", "--corners", "tt", *args]) == 2
+    assert message in capsys.readouterr().err
+    assert not calls.exists()
+
+
 @pytest.mark.parametrize("command", ["sim", "signoff"])
 def test_unknown_block_fails(project, monkeypatch, capsys, command):
     calls = stand_in(project, monkeypatch, "")
@@ -237,6 +330,29 @@ def test_sim_fails_when_signoff_sim_fails(project, monkeypatch, capsys):
     err = capsys.readouterr().err
     assert "signoff sim signoff/stimchan.toml dac --corner tt,ss --samples 0 --seed 1" in err
     assert "exited with status 1" in err and "ngspice: singular matrix" in err
+
+
+MISSED = """out = Path(args[args.index('--out') + 1])
+shutil.copytree(Path({runs!r}) / args[2], out, dirs_exist_ok=True)
+print('row full_scale_cathodic, {verdict}: 1.06 x (at least 0.95, at most 1.05) at ss')
+print('row dnl_cathodic, met: 4.2e-05 LSB (at most 0.5) at ss')
+print('Not a sign-off. Extracted netlists; runs in ' + str(out / 'spec'))
+sys.exit(1)"""
+
+
+def test_sim_reports_rows_that_signoff_sim_found_missed(project, monkeypatch, capsys):
+    write_runs(project / "runs", samples=0)
+    stand_in(project, monkeypatch, MISSED.format(runs=str(project / "runs"), verdict="missed"))
+    assert main(["sim", "stimchan", "--corners", "tt,ss", "--out", str(project / "build")]) == 0
+    assert "full_scale_cathodic" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("verdict", ["not measured", "met"])
+def test_sim_fails_when_signoff_sim_fails_for_another_reason(project, monkeypatch, capsys, verdict):
+    write_runs(project / "runs", samples=0)
+    stand_in(project, monkeypatch, MISSED.format(runs=str(project / "runs"), verdict=verdict))
+    assert main(["sim", "stimchan", "--corners", "tt,ss", "--out", str(project / "build")]) == 2
+    assert "exited with status 1" in capsys.readouterr().err
 
 
 def test_sim_fails_when_signoff_sim_leaves_no_values(project, monkeypatch, capsys):
@@ -428,9 +544,23 @@ def test_bench_spreads(config, project):
     (folder / "spec" / "pulse" / "ss_code_15_sample_70002" / "post.log").write_text(
         "charge_error_cathodic_first_pct = -0.25\n")
     spreads = sim.bench_spreads(config, "pulse", ["tt", "ss"], 2, folder)
-    assert [(spread.run, spread.values) for spread in spreads] == [("tt_code_15", [0.5, 0.5]),
-                                                                    ("ss_code_15", [0.5, -0.25])]
+    assert [(spread.row["name"], spread.run, spread.values) for spread in spreads] == [
+        ("charge_cathodic_first", "tt_code_15", [0.5, 0.5]), ("charge_cathodic_first", "ss_code_15", [0.5, -0.25]),
+        ("charge_cathodic_first_mc", "tt_code_15", [0.5, 0.5]),
+        ("charge_cathodic_first_mc", "ss_code_15", [0.5, -0.25])]
     assert sim.bench_spreads(config, "pulse", ["tt", "ss"], 0, folder) == []
+
+
+def test_bench_spreads_take_a_run_only_under_rows_of_its_condition(config, project):
+    folder = pulse_runs(project / "pulse", {"tt": 2, "ss": 2})
+    for corner in ("tt", "ss"):
+        for sample in (1, 2):
+            run = folder / "spec" / "pulse" / f"{corner}_code_1_rel_10k_sample_{70000 + sample}"
+            run.mkdir(parents=True)
+            (run / "post.log").write_text("charge_error_cathodic_first_pct = 2\n")
+    spreads = sim.bench_spreads(config, "pulse", ["tt", "ss"], 2, folder, hidden=("rel",))
+    assert all(spread.run.endswith("code_15") for spread in spreads)
+    assert len(spreads) == 4
 
 
 @pytest.mark.parametrize("counts, post, message", [
@@ -453,9 +583,11 @@ def test_bench_spreads_refuses(config, project, counts, post, message):
         sim.bench_spreads(config, "pulse", ["tt", "ss"], 2, folder)
 
 
-def spread_columns(values):
-    header, row = sim.spread_text([sim.Spread("pulse.charge", "tt_code_15", values)]).splitlines()
-    return dict(zip(header.split(), row.split()))
+ROW = {"name": "charge", "figure": "pulse.charge", "min": -3, "max": 3, "unit": "%"}
+
+
+def spread_columns(values, row=ROW):
+    return columns_of(sim.spread_text([sim.Spread("pulse.charge", "tt_code_15", values, row)]), "row  ")[1][0]
 
 
 @pytest.mark.parametrize("values", [[1.0, 4.0, 2.5], [2.5, 4.0, 1.0], [4.0, 1.0, 2.5]])
@@ -475,3 +607,80 @@ def test_spread_of_one_sample_has_no_sigma():
     columns = spread_columns([0.75])
     assert (columns["mean"], columns["sigma"], columns["least"], columns["greatest"]) == ("0.75", "nan", "0.75",
                                                                                          "0.75")
+
+
+@pytest.mark.parametrize("values, outside", [
+    ([3.0, -3.0, 0.0], 0),
+    ([3.0001, 0.0], 1),
+    ([0.0, -3.0001], 1),
+    ([-3.5, 3.5, 4.0], 3),
+])
+def test_spread_counts_samples_past_each_limit(values, outside):
+    columns = spread_columns(values)
+    assert (columns["unit"], columns["limit"], columns["outside"]) == ("%", "at least -3, at most 3", str(outside))
+
+
+@pytest.mark.parametrize("row, values, outside", [
+    ({"name": "dnl", "figure": "dac.dnl", "max": 0.5, "unit": "LSB"}, [0.5, 0.5001], 1),
+    ({"name": "power", "figure": "idle.power", "min": 2}, [1.999, 2.0], 1),
+])
+def test_spread_with_one_limit(row, values, outside):
+    columns = spread_columns(values, row)
+    assert columns["outside"] == str(outside)
+    assert columns["limit"] == ("at most 0.5" if "max" in row else "at least 2")
+
+
+@pytest.mark.parametrize("statistic, judged", [
+    ("3sigma", "3sigma: -1 to 5"), ("sigma", "sigma: 1"), ("mean", "mean: 2"), ("sigma/mean", "sigma/mean: 0.5"),
+])
+def test_spread_names_what_signoff_judges(statistic, judged):
+    columns = spread_columns([1.0, 2.0, 3.0], {**ROW, "statistic": statistic, "stretch": True})
+    assert columns["judged"] == judged
+    assert columns["limit"] == "at least -3, at most 3 (stretch)"
+
+
+@pytest.mark.parametrize("run, corner, condition", [
+    ("tt", "tt", {}),
+    ("tt_code_15", "tt", {"code": "15"}),
+    ("slow_cold_code_15_preset_0_rel_10k", "slow_cold", {"code": "15", "preset": "0"}),
+])
+def test_run_condition(run, corner, condition):
+    assert sim.run_condition(run, corner, hidden=("rel",)) == condition
+
+
+def test_run_condition_refuses_an_odd_name():
+    with pytest.raises(SikraError, match="does not read as tt and name_value pairs"):
+        sim.run_condition("tt_code_15_preset", "tt")
+
+
+@pytest.mark.parametrize("condition, taken", [
+    ({"code": "15"}, True), ({"code": "1"}, True), ({"code": "15.0"}, True), ({"code": "7"}, False),
+    ({"code": "15", "preset": "0"}, False), ({}, False),
+])
+def test_row_takes_only_its_own_combinations(condition, taken):
+    assert sim.row_takes({"at": {"code": [1, 15]}}, condition) is taken
+
+
+def test_expected_runs_against_signoff_sim_folders():
+    """Counts as seen in signoff sim's run folders: pulse at tt and ss with 2 samples made 10 runs, and idle
+    at tt with 2 samples made 3."""
+    config = sim.Config(Path("case.toml"), ["tt", "ss"], ["pulse", "idle"], [
+        {"name": "charge", "figure": "pulse.q", "at": {"code": [1, 15]}},
+        {"name": "edge", "figure": "pulse.q", "at": {"code": 15, "preset": 0}},
+        {"name": "charge_mc", "figure": "pulse.q", "at": {"code": 15}, "samples": 40},
+        {"name": "idle", "figure": "idle.p"},
+    ])
+    assert sim.expected_runs(config, "pulse", ["tt", "ss"], 2) == 10
+    assert sim.expected_runs(config, "pulse", ["tt", "ss"], 0) == 6
+    assert sim.expected_runs(config, "idle", ["tt"], 2) == 3
+    assert sim.expected_runs(config, "idle", ["tt", "ss"], 0) == 2
+
+
+def test_deck_parameters(project, config):
+    assert sim.deck_parameters(config, "compliance") == {"iref", "code"}
+    assert sim.bench_settings(config, "pulse", Settings(2e-6, 10e3, 47e-9)) == {"iref": "2u", "rel": "10k",
+                                                                                "cel": "47n"}
+    assert sim.bench_settings(config, "dac", Settings(2e-6, 10e3, 47e-9)) == {"iref": "2u"}
+    (project / "benches" / "dac.sp").unlink()
+    with pytest.raises(SikraError, match="cannot read the deck benches/dac.sp of bench dac"):
+        sim.deck_parameters(config, "dac")

@@ -1,32 +1,17 @@
 """The stimchan channel: NDAC and PDAC tiles, code and polarity switches, discharge gate, shifters, detector, interlock."""
 
-import re
 from dataclasses import dataclass
 
 from .. import SikraError
 from ..assemble import Block
 from ..prims import cells
 from ..prims.mirror import Tile
+from ..settings import Settings, settings_path
 
 BITS = range(3, 7)
-IREF = 3.673e-6
-LOAD = ("rc", 30e3, 100e-9)
 # gaps between parts, for the n-well spacing and routing tracks
 GAP_X = 3.5
 GAP_Y = 4.2
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text, what):
-    """A positive SPICE number such as 3.673u or 30k."""
-    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)(meg|[tgkmunpf]?)\s*", str(text).lower())
-    if not match:
-        raise SikraError(f"{what} '{text}' is not a number such as 3.673u or 30k")
-    value = float(match.group(1)) * SUFFIX[match.group(2)]
-    if value <= 0:
-        raise SikraError(f"{what} must be above zero, not '{text}'")
-    return value
 
 
 def parse_bits(text):
@@ -39,38 +24,17 @@ def parse_bits(text):
     return bits
 
 
-def parse_iref(text):
-    if str(text).strip().startswith("-"):
-        raise SikraError(f"--iref must be above zero, not '{text}'")
-    return spice_number(text, "--iref")
-
-
-def parse_load(text):
-    """rc:R,C, the electrode as a resistor in series with a capacitor to VMID."""
-    kind, _, values = str(text).partition(":")
-    if kind != "rc":
-        raise SikraError(f"--load '{text}': the electrode model is rc:R,C, such as rc:30k,100n")
-    parts = values.split(",")
-    if len(parts) != 2:
-        raise SikraError(f"--load '{text}' needs a resistance and a capacitance, such as rc:30k,100n")
-    return ("rc", spice_number(parts[0], "--load resistance"), spice_number(parts[1], "--load capacitance"))
-
-
 @dataclass
 class StimChan:
     bits: int = 4
-    iref: float = IREF
-    load: tuple = LOAD
+    settings: Settings = Settings()
     name: str = "stimchan"
 
     @classmethod
     def from_args(cls, bits=4, iref=None, load=None):
-        bits = parse_bits(bits)
-        iref = IREF if iref is None else (parse_iref(iref) if isinstance(iref, str) else float(iref))
-        if iref <= 0:
-            raise SikraError(f"the reference current must be above zero, not {iref}")
-        load = LOAD if load is None else (parse_load(load) if isinstance(load, str) else tuple(load))
-        return cls(bits, iref, load)
+        """iref as a number in amperes or text such as 3.673u; load as ("rc", R, C) or text such as
+        rc:30k,100n."""
+        return cls(parse_bits(bits), Settings.given(iref, load))
 
     def ratio(self):
         return ":".join(str(2 ** index) for index in range(self.bits))
@@ -121,19 +85,6 @@ class StimChan:
 
     def netlist(self):
         return self.description().netlist()
-
-    def bench_text(self):
-        """The reference current and the electrode model that benches outside sign-off read."""
-        kind, resistance, capacitance = self.load
-        return "\n".join([
-            f"* {self.name} bench settings, written by sikra.blocks.stimchan; sign-off uses its own",
-            f".param iref = {self.iref:.6g}",
-            ".subckt electrode OUT VMID",
-            f"Rel OUT mid {resistance:.6g}",
-            f"Cel mid VMID {capacitance:.6g}",
-            ".ends electrode",
-            "",
-        ])
 
     def parts_built(self, block, out, cache):
         """Builds every tile and cell of the block; returns each read back from its GDS."""
@@ -192,17 +143,15 @@ class StimChan:
         return layout
 
     def build(self, out="build", cache="build/cache/magic", netlist_only=False):
-        """Writes OUT/gds/stimchan.gds, OUT/netlist/stimchan.spice and the bench settings beside the netlist;
+        """Writes OUT/gds/NAME.gds, OUT/netlist/NAME.spice and the bench settings NAME.bench.toml beside the netlist;
         returns the paths written. The layout is drawn and routed before anything is written."""
-        from pathlib import Path
         from ..route import write_views
         text = self.netlist()
-        bench = self.bench_text()
-        folder = Path(out) / "netlist"
-        settings = folder / f"{self.name}.bench.spice"
+        bench = self.settings.toml(self.name)
+        settings = settings_path(self.name, out)
         if netlist_only:
-            folder.mkdir(parents=True, exist_ok=True)
-            netlist = folder / f"{self.name}.spice"
+            settings.parent.mkdir(parents=True, exist_ok=True)
+            netlist = settings.parent / f"{self.name}.spice"
             netlist.write_text(text)
             settings.write_text(bench)
             return netlist, settings
