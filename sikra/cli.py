@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import SikraError
+from .files import write_together
 
 DEFAULT_OUT = "build"
 DEFAULT_CACHE = "build/cache/magic"
@@ -50,10 +51,8 @@ def cmd_mirror(args):
     from .prims.mirror import Tile
     tile = Tile.from_args(args.style, args.dev, args.ratio, args.dummies, args.name)
     if args.netlist_only:
-        text = tile.netlist()
         path = Path(args.out) / "netlist" / f"{tile.name}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
+        write_together({path: tile.netlist()})
         print(path)
         return
     gds, spice = tile.build(args.out, args.cache)
@@ -108,14 +107,14 @@ def cmd_build(args):
         return
     if args.what == "cells":
         from .prims.cells import cell_set
-        for cell in cell_set():
-            if args.netlist_only:
-                path = Path(args.out) / "netlist" / f"{cell.name}.spice"
-                path.parent.mkdir(parents=True, exist_ok=True)
-                path.write_text(cell.netlist())
+        if args.netlist_only:
+            # all netlists or none, so the set never mixes old and new cells
+            netlists = {Path(args.out) / "netlist" / f"{cell.name}.spice": cell.netlist() for cell in cell_set()}
+            for path in write_together(netlists):
                 print(path)
-                continue
-            from .layout import build_cell
+            return
+        from .layout import build_cell
+        for cell in cell_set():
             gds, _ = build_cell(cell, args.out, args.cache)
             print(gds)
         return
@@ -256,6 +255,11 @@ def main(argv=None):
         status = args.run(args)
     except SikraError as exc:
         print(f"sikra: error: {exc}", file=sys.stderr)
+        return 2
+    except OSError as exc:
+        # a file-system failure that no command turned into a message of its own
+        where = f"{exc.filename}: " if exc.filename else ""
+        print(f"sikra: error: {where}{exc.strerror or exc}", file=sys.stderr)
         return 2
     return status or 0
 

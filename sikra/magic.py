@@ -8,6 +8,7 @@ import subprocess
 from pathlib import Path
 
 from . import SikraError
+from .files import make_folder, reason
 from .kit import device, magicrc, pdk_root
 
 GENERATOR_DEFAULTS = {
@@ -91,10 +92,13 @@ def unit_device(dev, w, l, nf, cache):
     gds = folder / f"{cell}.gds"
     if gds.is_file() and gds.stat().st_size > 0:
         return gds, cell
-    folder.mkdir(parents=True, exist_ok=True)
+    make_folder(folder)
     partial = folder / f"{cell}.part.gds"
     script = folder / "draw.tcl"
-    script.write_text(draw_script(dev, w, l, nf, cell, partial.name))
+    try:
+        script.write_text(draw_script(dev, w, l, nf, cell, partial.name))
+    except OSError as error:
+        raise SikraError(f"cannot write {script} in the device cache: {reason(error)}") from error
     run(script, folder)
     if not partial.is_file() or partial.stat().st_size == 0:
         raise SikraError(f"magic wrote no GDS for {cell} in {folder}")

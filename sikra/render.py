@@ -3,6 +3,7 @@
 from pathlib import Path
 
 from . import SikraError
+from .files import write_together
 
 
 def render(gds, png, width=900, height=650):
@@ -18,6 +19,6 @@ def render(gds, png, width=900, height=650):
         raise SikraError(f"{gds}: not a readable GDS ({error})") from None
     view.max_hier()
     view.zoom_fit()
-    Path(png).parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), width, height)
-    return Path(png)
+    png = Path(png)
+    write_together({png: lambda path: view.save_image(str(path), width, height)})
+    return png

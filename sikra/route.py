@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import SikraError
+from .files import write_together
 from .kit import LAYERS, rule
 from .placement import DUMMY
 from .ring import draw_ring
@@ -82,17 +83,20 @@ def read_device(gds, cell_name, layout):
     return DeviceGeometry(cell_name, cell.dbbox(), diff, columns, pads)
 
 
-def write_views(layout, name, netlist_text, out):
-    """Writes OUT/gds/NAME.gds (through a partial file, so a crash leaves no half GDS) and OUT/netlist/NAME.spice."""
+def write_views(layout, name, netlist_text, out, more=()):
+    """Writes OUT/gds/NAME.gds and OUT/netlist/NAME.spice, and any (path, text) pairs of more, as one set.
+
+    Nothing is moved in place until every file is written, so a failure leaves the old files as they were.
+    """
     out = Path(out)
     gds_path = out / "gds" / f"{name}.gds"
     spice_path = out / "netlist" / f"{name}.spice"
-    gds_path.parent.mkdir(parents=True, exist_ok=True)
-    spice_path.parent.mkdir(parents=True, exist_ok=True)
-    partial = gds_path.with_suffix(".part.gds")
-    layout.write(str(partial), db.SaveLayoutOptions())
-    partial.replace(gds_path)
-    spice_path.write_text(netlist_text)
+    files = {gds_path: lambda path: layout.write(str(path), db.SaveLayoutOptions()), spice_path: netlist_text}
+    for path, text in more:
+        if Path(path) in files:
+            raise SikraError(f"{path} is one of the views of {name}")
+        files[Path(path)] = text
+    write_together(files)
     return gds_path, spice_path
 
 
