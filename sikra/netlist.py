@@ -49,7 +49,30 @@ def tile_subckt(name, placement, nets, unit):
     return "\n".join(lines)
 
 
+def check_cell_name(name):
+    """Raises unless the name serves as a GDS cell name, a SPICE subcircuit name and a file name alike."""
+    if not isinstance(name, str) or not name:
+        raise SikraError("the cell name is empty")
+    if "/" in name or "\\" in name:
+        raise SikraError(f"cell name '{name}' holds a path separator: it names a cell, not a file")
+    if ".." in name:
+        raise SikraError(f"cell name '{name}' holds '..': it names a cell, not a file")
+    bad = sorted({char for char in name if not (char.isascii() and (char.isalnum() or char == "_"))})
+    if bad:
+        listed = ", ".join(repr(char) for char in bad)
+        raise SikraError(f"cell name '{name}' holds {listed}, which a GDS cell name or a SPICE subcircuit name "
+                         "should not hold: use letters, digits and _")
+    if not name[0].isalpha():
+        raise SikraError(f"cell name '{name}' starts with '{name[0]}': a cell name starts with a letter, so "
+                         "that no SPICE reader takes it for a number")
+    return name
+
+
 def tile_netlist(name, placement, nets, unit):
+    check_cell_name(name)
+    # SPICE names are case-insensitive, so the tile would hold itself
+    if name.lower() == unit.name.lower():
+        raise SikraError(f"cell name '{name}' is the name of the tile's unit subcircuit")
     text = "\n".join([f"* {name}, written by sikra.netlist from the tile description",
                       unit_subckt(unit), "", tile_subckt(name, placement, nets, unit), ""])
     check_no_multiplier(text)

@@ -8,6 +8,7 @@ import klayout.db as db
 from . import SikraError
 from .files import write_together
 from .kit import LAYERS, rule
+from .netlist import check_cell_name
 from .placement import DUMMY
 from .ring import draw_ring
 
@@ -88,6 +89,7 @@ def write_views(layout, name, netlist_text, out, more=()):
 
     Nothing is moved in place until every file is written, so a failure leaves the old files as they were.
     """
+    check_cell_name(name)
     out = Path(out)
     gds_path = out / "gds" / f"{name}.gds"
     spice_path = out / "netlist" / f"{name}.spice"
@@ -226,6 +228,10 @@ def build_tile(name, placement, nets, lower, upper, polarity, layout=None):
     """Draws a tile from its placement and nets; returns the layout and the port positions."""
     layout = layout or db.Layout()
     layout.dbu = 0.001
+    # SPICE reads names in any case
+    taken = [cell.name for cell in layout.each_cell() if cell.name.lower() == name.lower()]
+    if taken:
+        raise SikraError(f"{name}: the tile's device cell {taken[0]} has this name")
     top = layout.create_cell(name)
     canvas = Canvas(layout, top)
     frame = unit_frame(lower, upper)

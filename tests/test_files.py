@@ -9,8 +9,9 @@ import sikra.files
 from sikra import SikraError
 from sikra.cli import main
 from sikra.files import write_together
+from sikra.netlist import check_cell_name
 
-N, P = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
+N = "nfet_g5v0d10v5"
 
 
 def snapshot(folder):
@@ -236,6 +237,64 @@ def test_one_path_named_twice_is_refused(tmp_path):
     with pytest.raises(SikraError, match="named twice"):
         write_together({tmp_path / "a.txt": "x", tmp_path / "sub" / ".." / "a.txt": "y"})
     assert snapshot(tmp_path) == {}
+
+
+# cell names
+
+@pytest.mark.parametrize("name, problem", [
+    ("", "the cell name is empty"),
+    ("a/b", "holds a path separator"),
+    ("a\\b", "holds a path separator"),
+    ("..", "holds '..'"),
+    ("tile..x", "holds '..'"),
+    ("a b", "holds ' ', which a GDS cell name"),
+    ("tile.gds", "holds '.', which"),
+    ("a;b*c", "holds '*', ';', which"),
+    ("tile-1", "holds '-'"),
+    ("t\u00e9", "holds '\u00e9'"),
+    ("1to8", "starts with '1'"),
+    ("_tile", "starts with '_'"),
+])
+def test_bad_cell_name(name, problem):
+    with pytest.raises(SikraError, match=problem.replace("*", r"\*")):
+        check_cell_name(name)
+
+
+def test_plain_cell_names_pass():
+    for name in ("a", "scct_n_1to8", "Tile_2"):
+        assert check_cell_name(name) == name
+
+
+@pytest.mark.parametrize("name, problem", [
+    ("", "the cell name is empty"),
+    ("../escape", "'../escape' holds a path separator"),
+    ("sub\\tile", "holds a path separator"),
+    ("..", "'..' holds '..'"),
+    ("my tile", "'my tile' holds ' '"),
+    ("scct_N_UNIT", "the name of the tile's unit subcircuit"),
+])
+@pytest.mark.parametrize("extra", [[], ["--netlist-only"]], ids=["build", "netlist"])
+def test_bad_mirror_name_writes_nothing(tmp_path, capsys, name, problem, extra):
+    out, cache = tmp_path / "out", tmp_path / "cache"
+    assert main(mirror_args(out, cache, f"--name={name}", *extra)) == 2
+    assert problem in error_line(capsys)
+    assert snapshot(out) is None and snapshot(cache) is None
+    assert snapshot(tmp_path.parent / "escape") is None
+
+
+def test_mirror_name_names_cell_and_files(tmp_path, capsys):
+    out = tmp_path / "out"
+    assert main(mirror_args(out, tmp_path / "cache", "--name", "my_mirror", "--netlist-only")) == 0
+    text = (out / "netlist" / "my_mirror.spice").read_text()
+    assert ".subckt my_mirror REF OUT0 OUT1 VSS" in text
+
+
+@pytest.mark.parametrize("name", [f"{N}_w4_l1_nf2", f"{N}_w1_l2_nf1".upper()])
+def test_mirror_name_of_a_device_cell_is_refused(tmp_path, capsys, magic_cache, name):
+    out = tmp_path / "out"
+    assert main(mirror_args(out, magic_cache, "--name", name)) == 2
+    assert f"the tile's device cell {name.lower()} has this name" in error_line(capsys)
+    assert snapshot(out) is None
 
 
 # commands on folders that cannot be written

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from .. import SikraError
 from ..kit import device
 from ..magic import unit_device
-from ..netlist import tile_netlist
+from ..netlist import check_cell_name, tile_netlist
 from ..placement import BIAS, parse_ratio, place
 from ..route import TileNets, build_tile, read_device, write_views
 
@@ -90,7 +90,8 @@ class Tile:
         counts = parse_ratio(ratio)
         if sizes is not None and sizes.dev != dev:
             raise SikraError(f"unit {sizes.name} is a {sizes.dev}, not a {dev}")
-        return cls(name or tile_name(dev, counts), dev, counts, dummies, rows, sizes)
+        name = tile_name(dev, counts) if name is None else check_cell_name(name)
+        return cls(name, dev, counts, dummies, rows, sizes)
 
     @property
     def unit(self):
