@@ -61,12 +61,17 @@ def cmd_mirror(args):
 
 
 def cmd_ring(args):
-    from .ring import ring_gds
+    from .ring import ring_gds, ring_output
     path = Path(args.around)
+    if args.in_place and args.out is not None:
+        raise SikraError("--in-place and --out exclude each other")
+    if args.out is not None and Path(args.out).resolve() == path.resolve():
+        raise SikraError(f"--out {args.out} is the input itself: use --in-place to rewrite the input")
     if not path.is_file():
         raise SikraError(f"no GDS file at {path}")
-    outer = ring_gds(path, args.kind, args.out)
-    print(f"{args.out or path}: ring outer box {outer}")
+    target = ring_output(path, args.out, args.in_place)
+    outer = ring_gds(path, args.kind, args.out, in_place=args.in_place)
+    print(f"{target}: ring outer box {outer}")
 
 
 def cmd_check(args):
@@ -200,7 +205,8 @@ def parser():
     ring = prims.add_parser("ring", help="a closed guard ring around a GDS")
     ring.add_argument("--around", required=True, help="GDS file with one top cell")
     ring.add_argument("--kind", required=True, help="pwell (p+ tap on VSS) or nwell (n+ tap on VDD)")
-    ring.add_argument("--out", help="output GDS (default: in place)")
+    ring.add_argument("--out", help="output GDS (default NAME_ring.gds beside the input NAME.gds)")
+    ring.add_argument("--in-place", action="store_true", help="rewrite the input GDS itself")
     ring.set_defaults(run=cmd_ring)
 
     check = commands.add_parser("check", help="the compiler's own rules on finished GDS files")

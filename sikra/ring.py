@@ -1,8 +1,11 @@
 """Closed guard rings of tap around a tile: p+ on VSS in the substrate, n+ on VDD inside the n-well."""
 
+from pathlib import Path
+
 import klayout.db as db
 
 from . import SikraError
+from .files import write_together
 from .kit import LAYERS, rule
 
 CUT = rule("licon.3")
@@ -105,8 +108,29 @@ def draw_ring(layout, cell, inner, kind, label=True):
     return outer
 
 
-def ring_gds(path, kind, out=None, clearance=0.5):
-    """Adds a ring around everything in the top cell of a GDS file."""
+def ring_output(path, out=None, in_place=False):
+    """Where a ring around the GDS at path is written: out, NAME_ring.gds beside the input, or the input itself."""
+    path = Path(path)
+    if in_place:
+        if out is not None:
+            raise SikraError("a ring is written either to an output file or in place, not both")
+        return path
+    if out is None:
+        return path.with_name(f"{path.stem}_ring.gds")
+    out = Path(out)
+    same = out.resolve() == path.resolve() or (out.exists() and path.exists() and out.samefile(path))
+    if same:
+        raise SikraError(f"the output {out} is the input itself: the input is rewritten only in place")
+    return out
+
+
+def ring_gds(path, kind, out=None, clearance=0.5, in_place=False):
+    """Adds a ring around everything in the top cell of a GDS file and writes it to ring_output(...).
+
+    The file is written aside and renamed, so a failure leaves any old output, and the input, as they were.
+    """
+    kind_of(kind)
+    target = ring_output(path, out, in_place)
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -120,5 +144,5 @@ def ring_gds(path, kind, out=None, clearance=0.5):
         raise SikraError(f"the top cell {top.name} of {path} is empty")
     inner = top.dbbox().enlarged(clearance, clearance)
     outer = draw_ring(layout, top, inner, kind)
-    layout.write(str(out or path))
+    write_together({target: lambda written: layout.write(str(written))})
     return outer

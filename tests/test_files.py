@@ -414,6 +414,27 @@ def test_render_failing_write_keeps_the_old_picture(tmp_path, capsys, monkeypatc
     assert snapshot(tmp_path) == {"tile.png": b"old picture"}
 
 
+def test_ring_output_under_a_file(tmp_path, capsys, built_pair):
+    gds = tmp_path / "tile.gds"
+    shutil.copy(built_pair / "gds" / "scct_n_1to2.gds", gds)
+    (tmp_path / "rings").write_text("x")
+    before = snapshot(tmp_path)
+    assert main(["prim", "ring", "--around", str(gds), "--kind", "pwell",
+                 "--out", str(tmp_path / "rings" / "tile.gds")]) == 2
+    assert f"cannot make folder {tmp_path / 'rings'}: a file stands there" in error_line(capsys)
+    assert snapshot(tmp_path) == before
+
+
+def test_ring_in_place_failing_write_keeps_the_input(tmp_path, capsys, monkeypatch, built_pair):
+    gds = tmp_path / "tile.gds"
+    shutil.copy(built_pair / "gds" / "scct_n_1to2.gds", gds)
+    before = snapshot(tmp_path)
+    failing_writes(monkeypatch, ".tile.gds", errno.ENOSPC)
+    assert main(["prim", "ring", "--around", str(gds), "--kind", "pwell", "--in-place"]) == 2
+    assert f"cannot write {gds}: disk full" in error_line(capsys)
+    assert snapshot(tmp_path) == before
+
+
 def test_unexpected_os_error_is_a_clear_error(tmp_path, capsys, monkeypatch):
     import sikra.render
 
