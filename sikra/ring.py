@@ -29,6 +29,7 @@ KINDS = {
     "pwell": {"implant": "psdm", "net": "VSS"},
     "nwell": {"implant": "nsdm", "net": "VDD"},
 }
+SUITS = {"pwell": "NMOS", "nwell": "PMOS"}
 
 
 def kind_of(kind):
@@ -124,10 +125,46 @@ def ring_output(path, out=None, in_place=False):
     return out
 
 
+def devices_inside(layout, top):
+    """Gates under the top cell by device type: diffusion crossed by poly, NMOS outside n-well, PMOS inside."""
+    def region(name):
+        index = layout.find_layer(*LAYERS[name])
+        if index is None:
+            return db.Region()
+        return db.Region(top.begin_shapes_rec(index)).merged()
+
+    gates = region("diff") & region("poly")
+    well = region("nwell")
+    return {"NMOS": (gates - well).count(), "PMOS": (gates & well).count()}
+
+
+def gate_count(count):
+    return f"{count} gate" + ("" if count == 1 else "s")
+
+
+def check_devices(layout, top, kind, path):
+    """Refuses a ring kind that does not suit every device inside, and a cell with no devices to judge it by."""
+    found = {name: count for name, count in devices_inside(layout, top).items() if count}
+    where = f"the top cell {top.name} of {path}"
+    if not found:
+        raise SikraError(f"{where} holds no devices (diffusion crossed by poly), so the {kind} ring cannot be "
+                         "checked against them")
+    if len(found) > 1:
+        counts = " and ".join(gate_count(found[name]) for name in ("NMOS", "PMOS"))
+        raise SikraError(f"{where} holds both NMOS and PMOS devices ({counts}): a ring of kind {kind} suits "
+                         "one type only, so each type needs a ring of its own")
+    (found_type, count), = found.items()
+    if found_type != SUITS[kind]:
+        other = next(name for name, suited in SUITS.items() if suited == found_type)
+        raise SikraError(f"a ring of kind {kind} cannot go around {where}, which holds {found_type} devices "
+                         f"({gate_count(count)}): {found_type} devices take the {other} kind")
+
+
 def ring_gds(path, kind, out=None, clearance=0.5, in_place=False):
     """Adds a ring around everything in the top cell of a GDS file and writes it to ring_output(...).
 
-    The file is written aside and renamed, so a failure leaves any old output, and the input, as they were.
+    The ring's kind must suit the devices inside (see check_devices). The file is written aside and
+    renamed, so a failure leaves any old output, and the input, as they were.
     """
     kind_of(kind)
     target = ring_output(path, out, in_place)
@@ -142,6 +179,7 @@ def ring_gds(path, kind, out=None, clearance=0.5, in_place=False):
     top = tops[0]
     if top.bbox().empty():
         raise SikraError(f"the top cell {top.name} of {path} is empty")
+    check_devices(layout, top, kind, path)
     inner = top.dbbox().enlarged(clearance, clearance)
     outer = draw_ring(layout, top, inner, kind)
     write_together({target: lambda written: layout.write(str(written))})

@@ -7,6 +7,9 @@ from gdsedit import read
 
 from sikra import SikraError
 from sikra.cli import main
+from sikra.kit import LAYERS
+from sikra.layout import build_cell
+from sikra.prims.cells import shifter
 from sikra.ring import ring_gds
 
 TILES = [
@@ -138,3 +141,90 @@ def test_ring_function_refuses_the_input_as_output(draw, tmp_path):
         ring_gds(gds, "pwell", gds)
     with pytest.raises(SikraError, match="either to an output file or in place"):
         ring_gds(gds, "pwell", tmp_path / "other.gds", in_place=True)
+
+
+@pytest.mark.parametrize("dev, ratio, kind, found, suited", [
+    ("nfet_g5v0d10v5", "1:2", "nwell", "NMOS", "pwell"),
+    ("pfet_g5v0d10v5", "1:8", "pwell", "PMOS", "nwell"),
+])
+def test_ring_kind_must_suit_the_devices(draw, tmp_path, capsys, dev, ratio, kind, found, suited):
+    gds = copied(draw, dev, ratio, tmp_path)
+    old_output = tmp_path / "tile_ring.gds"
+    old_output.write_bytes(b"an earlier ring")
+    before = gds.read_bytes()
+    assert main(["prim", "ring", "--around", str(gds), "--kind", kind]) == 2
+    message = capsys.readouterr().err
+    assert f"a ring of kind {kind} cannot go around the top cell" in message
+    assert f"which holds {found} devices" in message and f"take the {suited} kind" in message
+    assert gds.read_bytes() == before
+    assert old_output.read_bytes() == b"an earlier ring"
+
+
+def synthetic(path, nmos=0, pmos=0, tap=False, apart=False):
+    """A top cell of bare boxes: NMOS gates outside any n-well, PMOS gates inside one."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("case")
+
+    def box(name, left, bottom, right, top_edge):
+        top.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(left, bottom, right, top_edge))
+
+    for index in range(nmos + pmos):
+        x = 4.0 * index
+        box("diff", x, 0, x + 2, 1)
+        if apart:
+            box("poly", x, 2, x + 2, 3)
+        else:
+            box("poly", x + 0.75, -0.5, x + 1.25, 1.5)
+        if index >= nmos:
+            box("nwell", x - 1, -1, x + 3, 2)
+    if tap:
+        box("tap", -2, -2, -1, 3)
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("nmos, pmos", [(2, 1), (1, 2)])
+@pytest.mark.parametrize("kind", ["pwell", "nwell"])
+def test_ring_refuses_a_cell_of_both_types(tmp_path, nmos, pmos, kind):
+    gds = synthetic(tmp_path / "mixed.gds", nmos=nmos, pmos=pmos)
+    before = gds.read_bytes()
+    with pytest.raises(SikraError, match=f"holds both NMOS and PMOS devices \\({nmos} gates? and {pmos} gates?\\): "
+                                         f"a ring of kind {kind} suits one type only"):
+        ring_gds(gds, kind)
+    assert gds.read_bytes() == before
+    assert not (tmp_path / "mixed_ring.gds").exists()
+
+
+@pytest.mark.parametrize("kind", ["pwell", "nwell"])
+def test_ring_refuses_the_drawn_level_shifter(magic_cache, tmp_path, kind):
+    gds, _ = build_cell(shifter(), tmp_path / "out", magic_cache)
+    with pytest.raises(SikraError, match="holds both NMOS and PMOS devices"):
+        ring_gds(gds, kind, tmp_path / "ring.gds")
+    assert not (tmp_path / "ring.gds").exists()
+
+
+@pytest.mark.parametrize("shapes", [{"tap": True}, {"nmos": 1, "apart": True}, {"pmos": 1, "apart": True}],
+                         ids=["tap only", "nmos diffusion without poly", "pmos diffusion without poly"])
+@pytest.mark.parametrize("kind", ["pwell", "nwell"])
+def test_ring_refuses_a_cell_without_devices(tmp_path, shapes, kind):
+    gds = synthetic(tmp_path / "bare.gds", **shapes)
+    with pytest.raises(SikraError, match=f"holds no devices .*the {kind} ring cannot be checked"):
+        ring_gds(gds, kind)
+    assert [path.name for path in tmp_path.iterdir()] == ["bare.gds"]
+
+
+@pytest.mark.parametrize("nmos, pmos, kind", [(1, 0, "pwell"), (0, 1, "nwell"), (3, 0, "pwell"), (0, 3, "nwell")])
+def test_ring_accepts_the_suited_kind(tmp_path, nmos, pmos, kind):
+    gds = synthetic(tmp_path / "one.gds", nmos=nmos, pmos=pmos)
+    ring_gds(gds, kind)
+    assert ring_count(tmp_path / "one_ring.gds") == 1
+
+
+@pytest.mark.parametrize("nmos, pmos, kind, found", [(1, 0, "nwell", "NMOS devices \\(1 gate\\)"),
+                                                     (0, 2, "pwell", "PMOS devices \\(2 gates\\)")])
+def test_ring_refuses_the_other_kind_of_a_bare_device(tmp_path, nmos, pmos, kind, found):
+    gds = synthetic(tmp_path / "one.gds", nmos=nmos, pmos=pmos)
+    with pytest.raises(SikraError, match=f"which holds {found}"):
+        ring_gds(gds, kind)
+    assert not (tmp_path / "one_ring.gds").exists()
