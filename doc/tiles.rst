@@ -148,6 +148,59 @@ other top cells.
 The guard-ring fault of the tile set (tests/faults/guard_ring_removed.patch) removes the ring from every
 tile, and its [[fault]] entry expects `make rulecheck` to fail and print "no guard ring".
 
+Output files
+------------
+
+A tile is written as OUT/gds/NAME.gds and OUT/netlist/NAME.spice (OUT is `--out`, build by default), and
+the two files are written as a pair. Both are first written under hidden names in their own folders, and
+only when both are complete are they renamed into place. A failure at any step removes the hidden files
+and leaves the old pair as it was. The cells, the channel's layout and netlist, the ring command and
+`sikra render` write their files the same way, and `sikra build cells --netlist-only` writes all its
+netlists as one set. Missing folders under OUT are made. A folder that cannot be made or written, a file standing where a folder
+should be, a folder standing where a file should be, and a full disk each stop the command with exit
+status 2 and a message that names the path and the reason.
+
+`--name` sets the cell name of a tile, which is also the subcircuit name and the stem of both files. It
+must start with a letter and hold only letters, digits and underscores, so a name with a path separator,
+`..`, a space or a dot is refused. The name of the tile's unit subcircuit or of one of its device cells
+is refused in any case, because SPICE reads names without regard to case.
+
+Ring around a GDS file
+----------------------
+
+`sikra prim ring --around FILE.gds --kind pwell` draws a closed p+ tap ring on VSS 0.5 um outside the top
+cell of FILE.gds, and `--kind nwell` an n+ tap ring on VDD in an n-well that covers the whole ring. The
+result goes to FILE_ring.gds beside the input, or to the file given by `--out`. The input is rewritten only
+with `--in-place`, which cannot be given with `--out`, and an `--out` that names the input is refused.
+
+The ring must suit the devices inside. A device is diffusion crossed by poly. It counts as NMOS outside an
+n-well and as PMOS inside one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices in the top cell
+     - pwell
+     - nwell
+   * - NMOS only
+     - drawn
+     - refused
+   * - PMOS only
+     - refused
+     - drawn
+   * - NMOS and PMOS (a level shifter, for example)
+     - refused
+     - refused
+   * - none (an empty or tap-only cell)
+     - refused
+     - refused
+
+A cell of both types is refused for either kind. An nwell ring would put the NMOS devices into its
+n-well, and a pwell ring would leave the PMOS devices without a ring of their own type. Such a cell takes a
+ring for each type, as the cell builder draws them. A cell without devices is refused because the kind
+cannot be checked against anything. Every refusal names the kind and the device types found, exits with
+status 2 and writes nothing.
+
 Figures
 -------
 

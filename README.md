@@ -43,9 +43,10 @@ A single tile is compiled with
 which writes `build/gds/scct_n_1to8.gds` and `build/netlist/scct_n_1to8.spice`. The ratio lists the output
 branches in units, and every tile also holds one diode-connected bias unit, so `--ratio 1:8` has ten units.
 `--ratio 1:2:4:8` builds the DAC, whose branches each have their own gate port. `sikra prim ring --around
-FILE.gds --kind pwell` (or `nwell`) draws a guard ring around the top cell of any GDS file, and
-`sikra check FILE.gds ...` checks the guard ring, the dummy row ends and the common centroid of the device
-tiles in finished GDS files. `sikra build cells` draws the channel's cells, and `sikra block stimchan --bits 4` builds them and draws
+FILE.gds --kind pwell` (or `nwell`) draws a guard ring around the top cell of a GDS file of NMOS (or PMOS)
+devices and writes FILE_ring.gds beside it, or the file given by `--out`. The input is rewritten only with
+`--in-place`. `sikra check FILE.gds ...` checks the guard ring, the dummy row ends and the common centroid
+of the device tiles in finished GDS files. `sikra build cells` draws the channel's cells, and `sikra block stimchan --bits 4` builds them and draws
 and routes the whole channel into build/gds/stimchan.gds beside its netlist. `sikra render FILE.gds
 FILE.png` draws a picture of a built layout. doc/tiles.rst describes the
 tiles, doc/sizing.rst the choice of unit sizes, doc/cells.rst the cells and doc/stimchan.rst the channel.
