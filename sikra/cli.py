@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import SikraError
+from .files import write_together
 
 DEFAULT_OUT = "build"
 DEFAULT_CACHE = "build/cache/magic"
@@ -50,10 +51,8 @@ def cmd_mirror(args):
     from .prims.mirror import Tile
     tile = Tile.from_args(args.style, args.dev, args.ratio, args.dummies, args.name)
     if args.netlist_only:
-        text = tile.netlist()
         path = Path(args.out) / "netlist" / f"{tile.name}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
+        write_together({path: tile.netlist()})
         print(path)
         return
     gds, spice = tile.build(args.out, args.cache)
@@ -62,12 +61,17 @@ def cmd_mirror(args):
 
 
 def cmd_ring(args):
-    from .ring import ring_gds
+    from .ring import ring_gds, ring_output
     path = Path(args.around)
+    if args.in_place and args.out is not None:
+        raise SikraError("--in-place and --out exclude each other")
+    if args.out is not None and Path(args.out).resolve() == path.resolve():
+        raise SikraError(f"--out {args.out} is the input itself: use --in-place to rewrite the input")
     if not path.is_file():
         raise SikraError(f"no GDS file at {path}")
-    outer = ring_gds(path, args.kind, args.out)
-    print(f"{args.out or path}: ring outer box {outer}")
+    target = ring_output(path, args.out, args.in_place)
+    outer = ring_gds(path, args.kind, args.out, in_place=args.in_place)
+    print(f"{target}: ring outer box {outer}")
 
 
 def cmd_check(args):
@@ -108,14 +112,14 @@ def cmd_build(args):
         return
     if args.what == "cells":
         from .prims.cells import cell_set
-        for cell in cell_set():
-            if args.netlist_only:
-                path = Path(args.out) / "netlist" / f"{cell.name}.spice"
-                path.parent.mkdir(parents=True, exist_ok=True)
-                path.write_text(cell.netlist())
+        if args.netlist_only:
+            # all netlists or none, so the set never mixes old and new cells
+            netlists = {Path(args.out) / "netlist" / f"{cell.name}.spice": cell.netlist() for cell in cell_set()}
+            for path in write_together(netlists):
                 print(path)
-                continue
-            from .layout import build_cell
+            return
+        from .layout import build_cell
+        for cell in cell_set():
             gds, _ = build_cell(cell, args.out, args.cache)
             print(gds)
         return
@@ -216,7 +220,8 @@ def parser():
     ring = prims.add_parser("ring", help="a closed guard ring around a GDS")
     ring.add_argument("--around", required=True, help="GDS file with one top cell")
     ring.add_argument("--kind", required=True, help="pwell (p+ tap on VSS) or nwell (n+ tap on VDD)")
-    ring.add_argument("--out", help="output GDS (default: in place)")
+    ring.add_argument("--out", help="output GDS (default NAME_ring.gds beside the input NAME.gds)")
+    ring.add_argument("--in-place", action="store_true", help="rewrite the input GDS itself")
     ring.set_defaults(run=cmd_ring)
 
     check = commands.add_parser("check", help="the compiler's own rules on finished GDS files")
@@ -279,6 +284,11 @@ def main(argv=None):
         status = args.run(args)
     except SikraError as exc:
         print(f"sikra: error: {exc}", file=sys.stderr)
+        return 2
+    except OSError as exc:
+        # a file-system failure that no command turned into a message of its own
+        where = f"{exc.filename}: " if exc.filename else ""
+        print(f"sikra: error: {where}{exc.strerror or exc}", file=sys.stderr)
         return 2
     return status or 0
 

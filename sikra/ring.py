@@ -1,8 +1,11 @@
 """Closed guard rings of tap around a tile: p+ on VSS in the substrate, n+ on VDD inside the n-well."""
 
+from pathlib import Path
+
 import klayout.db as db
 
 from . import SikraError
+from .files import write_together
 from .kit import LAYERS, rule
 
 CUT = rule("licon.3")
@@ -26,6 +29,7 @@ KINDS = {
     "pwell": {"implant": "psdm", "net": "VSS"},
     "nwell": {"implant": "nsdm", "net": "VDD"},
 }
+SUITS = {"pwell": "NMOS", "nwell": "PMOS"}
 
 
 def kind_of(kind):
@@ -105,8 +109,65 @@ def draw_ring(layout, cell, inner, kind, label=True):
     return outer
 
 
-def ring_gds(path, kind, out=None, clearance=0.5):
-    """Adds a ring around everything in the top cell of a GDS file."""
+def ring_output(path, out=None, in_place=False):
+    """Where a ring around the GDS at path is written: out, NAME_ring.gds beside the input, or the input itself."""
+    path = Path(path)
+    if in_place:
+        if out is not None:
+            raise SikraError("a ring is written either to an output file or in place, not both")
+        return path
+    if out is None:
+        return path.with_name(f"{path.stem}_ring.gds")
+    out = Path(out)
+    same = out.resolve() == path.resolve() or (out.exists() and path.exists() and out.samefile(path))
+    if same:
+        raise SikraError(f"the output {out} is the input itself: the input is rewritten only in place")
+    return out
+
+
+def devices_inside(layout, top):
+    """Gates under the top cell by device type: diffusion crossed by poly, NMOS outside n-well, PMOS inside."""
+    def region(name):
+        index = layout.find_layer(*LAYERS[name])
+        if index is None:
+            return db.Region()
+        return db.Region(top.begin_shapes_rec(index)).merged()
+
+    gates = region("diff") & region("poly")
+    well = region("nwell")
+    return {"NMOS": (gates - well).count(), "PMOS": (gates & well).count()}
+
+
+def gate_count(count):
+    return f"{count} gate" + ("" if count == 1 else "s")
+
+
+def check_devices(layout, top, kind, path):
+    """Refuses a ring kind that does not suit every device inside, and a cell with no devices to judge it by."""
+    found = {name: count for name, count in devices_inside(layout, top).items() if count}
+    where = f"the top cell {top.name} of {path}"
+    if not found:
+        raise SikraError(f"{where} holds no devices (diffusion crossed by poly), so the {kind} ring cannot be "
+                         "checked against them")
+    if len(found) > 1:
+        counts = " and ".join(gate_count(found[name]) for name in ("NMOS", "PMOS"))
+        raise SikraError(f"{where} holds both NMOS and PMOS devices ({counts}): a ring of kind {kind} suits "
+                         "one type only, so each type needs a ring of its own")
+    (found_type, count), = found.items()
+    if found_type != SUITS[kind]:
+        other = next(name for name, suited in SUITS.items() if suited == found_type)
+        raise SikraError(f"a ring of kind {kind} cannot go around {where}, which holds {found_type} devices "
+                         f"({gate_count(count)}): {found_type} devices take the {other} kind")
+
+
+def ring_gds(path, kind, out=None, clearance=0.5, in_place=False):
+    """Adds a ring around everything in the top cell of a GDS file and writes it to ring_output(...).
+
+    The ring's kind must suit the devices inside (see check_devices). The file is written aside and
+    renamed, so a failure leaves any old output, and the input, as they were.
+    """
+    kind_of(kind)
+    target = ring_output(path, out, in_place)
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -118,7 +179,8 @@ def ring_gds(path, kind, out=None, clearance=0.5):
     top = tops[0]
     if top.bbox().empty():
         raise SikraError(f"the top cell {top.name} of {path} is empty")
+    check_devices(layout, top, kind, path)
     inner = top.dbbox().enlarged(clearance, clearance)
     outer = draw_ring(layout, top, inner, kind)
-    layout.write(str(out or path))
+    write_together({target: lambda written: layout.write(str(written))})
     return outer
