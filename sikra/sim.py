@@ -59,6 +59,7 @@ class Spread:
     run: str
     values: list
     row: dict = None
+    where: str = ""
 
     def limits(self):
         return (self.row or {}).get("min"), (self.row or {}).get("max")
@@ -433,7 +434,9 @@ def bench_spreads(config, bench, corners, samples, folder, hidden=()):
     for row in rows:
         name = row["figure"].split(".", 1)[1]
         for run in ordered:
-            if not row_takes(row, run_condition(run, corner_of(run, corners), hidden)):
+            corner = corner_of(run, corners)
+            condition = run_condition(run, corner, hidden)
+            if not row_takes(row, condition):
                 continue
             if len(runs[run]) != samples:
                 raise SikraError(f"{base} holds {len(runs[run])} samples of {run}, not {samples}")
@@ -446,7 +449,8 @@ def bench_spreads(config, bench, corners, samples, folder, hidden=()):
                 if not math.isfinite(found[path][name]):
                     raise SikraError(f"{path} printed {name} = {found[path][name]}")
                 values.append(found[path][name])
-            spreads.append(Spread(row["figure"], run, values, row))
+            where = " ".join([corner, *[f"{name}={value}" for name, value in condition.items()]])
+            spreads.append(Spread(row["figure"], run, values, row, where))
     for row in rows:
         for corner in corners:
             if "samples" in row and not any(spread.row is row and corner_of(spread.run, corners) == corner
@@ -498,12 +502,13 @@ def judged_text(spread):
 
 
 def spread_text(spreads):
-    header = ["row", "run", "unit", "limit", "samples", "mean", "sigma", "least", "greatest", "outside", "judged"]
+    header = ["row", "where", "unit", "limit", "samples", "mean", "sigma", "least", "greatest", "outside", "judged"]
     body = []
     for spread in spreads:
         row = spread.row or {"name": spread.figure}
         sigma = statistics.stdev(spread.values) if len(spread.values) > 1 else math.nan
-        body.append([row["name"], spread.run, row.get("unit", "-"), limit_text(row), str(len(spread.values)),
+        body.append([row["name"], spread.where or spread.run, row.get("unit", "-"), limit_text(row),
+                     str(len(spread.values)),
                      *[f"{value:.5g}" for value in (statistics.fmean(spread.values), sigma,
                                                     min(spread.values), max(spread.values))],
                      str(spread.outside()), judged_text(spread)])

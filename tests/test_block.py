@@ -176,3 +176,16 @@ def test_measure_command_fails_without_its_log(tmp_path, monkeypatch):
     assert measure(["dac", "4"]) == 1
     (tmp_path / "run.log").write_text(printed())
     assert measure(["dac", "4"]) == 0
+
+
+def test_block_writes_its_netlist_and_settings_together_or_not_at_all(tmp_path, capsys):
+    assert main(["block", "stimchan", "--netlist-only", "--out", str(tmp_path)]) == 0
+    netlist = tmp_path / "netlist" / "stimchan.spice"
+    settings = tmp_path / "netlist" / "stimchan.bench.toml"
+    before = netlist.read_bytes()
+    settings.unlink()
+    settings.mkdir()
+    assert main(["block", "stimchan", "--bits", "4", "--netlist-only", "--iref", "2u", "--out", str(tmp_path)]) == 2
+    assert "stimchan.bench.toml" in capsys.readouterr().err
+    assert netlist.read_bytes() == before
+    assert sorted(path.name for path in netlist.parent.iterdir()) == ["stimchan.bench.toml", "stimchan.spice"]

@@ -217,15 +217,15 @@ def test_sim_prints_the_table_and_writes_the_plots(project, monkeypatch, capsys)
     bounds = next(line for line in printed.splitlines() if line.startswith("charge_cathodic_first_mc"))
     assert "-1.7 to 0.05" in bounds and "met (stretch)" in bounds
     spreads = columns_of(printed, "row  ")[1]
-    assert {"row": "full_scale_cathodic", "run": "ss", "unit": "x", "limit": "at least 0.95, at most 1.05",
+    assert {"row": "full_scale_cathodic", "where": "ss", "unit": "x", "limit": "at least 0.95, at most 1.05",
             "samples": "3", "mean": "1.02", "sigma": "0.01", "least": "1.01", "greatest": "1.03", "outside": "0",
             "judged": "each sample"} in spreads
-    assert {"row": "charge_cathodic_first_mc", "run": "tt_code_15", "unit": "%",
+    assert {"row": "charge_cathodic_first_mc", "where": "tt code=15", "unit": "%",
             "limit": "at least -3, at most 3 (stretch)", "samples": "3", "mean": "-0.5", "sigma": "0.25",
             "least": "-0.75", "greatest": "-0.25", "outside": "0", "judged": "3sigma: -1.25 to 0.25"} in spreads
-    assert [(spread["row"], spread["run"]) for spread in spreads if spread["row"].startswith("charge")] == [
-        ("charge_cathodic_first", "tt_code_15"), ("charge_cathodic_first", "ss_code_15"),
-        ("charge_cathodic_first_mc", "tt_code_15"), ("charge_cathodic_first_mc", "ss_code_15")]
+    assert [(spread["row"], spread["where"]) for spread in spreads if spread["row"].startswith("charge")] == [
+        ("charge_cathodic_first", "tt code=15"), ("charge_cathodic_first", "ss code=15"),
+        ("charge_cathodic_first_mc", "tt code=15"), ("charge_cathodic_first_mc", "ss code=15")]
 
     for name in ("dnl.png", "compliance.png", "pulse_tt.png", "pulse_ss.png"):
         assert (out / "plots" / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

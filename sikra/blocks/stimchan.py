@@ -145,17 +145,15 @@ class StimChan:
     def build(self, out="build", cache="build/cache/magic", netlist_only=False):
         """Writes OUT/gds/NAME.gds, OUT/netlist/NAME.spice and the bench settings NAME.bench.toml beside the netlist;
         returns the paths written. The layout is drawn and routed before anything is written."""
+        from ..files import write_together
         from ..route import write_views
         text = self.netlist()
         bench = self.settings.toml(self.name)
         settings = settings_path(self.name, out)
         if netlist_only:
-            settings.parent.mkdir(parents=True, exist_ok=True)
             netlist = settings.parent / f"{self.name}.spice"
-            netlist.write_text(text)
-            settings.write_text(bench)
+            write_together({netlist: text, settings: bench})
             return netlist, settings
         layout = self.layout(out, cache)
-        gds, netlist = write_views(layout, self.name, text, out)
-        settings.write_text(bench)
+        gds, netlist = write_views(layout, self.name, text, out, more=[(settings, bench)])
         return gds, netlist, settings
