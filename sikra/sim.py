@@ -342,6 +342,25 @@ def spread_text(spreads):
 
 # plots
 
+# what sikra sim writes into OUT/plots, and so what a new run clears
+PLOTS = ("dnl.png", "compliance.png", "pulse_*.png")
+
+
+def clear_plots(folder):
+    """Removes the plots of an earlier run from folder and leaves every other file there."""
+    folder = Path(folder)
+    if folder.exists() and not folder.is_dir():
+        raise SikraError(f"{folder} is not a folder, so no plots can be written there")
+    for pattern in PLOTS:
+        for path in sorted(folder.glob(pattern)):
+            if path.is_dir() and not path.is_symlink():
+                continue
+            try:
+                path.unlink()
+            except OSError as exc:
+                raise SikraError(f"cannot remove the earlier plot {path}: {exc.strerror or exc}") from None
+
+
 def dac_currents(run):
     """I(code) of each polarity, from the cath_BBBB and anod_BBBB lines of the dac bench."""
     log = run / "run.log"
@@ -463,6 +482,7 @@ def report(config, folders, corners, samples, out):
 
 
 def simulate(config, corners, samples, seed, cores, out):
+    clear_plots(Path(out) / "plots")
     pyplot()
     folders = {}
     for bench in config.benches:
