@@ -344,6 +344,7 @@ def spread_text(spreads):
 
 # what sikra sim writes into OUT/plots, and so what a new run clears
 PLOTS = ("dnl.png", "compliance.png", "pulse_*.png")
+CHANNELS = (("cf", "cathodic first"), ("af", "anodic first"))
 
 
 def clear_plots(folder):
@@ -384,61 +385,158 @@ def save(plt, figure, path):
     return path
 
 
-def traces(runs, samples):
-    """Each run folder with its line style, mismatch samples first so that the corners are drawn over them."""
-    paths = [path for run in sorted(samples) for path in samples[run]]
-    styled = [(path, {"color": "0.75", "linewidth": 0.6, "label": "_nolegend_" if index else "mismatch samples"})
-              for index, path in enumerate(paths)]
-    return styled + [(run, {"marker": "o", "markersize": 3, "label": run.name}) for run in runs]
+def lighter(colour):
+    """The colour mixed halfway toward white, for mismatch samples."""
+    from matplotlib.colors import to_rgb
+    return tuple(value + (1 - value) * 0.5 for value in to_rgb(colour))
 
 
-def plot_dnl(plt, runs, samples, path):
-    figure, axes = plt.subplots(1, 2, figsize=(10, 4), sharey=True)
-    for run, style in traces(runs, samples):
-        currents = dac_currents(run)
-        for axis, (polarity, _) in zip(axes, POLARITIES):
-            steps = dnl_steps(currents[polarity])
-            axis.plot(range(1, len(steps) + 1), steps, **style)
-    for axis, (_, word) in zip(axes, POLARITIES):
-        axis.set_title(f"DNL, {word}")
-        axis.set_xlabel("code")
-        axis.grid(True)
-        axis.legend()
-    axes[0].set_ylabel("DNL (LSB, endpoint)")
-    return save(plt, figure, path)
+def samples_label(name, count):
+    return f"{name}, {count} sample{'' if count == 1 else 's'}"
 
 
-def plot_compliance(plt, runs, samples, path):
-    figure, axes = plt.subplots(1, 2, figsize=(10, 4))
-    for run, style in traces(runs, samples):
-        for axis, (_, word) in zip(axes, POLARITIES):
-            points = read_sweep(run / f"compliance_{word}.txt", word)
-            axis.plot([volts for volts, _ in points], [amps * 1e6 for _, amps in points],
-                      **{**style, "marker": None})
-    for axis, (_, word) in zip(axes, POLARITIES):
-        axis.set_title(f"output current, {word}, code 15")
-        axis.set_xlabel("V(OUT) (V)")
-        axis.set_ylabel("current (uA)")
-        axis.grid(True)
-        axis.legend()
-    return save(plt, figure, path)
+def corner_colours(corners):
+    return {corner: f"C{index}" for index, corner in enumerate(corners)}
 
 
-def plot_pulse(plt, runs, path):
-    waves = [(run.name, read_pulse(run / "pulse.txt")) for run in runs]
-    figure, axes = plt.subplots(2, len(waves), figsize=(5 * len(waves), 6), squeeze=False, sharex=True)
-    for column, (name, wave) in enumerate(waves):
-        time_ms = [value * 1e3 for value in wave["time"]]
-        for channel, label in (("cf", "cathodic first"), ("af", "anodic first")):
-            axes[0][column].plot(time_ms, wave[f"v(out_{channel})"], label=label)
-            axes[1][column].plot(time_ms, [value * 1e6 for value in wave[f"i(vel_{channel})"]], label=label)
-        axes[0][column].set_title(name)
-        axes[0][column].set_ylabel("V(OUT) (V)")
-        axes[1][column].set_ylabel("electrode current (uA)")
-        axes[1][column].set_xlabel("time (ms)")
-        for axis in (axes[0][column], axes[1][column]):
+def reference_of(corners):
+    """The corner that the others are drawn against, tt when it was run."""
+    return "tt" if "tt" in corners else corners[0]
+
+
+def by_corner(runs, corners):
+    found = {}
+    for run in runs:
+        corner = corner_of(run.name, corners)
+        if corner in found:
+            raise SikraError(f"{run.parent} holds two runs at {corner}: {found[corner].name} and {run.name}")
+        found[corner] = run
+    return found
+
+
+def samples_by_corner(samples, corners):
+    return {corner: [path for run, paths in sorted(samples.items()) if corner_of(run, corners) == corner
+                     for path in paths] for corner in corners}
+
+
+def same_points(run, curves, reference, reference_curves):
+    for (x, _), (x_reference, _) in zip(curves, reference_curves):
+        if len(x) != len(x_reference) or not all(math.isclose(a, b, rel_tol=1e-9, abs_tol=1e-6)
+                                                 for a, b in zip(x, x_reference)):
+            raise SikraError(f"{run} is not at the points of {reference}, so the two cannot be subtracted")
+
+
+def corner_figure(plt, corners, runs, samples, read, titles, units, scale=1.0, marker=None):
+    """Every corner's curves above with their mismatch samples under them in a lighter shade, and each
+    corner's difference from the reference corner below. read(run) gives one (x, y) curve for each
+    title; units are the x label, the y label and the difference's label, and the difference is
+    multiplied by scale."""
+    reference = reference_of(corners)
+    colours = corner_colours(corners)
+    nominal = by_corner(runs, corners)
+    curves = {corner: read(run) for corner, run in nominal.items()}
+    scattered = {corner: [read(path) for path in paths]
+                 for corner, paths in samples_by_corner(samples, corners).items()}
+    for corner in corners:
+        same_points(nominal[corner], curves[corner], nominal[reference], curves[reference])
+
+    rows = 2 if len(corners) > 1 else 1
+    figure, axes = plt.subplots(rows, len(titles), figsize=(5 * len(titles), 3.3 * rows + 0.4), sharex="col",
+                                squeeze=False)
+    style = {"marker": marker, "markersize": 3}
+
+    # absolute, samples drawn under the corners
+    for corner in corners:
+        for axis, (x, y) in zip(axes[0], curves[corner]):
+            axis.plot(x, y, color=colours[corner], zorder=3, label=corner, **style)
+    for corner in corners:
+        for index, sample in enumerate(scattered[corner]):
+            label = samples_label(corner, len(scattered[corner])) if index == 0 else "_nolegend_"
+            for axis, (x, y) in zip(axes[0], sample):
+                axis.plot(x, y, color=lighter(colours[corner]), linewidth=0.8, zorder=1, label=label)
+
+    # difference from the reference corner
+    if rows == 2:
+        for corner in corners:
+            for axis, (x, y), (_, y_reference) in zip(axes[1], curves[corner], curves[reference]):
+                axis.plot(x, [(value - base) * scale for value, base in zip(y, y_reference)],
+                          color=colours[corner], label=corner, **style)
+
+    xlabel, ylabel, difference = units
+    for column, title in enumerate(titles):
+        axes[0][column].set_title(title)
+        axes[0][column].set_ylabel(ylabel)
+        axes[0][column].legend(fontsize="small")
+        if rows == 2:
+            axes[1][column].set_title(f"{title}, minus {reference}")
+            axes[1][column].set_ylabel(difference.format(reference=reference))
+        axes[rows - 1][column].set_xlabel(xlabel)
+        for axis in axes[:, column]:
             axis.grid(True)
-            axis.legend()
+            axis.ticklabel_format(axis="y", style="sci", scilimits=(-3, 4))
+    return figure
+
+
+def dnl_curves(run):
+    currents = dac_currents(run)
+    curves = []
+    for polarity, _ in POLARITIES:
+        try:
+            steps = dnl_steps(currents[polarity])
+        except SikraError as exc:
+            raise SikraError(f"{run / 'run.log'}: {exc}") from None
+        curves.append((list(range(1, len(steps) + 1)), steps))
+    return curves
+
+
+def compliance_curves(run):
+    curves = []
+    for _, word in POLARITIES:
+        points = read_sweep(run / f"compliance_{word}.txt", word)
+        curves.append(([volts for volts, _ in points], [amps * 1e6 for _, amps in points]))
+    return curves
+
+
+def plot_dnl(plt, runs, samples, corners, path):
+    figure = corner_figure(plt, corners, runs, samples, dnl_curves, [f"DNL, {word}" for _, word in POLARITIES],
+                           ("code", "DNL (LSB, endpoint)", "DNL - DNL({reference}) (LSB)"), marker="o")
+    return save(plt, figure, path)
+
+
+def plot_compliance(plt, runs, samples, corners, path):
+    figure = corner_figure(plt, corners, runs, samples, compliance_curves,
+                           [f"output current, {word}, code 15" for _, word in POLARITIES],
+                           ("V(OUT) (V)", "I(OUT) (uA)", "I(OUT) - I(OUT, {reference}) (nA)"), scale=1e3)
+    return save(plt, figure, path)
+
+
+def plot_pulse(plt, runs, samples, path):
+    """Each run in a column, its mismatch samples under it in a lighter shade of each channel's colour."""
+    waves = [(run.name, read_pulse(run / "pulse.txt"), [read_pulse(sample / "pulse.txt")
+                                                         for sample in samples.get(run.name, [])])
+             for run in runs]
+    figure, axes = plt.subplots(2, len(waves), figsize=(5 * len(waves), 6), squeeze=False, sharex=True)
+    for column, (name, wave, scattered) in enumerate(waves):
+        top, bottom = axes[0][column], axes[1][column]
+        for index, (channel, label) in enumerate(CHANNELS):
+            colour = f"C{index}"
+            time_ms = [value * 1e3 for value in wave["time"]]
+            top.plot(time_ms, wave[f"v(out_{channel})"], color=colour, zorder=3, label=label)
+            bottom.plot(time_ms, [value * 1e6 for value in wave[f"i(vel_{channel})"]], color=colour, zorder=3,
+                        label=label)
+            for number, sample in enumerate(scattered):
+                style = {"color": lighter(colour), "linewidth": 0.8, "zorder": 1,
+                         "label": samples_label(label, len(scattered)) if number == 0 else "_nolegend_"}
+                time_ms = [value * 1e3 for value in sample["time"]]
+                top.plot(time_ms, sample[f"v(out_{channel})"], **style)
+                bottom.plot(time_ms, [value * 1e6 for value in sample[f"i(vel_{channel})"]], **style)
+        top.set_title(name)
+        top.set_ylabel("V(OUT) (V)")
+        bottom.set_ylabel("electrode current (uA)")
+        bottom.set_xlabel("time (ms)")
+        for axis in (top, bottom):
+            axis.grid(True)
+            axis.legend(fontsize="small")
     return save(plt, figure, path)
 
 
@@ -448,15 +546,15 @@ def write_plots(folders, corners, out):
     paths = []
     if "dac" in folders:
         runs, samples = runs_of(folders["dac"], "dac", corners)
-        paths.append(plot_dnl(plt, runs, samples, out / "dnl.png"))
+        paths.append(plot_dnl(plt, runs, samples, corners, out / "dnl.png"))
     if "compliance" in folders:
         runs, samples = runs_of(folders["compliance"], "compliance", corners)
-        paths.append(plot_compliance(plt, runs, samples, out / "compliance.png"))
+        paths.append(plot_compliance(plt, runs, samples, corners, out / "compliance.png"))
     if "pulse" in folders:
-        runs, _ = runs_of(folders["pulse"], "pulse", corners)
+        runs, samples = runs_of(folders["pulse"], "pulse", corners)
         for corner in corners:
             at_corner = [run for run in runs if corner_of(run.name, corners) == corner]
-            paths.append(plot_pulse(plt, at_corner, out / f"pulse_{corner}.png"))
+            paths.append(plot_pulse(plt, at_corner, samples, out / f"pulse_{corner}.png"))
     return paths
 
 

@@ -173,6 +173,7 @@ def write_runs(root, samples):
             run = pulse / "spec" / "pulse" / f"{corner}_code_15_sample_{70000 + sample}"
             run.mkdir(parents=True)
             (run / "post.log").write_text(f"charge_error_cathodic_first_pct = {-1.0 + 0.25 * sample}\n")
+            (run / "pulse.txt").write_text("\n".join(rows) + "\n")
 
 
 COPY_RUNS = """out = Path(args[args.index('--out') + 1])
