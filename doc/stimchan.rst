@@ -297,6 +297,12 @@ configuration, a failed `signoff sim` or a row left without a figure ends the co
 Note that `--mc` draws samples for every bench, so `--corners tt --mc 40` took 417 s on 3 cores and
 `--corners tt,ss,ff --mc 0` about 45 s.
 
+The DNL and compliance plots draw each corner in its own colour and, below the absolute curves, each
+corner's difference from tt (from the first corner when tt is not run), in LSB and nA. With `--mc`
+the mismatch samples are drawn under the nominal curves in a lighter shade of their corner's colour,
+and under each pulse waveform in a lighter shade of its channel's colour. Every run first removes
+dnl.png, compliance.png and pulse_*.png from build/plots and leaves any other file there.
+
 `sikra signoff stimchan` runs `signoff run signoff/stimchan.toml`, with any further arguments such as
 `--only drc`, and returns its output and exit status unchanged.
 
