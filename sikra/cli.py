@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import SikraError
+from .files import write_together
 
 DEFAULT_OUT = "build"
 DEFAULT_CACHE = "build/cache/magic"
@@ -50,10 +51,8 @@ def cmd_mirror(args):
     from .prims.mirror import Tile
     tile = Tile.from_args(args.style, args.dev, args.ratio, args.dummies, args.name)
     if args.netlist_only:
-        text = tile.netlist()
         path = Path(args.out) / "netlist" / f"{tile.name}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
+        write_together({path: tile.netlist()})
         print(path)
         return
     gds, spice = tile.build(args.out, args.cache)
@@ -62,12 +61,17 @@ def cmd_mirror(args):
 
 
 def cmd_ring(args):
-    from .ring import ring_gds
+    from .ring import ring_gds, ring_output
     path = Path(args.around)
+    if args.in_place and args.out is not None:
+        raise SikraError("--in-place and --out exclude each other")
+    if args.out is not None and Path(args.out).resolve() == path.resolve():
+        raise SikraError(f"--out {args.out} is the input itself: use --in-place to rewrite the input")
     if not path.is_file():
         raise SikraError(f"no GDS file at {path}")
-    outer = ring_gds(path, args.kind, args.out)
-    print(f"{args.out or path}: ring outer box {outer}")
+    target = ring_output(path, args.out, args.in_place)
+    outer = ring_gds(path, args.kind, args.out, in_place=args.in_place)
+    print(f"{target}: ring outer box {outer}")
 
 
 def cmd_check(args):
@@ -108,14 +112,14 @@ def cmd_build(args):
         return
     if args.what == "cells":
         from .prims.cells import cell_set
-        for cell in cell_set():
-            if args.netlist_only:
-                path = Path(args.out) / "netlist" / f"{cell.name}.spice"
-                path.parent.mkdir(parents=True, exist_ok=True)
-                path.write_text(cell.netlist())
+        if args.netlist_only:
+            # all netlists or none, so the set never mixes old and new cells
+            netlists = {Path(args.out) / "netlist" / f"{cell.name}.spice": cell.netlist() for cell in cell_set()}
+            for path in write_together(netlists):
                 print(path)
-                continue
-            from .layout import build_cell
+            return
+        from .layout import build_cell
+        for cell in cell_set():
             gds, _ = build_cell(cell, args.out, args.cache)
             print(gds)
         return
@@ -132,11 +136,26 @@ def cmd_block(args):
 
 
 def cmd_sim(args):
+    from .settings import Settings, read_settings, settings_path
     from .sim import chosen_corners, load_config, simulate
     known_block(args.name)
     config = load_config(args.config or f"signoff/{args.name}.toml")
     corners = chosen_corners(args.corners, config)
-    simulate(config, corners, args.mc, args.seed, args.cores, args.out)
+
+    # the block's own settings, unless both are given here
+    path = settings_path(args.name)
+    if args.iref is not None and args.load is not None:
+        base, source = Settings(), "given to sikra sim"
+    else:
+        if not path.is_file():
+            raise SikraError(f"no bench settings at {path}: build the block first (sikra block {args.name}), "
+                             "or give both --iref and --load")
+        base = read_settings(path)
+        source = f"as built, from {path}"
+        if args.iref is not None or args.load is not None:
+            source = f"{'--iref' if args.iref is not None else '--load'} given to sikra sim, the rest from {path}"
+    settings = Settings.given(args.iref, args.load, base)
+    simulate(config, corners, args.mc, args.seed, args.cores, args.out, settings, source, args.schematic)
 
 
 def cmd_signoff(args):
@@ -201,7 +220,8 @@ def parser():
     ring = prims.add_parser("ring", help="a closed guard ring around a GDS")
     ring.add_argument("--around", required=True, help="GDS file with one top cell")
     ring.add_argument("--kind", required=True, help="pwell (p+ tap on VSS) or nwell (n+ tap on VDD)")
-    ring.add_argument("--out", help="output GDS (default: in place)")
+    ring.add_argument("--out", help="output GDS (default NAME_ring.gds beside the input NAME.gds)")
+    ring.add_argument("--in-place", action="store_true", help="rewrite the input GDS itself")
     ring.set_defaults(run=cmd_ring)
 
     check = commands.add_parser("check", help="the compiler's own rules on finished GDS files")
@@ -211,8 +231,11 @@ def parser():
     block = commands.add_parser("block", help="assemble a block from its tiles and cells")
     block.add_argument("name", help="stimchan")
     block.add_argument("--bits", default="4", help="DAC bits, 3 to 6")
-    block.add_argument("--iref", default=None, help="reference current for benches outside sign-off, such as 3.673u")
-    block.add_argument("--load", default=None, help="electrode for benches outside sign-off, rc:R,C such as rc:30k,100n")
+    block.add_argument("--iref", default=None,
+                       help="reference current that sikra sim runs the benches with, such as 3.673u (0.1 uA to 100 uA)")
+    block.add_argument("--load", default=None,
+                       help="electrode that sikra sim runs the benches with, rc:R,C such as rc:30k,100n "
+                            "(100 Ohm to 10 MOhm, 1 nF to 10 uF)")
     block.add_argument("--out", default=DEFAULT_OUT)
     block.add_argument("--cache", default=DEFAULT_CACHE)
     block.add_argument("--netlist-only", action="store_true", help="write the netlist, draw nothing")
@@ -226,6 +249,11 @@ def parser():
     sim.add_argument("--config", help="signoff configuration (default signoff/NAME.toml)")
     sim.add_argument("--out", default=DEFAULT_OUT, help="signoff runs go in OUT/signoff and plots in OUT/plots")
     sim.add_argument("-j", dest="cores", type=cores_arg, help="cores for signoff sim")
+    sim.add_argument("--iref", help="reference current in place of the block's, such as 2u (0.1 uA to 100 uA)")
+    sim.add_argument("--load", help="electrode in place of the block's, rc:R,C such as rc:10k,100n "
+                                    "(100 Ohm to 10 MOhm, 1 nF to 10 uF)")
+    sim.add_argument("--schematic", action="store_true",
+                     help="run on the block's netlist in place of the extracted layout, without parasitics")
     sim.set_defaults(run=cmd_sim)
 
     signoff = commands.add_parser("signoff", help="signoff run of a block's configuration, output and status as given")
@@ -256,6 +284,11 @@ def main(argv=None):
         status = args.run(args)
     except SikraError as exc:
         print(f"sikra: error: {exc}", file=sys.stderr)
+        return 2
+    except OSError as exc:
+        # a file-system failure that no command turned into a message of its own
+        where = f"{exc.filename}: " if exc.filename else ""
+        print(f"sikra: error: {where}{exc.strerror or exc}", file=sys.stderr)
         return 2
     return status or 0
 
