@@ -75,10 +75,12 @@ and cell of the channel, then writes build/gds/stimchan.gds and build/netlist/st
 come from one description of the instances and the nets between their pins. The netlist is a hierarchy
 of the tiles' and cells' own subcircuits, and the layout instances the same parts. `--bits` from 3 to 6
 gives DACs of that many branches (scct_ndac3 and so on), and 3 to 5 bits are drawn (see Area for 6).
-`--iref` and `--load rc:R,C` set
-the reference current and the electrode written to build/netlist/stimchan.bench.spice for benches outside
-sign-off. Sign-off always uses 3.673 uA and 30 kOhm with 100 nF. `--netlist-only` writes the netlists and
-draws nothing.
+`--iref` and `--load rc:R,C` set the reference current and the electrode that `sikra sim` runs the
+benches with. They are written with the views to build/netlist/stimchan.bench.toml and change neither
+view. The values take SPICE's prefixes and may end in their unit, and they must lie from 0.1 uA to 100 uA,
+100 Ohm to 10 MOhm and 1 nF to 10 uF. The decks hold the specification's 3.673 uA, 30 kOhm and 100 nF as
+the parameters iref, rel and cel, which `signoff run` never changes. `--netlist-only` writes the netlist and
+the settings and draws nothing.
 
 Layout
 ------
@@ -290,12 +292,20 @@ Simulation
 
 `sikra sim stimchan --corners tt,ss,ff --mc 40 --seed 7` runs every bench of signoff/stimchan.toml
 outside sign-off, one `signoff sim` call for each bench at the given corners, samples and seed, on the
-extracted channel. It prints each row's figure at each corner beside its limit, with the mean, sigma and
-extremes over the samples when `--mc` is above 0, and writes the DNL, compliance and pulse plots to
-build/plots. A corner that the configuration lacks, a negative or non-numeric sample count, a missing
-configuration, a failed `signoff sim` or a row left without a figure ends the command with an error.
-Note that `--mc` draws samples for every bench, so `--corners tt --mc 40` took 417 s on 3 cores and
-`--corners tt,ss,ff --mc 0` about 45 s.
+extracted channel (or on the netlist with `--schematic`). Each call gets the reference and the electrode of
+build/netlist/stimchan.bench.toml, or those given to `sikra sim`, as `--at iref=... --at rel=... --at
+cel=...`, each only to the decks that hold that parameter. The settings are printed first, then each
+row's figure at each corner beside its limit and the row's status. With `--mc` above 0 a second table
+gives, for each row and each run with samples that the row takes, the unit, the limit, the mean, sigma and
+extremes over the samples, the count of samples outside the limit and what signoff judges. The DNL,
+compliance and pulse plots go to build/plots.
+
+The run count of each bench is worked out from its rows' conditions before it starts, and the runs finished
+so far are read from the run folders and printed at most every 20 s. signoff sim exits with status 1 when a
+row is missed. That is taken as a finished run when its log ends with the table and every row was
+measured. A corner that the configuration lacks, a bad sample count or setting, a missing configuration
+or settings file, a failed `signoff sim` or a row left without a figure ends the command with an error.
+SIM_TIMES
 
 The DNL and compliance plots draw each corner in its own colour and, below the absolute curves, each
 corner's difference from tt (from the first corner when tt is not run), in LSB and nA. With `--mc`

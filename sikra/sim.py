@@ -685,9 +685,20 @@ def plot_compliance(plt, runs, samples, corners, path):
     return save(plt, figure, path)
 
 
-def plot_pulse(plt, runs, samples, path):
+def condition_key(condition):
+    """Sorts conditions by name and then by value, numbers as numbers."""
+    def value(text):
+        try:
+            return (0, float(text), "")
+        except ValueError:
+            return (1, 0.0, text)
+    return [(name, value(condition[name])) for name in sorted(condition)]
+
+
+def plot_pulse(plt, runs, samples, path, titles=None):
     """Each run in a column, its mismatch samples under it in a lighter shade of each channel's colour."""
-    waves = [(run.name, read_pulse(run / "pulse.txt"), [read_pulse(sample / "pulse.txt")
+    titles = titles or {}
+    waves = [(titles.get(run.name, run.name), read_pulse(run / "pulse.txt"), [read_pulse(sample / "pulse.txt")
                                                          for sample in samples.get(run.name, [])])
              for run in runs]
     figure, axes = plt.subplots(2, len(waves), figsize=(5 * len(waves), 6), squeeze=False, sharex=True)
@@ -715,8 +726,9 @@ def plot_pulse(plt, runs, samples, path):
     return save(plt, figure, path)
 
 
-def write_plots(folders, corners, out):
+def write_plots(folders, corners, out, hidden=None):
     plt = pyplot()
+    hidden = hidden or {}
     out.mkdir(parents=True, exist_ok=True)
     paths = []
     if "dac" in folders:
@@ -728,8 +740,13 @@ def write_plots(folders, corners, out):
     if "pulse" in folders:
         runs, samples = runs_of(folders["pulse"], "pulse", corners)
         for corner in corners:
-            at_corner = [run for run in runs if corner_of(run.name, corners) == corner]
-            paths.append(plot_pulse(plt, at_corner, samples, out / f"pulse_{corner}.png"))
+            conditions = {run.name: run_condition(run.name, corner, hidden.get("pulse", ()))
+                          for run in runs if corner_of(run.name, corners) == corner}
+            at_corner = sorted((run for run in runs if run.name in conditions),
+                               key=lambda run: condition_key(conditions[run.name]))
+            titles = {name: " ".join([corner, *[f"{key}={value}" for key, value in condition.items()]])
+                      for name, condition in conditions.items()}
+            paths.append(plot_pulse(plt, at_corner, samples, out / f"pulse_{corner}.png", titles))
     return paths
 
 
@@ -756,7 +773,7 @@ def report(config, folders, corners, samples, out, hidden=None):
     if spreads:
         print()
         print(spread_text(spreads))
-    paths = write_plots(folders, corners, Path(out) / "plots")
+    paths = write_plots(folders, corners, Path(out) / "plots", hidden)
     print()
     for path in paths:
         print(path)

@@ -196,7 +196,7 @@ def test_pulse_samples_are_drawn_per_corner(with_samples):
     for corner in CORNERS:
         figure = drawn[f"pulse_{corner}.png"]
         code_1, code_15 = figure.axes[0], figure.axes[1]
-        assert (code_1.get_title(), code_15.get_title()) == (f"{corner}_code_1", f"{corner}_code_15")
+        assert (code_1.get_title(), code_15.get_title()) == (f"{corner} code=1", f"{corner} code=15")
         for axis in figure.axes:
             for colour in ("C0", "C1"):
                 (nominal,) = coloured(axis, colour)
@@ -333,3 +333,11 @@ def test_a_run_clears_the_earlier_plots_first(tmp_path, monkeypatch):
     with pytest.raises(SikraError, match="signoff sim failed"):
         sim.simulate(config, CORNERS, 0, 1, 2, tmp_path)
     assert sorted(path.name for path in folder.iterdir()) == ["layout.png", "notes.txt", "pulse_old.png"]
+
+
+@pytest.mark.parametrize("names", [["tt_code_2", "tt_code_15", "tt_code_15_preset_0"],
+                                   ["tt_code_15_preset_0", "tt_code_15", "tt_code_2"]])
+def test_pulse_runs_sort_by_their_condition_in_number_order(names):
+    conditions = {name: sim.run_condition(name, "tt") for name in names}
+    ordered = sorted(names, key=lambda name: sim.condition_key(conditions[name]))
+    assert ordered == ["tt_code_2", "tt_code_15", "tt_code_15_preset_0"]

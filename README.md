@@ -25,42 +25,91 @@ The project needs the tools below on PATH, and PDK_ROOT pointing at a folder tha
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows over corners |
 | Python 3.11 or newer, make | the library and its tests |
 
-Two commands do all the set-up on a fresh machine and run the work. Both make the virtual environment
-`.venv` with the package and its test extras first.
+The make targets below do all the set-up on a fresh machine and run the work. Each makes the virtual
+environment `.venv` with the package and its test extras first.
 
-    make signoff    # build every tile and cell from source and sign them off
-    make rulecheck  # build them and run the compiler's own layout rules on them
+    make signoff    # build every tile, cell and the channel from source and sign them off
+    make rulecheck  # build the tiles and cells and run the compiler's own layout rules on them
     make test       # run the tests
-    make sizing     # the sizing study of the DAC units (ngspice, about 30 s; not part of CI)
+    make sizing     # the sizing study of the DAC units (ngspice, not part of CI)
+
+`make sizing` rewrites the committed doc/sizing.csv, and its first line names the command. SIZING_TIME
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item stands in `signoff/pending`, which lists what is not built or not met yet.
+
+### Tiles
 
 A single tile is compiled with
 
     .venv/bin/sikra prim mirror --style scct --dev nfet_g5v0d10v5 --ratio 1:8 --dummies 1
 
-which writes `build/gds/scct_n_1to8.gds` and `build/netlist/scct_n_1to8.spice`. The ratio lists the output
-branches in units, and every tile also holds one diode-connected bias unit, so `--ratio 1:8` has ten units.
-`--ratio 1:2:4:8` builds the DAC, whose branches each have their own gate port. `sikra prim ring --around
-FILE.gds --kind pwell` (or `nwell`) draws a guard ring around the top cell of a GDS file of NMOS (or PMOS)
-devices and writes FILE_ring.gds beside it, or the file given by `--out`. The input is rewritten only with
-`--in-place`. `sikra check FILE.gds ...` checks the guard ring, the dummy row ends and the common centroid
-of the device tiles in finished GDS files. `sikra build cells` draws the channel's cells, and `sikra block stimchan --bits 4` builds them and draws
-and routes the whole channel into build/gds/stimchan.gds beside its netlist. `sikra render FILE.gds
-FILE.png` draws a picture of a built layout. doc/tiles.rst describes the
-tiles, doc/sizing.rst the choice of unit sizes, doc/cells.rst the cells and doc/stimchan.rst the channel.
+which writes `build/gds/scct_n_1to8.gds` and `build/netlist/scct_n_1to8.spice`, both or neither. The ratio
+lists the output branches in units, and every tile also holds one diode-connected bias unit, so `--ratio 1:8`
+has ten units. `--ratio 1:2:4:8` builds the 4-bit DAC, whose branches each have their own gate port. It is
+named `scct_ndac` for `nfet_g5v0d10v5` and `scct_pdac` for `pfet_g5v0d10v5`. `--name` gives another cell
+name, which must be a plain identifier.
+
+`sikra prim ring --around FILE.gds --kind pwell` (or `nwell`) draws a guard ring around the top cell of a GDS
+file of NMOS (or PMOS) devices and writes FILE_ring.gds beside it, or the file given by `--out`. The input is
+rewritten only with `--in-place`. A kind that does not match the devices inside is refused.
+
+`sikra check FILE.gds ...` checks the guard ring, the dummy row ends and the common centroid of the device
+tiles and cells in finished GDS files. `make rulecheck` runs it on every tile and cell, but not on the
+channel's own GDS: the channel places copies of its parts without their pin labels, so the check cannot name
+the nets of their rings there and reports each ring as tied to an unlabelled net. The parts are checked in
+their own files instead, and the channel's layout is held by DRC and LVS in sign-off.
+
+`sikra render FILE.gds FILE.png` draws a picture of a built layout.
+
+### The channel
+
+`sikra build cells` draws the channel's cells, and
+
+    .venv/bin/sikra block stimchan --bits 4
+
+builds them and draws and routes the whole channel into build/gds/stimchan.gds beside its netlist
+build/netlist/stimchan.spice. BITS_TEXT
+
+`--iref` and `--load` set the reference current and the electrode that `sikra sim` runs the benches with,
+such as `--iref 2u --load rc:10k,100n` (10 kOhm in series with 100 nF). They are written beside the netlist
+in build/netlist/stimchan.bench.toml and change neither the layout nor the netlist. A value takes SPICE's
+prefixes and may end in its unit (2u, 2uA, 10k, 10kOhm, 100n, 100nF), and a bare number is in amperes, ohms
+or farads. The reference must lie from 0.1 uA to 100 uA, the resistance from 100 Ohm to 10 MOhm and the
+capacitance from 1 nF to 10 uF. `signoff run` always uses the specification's 3.673 uA and 30 kOhm with
+100 nF, which the decks hold as their defaults.
 
 The channel's benches run outside sign-off with
 
-    .venv/bin/sikra sim stimchan --corners tt,ss,ff --mc 0 --seed 7 -j 3
+    .venv/bin/sikra sim stimchan --corners tt,ss,ff --mc 0 --seed 7 -j 2
 
-which calls `signoff sim` once for each bench of signoff/stimchan.toml (runs in build/signoff/stimchan.sim.BENCH),
-prints every row's figure at each corner beside its limit and status, and writes the DNL, compliance and pulse
-plots into build/plots. It takes about 45 s on three cores. With `--mc N` signoff draws N mismatch samples of
-every bench at each corner, and the mean, sigma and extremes of each figure over the samples are printed too
-(about 7 minutes for `--corners tt --mc 40`). `sikra signoff stimchan` runs `signoff run signoff/stimchan.toml`
-with any further arguments, such as `--only drc`, and gives back its output and exit status unchanged.
+which calls `signoff sim` once for each bench of signoff/stimchan.toml (runs in build/signoff/stimchan.sim.BENCH).
+It prints the reference and electrode used, then every row's figure at each corner beside its limit and the
+row's status, and writes the DNL, compliance and pulse plots into build/plots. `sikra sim` takes its own
+`--iref` and `--load` in place of the block's, and `--schematic` runs on the netlist without parasitics. The
+limits stay the specification's whatever the settings. While a bench runs, the runs finished out of those
+expected are printed every 20 s. SIM_TIME
+
+With `--mc N`, signoff draws N mismatch samples at each corner. A second table then gives, for each row and
+condition that the samples bear on, the unit, the limit, the mean, sigma and extremes over the samples, the
+count of samples outside the limit, and what signoff judges (each sample, or a statistic such as mean plus
+and minus 3 sigma). A row can be met at the nominal run while samples fall outside its limit. MC_TIME
+
+`sikra signoff stimchan` runs `signoff run signoff/stimchan.toml` with any further arguments, such as
+`--only drc`, and gives back its output and exit status unchanged.
+
+A bad value, a missing input or a folder that cannot be written gives a one-line error and exit status 2,
+and leaves every earlier output as it was.
+
+### Not built yet
+
+- The high-swing cascode rival (`--style hsccm`, cells hsccm_ndac and hsccm_pdac) is refused as an unknown
+  style. Its rows and the area ratios of the tile goals wait for it.
+- `make views` (the xschem symbol, LEF abstract, Verilog-A model and datasheet of each signed-off block) does
+  not exist yet.
+- The residual sample-and-hold `residual_sh` is not built. Its rows stand in signoff/pending.
+- The channel misses its area row (9648 um2 against 6400 um2) and the OUT range rows at code 15, as
+  signoff/pending records.
 
 ## Layout
 
