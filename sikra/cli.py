@@ -244,7 +244,8 @@ def parser():
     sim = commands.add_parser("sim", help="a block's benches through signoff sim, with a table and plots")
     sim.add_argument("name", help="stimchan")
     sim.add_argument("--corners", default="tt,ss,ff", help="corners of the configuration, with commas between them")
-    sim.add_argument("--mc", type=samples_arg, default=0, help="mismatch samples for the rows that have any")
+    sim.add_argument("--mc", type=samples_arg, default=0,
+                     help="mismatch samples at each corner; 0 leaves out the rows that ask for samples")
     sim.add_argument("--seed", type=seed_arg, default=1)
     sim.add_argument("--config", help="signoff configuration (default signoff/NAME.toml)")
     sim.add_argument("--out", default=DEFAULT_OUT, help="signoff runs go in OUT/signoff and plots in OUT/plots")
