@@ -74,6 +74,8 @@ CANDIDATES = [
     candidate("n_w4_m8_l2", "nfet_g5v0d10v5", Device(4, 1, 1), Device(1, 2, 1)),
     candidate("n_m32", "nfet_g5v0d10v5", Device(8, 1, 2), Device(0.5, 2, 1)),
     Candidate("p_start", UNITS["pfet_g5v0d10v5"]),
+    # the plan's starting PMOS unit, kept as the baseline now that the library's unit has a 4/3 um lower device
+    candidate("p_plan", "pfet_g5v0d10v5", Device(32, 1, 4), Device(4, 2, 1)),
     candidate("p_nf2", "pfet_g5v0d10v5", Device(32, 1, 2), Device(4, 2, 1)),
     candidate("p_nf3", "pfet_g5v0d10v5", Device(36, 1, 3), Device(4.5, 2, 1)),
     candidate("p_w16", "pfet_g5v0d10v5", Device(16, 1, 2), Device(2, 2, 1)),
