@@ -110,6 +110,16 @@ def ratio(unit):
     return (unit.upper.w / unit.upper.l) / (unit.lower.w / unit.lower.l)
 
 
+def size_columns(cand):
+    return {
+        "device": cand.dev,
+        "candidate": cand.name,
+        "upper": size_text(cand.unit.upper),
+        "lower": size_text(cand.unit.lower),
+        "ratio": fmt(round(ratio(cand.unit), 2)),
+    }
+
+
 def check_unit(unit):
     """The tile builder's limits on a unit, before any run is spent on it."""
     if unit.upper.finger < 3.4:
@@ -391,11 +401,7 @@ def study(candidates, corners, out=OUT, cache=CACHE, jobs=MAX_JOBS):
     for (cand, corner), figures in zip(cases, results):
         area, _ = areas[cand.name]
         rows.append({
-            "device": cand.dev,
-            "candidate": cand.name,
-            "upper": size_text(cand.unit.upper),
-            "lower": size_text(cand.unit.lower),
-            "ratio": fmt(round(ratio(cand.unit), 2)),
+            **size_columns(cand),
             "corner": corner.name,
             **{key: formatted(value) for key, value in figures.items()},
             "area_um2": f"{area:.1f}",
