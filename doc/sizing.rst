@@ -62,9 +62,18 @@ and every candidate keeps to both.
 Results
 -------
 
-The ratio column is the upper device's W / L over the lower device's. The full-scale column gives the
-least and greatest of the three corners. The limit of the compliance rows is 2% at every corner, and the
-budgets are 600 um2 for the NMOS tile and 1700 um2 for the PMOS tile.
+The figures in this section and in sections Area and Chosen sizes are those of doc/sizing.csv, written by
+`python -m sikra.sizing` at commit 92e0f9f on 2026-12-22. A later run of `make sizing` at commit 1173fac
+left the file unchanged byte for byte. The ratio column is the upper device's W / L over the lower
+device's. The full-scale column gives the least and greatest of the three corners. The limit of the
+compliance rows is 2% at every corner, and the budgets are 600 um2 for the NMOS tile and 1700 um2 for the
+PMOS tile.
+
+The candidates n_start and p_start take their sizes from the library's own units, so they follow any change
+to those units. The NMOS unit still has the starting sizes of the plan (section Starting sizes of
+"sikra-tile architecture"). The PMOS unit has since taken the chosen sizes, so the rows of p_start now equal
+those of p_m24_l3, and the plan's starting PMOS sizes (lower device 4 / 2 um) are kept as the candidate
+p_plan.
 
 NMOS DAC (nfet_g5v0d10v5):
 
@@ -246,6 +255,18 @@ PMOS DAC (pfet_g5v0d10v5):
      - full scale
      - area, um2
    * - p_start
+     - 32/1 um, 4 x 8 um
+     - 4/3 um
+     - 24
+     - 1.25
+     - 1.25
+     - 1.29
+     - 5.50
+     - 6.24
+     - 4.87
+     - 1.004 to 1.005
+     - 2510.7
+   * - p_plan
      - 32/1 um, 4 x 8 um
      - 4/2 um
      - 16
@@ -517,7 +538,7 @@ Area
      - 1055.5 um2 (n_start)
      - 600 um2
    * - PMOS DAC
-     - 2274.0 um2 (p_start)
+     - 2274.0 um2 (p_plan)
      - 1663.3 um2 (p_w16, 1.94%)
      - 2510.7 um2 (p_m24_l3)
      - 1700 um2
@@ -563,13 +584,17 @@ gives up a third or more of that margin or shrinks the lower device's gate area 
 which raises the unit's current mismatch. The area they save does not bring the channel within the
 stretch row.
 
-The PMOS unit keeps the upper device of the starting sizes and lengthens the lower device from 2 um to
-3 um, which raises the ratio from 16 to 24. Its worst compliance falls from 1.65% to 1.29%, it is the
-flattest candidate across the corners (1.25% to 1.29%), and it shows no steep fall near 4.5 V at ss 85 C.
-The lower device's gate area grows from 8 to 12 um2. The cost is 237 um2 of tile area. The candidate p_m32
-(lower device 2 / 2 um) reaches 1.34% with no extra area, but it halves the lower device's gate area and
-its current falls fastest of the three in the last 50 mV below 4.5 V at ss 85 C. It is the fallback if the
-channel runs short of area.
+The PMOS unit (p_m24_l3, which p_start now repeats) keeps the upper device of the starting sizes (p_plan)
+and lengthens the lower device from 2 um to 3 um, which raises the ratio from 16 to 24. Its worst
+compliance falls from 1.65% to 1.29%, it is the flattest candidate across the corners (1.25% to 1.29%),
+and it shows no steep fall near 4.5 V at ss 85 C. The lower device's gate area grows from 8 to 12 um2.
+The cost is 237 um2 of tile area. The candidate p_m32 (lower device 2 / 2 um) reaches 1.34% with no extra
+area, but it halves the lower device's gate area. At ss 85 C its current falls by 0.18% over the last
+50 mV below 4.5 V, against 0.11% for p_plan and 0.12% for p_m24_l3 (in the sweep files that the study
+writes beside each deck). It is the fallback if the channel runs short of area.
+
+The table regenerated with p_start at the library's unit changes neither choice nor margin. It adds the
+rows of p_plan, whose figures are those that p_start gave before the PMOS unit changed.
 
 The bias unit stays the same cell as the output units in both DACs. The full-scale ratio of the chosen
 sizes is 1.003 (NMOS) and 1.004 to 1.005 (PMOS) at every corner.
@@ -578,8 +603,9 @@ Cross-check with the extracted tiles
 ------------------------------------
 
 The rival bench of the tile set measures the output resistance of the drawn DAC tiles on their extracted
-netlists, with the same 50 mV steps about VDD/2. It was run on the tiles built at the starting sizes with
-`signoff sim signoff/tiles.toml rival --corner tt --out build/sizing/rival`.
+netlists, with the same 50 mV steps about VDD/2. It was run on the library's tiles, at the chosen sizes,
+with `signoff sim signoff/tiles.toml rival --corner tt -j 2 --out build/sizing/rival` at commit 522ab0b on
+2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -590,27 +616,31 @@ netlists, with the same 50 mV steps about VDD/2. It was run on the tiles built a
      - difference
    * - NMOS output resistance
      - 9.594 MOhm
-     - 9.592 MOhm
-     - +0.02%
+     - 9.594 MOhm
+     - none at this resolution
    * - PMOS output resistance
-     - 4.007 MOhm
-     - 4.083 MOhm
-     - -1.9%
+     - 5.504 MOhm
+     - 5.502 MOhm
+     - +0.04%
    * - NMOS full-scale current
      - 1.003 x 15 x IREF
      - 55.257 uA (1.003 x 15 x IREF)
      - none at this resolution
    * - PMOS full-scale current
-     - 1.006 x 15 x IREF
-     - 55.453 uA (1.006 x 15 x IREF)
+     - 1.004 x 15 x IREF
+     - 55.339 uA (1.004 x 15 x IREF)
      - none at this resolution
 
-Both agree well within the expected 10%. The decks of this study carry no diffusion areas or perimeters
-and the extracted netlists do. The 1.9% PMOS difference has not been traced further.
+Both agree well within the expected 10%, although the decks of this study carry no diffusion areas or
+perimeters and the extracted netlists do. The rival run recorded with the first version of this study
+(commit a8eca33) was made on tiles at the starting sizes, and its PMOS figure of 4.083 MOhm was 1.9% above
+the study's 4.007 MOhm (p_plan). That difference was never traced, and it was not measured again because
+the library's tiles no longer have those sizes.
 
 The compliance figure was checked the same way at the chosen sizes. The sweep bench of the tile set puts
 the extracted DAC tiles behind the same polarity switches and sweeps OUT in the same 50 mV steps. It was
-run with `signoff sim signoff/tiles.toml sweep --corner tt,ss,ff` on the tiles rebuilt at the chosen sizes.
+run on the library's tiles with `signoff sim signoff/tiles.toml sweep --corner tt,ss,ff -j 2 --out
+build/sizing/sweep` at commit 522ab0b on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -631,24 +661,25 @@ in the other order, and every one holds the 2% limit with more than 0.65 points 
 Runs
 ----
 
-Every figure on this page comes from two runs on this machine. The study is run from the project root
-with `python -m sikra.sizing` (or `make sizing`), which draws the candidate tiles in build/sizing/gds,
-runs 96 ngspice decks in build/sizing/run0 to run2 (three at a time, one thread each) and writes the table
-doc/sizing.csv. Each row of the table names the deck that made it, next to its sweep and log. The whole
-study takes about 25 s. No deck has a time limit. Each is written with ngspice's iteration limits and a
-bound of 20000 points for every analysis (`sikra.ngspice`), and a run that reaches the bound fails.
-`python -m sikra.sizing --only NAME ...` reruns some candidates and writes
-build/sizing/partial.csv instead. The cross-check is the rival bench command above, whose runs are in
-build/sizing/rival/spec.
+Every figure on this page comes from the runs named above, on this machine. The study is run from the
+project root with `python -m sikra.sizing` (or `make sizing`), which draws the candidate tiles in
+build/sizing/gds, runs 99 ngspice decks in build/sizing/run0 to run2 (three at a time, one thread each) and
+writes the table doc/sizing.csv. Each row of the table names the deck that made it, next to its sweep and
+log. The four runs of the whole study with 99 decks on 2026-12-22 took 28 to 35 s each. No deck has a time
+limit. Each is written with ngspice's iteration limits and a bound of 20000 points for every analysis
+(`sikra.ngspice`), and a run that reaches the bound fails. `python -m sikra.sizing --only NAME ...` reruns
+some candidates and writes build/sizing/partial.csv instead. The runs of the two cross-check commands above
+are in build/sizing/rival/spec and build/sizing/sweep/spec.
 
 Not run
 -------
 
 * The crossings (ss at 0 C, ff at 85 C, fs and sf) were not run, nor was any corner with mismatch or Monte
   Carlo, so the matching cost of a smaller lower device is argued from its gate area and not simulated.
-* The candidate tiles were drawn but not checked by drc, lvs or pex. Only the starting sizes and the
-  chosen sizes were simulated on extracted netlists, the chosen ones in the tile sign-off.
-* The polarity switches were simulated as single devices of one finger, as the study was run before
+* The candidate tiles were drawn but not checked by drc, lvs or pex. Only the chosen sizes were
+  simulated on extracted netlists, in the cross-check above and in the tile sign-off, apart from the
+  earlier rival run at the starting sizes.
+* The polarity switches are simulated as single devices of one finger, as the study was written before
   they were drawn. The drawn npol and ppol (doc/cells.rst) are judged with the DACs in the channel's own
   compliance rows on the extracted channel (doc/stimchan.rst, Figures), not in this study.
 * The channel's own dac, compliance and pulse benches were run only at the chosen sizes, in the channel's
