@@ -74,6 +74,8 @@ CANDIDATES = [
     candidate("n_w4_m8_l2", "nfet_g5v0d10v5", Device(4, 1, 1), Device(1, 2, 1)),
     candidate("n_m32", "nfet_g5v0d10v5", Device(8, 1, 2), Device(0.5, 2, 1)),
     Candidate("p_start", UNITS["pfet_g5v0d10v5"]),
+    # the plan's starting PMOS unit, kept as the baseline now that the library's unit has a 4/3 um lower device
+    candidate("p_plan", "pfet_g5v0d10v5", Device(32, 1, 4), Device(4, 2, 1)),
     candidate("p_nf2", "pfet_g5v0d10v5", Device(32, 1, 2), Device(4, 2, 1)),
     candidate("p_nf3", "pfet_g5v0d10v5", Device(36, 1, 3), Device(4.5, 2, 1)),
     candidate("p_w16", "pfet_g5v0d10v5", Device(16, 1, 2), Device(2, 2, 1)),
@@ -106,6 +108,16 @@ def size_text(part):
 
 def ratio(unit):
     return (unit.upper.w / unit.upper.l) / (unit.lower.w / unit.lower.l)
+
+
+def size_columns(cand):
+    return {
+        "device": cand.dev,
+        "candidate": cand.name,
+        "upper": size_text(cand.unit.upper),
+        "lower": size_text(cand.unit.lower),
+        "ratio": fmt(round(ratio(cand.unit), 2)),
+    }
 
 
 def check_unit(unit):
@@ -389,11 +401,7 @@ def study(candidates, corners, out=OUT, cache=CACHE, jobs=MAX_JOBS):
     for (cand, corner), figures in zip(cases, results):
         area, _ = areas[cand.name]
         rows.append({
-            "device": cand.dev,
-            "candidate": cand.name,
-            "upper": size_text(cand.unit.upper),
-            "lower": size_text(cand.unit.lower),
-            "ratio": fmt(round(ratio(cand.unit), 2)),
+            **size_columns(cand),
             "corner": corner.name,
             **{key: formatted(value) for key, value in figures.items()},
             "area_um2": f"{area:.1f}",
