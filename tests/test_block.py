@@ -51,9 +51,9 @@ def test_bench_settings(tmp_path):
 
 
 @pytest.mark.parametrize("args, message", [
-    (["--bits", "1"], "from 3 to 6"),
+    (["--bits", "1"], "from 3 to 5"),
     (["--bits", "x"], "whole number"),
-    (["--bits", "7"], "from 3 to 6"),
+    (["--bits", "7"], "from 3 to 5"),
     (["--iref", "-3u"], "above zero"),
     (["--iref", "3q"], "not a number"),
     (["--load", "rc:30k"], "resistance and a capacitance"),
@@ -69,6 +69,29 @@ def test_bad_block_values(tmp_path, capsys, args, message):
 def test_unknown_block():
     with pytest.raises(SikraError, match="unknown block"):
         sikra.block("nokit_block")
+
+
+@pytest.mark.parametrize("bits", [2, 6, "6", 4.5, None, True])
+def test_python_call_refuses_bad_bits(bits):
+    with pytest.raises(SikraError, match="from 3 to 5"):
+        sikra.block("stimchan", bits=bits)
+    with pytest.raises(SikraError, match="from 3 to 5"):
+        StimChan(bits=bits)
+
+
+def test_help_gives_the_range_that_draws(capsys):
+    from sikra.blocks.stimchan import BITS
+    with pytest.raises(SystemExit):
+        main(["block", "--help"])
+    text = " ".join(capsys.readouterr().out.split())
+    assert f"DAC bits, {BITS.start} to {BITS.stop - 1}" in text
+
+
+def test_widest_channel_is_drawn(magic_cache, tmp_path):
+    from sikra.blocks.stimchan import BITS
+    chan = StimChan.from_args(BITS.stop - 1)
+    layout = chan.layout(tmp_path, magic_cache)
+    assert [cell.name for cell in layout.top_cells()] == [chan.name]
 
 
 def currents_with_step(step_code, step):

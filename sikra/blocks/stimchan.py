@@ -8,7 +8,9 @@ from ..assemble import Block
 from ..prims import cells
 from ..prims.mirror import Tile
 
-BITS = range(3, 7)
+# a 6-bit DAC tile is refused by the tile builder, because its 7 drain tracks and the inner-node track do not
+# fit in the upper device's 4.00 um
+BITS = range(3, 6)
 IREF = 3.673e-6
 LOAD = ("rc", 30e3, 100e-9)
 # gaps between parts, for the n-well spacing and routing tracks
@@ -62,6 +64,9 @@ class StimChan:
     iref: float = IREF
     load: tuple = LOAD
     name: str = "stimchan"
+
+    def __post_init__(self):
+        self.bits = parse_bits(self.bits)
 
     @classmethod
     def from_args(cls, bits=4, iref=None, load=None):
@@ -150,16 +155,18 @@ class StimChan:
         return parts
 
     def floorplan(self, block, parts):
-        """Rows from the bottom: NDAC and detector, PDAC, switches, code shifters, the other shifters with the
-        interlock and discharge gate. Returns each instance's lower left corner and orientation."""
+        """Rows from the bottom: NDAC and detector, PDAC, switches with the interlock and discharge gate, the
+        first four code shifters, the other shifters. Returns each instance's lower left corner and orientation."""
         bits = range(self.bits)
+        codes = [f"shift_code{index}" for index in bits]
+        # a fifth code shifter goes in the top row, because five in one row walled in a shifter's VDD pin
         rows = [
             ["ndac", "detector"],
             ["pdac"],
             [name for index in bits for name in (f"psw{index}", f"nsw{index}")]
             + ["interlock", "npol", "discharge", "ppol"],
-            [f"shift_code{index}" for index in bits],
-            ["shift_cath", "shift_anod", "shift_disch"],
+            codes[:4],
+            ["shift_cath", "shift_anod", "shift_disch", *codes[4:]],
         ]
         parts_of = {instance.name: parts[instance.part.name] for instance in block.instances}
         places = {}
