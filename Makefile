@@ -26,7 +26,8 @@ blocks: venv
 	$(SIKRA) block stimchan --bits 4
 
 # the tiles and cells; a block's copies of them carry no labels, so the rule check reads the parts' own GDS
-BLOCK_GDS := build/gds/stimchan.gds
+# (stimchan, and stimchan3 or stimchan5 when built)
+BLOCK_GDS := build/gds/stimchan%.gds
 rulecheck: tiles cells
 	$(SIKRA) check $(filter-out $(BLOCK_GDS),$(wildcard build/gds/*.gds))
 

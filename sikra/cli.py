@@ -210,7 +210,8 @@ def parser():
 
     block = commands.add_parser("block", help="assemble a block from its tiles and cells")
     block.add_argument("name", help="stimchan")
-    block.add_argument("--bits", default="4", help="DAC bits, 3 to 5")
+    block.add_argument("--bits", default="4",
+                       help="DAC bits, 3 to 5; a channel of other than 4 bits is named stimchan3 or stimchan5")
     block.add_argument("--iref", default=None, help="reference current for benches outside sign-off, such as 3.673u")
     block.add_argument("--load", default=None, help="electrode for benches outside sign-off, rc:R,C such as rc:30k,100n")
     block.add_argument("--out", default=DEFAULT_OUT)

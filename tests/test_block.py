@@ -23,7 +23,7 @@ def subckts(text):
 def test_channel_netlist(bits, ndac, pdac):
     text = StimChan.from_args(bits).netlist()
     circuits = subckts(text)
-    ports, cards = circuits["stimchan"]
+    ports, cards = circuits["stimchan" if bits == 4 else f"stimchan{bits}"]
     assert ports == ["VDD", "VSS", "VLOW", "IREFN", "IREFP", *[f"CODE{k}" for k in range(bits)],
                      "CATH", "ANOD", "DISCH", "OUT", "VMID"]
     parts = Counter(card[-1] for card in cards)
@@ -69,6 +69,62 @@ def test_bad_block_values(tmp_path, capsys, args, message):
 def test_unknown_block():
     with pytest.raises(SikraError, match="unknown block"):
         sikra.block("nokit_block")
+
+
+def snapshot(folder):
+    return {path.relative_to(folder): (path.read_bytes(), path.stat().st_mtime_ns)
+            for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+@pytest.fixture(scope="module")
+def built_3bit(magic_cache, tmp_path_factory):
+    """A 4-bit netlist, then a whole 3-bit channel built into the same folder."""
+    out = tmp_path_factory.mktemp("channel")
+    assert main(["block", "stimchan", "--bits", "4", "--netlist-only", "--out", str(out)]) == 0
+    four = snapshot(out)
+    gds, netlist, settings = StimChan.from_args(3).build(out, magic_cache)
+    return out, four, (gds, netlist, settings)
+
+
+def test_3bit_channel_has_its_own_name(built_3bit):
+    import klayout.db as db
+    out, four, paths = built_3bit
+    assert [path.relative_to(out).as_posix() for path in paths] == [
+        "gds/stimchan3.gds", "netlist/stimchan3.spice", "netlist/stimchan3.bench.spice"]
+    layout = db.Layout()
+    layout.read(str(out / "gds" / "stimchan3.gds"))
+    assert [cell.name for cell in layout.top_cells()] == ["stimchan3"]
+    assert "stimchan3" in subckts((out / "netlist" / "stimchan3.spice").read_text())
+    assert "* stimchan3 bench settings" in (out / "netlist" / "stimchan3.bench.spice").read_text()
+
+    # the 4-bit views are left as they were
+    assert not (out / "gds" / "stimchan.gds").exists()
+    now = snapshot(out)
+    assert {path: now[path] for path in four} == four
+
+
+def test_4bit_channel_keeps_its_name(tmp_path):
+    assert StimChan.from_args(4).name == "stimchan"
+    assert [StimChan.from_args(bits).name for bits in (3, 5)] == ["stimchan3", "stimchan5"]
+    assert main(["block", "stimchan", "--netlist-only", "--out", str(tmp_path)]) == 0
+    assert sorted(path.name for path in (tmp_path / "netlist").iterdir()) == ["stimchan.bench.spice",
+                                                                              "stimchan.spice"]
+    circuits = subckts((tmp_path / "netlist" / "stimchan.spice").read_text())
+    assert "stimchan" in circuits and not any(name.startswith("stimchan") and name != "stimchan" for name in circuits)
+
+
+BAD_BITS = [("2", "not 2"), ("6", "not 6"), ("7", "not 7"), ("-4", "not -4"), ("x", "not 'x'"),
+            ("4.0", "not '4.0'"), ("", "not ''")]
+
+
+@pytest.mark.parametrize("bits, named", BAD_BITS)
+def test_bad_bits_leave_every_output(built_3bit, capsys, bits, named):
+    out = built_3bit[0]
+    before = snapshot(out)
+    assert main(["block", "stimchan", "--bits", bits, "--out", str(out)]) == 2
+    message = capsys.readouterr().err
+    assert named in message and "from 3 to 5" in message
+    assert snapshot(out) == before
 
 
 @pytest.mark.parametrize("bits", [2, 6, "6", 4.5, None, True])

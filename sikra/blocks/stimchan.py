@@ -41,6 +41,11 @@ def parse_bits(text):
     return bits
 
 
+def channel_name(bits):
+    """stimchan for 4 bits, else stimchan3, stimchan5, so that no other width replaces the signed-off views."""
+    return "stimchan" if bits == 4 else f"stimchan{bits}"
+
+
 def parse_iref(text):
     if str(text).strip().startswith("-"):
         raise SikraError(f"--iref must be above zero, not '{text}'")
@@ -63,10 +68,13 @@ class StimChan:
     bits: int = 4
     iref: float = IREF
     load: tuple = LOAD
-    name: str = "stimchan"
 
     def __post_init__(self):
         self.bits = parse_bits(self.bits)
+
+    @property
+    def name(self):
+        return channel_name(self.bits)
 
     @classmethod
     def from_args(cls, bits=4, iref=None, load=None):
@@ -199,8 +207,9 @@ class StimChan:
         return layout
 
     def build(self, out="build", cache="build/cache/magic", netlist_only=False):
-        """Writes OUT/gds/stimchan.gds, OUT/netlist/stimchan.spice and the bench settings beside the netlist;
-        returns the paths written. The layout is drawn and routed before anything is written."""
+        """Writes OUT/gds/NAME.gds, OUT/netlist/NAME.spice and the bench settings beside the netlist, NAME
+        being stimchan or stimchan3 and so on; returns the paths written. The layout is drawn and routed before
+        anything is written."""
         from pathlib import Path
         from ..route import write_views
         text = self.netlist()
