@@ -150,6 +150,31 @@ def test_widest_channel_is_drawn(magic_cache, tmp_path):
     assert [cell.name for cell in layout.top_cells()] == [chan.name]
 
 
+def test_failed_parts_leave_every_output(built_3bit, magic_cache, monkeypatch, capsys):
+    # 6 bits let through: the tile builder refuses scct_ndac6 after the cells are built
+    import sikra.blocks.stimchan as stimchan
+    out = built_3bit[0]
+    before = snapshot(out)
+    monkeypatch.setattr(stimchan, "BITS", range(3, 7))
+    assert main(["block", "stimchan", "--bits", "6", "--out", str(out), "--cache", str(magic_cache)]) == 2
+    assert "scct_ndac6" in capsys.readouterr().err
+    assert snapshot(out) == before
+
+
+def test_failed_routing_leaves_every_output(built_3bit, magic_cache, monkeypatch, capsys):
+    import sikra.blocklayout as blocklayout
+
+    def unrouted(name, ports, placed):
+        return None, ["VDD"]
+
+    out = built_3bit[0]
+    before = snapshot(out)
+    monkeypatch.setattr(blocklayout, "draw_block", unrouted)
+    assert main(["block", "stimchan", "--bits", "3", "--out", str(out), "--cache", str(magic_cache)]) == 2
+    assert "nets VDD could not be routed" in capsys.readouterr().err
+    assert snapshot(out) == before
+
+
 def currents_with_step(step_code, step):
     """Ideal 1 uA steps except one code whose step is given."""
     values = [0.0]

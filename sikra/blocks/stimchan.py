@@ -1,7 +1,11 @@
 """The stimchan channel: NDAC and PDAC tiles, code and polarity switches, discharge gate, shifters, detector, interlock."""
 
+import os
 import re
+import shutil
+import tempfile
 from dataclasses import dataclass
+from pathlib import Path
 
 from .. import SikraError
 from ..assemble import Block
@@ -44,6 +48,19 @@ def parse_bits(text):
 def channel_name(bits):
     """stimchan for 4 bits, else stimchan3, stimchan5, so that no other width replaces the signed-off views."""
     return "stimchan" if bits == 4 else f"stimchan{bits}"
+
+
+def install(scratch, out):
+    """Copies every file built under scratch to the same place under out, each replacing its old copy in one
+    step."""
+    for source in sorted(Path(scratch).rglob("*")):
+        if not source.is_file():
+            continue
+        target = Path(out) / source.relative_to(scratch)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        staged = target.with_name(f".{target.name}.new")
+        shutil.copyfile(source, staged)
+        os.replace(staged, target)
 
 
 def parse_iref(text):
@@ -208,9 +225,8 @@ class StimChan:
 
     def build(self, out="build", cache="build/cache/magic", netlist_only=False):
         """Writes OUT/gds/NAME.gds, OUT/netlist/NAME.spice and the bench settings beside the netlist, NAME
-        being stimchan or stimchan3 and so on; returns the paths written. The layout is drawn and routed before
-        anything is written."""
-        from pathlib import Path
+        being stimchan or stimchan3 and so on; returns the paths written. The parts are built in a scratch
+        folder and the layout is drawn and routed there, so a build that fails leaves OUT as it was."""
         from ..route import write_views
         text = self.netlist()
         bench = self.bench_text()
@@ -222,7 +238,9 @@ class StimChan:
             netlist.write_text(text)
             settings.write_text(bench)
             return netlist, settings
-        layout = self.layout(out, cache)
+        with tempfile.TemporaryDirectory(prefix="sikra-parts-") as scratch:
+            layout = self.layout(scratch, cache)
+            install(scratch, out)
         gds, netlist = write_views(layout, self.name, text, out)
         settings.write_text(bench)
         return gds, netlist, settings
