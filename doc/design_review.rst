@@ -375,8 +375,8 @@ or routing was found. The five faults below are minor.
      - `sikra block stimchan --bits 6` ends with an error from the tile builder (scct_ndac6 has 7 drain
        tracks and the inner-node track, which do not fit in the upper device's 4.00 um), while the channel
        document said 3 to 6 bits are built.
-     - Written down. The document states that 3 to 5 bits are drawn and why 6 bits are not. The 6-bit
-       netlist is written.
+     - Mended. `--bits` takes 3 to 5, as the help says, and 6 is refused with exit status 2 before
+       anything is written. The channel document states why.
    * - CL-2
      - With the interlock between ppol and the discharge gate, the OUT wire came to 45.5 um of routing.
      - Mended. The switch row is ordered interlock, npol, discharge gate, ppol, which also brought the area

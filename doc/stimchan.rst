@@ -73,8 +73,12 @@ Building
 `sikra block stimchan --bits 4` (or `sikra.block('stimchan', bits=4).build()` in Python) builds every tile
 and cell of the channel, then writes build/gds/stimchan.gds and build/netlist/stimchan.spice. Both views
 come from one description of the instances and the nets between their pins. The netlist is a hierarchy
-of the tiles' and cells' own subcircuits, and the layout instances the same parts. `--bits` from 3 to 6
-gives DACs of that many branches (scct_ndac3 and so on), and 3 to 5 bits are drawn (see Area for 6).
+of the tiles' and cells' own subcircuits, and the layout instances the same parts. `--bits` takes 3 to 5
+and gives DACs of that many branches (scct_ndac3 and so on). A channel of 3 or 5 bits is named stimchan3
+or stimchan5 in its GDS, its netlist, its subcircuit and its bench settings file, so it never replaces the
+4-bit views that sign-off judges. Six bits are refused (see Area). A refused value stops the command with
+an error and exit status 2 before anything is written. The parts are built in a scratch folder and copied
+into build/ only after the channel is routed, so a build that fails leaves every earlier output as it was.
 `--iref` and `--load rc:R,C` set
 the reference current and the electrode written to build/netlist/stimchan.bench.spice for benches outside
 sign-off. Sign-off always uses 3.673 uA and 30 kOhm with 100 nF. `--netlist-only` writes the netlists and
@@ -89,7 +93,9 @@ The picture is drawn from the build by `sikra render build/gds/stimchan.gds doc/
 
 The parts stand in rows, each in its own guard ring. From the bottom, the rows are the NDAC with the
 VLOW-good detector beside it, the PDAC, the code switches with npol, ppol, the interlock and the discharge
-gate, the four code shifters, and the CATH, ANOD and DISCH shifters along the top edge. The switch row
+gate, the four code shifters, and the CATH, ANOD and DISCH shifters along the top edge. A 5-bit channel
+has its fifth code shifter at the right end of the top row, because with five code shifters in one row
+the router walled in a shifter's VDD pin and left VDD unrouted. The switch row
 holds the code switches in pairs from the left, then the interlock, and npol, the discharge gate and ppol
 side by side, so OUT stays short. The DACs have their pins on the left
 and their met2 tracks run the full tile width, so a switch reaches its branch gate by a via2 dropped
@@ -204,12 +210,13 @@ over the limit has to come from the parts themselves, the DACs' unit pitch, the 
 rings of its own) and the detector, whose 48/0.5 um leaker sets its height, and from routing over the
 parts rather than between them.
 
-The 3-bit and 5-bit channels were built and checked once outside CI with
-`sikra block stimchan --bits 3` (and 5) and `signoff run signoff/stimchan.toml --only drc,lvs`. Both
-passed drc and lvs. Their areas were 8053 um2 and 15723 um2, with the switch row ordered as in the
-third floorplan above. The 6-bit channel's netlist is written, but its layout is not: the tile builder
-refuses scct_ndac6, because 7 drain tracks and the inner-node track do not fit in the upper device's
-4.00 um, and `sikra block stimchan --bits 6` ends with that error and exit status 2.
+The 3-bit and 5-bit channels are checked outside CI. They were built with `sikra block stimchan --bits 3`
+(and 5) and checked by `signoff run --only drc,lvs` on a configuration of kind analog that lists the
+cells stimchan3 and stimchan5, each with density on, and includes no limits. Both passed drc and lvs, at
+8250 um2 and 15592 um2, and `sikra check` passed on their four DAC tiles. In CI, test_block.py draws
+and routes the 5-bit channel but runs no drc or lvs on it. Six bits are refused, because the tile
+builder cannot draw scct_ndac6. Its 7 drain tracks and the inner-node track do not fit in the upper
+device's 4.00 um.
 
 Benches
 -------

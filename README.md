@@ -46,7 +46,8 @@ branches in units, and every tile also holds one diode-connected bias unit, so `
 FILE.gds --kind pwell` (or `nwell`) draws a guard ring around the top cell of any GDS file, and
 `sikra check FILE.gds ...` checks the guard ring, the dummy row ends and the common centroid of the device
 tiles in finished GDS files. `sikra build cells` draws the channel's cells, and `sikra block stimchan --bits 4` builds them and draws
-and routes the whole channel into build/gds/stimchan.gds beside its netlist. `sikra render FILE.gds
+and routes the whole channel into build/gds/stimchan.gds beside its netlist. `--bits` takes 3 to 5, and a
+channel of 3 or 5 bits is written as stimchan3 or stimchan5 beside the 4-bit views. `sikra render FILE.gds
 FILE.png` draws a picture of a built layout. doc/tiles.rst describes the
 tiles, doc/sizing.rst the choice of unit sizes, doc/cells.rst the cells and doc/stimchan.rst the channel.
 
