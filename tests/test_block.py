@@ -8,6 +8,7 @@ from sikra import SikraError
 from sikra.blocks.stimchan import StimChan
 from sikra.cli import main
 from sikra.measure import dac_figures, dnl, full_scale, read_printed
+from sikra.settings import Settings, read_settings
 
 
 def subckts(text):
@@ -40,22 +41,25 @@ def test_python_and_command_line_agree(tmp_path):
     netlist, settings = sikra.block("stimchan", bits=4).build(tmp_path / "py", netlist_only=True)
     assert main(["block", "stimchan", "--bits", "4", "--netlist-only", "--out", str(tmp_path / "cli")]) == 0
     assert (tmp_path / "cli" / "netlist" / "stimchan.spice").read_text() == netlist.read_text()
-    assert ".param iref = 3.673e-06" in settings.read_text()
+    assert read_settings(settings) == Settings()
 
 
 def test_bench_settings(tmp_path):
-    chan = StimChan.from_args(4, "2u", "rc:10k,47n")
-    text = chan.bench_text()
-    assert ".param iref = 2e-06" in text
-    assert "Rel OUT mid 10000" in text and "Cel mid VMID 4.7e-08" in text
+    assert main(["block", "stimchan", "--iref", "2u", "--load", "rc:10k,47n", "--netlist-only", "--out",
+                 str(tmp_path)]) == 0
+    settings = read_settings(tmp_path / "netlist" / "stimchan.bench.toml")
+    assert settings.parameters() == {"iref": "2u", "rel": "10k", "cel": "47n"}
 
 
 @pytest.mark.parametrize("args, message", [
     (["--bits", "1"], "from 3 to 5"),
     (["--bits", "x"], "whole number"),
     (["--bits", "7"], "from 3 to 5"),
-    (["--iref", "-3u"], "above zero"),
-    (["--iref", "3q"], "not a number"),
+    (["--iref", "-3u"], "--iref '-3u': the reference current of -3 uA is negative"),
+    (["--iref", "3q"], "--iref '3q' is not the reference current such as 3.673u"),
+    (["--iref", "3.673"], "--iref '3.673': the reference current of 3.673 A is outside 100 nA to 100 uA"),
+    (["--load", "rc:30k,100"], "the electrode capacitance of 100 F is outside 1 nF to 10 uF"),
+    (["--load", "rc:-30k,100n"], "the electrode resistance of -30 kOhm is negative"),
     (["--load", "rc:30k"], "resistance and a capacitance"),
     (["--load", "lc:1,2"], "rc:R,C"),
 ])
@@ -90,12 +94,12 @@ def test_3bit_channel_has_its_own_name(built_3bit):
     import klayout.db as db
     out, four, paths = built_3bit
     assert [path.relative_to(out).as_posix() for path in paths] == [
-        "gds/stimchan3.gds", "netlist/stimchan3.spice", "netlist/stimchan3.bench.spice"]
+        "gds/stimchan3.gds", "netlist/stimchan3.spice", "netlist/stimchan3.bench.toml"]
     layout = db.Layout()
     layout.read(str(out / "gds" / "stimchan3.gds"))
     assert [cell.name for cell in layout.top_cells()] == ["stimchan3"]
     assert "stimchan3" in subckts((out / "netlist" / "stimchan3.spice").read_text())
-    assert "* stimchan3 bench settings" in (out / "netlist" / "stimchan3.bench.spice").read_text()
+    assert read_settings(out / "netlist" / "stimchan3.bench.toml") == Settings()
 
     # the 4-bit views are left as they were
     assert not (out / "gds" / "stimchan.gds").exists()
@@ -107,7 +111,7 @@ def test_4bit_channel_keeps_its_name(tmp_path):
     assert StimChan.from_args(4).name == "stimchan"
     assert [StimChan.from_args(bits).name for bits in (3, 5)] == ["stimchan3", "stimchan5"]
     assert main(["block", "stimchan", "--netlist-only", "--out", str(tmp_path)]) == 0
-    assert sorted(path.name for path in (tmp_path / "netlist").iterdir()) == ["stimchan.bench.spice",
+    assert sorted(path.name for path in (tmp_path / "netlist").iterdir()) == ["stimchan.bench.toml",
                                                                               "stimchan.spice"]
     circuits = subckts((tmp_path / "netlist" / "stimchan.spice").read_text())
     assert "stimchan" in circuits and not any(name.startswith("stimchan") and name != "stimchan" for name in circuits)
@@ -276,3 +280,16 @@ def test_measure_command_fails_without_its_log(tmp_path, monkeypatch):
     assert measure(["dac", "4"]) == 1
     (tmp_path / "run.log").write_text(printed())
     assert measure(["dac", "4"]) == 0
+
+
+def test_block_writes_its_netlist_and_settings_together_or_not_at_all(tmp_path, capsys):
+    assert main(["block", "stimchan", "--netlist-only", "--out", str(tmp_path)]) == 0
+    netlist = tmp_path / "netlist" / "stimchan.spice"
+    settings = tmp_path / "netlist" / "stimchan.bench.toml"
+    before = netlist.read_bytes()
+    settings.unlink()
+    settings.mkdir()
+    assert main(["block", "stimchan", "--bits", "4", "--netlist-only", "--iref", "2u", "--out", str(tmp_path)]) == 2
+    assert "stimchan.bench.toml" in capsys.readouterr().err
+    assert netlist.read_bytes() == before
+    assert sorted(path.name for path in netlist.parent.iterdir()) == ["stimchan.bench.toml", "stimchan.spice"]
