@@ -77,8 +77,9 @@ of the tiles' and cells' own subcircuits, and the layout instances the same part
 and gives DACs of that many branches (scct_ndac3 and so on). A channel of 3 or 5 bits is named stimchan3
 or stimchan5 in its GDS, its netlist, its subcircuit and its bench settings file, so it never replaces the
 4-bit views that sign-off judges. Six bits are refused (see Area). A refused value stops the command with
-an error and exit status 2 before anything is written. The parts are built in a scratch folder and copied
-into build/ only after the channel is routed, so a build that fails leaves every earlier output as it was.
+an error and exit status 2 before anything is written. The parts are built and the channel is routed in a
+scratch folder, and the parts are then written with the channel's views as one set, so a build that fails
+leaves every earlier output as it was.
 `--iref` and `--load rc:R,C` set
 the reference current and the electrode written to build/netlist/stimchan.bench.spice for benches outside
 sign-off. Sign-off always uses 3.673 uA and 30 kOhm with 100 nF. `--netlist-only` writes the netlists and
