@@ -230,7 +230,8 @@ def parser():
 
     block = commands.add_parser("block", help="assemble a block from its tiles and cells")
     block.add_argument("name", help="stimchan")
-    block.add_argument("--bits", default="4", help="DAC bits, 3 to 6")
+    block.add_argument("--bits", default="4",
+                       help="DAC bits, 3 to 5; a channel of other than 4 bits is named stimchan3 or stimchan5")
     block.add_argument("--iref", default=None,
                        help="reference current that sikra sim runs the benches with, such as 3.673u (0.1 uA to 100 uA)")
     block.add_argument("--load", default=None,

@@ -1,6 +1,8 @@
 """The stimchan channel: NDAC and PDAC tiles, code and polarity switches, discharge gate, shifters, detector, interlock."""
 
+import tempfile
 from dataclasses import dataclass
+from pathlib import Path
 
 from .. import SikraError
 from ..assemble import Block
@@ -8,7 +10,9 @@ from ..prims import cells
 from ..prims.mirror import Tile
 from ..settings import Settings, settings_path
 
-BITS = range(3, 7)
+# a 6-bit DAC tile is refused by the tile builder, because its 7 drain tracks and the inner-node track do not
+# fit in the upper device's 4.00 um
+BITS = range(3, 6)
 # gaps between parts, for the n-well spacing and routing tracks
 GAP_X = 3.5
 GAP_Y = 4.2
@@ -24,11 +28,22 @@ def parse_bits(text):
     return bits
 
 
+def channel_name(bits):
+    """stimchan for 4 bits, else stimchan3, stimchan5, so that no other width replaces the signed-off views."""
+    return "stimchan" if bits == 4 else f"stimchan{bits}"
+
+
 @dataclass
 class StimChan:
     bits: int = 4
     settings: Settings = Settings()
-    name: str = "stimchan"
+
+    def __post_init__(self):
+        self.bits = parse_bits(self.bits)
+
+    @property
+    def name(self):
+        return channel_name(self.bits)
 
     @classmethod
     def from_args(cls, bits=4, iref=None, load=None):
@@ -101,16 +116,18 @@ class StimChan:
         return parts
 
     def floorplan(self, block, parts):
-        """Rows from the bottom: NDAC and detector, PDAC, switches, code shifters, the other shifters with the
-        interlock and discharge gate. Returns each instance's lower left corner and orientation."""
+        """Rows from the bottom: NDAC and detector, PDAC, switches with the interlock and discharge gate, the
+        first four code shifters, the other shifters. Returns each instance's lower left corner and orientation."""
         bits = range(self.bits)
+        codes = [f"shift_code{index}" for index in bits]
+        # a fifth code shifter goes in the top row, because five in one row walled in a shifter's VDD pin
         rows = [
             ["ndac", "detector"],
             ["pdac"],
             [name for index in bits for name in (f"psw{index}", f"nsw{index}")]
             + ["interlock", "npol", "discharge", "ppol"],
-            [f"shift_code{index}" for index in bits],
-            ["shift_cath", "shift_anod", "shift_disch"],
+            codes[:4],
+            ["shift_cath", "shift_anod", "shift_disch", *codes[4:]],
         ]
         parts_of = {instance.name: parts[instance.part.name] for instance in block.instances}
         places = {}
@@ -143,8 +160,10 @@ class StimChan:
         return layout
 
     def build(self, out="build", cache="build/cache/magic", netlist_only=False):
-        """Writes OUT/gds/NAME.gds, OUT/netlist/NAME.spice and the bench settings NAME.bench.toml beside the netlist;
-        returns the paths written. The layout is drawn and routed before anything is written."""
+        """Writes OUT/gds/NAME.gds, OUT/netlist/NAME.spice and the bench settings NAME.bench.toml beside the netlist,
+        NAME being stimchan, or stimchan3 and so on for other widths; returns the paths written. The parts are
+        built and the layout is routed in a scratch folder, and the parts are written with the views as one
+        set, so a build that fails leaves OUT as it was."""
         from ..files import write_together
         from ..route import write_views
         text = self.netlist()
@@ -154,6 +173,9 @@ class StimChan:
             netlist = settings.parent / f"{self.name}.spice"
             write_together({netlist: text, settings: bench})
             return netlist, settings
-        layout = self.layout(out, cache)
-        gds, netlist = write_views(layout, self.name, text, out, more=[(settings, bench)])
+        with tempfile.TemporaryDirectory(prefix="sikra-parts-") as scratch:
+            layout = self.layout(scratch, cache)
+            parts = [(Path(out) / path.relative_to(scratch), path.read_bytes())
+                     for path in sorted(Path(scratch).rglob("*")) if path.is_file()]
+        gds, netlist = write_views(layout, self.name, text, out, more=[*parts, (settings, bench)])
         return gds, netlist, settings

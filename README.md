@@ -60,7 +60,8 @@ channel's own GDS: the channel places copies of its parts without their pin labe
 the nets of their rings there and reports each ring as tied to an unlabelled net. The parts are checked in
 their own files instead, and the channel's layout is held by DRC and LVS in sign-off.
 
-`sikra render FILE.gds FILE.png` draws a picture of a built layout.
+`sikra render FILE.gds FILE.png` draws a picture of a built layout. doc/tiles.rst describes the tiles,
+doc/sizing.rst the choice of unit sizes, doc/cells.rst the cells and doc/stimchan.rst the channel.
 
 ### The channel
 
@@ -69,7 +70,9 @@ their own files instead, and the channel's layout is held by DRC and LVS in sign
     .venv/bin/sikra block stimchan --bits 4
 
 builds them and draws and routes the whole channel into build/gds/stimchan.gds beside its netlist
-build/netlist/stimchan.spice. BITS_TEXT
+build/netlist/stimchan.spice. `--bits` takes 3 to 5, and a channel of 3 or 5 bits is written as stimchan3 or
+stimchan5 beside the 4-bit views. Only the 4-bit channel is signed off and has benches. 6 bits is refused
+before anything is written, because the tile builder cannot fit the 6-bit DAC's drain tracks in its unit.
 
 `--iref` and `--load` set the reference current and the electrode that `sikra sim` runs the benches with,
 such as `--iref 2u --load rc:10k,100n` (10 kOhm in series with 100 nF). They are written beside the netlist
