@@ -314,7 +314,9 @@ so far are read from the run folders and printed at most every 20 s. signoff sim
 row is missed. That is taken as a finished run when its log ends with the table and every row was
 measured. A corner that the configuration lacks, a bad sample count or setting, a missing configuration
 or settings file, a failed `signoff sim` or a row left without a figure ends the command with an error.
-SIM_TIMES
+At commit 522ab0b, with `-j 2` on an 8-core machine that other runs shared, `--corners tt,ss,ff --mc 0`
+took 2 min 14 s, and `--corners tt --mc 40 --seed 7` took 18 min 44 s for 207 runs (dac 87 s, idle 26 s,
+compliance 190 s, pulse 187 s, safety 630 s).
 
 The DNL and compliance plots draw each corner in its own colour and, below the absolute curves, each
 corner's difference from tt (from the first corner when tt is not run), in LSB and nA. With `--mc`
@@ -498,38 +500,140 @@ mismatch samples at tt, code 15, in every sign-off run. The mean plus and minus 
 (cathodic first) and -7.78 % (anodic first), against 3 %, so both are missed as DR-8 expects. They gate
 nothing and are named in signoff/pending.
 
-`sikra sim stimchan --corners tt --mc 40 --seed 7` draws the samples for every bench. In that run the
-binding rows, which are judged without mismatch, spread as below. The least cathodic full scale of
-the 40 samples, 0.945, is below the 0.95 limit.
+`sikra sim stimchan --corners tt --mc 40 --seed 7 -j 2` at commit 522ab0b draws 40 samples of every
+bench at tt. The rows judge the nominal run, so all but the pending ones are met there, but the spread
+table counts the samples outside each limit. The rows below are those with samples outside, or with a
+spread worth noting. The idle, compliance, overlap and start-up rows had none outside.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
+   * - row
+     - unit
+     - limit
      - mean
      - sigma
      - least
      - greatest
-   * - dac.full_scale_cathodic
+     - outside
+   * - full_scale_cathodic
+     - x
+     - 0.95 to 1.05
      - 1.003
      - 0.022
      - 0.945
      - 1.044
-   * - dac.dnl_cathodic_lsb
+     - 1
+   * - full_scale_anodic
+     - x
+     - 0.95 to 1.05
+     - 1.003
+     - 0.016
+     - 0.969
+     - 1.038
+     - 0
+   * - dnl_cathodic
+     - LSB
+     - at most 0.5
      - 0.088
      - 0.048
      - 0.017
      - 0.232
-   * - pulse.charge_error_cathodic_first_pct
+     - 0
+   * - dnl_anodic
+     - LSB
+     - at most 0.5
+     - 0.052
+     - 0.025
+     - 0.009
+     - 0.118
+     - 0
+   * - dac_code1_cathodic
+     - x
+     - 0.95 to 1.05
+     - 1.002
+     - 0.027
+     - 0.936
+     - 1.057
+     - 2
+   * - dac_code1_anodic
+     - x
+     - 0.95 to 1.05
+     - 1.005
+     - 0.018
+     - 0.968
+     - 1.054
+     - 1
+   * - compliance_cathodic
+     - %
+     - at most 2
+     - 0.863
+     - 0.008
+     - 0.845
+     - 0.874
+     - 0
+   * - compliance_anodic
+     - %
+     - at most 2
+     - 1.259
+     - 0.009
+     - 1.244
+     - 1.277
+     - 0
+   * - charge_cathodic_first, code 15
+     - %
+     - -3 to 3
      - -0.081
      - 2.31
      - -4.74
      - 3.61
-   * - pulse.charge_error_anodic_first_pct
+     - 7
+   * - charge_anodic_first, code 15
+     - %
+     - -3 to 3
      - -0.657
      - 2.57
      - -7.30
      - 4.55
+     - 10
+   * - pulse_charge_against_hand
+     - nC
+     - -28.92 to -26.17
+     - -27.48
+     - 0.60
+     - -28.58
+     - -25.92
+     - 1
+   * - out_least, code 15
+     - V
+     - at least 0.5
+     - 0.261
+     - 0.008
+     - 0.247
+     - 0.286
+     - 40
+   * - out_greatest, code 15
+     - V
+     - at most 4.5
+     - 4.759
+     - 0.006
+     - 4.751
+     - 4.773
+     - 40
+   * - startup_charge
+     - nC
+     - -1 to 1
+     - 0.0053
+     - 0.0062
+     - -0.0085
+     - 0.0091
+     - 0
+
+One sample in 40 takes the cathodic full scale below 0.95 (0.945), and the code-1 step of the LSB unit
+leaves its 5 % band in two cathodic samples and one anodic one. The single-pulse charge error passes 3 %
+in 7 (cathodic first) and 10 (anodic first) samples in 40. DR-8 puts the 3-sigma charge mismatch of
+independent DACs near 9 %, and these samples spread by 2.3 % and 2.6 % (one sigma). Every sample misses the OUT range at code 15, as the nominal run
+does (BR-4).
 
 Start-up
 ~~~~~~~~

@@ -33,7 +33,9 @@ environment `.venv` with the package and its test extras first.
     make test       # run the tests
     make sizing     # the sizing study of the DAC units (ngspice, not part of CI)
 
-`make sizing` rewrites the committed doc/sizing.csv, and its first line names the command. SIZING_TIME
+`make sizing` rewrites the committed doc/sizing.csv, whose first line names the command, and leaves it
+unchanged while the units keep their sizes. It runs three ngspice at once and took 22 s to 33 s at commit
+1173fac and after, on an 8-core machine.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item stands in `signoff/pending`, which lists what is not built or not met yet.
@@ -91,12 +93,15 @@ It prints the reference and electrode used, then every row's figure at each corn
 row's status, and writes the DNL, compliance and pulse plots into build/plots. `sikra sim` takes its own
 `--iref` and `--load` in place of the block's, and `--schematic` runs on the netlist without parasitics. The
 limits stay the specification's whatever the settings. While a bench runs, the runs finished out of those
-expected are printed every 20 s. SIM_TIME
+expected are printed at most every 20 s. At commit 522ab0b the command above took 2 min 14 s, with
+`signoff sim` on two cores of an 8-core machine that other runs shared.
 
 With `--mc N`, signoff draws N mismatch samples at each corner. A second table then gives, for each row and
 condition that the samples bear on, the unit, the limit, the mean, sigma and extremes over the samples, the
 count of samples outside the limit, and what signoff judges (each sample, or a statistic such as mean plus
-and minus 3 sigma). A row can be met at the nominal run while samples fall outside its limit. MC_TIME
+and minus 3 sigma). A row can be met at the nominal run while samples fall outside its limit.
+`sikra sim stimchan --corners tt --mc 40 --seed 7 -j 2` makes 207 runs and took 18 min 44 s at the same
+commit on the same two cores.
 
 `sikra signoff stimchan` runs `signoff run signoff/stimchan.toml` with any further arguments, such as
 `--only drc`, and gives back its output and exit status unchanged.
