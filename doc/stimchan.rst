@@ -314,9 +314,10 @@ so far are read from the run folders and printed at most every 20 s. signoff sim
 row is missed. That is taken as a finished run when its log ends with the table and every row was
 measured. A corner that the configuration lacks, a bad sample count or setting, a missing configuration
 or settings file, a failed `signoff sim` or a row left without a figure ends the command with an error.
-At commit 522ab0b, with `-j 2` on an 8-core machine that other runs shared, `--corners tt,ss,ff --mc 0`
-took 2 min 14 s, and `--corners tt --mc 40 --seed 7` took 18 min 44 s for 207 runs (dac 87 s, idle 26 s,
-compliance 190 s, pulse 187 s, safety 630 s).
+With `-j 2`, `--corners tt,ss,ff --mc 0 --seed 7` took 3 min 16 s at commit 89e60aa, pinned to two
+cores of an 8-core machine, and `--corners tt --mc 40 --seed 7` took 18 min 44 s for 207 runs at commit
+522ab0b, on the same machine while other runs shared it (dac 87 s, idle 26 s, compliance 190 s, pulse
+187 s, safety 630 s).
 
 The DNL and compliance plots draw each corner in its own colour and, below the absolute curves, each
 corner's difference from tt (from the first corner when tt is not run), in LSB and nA. With `--mc`
@@ -485,8 +486,10 @@ against the 1.82 MOhm that the 2 % row needs at full scale (DR-9).
 
 .. image:: stimchan_dnl.png
 
-The plots are drawn from the extracted channel by `sikra sim stimchan --corners tt,ss,ff --mc 0 --seed 7`
-(see Simulation), which writes them to build/plots (pulse_tt.png, compliance.png and dnl.png). At each
+The plots are drawn from the extracted channel by `sikra sim stimchan --corners tt,ss,ff --mc 0 --seed 7
+-j 2` at commit 89e60aa (see Simulation), which writes them to build/plots (pulse_tt.png, compliance.png and
+dnl.png). The dac bench prints each current to six digits, about 3e-5 LSB, so the lower DNL panels show
+corner differences at that step and no finer. At each
 phase start OUT overshoots for 0.07 to 0.37 us while the DAC's drain node charges through the polarity
 switch. At code 15 and tt it reaches 0.29 V and 4.75 V, outside the 0.5 V to 4.5 V range, so the
 project's rows out_least and out_greatest are missed there (BR-4). The charge of these edges is counted

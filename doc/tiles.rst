@@ -59,7 +59,9 @@ gate to the bias line or to the rail.
      - scct_p_1toN, scct_pdac
      - as above
 
-DACs of 3, 5 or 6 bits are named scct_ndac3, scct_ndac5 and so on.
+DACs of 3 and 5 bits are named scct_ndac3, scct_ndac5 and so on. A 6-bit DAC is refused with an error
+and nothing written, because its seven drain tracks and the inner-node track do not fit in the upper
+device's 4 um finger.
 
 Ports
 -----

@@ -93,15 +93,15 @@ It prints the reference and electrode used, then every row's figure at each corn
 row's status, and writes the DNL, compliance and pulse plots into build/plots. `sikra sim` takes its own
 `--iref` and `--load` in place of the block's, and `--schematic` runs on the netlist without parasitics. The
 limits stay the specification's whatever the settings. While a bench runs, the runs finished out of those
-expected are printed at most every 20 s. At commit 522ab0b the command above took 2 min 14 s, with
-`signoff sim` on two cores of an 8-core machine that other runs shared.
+expected are printed at most every 20 s. At commit 89e60aa, pinned to two cores of an 8-core machine
+(`taskset -c 6,7`), the command above took 3 min 16 s.
 
 With `--mc N`, signoff draws N mismatch samples at each corner. A second table then gives, for each row and
 condition that the samples bear on, the unit, the limit, the mean, sigma and extremes over the samples, the
 count of samples outside the limit, and what signoff judges (each sample, or a statistic such as mean plus
 and minus 3 sigma). A row can be met at the nominal run while samples fall outside its limit.
-`sikra sim stimchan --corners tt --mc 40 --seed 7 -j 2` makes 207 runs and took 18 min 44 s at the same
-commit on the same two cores.
+`sikra sim stimchan --corners tt --mc 40 --seed 7 -j 2` makes 207 runs and took 18 min 44 s at commit
+522ab0b, with `signoff sim` on two cores of the same machine while other runs shared it.
 
 `sikra signoff stimchan` runs `signoff run signoff/stimchan.toml` with any further arguments, such as
 `--only drc`, and gives back its output and exit status unchanged.
