@@ -106,8 +106,8 @@ and minus 3 sigma). A row can be met at the nominal run while samples fall outsi
 `sikra signoff stimchan` runs `signoff run signoff/stimchan.toml` with any further arguments, such as
 `--only drc`, and gives back its output and exit status unchanged.
 
-A bad value, a missing input or a folder that cannot be written gives a one-line error and exit status 2,
-and leaves every earlier output as it was.
+A bad value, a missing input or a folder that cannot be written gives a one-line error and exit status 2.
+A refused call writes nothing, and a tile or block whose build fails leaves its earlier views as they were.
 
 ### Not built yet
 
