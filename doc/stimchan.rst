@@ -312,9 +312,11 @@ compliance and pulse plots go to build/plots.
 The run count of each bench is worked out from its rows' conditions before it starts, and the runs finished
 so far are read from the run folders and printed at most every 20 s. signoff sim exits with status 1 when a
 row is missed. That is taken as a finished run when its log ends with the table and every row was
-measured. A corner that the configuration lacks, a bad sample count or setting, a missing configuration
-or settings file, a failed `signoff sim` or a row left without a figure ends the command with an error.
-With `-j 2`, `--corners tt,ss,ff --mc 0 --seed 7` took 3 min 16 s at commit 89e60aa, pinned to two
+measured. `--seed` without `--mc` is refused, because it draws nothing. A corner that the configuration
+lacks, a bad sample count or setting, a missing configuration or settings file, a failed `signoff sim` or
+a row left without a figure ends the command with an error.
+With `-j 2`, `--corners tt,ss,ff --mc 0 --seed 7` (before a seed without samples was refused) took 3 min
+16 s at commit 89e60aa, pinned to two
 cores of an 8-core machine, and `--corners tt --mc 40 --seed 7` took 18 min 44 s for 207 runs at commit
 522ab0b, on the same machine while other runs shared it (dac 87 s, idle 26 s, compliance 190 s, pulse
 187 s, safety 630 s).
@@ -487,7 +489,7 @@ against the 1.82 MOhm that the 2 % row needs at full scale (DR-9).
 .. image:: stimchan_dnl.png
 
 The plots are drawn from the extracted channel by `sikra sim stimchan --corners tt,ss,ff --mc 0 --seed 7
--j 2` at commit 89e60aa (see Simulation), which writes them to build/plots (pulse_tt.png, compliance.png and
+-j 2` at commit 89e60aa, where the seed drew nothing (see Simulation), which writes them to build/plots (pulse_tt.png, compliance.png and
 dnl.png). The dac bench prints each current to six digits, about 3e-5 LSB, so the lower DNL panels show
 corner differences at that step and no finer. At each
 phase start OUT overshoots for 0.07 to 0.37 us while the DAC's drain node charges through the polarity

@@ -47,9 +47,17 @@ def known_block(name):
         raise SikraError(f"unknown block '{name}': this library builds {', '.join(BLOCKS)}")
 
 
+def drawing_only(args, *options):
+    """Refuses options that shape only the layout when --netlist-only draws nothing."""
+    given = [option for option in options if getattr(args, option.lstrip("-").replace("-", "_")) is not None]
+    if args.netlist_only and given:
+        raise SikraError(f"{' and '.join(given)} bear only on the layout, and --netlist-only draws nothing")
+
+
 def cmd_mirror(args):
     from .prims.mirror import Tile
-    tile = Tile.from_args(args.style, args.dev, args.ratio, args.dummies, args.name)
+    drawing_only(args, "--dummies")
+    tile = Tile.from_args(args.style, args.dev, args.ratio, 1 if args.dummies is None else args.dummies, args.name)
     if args.netlist_only:
         path = Path(args.out) / "netlist" / f"{tile.name}.spice"
         write_together({path: tile.netlist()})
@@ -104,26 +112,24 @@ def cmd_check(args):
 
 
 def cmd_build(args):
+    if args.what not in ("tiles", "cells"):
+        raise SikraError(f"unknown build target '{args.what}': use tiles or cells")
     if args.what == "tiles":
         from .prims.mirror import mirror_set
-        for tile in mirror_set():
-            gds, _ = tile.build(args.out, args.cache)
-            print(gds)
-        return
-    if args.what == "cells":
+        parts = mirror_set()
+    else:
         from .prims.cells import cell_set
-        if args.netlist_only:
-            # all netlists or none, so the set never mixes old and new cells
-            netlists = {Path(args.out) / "netlist" / f"{cell.name}.spice": cell.netlist() for cell in cell_set()}
-            for path in write_together(netlists):
-                print(path)
-            return
-        from .layout import build_cell
-        for cell in cell_set():
-            gds, _ = build_cell(cell, args.out, args.cache)
-            print(gds)
+        parts = cell_set()
+    if args.netlist_only:
+        # all netlists or none, so the set never mixes old and new parts
+        netlists = {Path(args.out) / "netlist" / f"{part.name}.spice": part.netlist() for part in parts}
+        for path in write_together(netlists):
+            print(path)
         return
-    raise SikraError(f"unknown build target '{args.what}': use tiles or cells")
+    from .layout import build_cell
+    for part in parts:
+        gds, _ = part.build(args.out, args.cache) if args.what == "tiles" else build_cell(part, args.out, args.cache)
+        print(gds)
 
 
 def cmd_block(args):
@@ -139,6 +145,8 @@ def cmd_sim(args):
     from .settings import Settings, read_settings, settings_path
     from .sim import chosen_corners, load_config, simulate
     known_block(args.name)
+    if args.seed is not None and args.mc == 0:
+        raise SikraError("--seed picks the mismatch draw, so it needs --mc above 0")
     config = load_config(args.config or f"signoff/{args.name}.toml")
     corners = chosen_corners(args.corners, config)
 
@@ -155,7 +163,8 @@ def cmd_sim(args):
         if args.iref is not None or args.load is not None:
             source = f"{'--iref' if args.iref is not None else '--load'} given to sikra sim, the rest from {path}"
     settings = Settings.given(args.iref, args.load, base)
-    simulate(config, corners, args.mc, args.seed, args.cores, args.out, settings, source, args.schematic)
+    seed = 1 if args.seed is None else args.seed
+    simulate(config, corners, args.mc, seed, args.cores, args.out, settings, source, args.schematic)
 
 
 def cmd_signoff(args):
@@ -210,10 +219,10 @@ def parser():
     mirror.add_argument("--dev", required=True, help="nfet_g5v0d10v5 or pfet_g5v0d10v5")
     mirror.add_argument("--ratio", required=True, type=str,
                         help="output branches in units, such as 1:8; a bias unit is always added")
-    mirror.add_argument("--dummies", type=dummies_arg, default=1, help="dummy units at each row end")
+    mirror.add_argument("--dummies", type=dummies_arg, help="dummy units at each row end (default 1)")
     mirror.add_argument("--name", help="cell name (default from device and ratio)")
     mirror.add_argument("--out", default=DEFAULT_OUT)
-    mirror.add_argument("--cache", default=DEFAULT_CACHE)
+    mirror.add_argument("--cache", default=DEFAULT_CACHE, help="Magic's unit devices")
     mirror.add_argument("--netlist-only", action="store_true", help="write the netlist, draw nothing")
     mirror.set_defaults(run=cmd_mirror)
 
@@ -238,7 +247,7 @@ def parser():
                        help="electrode that sikra sim runs the benches with, rc:R,C such as rc:30k,100n "
                             "(100 Ohm to 10 MOhm, 1 nF to 10 uF)")
     block.add_argument("--out", default=DEFAULT_OUT)
-    block.add_argument("--cache", default=DEFAULT_CACHE)
+    block.add_argument("--cache", default=DEFAULT_CACHE, help="Magic's unit devices")
     block.add_argument("--netlist-only", action="store_true", help="write the netlist, draw nothing")
     block.set_defaults(run=cmd_block)
 
@@ -247,7 +256,7 @@ def parser():
     sim.add_argument("--corners", default="tt,ss,ff", help="corners of the configuration, with commas between them")
     sim.add_argument("--mc", type=samples_arg, default=0,
                      help="mismatch samples at each corner; 0 leaves out the rows that ask for samples")
-    sim.add_argument("--seed", type=seed_arg, default=1)
+    sim.add_argument("--seed", type=seed_arg, help="draw of the mismatch samples (default 1); needs --mc")
     sim.add_argument("--config", help="signoff configuration (default signoff/NAME.toml)")
     sim.add_argument("--out", default=DEFAULT_OUT, help="signoff runs go in OUT/signoff and plots in OUT/plots")
     sim.add_argument("-j", dest="cores", type=cores_arg, help="cores for signoff sim")
@@ -273,8 +282,8 @@ def parser():
     build = commands.add_parser("build", help="build a set of cells from source")
     build.add_argument("what", help="tiles or cells")
     build.add_argument("--out", default=DEFAULT_OUT)
-    build.add_argument("--cache", default=DEFAULT_CACHE)
-    build.add_argument("--netlist-only", action="store_true", help="cells: write the netlists, draw nothing")
+    build.add_argument("--cache", default=DEFAULT_CACHE, help="Magic's unit devices")
+    build.add_argument("--netlist-only", action="store_true", help="write the netlists, draw nothing")
     build.set_defaults(run=cmd_build)
     return top
 

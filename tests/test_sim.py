@@ -259,6 +259,9 @@ def columns_of(printed, start):
     (["--corners", "tt,,ss"], "empty name"),
     (["--mc", "-1"], "the sample count must be at least 0, not -1"),
     (["--mc", "forty"], "the sample count must be a whole number, not 'forty'"),
+    (["--seed", "7"], "--seed picks the mismatch draw, so it needs --mc above 0"),
+    (["--mc", "0", "--seed", "7"], "--seed picks the mismatch draw, so it needs --mc above 0"),
+    (["--mc", "2", "--seed", "-1"], "the seed must be at least 0, not -1"),
     (["--config", "signoff/none.toml"], "cannot read the configuration signoff/none.toml"),
     (["--config", "signoff/broken.toml"], "signoff/broken.toml is not valid TOML"),
     (["--config", "signoff/orphan.toml"], "cannot read the configuration signoff/gone.toml (included by"),
@@ -303,7 +306,8 @@ def test_sim_runs_with_the_settings_the_block_was_built_with(project, monkeypatc
      "the electrode capacitance of 1 mF is outside 1 nF to 10 uF"),
     (None, ["--iref", "3.673", "--load", "rc:30k,100n"], "--iref '3.673': the reference current of 3.673 A is outside"),
     (None, ["--iref", "-1u", "--load", "rc:30k,100n"], "the reference current of -1 uA is negative"),
-    (None, ["--iref", "1u", "--load", "rc:30,100n"], "the electrode resistance of 30 Ohm is outside 100 Ohm to 10 MOhm"),
+    (None, ["--iref", "1u", "--load", "rc:30,100n"],
+     "the electrode resistance of 30 Ohm is outside 100 Ohm to 10 MOhm"),
 ])
 def test_sim_refuses_bad_settings(project, monkeypatch, capsys, settings, args, message):
     path = project / "build" / "netlist" / "stimchan.bench.toml"

@@ -50,7 +50,9 @@ which writes `build/gds/scct_n_1to8.gds` and `build/netlist/scct_n_1to8.spice`, 
 lists the output branches in units, and every tile also holds one diode-connected bias unit, so `--ratio 1:8`
 has ten units. `--ratio 1:2:4:8` builds the 4-bit DAC, whose branches each have their own gate port. It is
 named `scct_ndac` for `nfet_g5v0d10v5` and `scct_pdac` for `pfet_g5v0d10v5`. `--name` gives another cell
-name, which must be a plain identifier.
+name, which must be a plain identifier. `--netlist-only` writes the netlist alone, so `--dummies`, which
+shapes only the layout, is refused beside it. `sikra build tiles` and `sikra build cells` build the whole
+sets, and take `--netlist-only` too.
 
 `sikra prim ring --around FILE.gds --kind pwell` (or `nwell`) draws a guard ring around the top cell of a GDS
 file of NMOS (or PMOS) devices and writes FILE_ring.gds beside it, or the file given by `--out`. The input is
@@ -86,7 +88,7 @@ capacitance from 1 nF to 10 uF. `signoff run` always uses the specification's 3.
 
 The channel's benches run outside sign-off with
 
-    .venv/bin/sikra sim stimchan --corners tt,ss,ff --mc 0 --seed 7 -j 2
+    .venv/bin/sikra sim stimchan --corners tt,ss,ff -j 2
 
 which calls `signoff sim` once for each bench of signoff/stimchan.toml (runs in build/signoff/stimchan.sim.BENCH).
 It prints the reference and electrode used, then every row's figure at each corner beside its limit and the
@@ -94,7 +96,8 @@ row's status, and writes the DNL, compliance and pulse plots into build/plots. `
 `--iref` and `--load` in place of the block's, and `--schematic` runs on the netlist without parasitics. The
 limits stay the specification's whatever the settings. While a bench runs, the runs finished out of those
 expected are printed at most every 20 s. At commit 89e60aa, pinned to two cores of an 8-core machine
-(`taskset -c 6,7`), the command above took 3 min 16 s.
+(`taskset -c 6,7`), the command above took 3 min 16 s (run then with `--mc 0 --seed 7`; a seed without
+samples is now refused, as it draws nothing).
 
 With `--mc N`, signoff draws N mismatch samples at each corner. A second table then gives, for each row and
 condition that the samples bear on, the unit, the limit, the mean, sigma and extremes over the samples, the
