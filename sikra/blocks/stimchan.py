@@ -49,7 +49,7 @@ class StimChan:
     def from_args(cls, bits=4, iref=None, load=None):
         """iref as a number in amperes or text such as 3.673u; load as ("rc", R, C) or text such as
         rc:30k,100n."""
-        return cls(parse_bits(bits), Settings.given(iref, load))
+        return cls(bits, Settings.given(iref, load))
 
     def ratio(self):
         return ":".join(str(2 ** index) for index in range(self.bits))
