@@ -47,16 +47,10 @@ def known_block(name):
         raise SikraError(f"unknown block '{name}': this library builds {', '.join(BLOCKS)}")
 
 
-def drawing_only(args, *options):
-    """Refuses options that shape only the layout when --netlist-only draws nothing."""
-    given = [option for option in options if getattr(args, option.lstrip("-").replace("-", "_")) is not None]
-    if args.netlist_only and given:
-        raise SikraError(f"{' and '.join(given)} bear only on the layout, and --netlist-only draws nothing")
-
-
 def cmd_mirror(args):
     from .prims.mirror import Tile
-    drawing_only(args, "--dummies")
+    if args.netlist_only and args.dummies is not None:
+        raise SikraError("--dummies bear only on the layout, and --netlist-only draws nothing")
     tile = Tile.from_args(args.style, args.dev, args.ratio, 1 if args.dummies is None else args.dummies, args.name)
     if args.netlist_only:
         path = Path(args.out) / "netlist" / f"{tile.name}.spice"

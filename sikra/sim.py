@@ -395,6 +395,11 @@ def run_condition(run, corner, hidden=()):
     return {name: value for name, value in pairs.items() if name not in hidden}
 
 
+def condition_text(corner, condition):
+    """A run's corner and parameters as the tables and plots name it, such as tt code=15."""
+    return " ".join([corner, *[f"{name}={value}" for name, value in condition.items()]])
+
+
 def same_value(given, text):
     try:
         return float(given) == float(text)
@@ -429,14 +434,13 @@ def bench_spreads(config, bench, corners, samples, folder, hidden=()):
                 raise SikraError(f"{base} holds no samples at {corner} for row {row['name']}")
 
     ordered = sorted(runs, key=lambda run: (corners.index(corner_of(run, corners)), run))
+    conditions = {run: run_condition(run, corner_of(run, corners), hidden) for run in ordered}
     found = {}
     spreads = []
     for row in rows:
         name = row["figure"].split(".", 1)[1]
         for run in ordered:
-            corner = corner_of(run, corners)
-            condition = run_condition(run, corner, hidden)
-            if not row_takes(row, condition):
+            if not row_takes(row, conditions[run]):
                 continue
             if len(runs[run]) != samples:
                 raise SikraError(f"{base} holds {len(runs[run])} samples of {run}, not {samples}")
@@ -449,7 +453,7 @@ def bench_spreads(config, bench, corners, samples, folder, hidden=()):
                 if not math.isfinite(found[path][name]):
                     raise SikraError(f"{path} printed {name} = {found[path][name]}")
                 values.append(found[path][name])
-            where = " ".join([corner, *[f"{name}={value}" for name, value in condition.items()]])
+            where = condition_text(corner_of(run, corners), conditions[run])
             spreads.append(Spread(row["figure"], run, values, row, where))
     for row in rows:
         for corner in corners:
@@ -744,8 +748,7 @@ def write_plots(folders, corners, out, hidden=None):
                           for run in runs if corner_of(run.name, corners) == corner}
             at_corner = sorted((run for run in runs if run.name in conditions),
                                key=lambda run: condition_key(conditions[run.name]))
-            titles = {name: " ".join([corner, *[f"{key}={value}" for key, value in condition.items()]])
-                      for name, condition in conditions.items()}
+            titles = {name: condition_text(corner, condition) for name, condition in conditions.items()}
             paths.append(plot_pulse(plt, at_corner, samples, out / f"pulse_{corner}.png", titles))
     return paths
 
