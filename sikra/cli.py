@@ -51,7 +51,8 @@ def cmd_mirror(args):
     from .prims.mirror import Tile
     if args.netlist_only and args.dummies is not None:
         raise SikraError("--dummies bear only on the layout, and --netlist-only draws nothing")
-    tile = Tile.from_args(args.style, args.dev, args.ratio, 1 if args.dummies is None else args.dummies, args.name)
+    tile = Tile.from_args(args.style, args.dev, args.ratio, 1 if args.dummies is None else args.dummies, args.name,
+                          joined=args.join_outputs)
     if args.netlist_only:
         path = Path(args.out) / "netlist" / f"{tile.name}.spice"
         write_together({path: tile.netlist()})
@@ -214,6 +215,8 @@ def parser():
     mirror.add_argument("--ratio", required=True, type=str,
                         help="output branches in units, such as 1:8; a bias unit is always added")
     mirror.add_argument("--dummies", type=dummies_arg, help="dummy units at each row end (default 1)")
+    mirror.add_argument("--join-outputs", action="store_true",
+                        help="a DAC with every branch's drain on OUT, drawn in the compact form")
     mirror.add_argument("--name", help="cell name (default from device and ratio)")
     mirror.add_argument("--out", default=DEFAULT_OUT)
     mirror.add_argument("--cache", default=DEFAULT_CACHE, help="Magic's unit devices")

@@ -29,17 +29,28 @@ def magic_exe():
     return exe
 
 
-def device_key(dev, w, l, nf):
+# where the gate contacts go: above the diffusion, or below it
+CONTACTS = {"top": {"topc": 1, "botc": 0}, "bottom": {"topc": 0, "botc": 1}}
+
+
+def contacts_of(contacts):
+    if contacts not in CONTACTS:
+        raise SikraError(f"gate contacts go on the top or the bottom, not '{contacts}'")
+    return CONTACTS[contacts]
+
+
+def device_key(dev, w, l, nf, contacts="top"):
     """Cell name of one generated device, made from its parameters only."""
     def fmt(value):
         return f"{value:g}".replace(".", "p")
-    return f"{dev}_w{fmt(w)}_l{fmt(l)}_nf{nf}"
+    side = "" if contacts_of(contacts) == CONTACTS["top"] else "_cb"
+    return f"{dev}_w{fmt(w)}_l{fmt(l)}_nf{nf}{side}"
 
 
-def draw_script(dev, w, l, nf, cell, gds):
+def draw_script(dev, w, l, nf, cell, gds, contacts="top"):
     """Tcl that draws one device with the kit's generator and writes it as GDS."""
     model = device(dev)["model"]
-    params = dict(GENERATOR_DEFAULTS, w=w, l=l, nf=nf)
+    params = dict(GENERATOR_DEFAULTS, w=w, l=l, nf=nf, **contacts_of(contacts))
     lines = [
         "drc off",
         "snap internal",
@@ -78,14 +89,15 @@ def run(script_path, folder):
     return log
 
 
-def unit_device(dev, w, l, nf, cache):
-    """GDS of one generated device, drawn once for each set of parameters."""
+def unit_device(dev, w, l, nf, cache, contacts="top"):
+    """GDS of one generated device, drawn once for each set of parameters; w is the finger width."""
     if nf < 1 or w <= 0 or l <= 0:
         raise SikraError(f"device {dev} needs w > 0, l > 0 and nf >= 1, not w={w} l={l} nf={nf}")
     device(dev)
     rc = magicrc()
-    cell = device_key(dev, w, l, nf)
-    params = {"dev": dev, "w": w, "l": l, "nf": nf, "generator": GENERATOR_DEFAULTS,
+    cell = device_key(dev, w, l, nf, contacts)
+    generator = dict(GENERATOR_DEFAULTS, **contacts_of(contacts))
+    params = {"dev": dev, "w": w, "l": l, "nf": nf, "generator": generator,
               "kit": str(pdk_root().resolve()), "magicrc": str(rc.resolve())}
     digest = hashlib.sha1(json.dumps(params, sort_keys=True).encode()).hexdigest()[:10]
     folder = Path(cache) / f"{cell}-{digest}"
@@ -96,7 +108,7 @@ def unit_device(dev, w, l, nf, cache):
     partial = folder / f"{cell}.part.gds"
     script = folder / "draw.tcl"
     try:
-        script.write_text(draw_script(dev, w, l, nf, cell, partial.name))
+        script.write_text(draw_script(dev, w, l, nf, cell, partial.name, contacts))
     except OSError as error:
         raise SikraError(f"cannot write {script} in the device cache: {reason(error)}") from error
     run(script, folder)

@@ -325,6 +325,17 @@ def sweep_figures(ndac, pdac):
     return figures
 
 
+def compact_figures(ndac, pdac, iref, codes=15):
+    """Full scale of each compact DAC at OUT = 2.5 V over codes x IREF, and its compliance against I(2.5 V) in
+    percent."""
+    above_zero(iref, "IREF")
+    figures = {}
+    for word, points in (("n", ndac), ("p", pdac)):
+        figures[f"{word}_full_scale"] = current_at(points, SWEEP_MIDDLE) / (codes * iref)
+        figures[f"{word}_compliance_pct"], _ = compliance(points, SWEEP_MIDDLE)
+    return figures
+
+
 def output_resistance(low, high, sense, what):
     """dV / dI of an output from (volts, amps) at two levels; the current is what a sink takes in or
     what a source gives out, so it rises with V for a sink and falls for a source."""
@@ -456,7 +467,7 @@ def detector_figures(values):
 VALUE_FIGURES = {"rival": rival_figures, "idle": idle_figures, "switches": switch_figures,
                  "shifter": shifter_figures, "detector": detector_figures}
 
-USAGE = ("usage: python -m sikra.measure dac BITS | pulse | compliance | safety | ratio UNITS | sweep | rival"
+USAGE = ("usage: python -m sikra.measure dac BITS | pulse | compliance | safety | ratio UNITS | sweep | compact | rival"
          " | idle | switches | shifter | detector (reads $SIGNOFF_DIR)")
 
 
@@ -473,6 +484,10 @@ def figures_of(argv, folder):
     if kind == "sweep":
         return sweep_figures(read_sweep(folder / "sweep_ndac.txt", "ndac"),
                              read_sweep(folder / "sweep_pdac.txt", "pdac"))
+    if kind == "compact":
+        iref, = needed(values, ("iref",))
+        return compact_figures(read_sweep(folder / "compact_ndac.txt", "ndac"),
+                               read_sweep(folder / "compact_pdac.txt", "pdac"), iref)
     if kind in VALUE_FIGURES:
         return VALUE_FIGURES[kind](values)
     if kind == "pulse":
@@ -492,7 +507,7 @@ def figures_of(argv, folder):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    shapes = {"dac": 2, "pulse": 1, "compliance": 1, "safety": 1, "ratio": 2, "sweep": 1}
+    shapes = {"dac": 2, "pulse": 1, "compliance": 1, "safety": 1, "ratio": 2, "sweep": 1, "compact": 1}
     shapes.update(dict.fromkeys(VALUE_FIGURES, 1))
     if not argv or shapes.get(argv[0]) != len(argv):
         print(USAGE, file=sys.stderr)

@@ -34,8 +34,12 @@ def unit_subckt(unit):
     ])
 
 
-def tile_subckt(name, placement, nets, unit):
-    """The tile: one unit instance for each active slot, dummies left out because LVS drops them."""
+def tile_subckt(name, placement, nets, unit, extra=()):
+    """The tile: one unit instance for each active slot, then any extra device cards.
+
+    Dummy units are left out, because their devices are shorted and LVS drops them. A compact DAC's dummy
+    fingers are off devices, which LVS counts, so they come as extra cards.
+    """
     lines = [f"* port order: {' '.join(nets.ports)}", f".subckt {name} {' '.join(nets.ports)}"]
     index = 0
     for row, column, group in placement.slots():
@@ -45,6 +49,7 @@ def tile_subckt(name, placement, nets, unit):
         gate = nets.gate[group]
         lines.append(f"X{index} {drain} {gate} {nets.rail} {nets.rail} {unit.name}")
         index += 1
+    lines += list(extra)
     lines.append(f".ends {name}")
     return "\n".join(lines)
 
@@ -68,13 +73,13 @@ def check_cell_name(name):
     return name
 
 
-def tile_netlist(name, placement, nets, unit):
+def tile_netlist(name, placement, nets, unit, extra=()):
     check_cell_name(name)
     # SPICE names are case-insensitive, so the tile would hold itself
     if name.lower() == unit.name.lower():
         raise SikraError(f"cell name '{name}' is the name of the tile's unit subcircuit")
     text = "\n".join([f"* {name}, written by sikra.netlist from the tile description",
-                      unit_subckt(unit), "", tile_subckt(name, placement, nets, unit), ""])
+                      unit_subckt(unit), "", tile_subckt(name, placement, nets, unit, extra), ""])
     check_no_multiplier(text)
     return text
 

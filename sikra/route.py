@@ -73,7 +73,7 @@ def read_device(gds, cell_name, layout):
     columns, pads = [], []
     for shape in cell.shapes(met1_index).each():
         box = shape.dbox
-        if box.bottom >= diff.top:
+        if box.bottom >= diff.top or box.top <= diff.bottom:
             pads.append(box)
         elif box.top > diff.bottom and box.bottom < diff.top:
             columns.append(box)

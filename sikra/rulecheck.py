@@ -8,6 +8,7 @@ import klayout.db as db
 
 from . import SikraError
 from .kit import LAYERS
+from .compact import FORM_RECORD
 from .placement import centroid_errors, worst
 from .route import DUMMY_PROPERTY, DUMMY_RECORD
 
@@ -112,14 +113,16 @@ class Connectivity:
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         self.layers = {}
         chain = ["tap", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3"]
-        for name in chain:
+        for name in chain + ["poly"]:
             index = layer(layout, name)
             self.layers[name] = (self.l2n.make_layer(index, name) if index is not None
                                  else self.l2n.make_layer(name))
-        for name in chain:
+        for name in chain + ["poly"]:
             self.l2n.connect(self.layers[name])
         for lower, upper in zip(chain, chain[1:]):
             self.l2n.connect(self.layers[lower], self.layers[upper])
+        # a gate reaches its contact through licon; the diffusion is left out, so that no device joins two nets
+        self.l2n.connect(self.layers["poly"], self.layers["licon"])
         for metal, label in (("li", "li_label"), ("met1", "met1_label"), ("met2", "met2_label"),
                              ("met3", "met3_label")):
             index = layer(layout, label)
@@ -276,8 +279,9 @@ def check_rings(layout, tile, devices, nets):
 
 
 def is_mirror(layout, tile, devices):
-    """A mirror tile by name, or by form: two kinds of device of one type, equal in number, three or more each."""
-    if tile.name.startswith(MIRROR_PREFIXES):
+    """A mirror tile by name, by the compact DAC's record, or by form: two kinds of device of one type, equal in
+    number, three or more each."""
+    if tile.name.startswith(MIRROR_PREFIXES) or FORM_RECORD in [str(value) for value in recorded_values(layout, tile)]:
         return True
     counts = {}
     for inst in tile.each_inst():
@@ -303,12 +307,15 @@ def check_tile(layout, tile, devices, report):
     if len(polarities) != 1:
         return failures + [Failure(tile.name, "devices", "the mirror tile mixes n- and p-channel devices")]
 
+    values = recorded_values(layout, tile)
+    if [str(value) for value in values] == [FORM_RECORD]:
+        return failures + check_compact(layout, tile, devices, nets, report)
     units = read_units(layout, tile, devices, nets)
     active = [unit for unit in units if not unit.dummy]
     if not active:
         return failures + [Failure(tile.name, "devices", "every unit is a dummy")]
 
-    recorded, problem = read_record(recorded_values(layout, tile))
+    recorded, problem = read_record(values)
     if problem:
         failures.append(Failure(tile.name, "dummy_ends", problem))
     else:
@@ -326,6 +333,102 @@ def check_tile(layout, tile, devices, report):
         points[name] = (x / n, y / n)
         sizes[name] = n
     errors = {name: round(error, 6) for name, error in centroid_errors(points, sizes, centre).items()}
+    report.append(worst(errors))
+    return failures + centroid_failures(tile.name, errors)
+
+
+@dataclass
+class Finger:
+    """One finger of a generated device as drawn in the tile: its gate's centre in um, its gate net, the nets of the
+    columns on its two sides, and the device it belongs to."""
+    x: float
+    y: float
+    gate: str
+    left: str
+    right: str
+    device: int
+
+
+def fingers_of(layout, inst, nets, number):
+    """The fingers of one placed device, left to right in the device's own frame."""
+    cell = layout.cell(inst.cell_index)
+    gates = sorted((polygon.bbox() for polygon in (own_region(layout, cell, "diff")
+                                                   & own_region(layout, cell, "poly")).each()),
+                   key=lambda box: box.left)
+    columns = metal_columns(layout, cell)
+    found = []
+    for gate in gates:
+        left = [column for column in columns if column.right <= gate.left]
+        right = [column for column in columns if column.left >= gate.right]
+        if not left or not right:
+            raise SikraError(f"{cell.name}: the gate at x = {gate.center().x * layout.dbu:.3f} um has no met1 "
+                             "column on one of its sides")
+        sides = []
+        for column in (left[-1], right[0]):
+            net = nets.net_at("met1", (inst.trans * column.center()).to_dtype(layout.dbu))
+            sides.append(net or "no net")
+        centre = (inst.trans * gate.center()).to_dtype(layout.dbu)
+        gate_net = nets.net_at("poly", centre) or "no net"
+        found.append(Finger(centre.x, centre.y, gate_net, *sides, number))
+    return found
+
+
+def check_compact(layout, tile, devices, nets, report):
+    """A compact DAC: every upper diffusion between two dummy fingers, the units grouped by their gate nets.
+
+    A device whose inner column is on the rail is a lower pair; every other device is a diffusion of upper devices
+    and must begin and end in a dummy finger, with its gate and its outer column on the rail.
+    """
+    rails = set(RAILS[polarity_of(layout, layout.cell(next(inst.cell_index for inst in tile.each_inst()
+                                                                        if inst.cell_index in devices)))])
+    failures = []
+    upper, lower = [], []
+    area = db.DBox()
+    placed = [inst for inst in tile.each_inst() if inst.cell_index in devices]
+    for number, inst in enumerate(placed):
+        fingers = fingers_of(layout, inst, nets, number)
+        if not fingers:
+            failures.append(Failure(tile.name, "devices", f"the device at {inst.dbbox().center()} has no gate"))
+            continue
+        inner = {finger.right for finger in fingers[:-1]}
+        if inner & rails:
+            lower.extend(fingers)
+            continue
+        upper.extend(fingers)
+        diff = own_region(layout, layout.cell(inst.cell_index), "diff").bbox().transformed(inst.trans)
+        area += diff.to_dtype(layout.dbu)
+        for end, finger, outer in (("left", fingers[0], fingers[0].left), ("right", fingers[-1], fingers[-1].right)):
+            if finger.gate not in rails:
+                failures.append(Failure(tile.name, "dummy_ends",
+                                        f"the diffusion at ({finger.x:.2f}, {finger.y:.2f}) ends on the {end} in a "
+                                        f"finger of {finger.gate}, not a dummy finger"))
+            elif outer not in rails:
+                failures.append(Failure(tile.name, "dummy_ends",
+                                        f"the dummy finger at ({finger.x:.2f}, {finger.y:.2f}) has its outer column "
+                                        f"on {outer}, not on {' or '.join(sorted(rails))}, so it is not off"))
+    active = [finger for finger in upper if finger.gate not in rails]
+    if not active:
+        return failures + [Failure(tile.name, "devices", "no upper finger has a branch gate")]
+
+    # the bias unit is the one whose gate is its own drain, and it sets the fingers of a unit
+    bias = {finger.gate for finger in active if finger.gate in (finger.left, finger.right)}
+    if len(bias) != 1:
+        named = ", ".join(sorted(bias)) or "none"
+        return failures + [Failure(tile.name, "devices", f"gate nets tied to their own drains: {named}, not one "
+                                                         "bias unit")]
+    per_unit = sum(1 for finger in active if finger.gate in bias)
+    centre = (area.center().x, area.center().y)
+    errors = {}
+    for label, fingers in (("", active), (" lower", [finger for finger in lower if finger.gate not in rails])):
+        points, sizes = {}, {}
+        for finger in fingers:
+            x, y, n = points.get(finger.gate, (0.0, 0.0, 0))
+            points[finger.gate] = (x + finger.x, y + finger.y, n + 1)
+        for name, (x, y, n) in points.items():
+            points[name] = (x / n, y / n)
+            sizes[name] = n / per_unit if label == "" else n
+        for name, error in centroid_errors(points, sizes, centre).items():
+            errors[name + label] = round(error, 6)
     report.append(worst(errors))
     return failures + centroid_failures(tile.name, errors)
 

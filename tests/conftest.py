@@ -23,10 +23,10 @@ def draw(magic_cache, tmp_path_factory):
     """Builds a tile once per session and gives its GDS path."""
     drawn = {}
 
-    def build(dev, ratio):
-        if (dev, ratio) not in drawn:
+    def build(dev, ratio, joined=False):
+        if (dev, ratio, joined) not in drawn:
             out = tmp_path_factory.mktemp("tile")
-            drawn[dev, ratio], _ = Tile.from_args("scct", dev, ratio).build(out, magic_cache)
-        return drawn[dev, ratio]
+            drawn[dev, ratio, joined], _ = Tile.from_args("scct", dev, ratio, joined=joined).build(out, magic_cache)
+        return drawn[dev, ratio, joined]
 
     return build

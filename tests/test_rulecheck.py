@@ -10,7 +10,7 @@ from sikra.route import DUMMY_PROPERTY
 from sikra.rulecheck import (CENTROID_LIMIT, Unit, centroid_failures, check_gds, end_failures, read_gds,
                              read_record, recorded_values)
 
-SET = [(tile.dev, tile.name, ":".join(str(count) for count in tile.counts)) for tile in mirror_set()]
+SET = [(tile.dev, tile.name, ":".join(str(count) for count in tile.counts), tile.joined) for tile in mirror_set()]
 
 
 def rules(failures):
@@ -97,9 +97,9 @@ def build_moved(tmp_path, magic_cache, dev, ratio, edit, name):
     return gds
 
 
-@pytest.mark.parametrize("dev, name, ratio", SET, ids=[name for _, name, _ in SET])
-def test_clean_tile_passes(draw, dev, name, ratio):
-    failures, worst = check_gds(draw(dev, ratio))
+@pytest.mark.parametrize("dev, name, ratio, joined", SET, ids=[name for _, name, _, _ in SET])
+def test_clean_tile_passes(draw, dev, name, ratio, joined):
+    failures, worst = check_gds(draw(dev, ratio, joined))
     assert failures == []
     assert list(worst) == [name]
     assert worst[name][1] < 0.001
