@@ -14,6 +14,9 @@ from .route import (DUMMY_PROPERTY, PAD_H, PAD_W, RING_CLEARANCE, TRACK, Canvas,
 
 # Magic's diff/tap.15a for 5 V diffusion; the KLayout deck asks 0.27 um
 DIFF_GAP = 0.30
+# lower pairs stand this far apart where the row is long enough, so that no lower device has a neighbour's gate
+# within 2 um of its own diffusion, as the devices at the ends of the sub-row have none
+PAIR_GAP = 1.875
 MET1_SPACE = rule("m1.2")
 JOG = 0.23
 LANE = PAD_W
@@ -149,13 +152,13 @@ def row_frame(lower, upper):
     return RowFrame(lower_top, level_a, level_b, upper_bottom, upper_top, top)
 
 
-def track_heights(frame, nets_over):
+def track_heights(name, frame, nets_over):
     """Track centres over the upper diffusion, bottom up, for the nets in order."""
     room = frame.upper_top - frame.upper_bottom - 2 * TRACK_EDGE - TRACK
     count = len(nets_over)
     pitch = TRACK_PITCH if count < 2 else min(TRACK_PITCH, room / (count - 1))
     if pitch < LEAST_TRACK_PITCH - 1e-9:
-        raise SikraError(f"{count} met2 tracks do not fit over the upper device's "
+        raise SikraError(f"{name}: {count} met2 tracks do not fit over the upper device's "
                          f"{frame.upper_top - frame.upper_bottom:.2f} um")
     pitch = max(LEAST_TRACK_PITCH, snap(pitch - 0.0025))
     used = (count - 1) * pitch
@@ -208,9 +211,9 @@ def build_compact(name, placement, nets, unit, polarity, cache, layout):
     top = layout.create_cell(name)
     canvas = Canvas(layout, top)
     frame = row_frame(lower, next(iter(geometry.values())))
-    gate_nets = list(dict.fromkeys(nets.gate.values()))
+    gate_nets = [net for net in dict.fromkeys(nets.gate.values()) if net != nets.rail]
     drain_nets = [net for net in dict.fromkeys(nets.drain.values()) if net not in gate_nets]
-    track_y = track_heights(frame, [nets.rail, *drain_nets, *gate_nets])
+    track_y = track_heights(name, frame, [nets.rail, *drain_nets, *gate_nets])
     lower_rail_y = snap(frame.lower_top / 2)
     axis = snap(frame.top + ROW_CLEARANCE / 2)
     rows = len(placement.rows)
@@ -344,25 +347,42 @@ def draw_upper(canvas, top, runs, geometry, unit, frame, nets, track_y, met1):
     return slots, extent
 
 
-def pair_centres(wanted, width, middle):
-    """Pair centres as near the wanted ones as the diffusion spacing allows, pushed away from the middle so that a
-    row and its mirror image come out alike."""
-    pitch = width + DIFF_GAP
+def pair_centres(wanted, width, room, middle):
+    """Pair centres as near the wanted ones as the pairs' spacing allows.
+
+    The pairs stand PAIR_GAP apart if they fit in the room that way, else the least diffusion spacing apart.
+    Pairs that would stand too close are moved as one block, evenly spaced about the mean of their wanted
+    centres, so that a row and its mirror image come out alike.
+    """
+    count = len(wanted)
+    gap = PAIR_GAP if count * width + (count - 1) * PAIR_GAP <= room else DIFF_GAP
+    pitch = width + gap
     order = sorted(range(len(wanted)), key=lambda index: wanted[index])
-    centres = dict(enumerate(wanted))
-    right = [index for index in order if wanted[index] >= middle]
-    left = [index for index in order if wanted[index] < middle][::-1]
-    for side, sense in ((right, 1), (left, -1)):
-        for previous, index in zip(side, side[1:]):
-            if sense * (centres[index] - centres[previous]) < pitch:
-                centres[index] = centres[previous] + sense * pitch
-    if right and left and centres[right[0]] - centres[left[0]] < pitch:
-        shift = (pitch - (centres[right[0]] - centres[left[0]])) / 2
-        for index in right:
-            centres[index] += shift
-        for index in left:
-            centres[index] -= shift
-    return [snap(centres[index]) for index in range(len(wanted))]
+    blocks = [[index] for index in order]
+
+    def first(block):
+        return sum(wanted[index] for index in block) / len(block) - (len(block) - 1) * pitch / 2
+
+    merged = True
+    while merged:
+        merged = False
+        for number in range(len(blocks) - 1):
+            left, right = blocks[number], blocks[number + 1]
+            if first(left) + len(left) * pitch > first(right) + 1e-9:
+                blocks[number:number + 2] = [left + right]
+                merged = True
+                break
+    centres = {}
+    for block in blocks:
+        for position, index in enumerate(block):
+            centres[index] = first(block) + position * pitch
+
+    # rounded away from the middle alike on both sides, so that mirror images stay mirror images
+    def rounded(value):
+        offset = value - middle
+        return middle + (1 if offset >= 0 else -1) * snap(abs(offset))
+
+    return [rounded(centres[index]) for index in range(len(wanted))]
 
 
 def draw_lower(canvas, top, row, placement, slots, extent, lower, nets, rail_y, met1):
@@ -370,7 +390,7 @@ def draw_lower(canvas, top, row, placement, slots, extent, lower, nets, rail_y, 
     pairs = [(first, second) for pair_row, first, second in pairs_of(placement) if pair_row == row]
     wanted = [(slots[first].x_centre + slots[second].x_centre) / 2 for first, second in pairs]
     middle = lower.columns[1].center().x
-    centres = pair_centres(wanted, lower.diff.width(), extent.center().x)
+    centres = pair_centres(wanted, lower.diff.width(), extent.width(), snap(extent.center().x))
     dy = -lower.diff.bottom
     for (first, second), centre in zip(pairs, centres):
         dx = snap(centre - middle)

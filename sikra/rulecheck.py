@@ -376,8 +376,9 @@ def fingers_of(layout, inst, nets, number):
 def check_compact(layout, tile, devices, nets, report):
     """A compact DAC: every upper diffusion between two dummy fingers, the units grouped by their gate nets.
 
-    A device whose inner column is on the rail is a lower pair; every other device is a diffusion of upper devices
-    and must begin and end in a dummy finger, with its gate and its outer column on the rail.
+    A device all of whose fingers have a side on the rail is a lower pair. Any other device holds upper devices,
+    whose fingers lie between a drain and an inner node, and must begin and end in a dummy finger, with its gate
+    and its outer column on the rail.
     """
     rails = set(RAILS[polarity_of(layout, layout.cell(next(inst.cell_index for inst in tile.each_inst()
                                                                         if inst.cell_index in devices)))])
@@ -390,8 +391,7 @@ def check_compact(layout, tile, devices, nets, report):
         if not fingers:
             failures.append(Failure(tile.name, "devices", f"the device at {inst.dbbox().center()} has no gate"))
             continue
-        inner = {finger.right for finger in fingers[:-1]}
-        if inner & rails:
+        if all({finger.left, finger.right} & rails for finger in fingers):
             lower.extend(fingers)
             continue
         upper.extend(fingers)

@@ -19,8 +19,9 @@ def subckts(text):
     return found
 
 
-@pytest.mark.parametrize("bits, ndac, pdac", [(3, "scct_ndac3", "scct_pdac3"), (4, "scct_ndac", "scct_pdac"),
-                                              (5, "scct_ndac5", "scct_pdac5")])
+@pytest.mark.parametrize("bits, ndac, pdac", [(3, "scct_ndac3_compact", "scct_pdac3_compact"),
+                                              (4, "scct_ndac_compact", "scct_pdac_compact"),
+                                              (5, "scct_ndac5_compact", "scct_pdac5_compact")])
 def test_channel_netlist(bits, ndac, pdac):
     text = StimChan.from_args(bits).netlist()
     circuits = subckts(text)
@@ -30,9 +31,17 @@ def test_channel_netlist(bits, ndac, pdac):
     parts = Counter(card[-1] for card in cards)
     assert parts == {"vlowgood": 1, "shifter": bits + 2, "shifter_hi": 1, "nswitch": bits, "pswitch": bits,
                      ndac: 1, pdac: 1, "interlock": 1, "npol": 1, "ppol": 1, "tgate": 1}
-    for tile, unit in ((ndac, "scct_n_unit"), (pdac, "scct_p_unit")):
+    for tile, unit, rail, model in ((ndac, "scct_n_unit", "VSS", "sky130_fd_pr__nfet_g5v0d10v5"),
+                                    (pdac, "scct_p_unit", "VDD", "sky130_fd_pr__pfet_g5v0d10v5")):
         units = [card for card in circuits[tile][1] if card[-1] == unit]
         assert len(units) == 2 ** bits
+        assert Counter(card[1] for card in units) == {"OUT": 2 ** bits - 1, "REF": 1}
+        # two rows of three diffusions, the bias unit's and its point image's between the others
+        dummies = [card for card in circuits[tile][1] if card[5:6] == [model]]
+        assert len(dummies) == 12
+        assert all(card[2:5] == [rail] * 3 and card[1] in ("OUT", "REF") for card in dummies)
+        assert sum(1 for card in dummies if card[1] == "REF") == 2
+        assert len(circuits[tile][1]) == len(units) + len(dummies)
     assert not any(re.search(r"(^|\s)m\s*=", line, re.I) for line in text.splitlines())
     assert sum(1 for line in text.splitlines() if line.startswith(".subckt scct_n_unit")) == 1
 
@@ -155,7 +164,7 @@ def test_widest_channel_is_drawn(magic_cache, tmp_path):
 
 
 def test_failed_parts_leave_every_output(built_3bit, magic_cache, monkeypatch, capsys):
-    # 6 bits let through: the tile builder refuses scct_ndac6 after the cells are built
+    # 6 bits let through: the tile builder refuses scct_ndac6_compact after the cells are built
     import sikra.blocks.stimchan as stimchan
     out = built_3bit[0]
     before = snapshot(out)

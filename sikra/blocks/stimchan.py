@@ -10,8 +10,8 @@ from ..prims import cells
 from ..prims.mirror import Tile
 from ..settings import Settings, settings_path
 
-# a 6-bit DAC tile is refused by the tile builder, because its 7 drain tracks and the inner-node track do not
-# fit in the upper device's 4.00 um
+# a 6-bit compact NDAC is refused by the tile builder, because its 9 met2 tracks do not fit over the upper
+# device's 4 um finger
 BITS = range(3, 6)
 # gaps between parts, for the n-well spacing and routing tracks
 GAP_X = 3.5
@@ -60,8 +60,8 @@ class StimChan:
 
     def description(self):
         block = Block(self.name, self.ports())
-        ndac = Tile.from_args("scct", "nfet_g5v0d10v5", self.ratio())
-        pdac = Tile.from_args("scct", "pfet_g5v0d10v5", self.ratio())
+        ndac = Tile.from_args("scct", "nfet_g5v0d10v5", self.ratio(), joined=True)
+        pdac = Tile.from_args("scct", "pfet_g5v0d10v5", self.ratio(), joined=True)
         shifter, shifter_hi = cells.shifter(), cells.shifter_hi()
         supplies = {"GOOD": "GOOD", "BAD": "BAD", "VDD": "VDD", "VLOW": "VLOW", "VSS": "VSS"}
 
@@ -75,13 +75,11 @@ class StimChan:
         block.add("shift_disch", shifter_hi, IN="DISCH", OUT="DISCH5", OUTB="DISCHB5", **supplies)
 
         # DACs and their code switches
-        ndac_pins = {"REF": "IREFN", "VSS": "VSS"}
-        pdac_pins = {"REF": "IREFP", "VDD": "VDD"}
+        ndac_pins = {"REF": "IREFN", "OUT": "DN", "VSS": "VSS"}
+        pdac_pins = {"REF": "IREFP", "OUT": "DP", "VDD": "VDD"}
         for index in range(self.bits):
             ndac_pins[f"G{index}"] = f"GN{index}"
-            ndac_pins[f"OUT{index}"] = "DN"
             pdac_pins[f"G{index}"] = f"GP{index}"
-            pdac_pins[f"OUT{index}"] = "DP"
             block.add(f"nsw{index}", cells.nswitch(), BIAS="IREFN", G=f"GN{index}", EN=f"C{index}",
                       ENB=f"CB{index}", VSS="VSS")
             block.add(f"psw{index}", cells.pswitch(), BIAS="IREFP", G=f"GP{index}", EN=f"C{index}",
@@ -116,30 +114,37 @@ class StimChan:
         return parts
 
     def floorplan(self, block, parts):
-        """Rows from the bottom: NDAC and detector, PDAC, switches with the interlock and discharge gate, the
-        first four code shifters, the other shifters. Returns each instance's lower left corner and orientation."""
-        bits = range(self.bits)
-        codes = [f"shift_code{index}" for index in bits]
-        # a fifth code shifter goes in the top row, because five in one row walled in a shifter's VDD pin
+        """Rows from the bottom: NDAC and detector; PDAC with the DISCH shifter, the discharge gate and the interlock
+        stacked beside it; the code switches with the polarity switches; three code shifters; the other code
+        shifters with the CATH and ANOD shifters. A tuple in a row is a stack, bottom up. Returns each instance's
+        lower left corner and orientation."""
+        codes = [f"shift_code{index}" for index in range(self.bits)]
         rows = [
             ["ndac", "detector"],
-            ["pdac"],
-            [name for index in bits for name in (f"psw{index}", f"nsw{index}")]
-            + ["interlock", "npol", "discharge", "ppol"],
-            codes[:4],
-            ["shift_cath", "shift_anod", "shift_disch", *codes[4:]],
+            ["pdac", ("shift_disch", "discharge", "interlock")],
+            [name for index in range(self.bits) for name in (f"psw{index}", f"nsw{index}")] + ["npol", "ppol"],
+            codes[:3],
+            [*codes[3:], "shift_cath", "shift_anod"],
         ]
         parts_of = {instance.name: parts[instance.part.name] for instance in block.instances}
+
+        def size(name):
+            box = parts_of[name].bbox
+            return box.width() * 0.001, box.height() * 0.001
+
         places = {}
         y = 0.0
         for row in rows:
             x = 0.0
             height = 0.0
-            for name in row:
-                box = parts_of[name].bbox
-                places[name] = (x, y, "R0")
-                x += box.width() * 0.001 + GAP_X
-                height = max(height, box.height() * 0.001)
+            for entry in row:
+                stack = entry if isinstance(entry, tuple) else (entry,)
+                level = y
+                for name in stack:
+                    places[name] = (x, level, "R0")
+                    level += size(name)[1] + GAP_Y
+                x += max(size(name)[0] for name in stack) + GAP_X
+                height = max(height, level - GAP_Y - y)
             y += height + GAP_Y
         return places
 
