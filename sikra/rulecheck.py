@@ -373,6 +373,27 @@ def fingers_of(layout, inst, nets, number):
     return found
 
 
+def is_lower_pair(fingers, rails):
+    """Lower devices have their sources on the rail, so every finger of a lower pair has a side on it."""
+    return all({finger.left, finger.right} & rails for finger in fingers)
+
+
+def diffusion_end_failures(cell, fingers, rails):
+    """A failure for each end of a diffusion of upper devices that is not a dummy finger with its gate and its
+    outer column on the rail; fingers go left to right in the device's own frame."""
+    failures = []
+    for end, finger, outer in (("left", fingers[0], fingers[0].left), ("right", fingers[-1], fingers[-1].right)):
+        if finger.gate not in rails:
+            failures.append(Failure(cell, "dummy_ends",
+                                    f"the diffusion at ({finger.x:.2f}, {finger.y:.2f}) ends on the {end} in a "
+                                    f"finger of {finger.gate}, not a dummy finger"))
+        elif outer not in rails:
+            failures.append(Failure(cell, "dummy_ends",
+                                    f"the dummy finger at ({finger.x:.2f}, {finger.y:.2f}) has its outer column "
+                                    f"on {outer}, not on {' or '.join(sorted(rails))}, so it is not off"))
+    return failures
+
+
 def check_compact(layout, tile, devices, nets, report):
     """A compact DAC: every upper diffusion between two dummy fingers, the units grouped by their gate nets.
 
@@ -391,21 +412,13 @@ def check_compact(layout, tile, devices, nets, report):
         if not fingers:
             failures.append(Failure(tile.name, "devices", f"the device at {inst.dbbox().center()} has no gate"))
             continue
-        if all({finger.left, finger.right} & rails for finger in fingers):
+        if is_lower_pair(fingers, rails):
             lower.extend(fingers)
             continue
         upper.extend(fingers)
         diff = own_region(layout, layout.cell(inst.cell_index), "diff").bbox().transformed(inst.trans)
         area += diff.to_dtype(layout.dbu)
-        for end, finger, outer in (("left", fingers[0], fingers[0].left), ("right", fingers[-1], fingers[-1].right)):
-            if finger.gate not in rails:
-                failures.append(Failure(tile.name, "dummy_ends",
-                                        f"the diffusion at ({finger.x:.2f}, {finger.y:.2f}) ends on the {end} in a "
-                                        f"finger of {finger.gate}, not a dummy finger"))
-            elif outer not in rails:
-                failures.append(Failure(tile.name, "dummy_ends",
-                                        f"the dummy finger at ({finger.x:.2f}, {finger.y:.2f}) has its outer column "
-                                        f"on {outer}, not on {' or '.join(sorted(rails))}, so it is not off"))
+        failures.extend(diffusion_end_failures(tile.name, fingers, rails))
     active = [finger for finger in upper if finger.gate not in rails]
     if not active:
         return failures + [Failure(tile.name, "devices", "no upper finger has a branch gate")]

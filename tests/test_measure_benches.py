@@ -1,9 +1,9 @@
 import pytest
 
 from sikra import SikraError
-from sikra.measure import (IDLE_PINS, SWITCH_LEAKAGES, SWITCH_RESISTANCES, detector_figures, idle_figures,
-                           main, ratio_figures, read_printed, read_sweep, rival_figures, shifter_figures,
-                           sweep_figures, switch_figures)
+from sikra.measure import (IDLE_PINS, SWITCH_LEAKAGES, SWITCH_RESISTANCES, compact_figures, detector_figures,
+                           idle_figures, main, ratio_figures, read_printed, read_sweep, rival_figures,
+                           shifter_figures, sweep_figures, switch_figures)
 
 IREF = 3.673e-6
 FULL_SCALE = 15 * IREF
@@ -440,3 +440,44 @@ def test_ratio_post_command_with_a_garbled_count(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text(log(RATIO))
     assert main(["ratio", "eight"]) == 1
     assert main(["ratio", "0"]) == 1
+
+
+# compact
+
+@pytest.mark.parametrize("scale, past", [(0.949, True), (0.951, False), (1.049, False), (1.051, True)])
+def test_compact_full_scale_either_side_of_the_limits(scale, past):
+    figures = compact_figures(sweep(1e9, current=scale * FULL_SCALE), sweep(1e9), IREF)
+    assert figures["n_full_scale"] == pytest.approx(scale)
+    assert (not 0.95 <= figures["n_full_scale"] <= 1.05) == past
+    assert figures["p_full_scale"] == pytest.approx(1.0)
+
+
+def test_compact_figures_against_the_sweep_figures():
+    ndac, pdac = sweep(4e6), sweep(3e6, current=55.3e-6)
+    figures = compact_figures(ndac, pdac, IREF)
+    plain = sweep_figures(ndac, pdac)
+    assert figures["n_compliance_pct"] == plain["n_compliance_pct"]
+    assert figures["p_compliance_pct"] == plain["p_compliance_pct"]
+    assert figures["p_full_scale"] == pytest.approx(55.3e-6 / FULL_SCALE)
+
+
+@pytest.mark.parametrize("iref", [0.0, -IREF])
+def test_compact_without_a_reference_fails(iref):
+    with pytest.raises(SikraError):
+        compact_figures(sweep(1e9), sweep(1e9), iref)
+
+
+def test_compact_post_reads_the_bench_files(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text(f"iref = {IREF:.10e}\n")
+    write_sweep(tmp_path / "compact_ndac.txt", "ndac", sweep(1e9, current=1.01 * FULL_SCALE))
+    write_sweep(tmp_path / "compact_pdac.txt", "pdac", sweep(1e9))
+    assert main(["compact"]) == 0
+    printed = read_printed(capsys.readouterr().out)
+    assert printed["n_full_scale"] == pytest.approx(1.01)
+
+    (tmp_path / "compact_pdac.txt").unlink()
+    assert main(["compact"]) == 1
+    (tmp_path / "run.log").write_text("iref = garbled\n")
+    write_sweep(tmp_path / "compact_pdac.txt", "pdac", sweep(1e9))
+    assert main(["compact"]) == 1
