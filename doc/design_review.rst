@@ -11,7 +11,8 @@ the ratio, rival and sweep benches, the compiler's rule check with its guard-rin
 the channel's level shifters, switches, discharge gate, VLOW-good detector and interlock with their
 benches, and the channel as a block with its dac, compliance, idle, pulse and safety benches and its
 faults, run once at the six crossings. Part 5, the repairs that the review of the checks called for, is
-the last table. The compact DACs, the grouped cells, the rival and the sample-and-hold are not built.
+the last table. The compact DACs of part 6 are built and placed in the channel, with the review of their
+form as the last table. The grouped cells, the rival and the sample-and-hold are not built.
 
 First review
 ------------
@@ -551,3 +552,110 @@ cases below are that review's findings, with what became of each.
        detector power, the worst charge margin, the sizing study's stale lines, the crossings, DR-3 and
        the README's test folders were brought into line with the runs, and the review sentences now say
        what was read and run.
+
+Review of the compact DAC
+-------------------------
+
+Before the compact DAC was drawn, its form as planned for the library was written out (placement, upper
+rows with islands for the bias unit and the LSB, lower pairs, wiring, netlist, rule check and the three
+fault patches) and read against the architecture of sikra-tile (Floorplan, Budgets, Primitive compiler,
+the fault table) and the plan's third review, by a reviewer who had no part in the design. The reviewer
+worked each case below by hand or with ngspice on the schematic, and the table gives what became of it.
+The plan's rows R3-1 and R3-5 follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 52
+
+   * - ID
+     - failing case
+     - severity
+     - status
+   * - C16-1
+     - The plan keeps today's NDAC fault patches with the tile sign-off. Under the half-width patch the
+       tile of separate outputs gives 41.8 uA (tt) and 39.8 uA (ss) at full scale on the schematic, but
+       tile_compliance_n reads 1.35 % and 1.50 %, inside 2 %, and the tile set has no full-scale row, so
+       the fault would fail nothing there.
+     - serious
+     - Mended. The project's rows tile_full_scale_n and tile_full_scale_p hold the sweep bench's I(2.5 V)
+       to 0.95 to 1.05 of 15 x IREF (52.34 to 57.85 uA). Today's half-width patch must fail
+       tile_full_scale_n and today's shorted upper tile_compliance_n, and the spacing cut fails drc, all
+       in signoff/tiles.toml. `signoff run signoff/tiles.toml -j 2` at commit 4630761 caught all three,
+       the first at 40.90 to 42.63 uA.
+   * - C16-2
+     - The 554 um2 basis of the NMOS budget leaves out the break dummies, which add four 1.29 um fingers
+       to a row, so the NDAC was estimated at 619 to 629 um2 against 600 um2.
+     - moderate
+     - Not borne out. The drawn scct_ndac_compact is 579.3 um2 and scct_pdac_compact 1753.1 um2, with
+       every break dummy (doc/tiles.rst, Figures).
+   * - C16-3
+     - The check told a lower pair by a rail column between two active fingers. A row drawn as one
+       diffusion, with each break as two rail-gated fingers about a rail column and no dummy at either
+       end, is clean in DRC and LVS, and the check took it for a lower pair and passed it.
+     - moderate
+     - Mended. A device is a lower pair only if every one of its fingers has a side on the rail, as the
+       lower devices' sources are. Any finger between a drain and an inner node makes it a diffusion of
+       upper devices, held to the end rule. tests/test_compact.py holds the reviewer's case.
+   * - C16-4
+     - The lower pairs carry no dummy fingers, against the plan's "every diffusion end". At 0.3 um
+       apart the pairs at the ends of a sub-row face open field while the others face a gate 0.88 um
+       away, which touches 2 of the 4 lower devices of branch 2.
+     - moderate
+     - Mended in part. Where the row allows it (the 3- and 4-bit DACs), the pairs stand 1.875 um apart,
+       so no lower device has a neighbour's gate within 2 um of its diffusion, as at the sub-row ends.
+       The 5-bit NMOS rows are too short, and its pairs stand 0.3 um apart. Dummy fingers on the lower
+       pairs were not drawn: with them an NMOS pair needs 9.45 um under the 5.16 um of its two units. The
+       departure from "every diffusion end" stands. Every lower device has the same diffusion end and
+       the same shared rail column beside it, and the lower pairs keep their centroids within the rule.
+   * - C16-5
+     - A centroid rule on the upper fingers alone does not see the lower devices. Swapping the two lower
+       devices of a pair moves branch 2's lower centroid by 0.57 um.
+     - minor
+     - Mended before the review closed. The check holds each branch's lower fingers to the same 0.5 um
+       rule as its upper fingers. The swapped case itself cannot be drawn by the builder, whose inner-node
+       joins would cross, so the one-half case of tests/test_compact.py stands for it and fails on
+       "G3 lower" too.
+   * - C16-6
+     - A PMOS gate lane over the second or third finger lies between the unit's two X columns, so the
+       met1 join of the X columns would cross it.
+     - minor
+     - Mended in the builder. Each unit tries its fingers and both levels of the gap, and takes the first
+       lane whose met1 keeps clear of every other net, and the build stops with an error where none does.
+   * - C16-7
+     - Moving the bias unit's island for the spacing cut with its wiring would leave the gap wiring off
+       its X column, because the bias unit's lower device shares a pair that does not move.
+     - minor
+     - Mended. The patch moves the island before any wiring is drawn, so the lower pairs and the joins
+       follow. DRC fails with 1 difftap.3 error and 34 diff/tap.15a errors on the channel, and LVS passes.
+
+The reviewer judged three departures acceptable. The LSB's island costs no area, because the bias row
+sets the width, and it gives the LSB the bias unit's surroundings. The half-width fault is drawn as four
+of the eight 8LSB units with both gates on VSS, because a generated multi-finger device has one finger
+width and every lower pair holds one 8LSB unit. That gives exactly 0.733 of full scale and -5.09 LSB at
+code 8, and `signoff run signoff/stimchan.toml --only faults -j 2` at commit 4630761 measured 0.7353 to
+0.7357 and 5.09 LSB in magnitude. The shorted upper device shorts one finger of each unit, which gives
+the circuit of today's fault, because both fingers share X and the drain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - plan row
+     - status
+   * - R3-1
+     - Met for the upper rows, in part for the lower pairs. The check groups units by branch gate net,
+       holds the bias unit and the LSB as a pair about the centre and every other branch, upper and lower
+       fingers apart, within 0.5 um. Every diffusion of upper devices ends in a dummy finger that the
+       netlist writes as an off device, and LVS counts it. Rule-check cases in tests/test_compact.py: the
+       clean DACs pass, the eight 8LSB units in one half fail, an end dummy finger deleted fails, a dummy
+       with a floating outer column fails, and a truncated or garbled GDS fails. The channel passes LVS.
+       The lower pairs carry no dummy fingers (C16-4).
+   * - R3-5
+     - Met. The channel's faults are tests/faults/compact_half_width_8lsb.patch (two entries),
+       compact_shorted_upper.patch and compact_diffusion_spacing_cut.patch, each caught by
+       `signoff run signoff/stimchan.toml --only faults -j 2` at commit 4630761. Today's three patches
+       stay with the tile sign-off (C16-1).
+
+`sikra check` passes the compact NDAC under the half-width patch, because a finger whose gate is on the
+rail in the middle of a diffusion is read as an off device, not as a unit, and the rule has no case for
+it.

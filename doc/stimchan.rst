@@ -1,8 +1,9 @@
 stimchan channel
 ================
 
-`stimchan` is the 4-bit biphasic current-stimulator channel. An NMOS DAC (scct_ndac) sinks current from
-the electrode during the cathodic phase and a PMOS DAC (scct_pdac) sources it during the anodic phase.
+`stimchan` is the 4-bit biphasic current-stimulator channel. An NMOS DAC (scct_ndac_compact) sinks current
+from the electrode during the cathodic phase and a PMOS DAC (scct_pdac_compact) sources it during the anodic
+phase. Both are the compact form of doc/tiles.rst, with every branch's drain joined into DN and DP.
 Each DAC holds a diode-connected bias unit fed by its reference pin and output branches of 1, 2, 4 and 8
 SCCT units, and each branch is switched by its gate. A code switch (nswitch for the NDAC, pswitch for the
 PDAC) connects the gate of branch k to the bias line when CODE[k] is high and to the rail when it is low.
@@ -74,7 +75,7 @@ Building
 and cell of the channel, then writes build/gds/stimchan.gds and build/netlist/stimchan.spice. Both views
 come from one description of the instances and the nets between their pins. The netlist is a hierarchy
 of the tiles' and cells' own subcircuits, and the layout instances the same parts. `--bits` takes 3 to 5
-and gives DACs of that many branches (scct_ndac3 and so on). A channel of 3 or 5 bits is named stimchan3
+and gives DACs of that many branches (scct_ndac3_compact and so on). A channel of 3 or 5 bits is named stimchan3
 or stimchan5 in its GDS, its netlist, its subcircuit and its bench settings file, so it never replaces the
 4-bit views that sign-off judges. Six bits are refused (see Area). A refused value stops the command with
 an error and exit status 2 before anything is written. The parts are built and the channel is routed in a
@@ -96,12 +97,9 @@ Layout
 The picture is drawn from the build by `sikra render build/gds/stimchan.gds doc/stimchan.png`.
 
 The parts stand in rows, each in its own guard ring. From the bottom, the rows are the NDAC with the
-VLOW-good detector beside it, the PDAC, the code switches with npol, ppol, the interlock and the discharge
-gate, the four code shifters, and the CATH, ANOD and DISCH shifters along the top edge. A 5-bit channel
-has its fifth code shifter at the right end of the top row, because with five code shifters in one row
-the router walled in a shifter's VDD pin and left VDD unrouted. The switch row
-holds the code switches in pairs from the left, then the interlock, and npol, the discharge gate and ppol
-side by side, so OUT stays short. The DACs have their pins on the left
+VLOW-good detector beside it; the PDAC with the DISCH shifter, the discharge gate and the interlock stacked
+at its right; the code switches in pairs from the left with npol and ppol; three code shifters; and the
+last code shifter with the CATH and ANOD shifters along the top edge. The DACs have their pins on the left
 and their met2 tracks run the full tile width, so a switch reaches its branch gate by a via2 dropped
 straight down onto the track. Parts are 3.5 um apart in x and 4.2 um in y, which keeps 5 V n-wells of
 different parts apart (nwell.8, 2.0 um) and leaves room for the routing.
@@ -121,9 +119,10 @@ between the PDAC and the switch row.
 Area
 ----
 
-The bounding box is 9648 um2 (117.3 um x 82.3 um, aspect 1.43), against the 6400 um2 limit and the
-4000 um2 stretch row, so the area row is missed and stands in signoff/pending. The parts alone take
-5869 um2.
+The bounding box is 7969 um2 (88.6 um x 90.0 um, aspect 1.02) in `signoff run signoff/stimchan.toml -j 4`
+at commit f78b7b9, against the 6400 um2 limit and the 4000 um2 stretch row, so the area row is missed and
+stands in signoff/pending. The first layout, with the DAC tiles of separate outputs, took 9648 um2 in the
+same run at commit a179981. The parts alone take 4635 um2.
 
 .. list-table::
    :header-rows: 1
@@ -131,12 +130,12 @@ The bounding box is 9648 um2 (117.3 um x 82.3 um, aspect 1.43), against the 6400
    * - part
      - instances
      - area, um2
-   * - scct_pdac
+   * - scct_pdac_compact
      - 1
-     - 2510.7
-   * - scct_ndac
+     - 1753.1
+   * - scct_ndac_compact
      - 1
-     - 1055.5
+     - 579.3
    * - shifter and shifter_hi
      - 7
      - 1089.1
@@ -163,32 +162,70 @@ The bounding box is 9648 um2 (117.3 um x 82.3 um, aspect 1.43), against the 6400
      - 30.3
    * - gaps and routing
      -
-     - 3779
+     - 3333
 
-Four floorplans were tried.
+The compact DACs save 1235 um2 against the tiles of separate outputs (1055.5 and 2510.7 um2). With those
+tiles four floorplans had been tried, and the best routed at 9648 um2. The compact PDAC is narrower than
+that layout's switch row, so the rows were laid out again. Each floorplan below was routed
+once by sikra.blocklayout with the parts of commit 70adf2b, whose outlines are the same as the ones built.
 
 .. list-table::
    :header-rows: 1
 
-   * - floorplan
+   * - floorplan, rows from the bottom
      - gaps x, y (um)
      - result
-   * - rows as above, interlock and discharge gate beside the CATH, ANOD and DISCH shifters
+   * - old rows (switch row with the interlock, npol, discharge gate and ppol; four code shifters; three
+       shifters)
      - 3.5, 4.2
-     - routed, 9894 um2
-   * - the same rows with gaps of 2.8 um
-     - 2.8, 2.8
-     - 9101 um2 before routing, and 5 nets left unrouted after 12 passes
-   * - interlock and discharge gate moved into the switch row, after npol and ppol
+     - VDD left unrouted
+   * - NDAC and detector; PDAC with the CATH, ANOD and DISCH shifters stacked beside it; switches with
+       npol and ppol; interlock, discharge gate and two code shifters; two code shifters
      - 3.5, 4.2
-     - routed, 9788 um2
-   * - the same row ordered interlock, npol, discharge gate, ppol (the one built)
+     - 4 nets left unrouted
+   * - the same
+     - 4.2, 5.0
+     - routed, 9000 um2
+   * - NDAC and detector; PDAC with the interlock and the discharge gate stacked; switches with npol and
+       ppol; three shifters; three shifters; one shifter
      - 3.5, 4.2
-     - routed, 9648 um2
+     - routed, 8617 um2
+   * - the same
+     - 3.0, 3.6
+     - 5 nets left unrouted
+   * - the same with four code shifters, then three shifters
+     - 3.5, 4.2
+     - routed, 9381 um2
+   * - the same as the 8617 um2 plan with the PDAC row below the NDAC row
+     - 3.5, 4.2
+     - 2 nets left unrouted
+   * - NDAC and detector; PDAC with the interlock, the discharge gate and the DISCH shifter stacked;
+       switches with npol and ppol; three code shifters; the last code shifter with CATH and ANOD
+     - 3.5, 4.2
+     - routed, 8221 um2
+   * - the same
+     - 3.0, 3.6
+     - 5 nets left unrouted
+   * - the same with the stack ordered DISCH shifter, discharge gate, interlock (the one built)
+     - 3.5, 4.2
+     - routed, 7969 um2
+   * - the same with the stack ordered DISCH shifter, interlock, discharge gate
+     - 3.5, 4.2
+     - routed, 7969 um2
+   * - the one built
+     - 3.5, 3.9
+     - 3 nets left unrouted
+   * - the one built
+     - 3.0, 4.2
+     - routed, 7967 um2
+   * - the one built, mirrored left to right
+     - 3.5, 4.2
+     - VDD left unrouted
 
-The rows waste height where a short part stands beside a tall one, and every gap carries about 4 routing
-tracks across the block. The limit leaves 531 um2 for both over the parts' own 5869 um2, which no
-arrangement of the present parts reaches. Against the plan's budgets every group is over.
+The limit leaves 1765 um2 for gaps, rings between parts and routing over the parts' own 4635 um2, and
+the rows still spend 3333 um2, because every gap carries routing tracks across the block and a short part
+wastes height beside a tall one. The plan's next step is the grouped cells (switch row, shifter bank and
+detector sharing their guard rings) and routing on met3 and met4 over the parts.
 
 .. list-table::
    :header-rows: 1
@@ -197,30 +234,25 @@ arrangement of the present parts reaches. Against the plan's budgets every group
      - drawn, um2
      - budget, um2
    * - NDAC and PDAC
-     - 3566
-     - 2300
+     - 2332
+     - 2400
    * - seven level shifters
      - 1089
-     - 450
+     - 600
    * - switches, discharge gate, interlock and detector
      - 1214
-     - 350
+     - 740
    * - gaps, rings between parts and routing
-     - 3779
+     - 3333
      - 1200
 
-The DACs are the largest overrun, at the sizes that the sizing study chose for compliance. The 3248 um2
-over the limit has to come from the parts themselves, the DACs' unit pitch, the shifters (each in three
-rings of its own) and the detector, whose 48/0.5 um leaker sets its height, and from routing over the
-parts rather than between them.
-
-The 3-bit and 5-bit channels are checked outside CI. They were built with `sikra block stimchan --bits 3`
-(and 5) and checked by `signoff run --only drc,lvs` on a configuration of kind analog that lists the
-cells stimchan3 and stimchan5, each with density on, and includes no limits. Both passed drc and lvs, at
-8250 um2 and 15592 um2, and `sikra check` passed on their four DAC tiles. In CI, test_block.py draws
-and routes the 5-bit channel but runs no drc or lvs on it. Six bits are refused, because the tile
-builder cannot draw scct_ndac6. Its 7 drain tracks and the inner-node track do not fit in the upper
-device's 4.00 um.
+The 3-bit and 5-bit channels are checked outside CI. At commit 002154a they were built with
+`sikra block stimchan --bits 3` (and 5) and checked by `signoff run --only drc,lvs -j 4` on a configuration
+of kind analog that lists the cells stimchan3 and stimchan5, each with density on, and includes no
+limits. Both passed drc and lvs, at 7269 um2 and 11558 um2 (8250 um2 and 15592 um2 with the DAC tiles of
+separate outputs). In CI, test_block.py draws and routes the 5-bit channel but runs no drc or lvs on it.
+Six bits are refused, because the tile builder cannot draw scct_ndac6_compact. Its
+nine met2 tracks do not fit over the upper device's 4 um finger.
 
 Benches
 -------
@@ -336,11 +368,12 @@ Crossings).
 Figures
 -------
 
-The figures below are from `signoff run signoff/stimchan.toml` (signoff 1.6c) on the extracted layout,
-with parasitic capacitance, in `.ci/run` on a clean clone under `taskset -c 0,1` at the commit that made
-each DAC's figures take off its own reference. Drc, lvs and pex pass, all five faults are caught, and the
-run ends SIGNOFF OPEN on the rows area, out_least and out_greatest, which stand in signoff/pending. On the
-two cores the spec check took 290 s and the faults 116 s.
+The figures below are from the spec check of `signoff run signoff/stimchan.toml -j 4` (signoff 1.6c) on the
+extracted layout, with parasitic capacitance, at commit f78b7b9, the first with the compact DACs. Drc, lvs
+and pex passed, and the spec check ended open on the rows area, out_least and out_greatest, which stand
+in signoff/pending. The same run's faults check failed, because the NDAC fault patches still edited
+scct_ndac. Their rewritten versions were caught by `signoff run signoff/stimchan.toml --only faults -j 2`
+at commit 4630761 (see Faults).
 
 .. list-table::
    :header-rows: 1
@@ -361,44 +394,44 @@ two cores the spec check took 290 s and the faults 116 s.
      - 1.0045
      - 0.95 to 1.05
    * - dnl_cathodic, LSB
-     - 4.2e-5
-     - 5.3e-5
-     - 4.5e-5
+     - 5.9e-5
+     - 7.4e-5
+     - 6.2e-5
      - at most 0.5
    * - dnl_anodic, LSB
-     - 1.5e-4
+     - 1.2e-4
      - 1.3e-4
-     - 1.3e-4
+     - 1.1e-4
      - at most 0.5
    * - charge_cathodic_first, code 1, %
-     - 0.168
-     - 0.184
-     - 0.156
+     - 0.171
+     - 0.181
+     - 0.162
      - -3 to 3
    * - charge_cathodic_first, code 15, %
-     - 0.019
+     - 0.020
      - 0.052
      - 0.005
      - -3 to 3
    * - charge_anodic_first, code 1, %
-     - 0.161
-     - 0.171
-     - 0.155
+     - 0.160
+     - 0.172
+     - 0.153
      - -3 to 3
    * - charge_anodic_first, code 15, %
-     - -0.401
+     - -0.403
      - -0.395
      - -0.411
      - -3 to 3
    * - charge_code_edge_cathodic_first, code 15, % (project's own)
-     - 0.056
-     - 0.084
-     - 0.035
+     - 0.063
+     - 0.096
+     - 0.029
      - -3 to 3
    * - charge_code_edge_anodic_first, code 15, % (project's own)
-     - -0.508
-     - -0.505
      - -0.510
+     - -0.507
+     - -0.496
      - -3 to 3
    * - compliance_cathodic, %
      - 0.863
@@ -416,9 +449,9 @@ two cores the spec check took 290 s and the faults 116 s.
      - 9.48
      - at most 15
    * - startup_charge, nC
-     - 0.0081
-     - 0.0082
-     - 0.0079
+     - 0.0080
+     - -0.0082
+     - 0.0078
      - -1 to 1
    * - overlap_current, uA
      - 8.9e-6
@@ -431,7 +464,7 @@ two cores the spec check took 290 s and the faults 116 s.
      - 0.0004
      - -0.5 to 1
    * - area, um2
-     - 9648
+     - 7969
      -
      -
      - at most 6400, missed
@@ -456,28 +489,28 @@ two cores the spec check took 290 s and the faults 116 s.
      - 0.0015
      - -0.5 to 1
    * - out_least, code 1, V (project's own)
-     - 0.915
-     - 1.479
-     - 1.284
+     - 0.999
+     - 1.449
+     - 1.773
      - at least 0.5
    * - out_least, code 15, V (project's own)
-     - 0.286
-     - 0.292
-     - 0.225
+     - 0.269
+     - 0.294
+     - 0.232
      - at least 0.5, missed
    * - out_greatest, code 1, V (project's own)
-     - 4.466
-     - 4.071
-     - 4.241
+     - 4.478
+     - 4.104
+     - 3.750
      - at most 4.5
    * - out_greatest, code 15, V (project's own)
-     - 4.750
-     - 4.744
-     - 4.775
+     - 4.749
+     - 4.736
+     - 4.770
      - at most 4.5, missed
 
 The worst margins of the rows that are met are compliance_anodic (0.678 % to spare at ss), idle_power
-(5.2 uW at ss) and the charge rows, where the CODE-at-the-edge row anodic first leaves 2.49 % at ff
+(5.2 uW at ss) and the charge rows, where the CODE-at-the-edge row anodic first leaves 2.49 % at tt
 (-0.510 %) and the specification's own charge rows 2.59 % (-0.411 %, anodic first at code 15, ff). The
 compliance sweeps at tt imply 4.20 MOhm (cathodic) and 2.87 MOhm (anodic) at the worse end of the swing,
 against the 1.82 MOhm that the 2 % row needs at full scale (DR-9).
@@ -761,20 +794,26 @@ edge, the step moves the error by about 0.03 % and 0.1 %.
 Faults
 ------
 
-tests/faults/half_width_8lsb.patch is a deliberate test bug that draws both devices of every unit of the
-NDAC's 8LSB branch at half width, in the layout and the netlist alike. Its two [[fault]] entries must fail
-spec:dnl_cathodic and spec:full_scale_cathodic, and `signoff run signoff/stimchan.toml` catches both.
-Under the patch the extracted channel gives a cathodic full scale of 0.742 to 0.774 and a DNL at code 8
-of 4.15 to 4.91 LSB at tt, ss and ff.
+The three NDAC faults edit the compact NDAC. Their versions for scct_ndac stay with the tile sign-off
+(doc/tiles.rst, Rule check).
 
-tests/faults/shorted_upper.patch ties the drain of every upper device in scct_ndac to its source (the
-inner node X) with a met1 bar, the bias unit included. Only the layout changes, so LVS fails under the
-patch, and each NMOS unit becomes its lower device alone. Its [[fault]] entry must fail
-spec:compliance_cathodic. The worst cathodic figure is then at OUT = 0.5 V in every corner.
+tests/faults/compact_half_width_8lsb.patch is a deliberate test bug that halves the NDAC's 8LSB branch.
+A generated multi-finger device has one finger width, and every lower pair holds one 8LSB unit, so the
+branch is halved by count: four of its eight units, the two of row 0 nearest the left end and their point
+images, have both gates on VSS, in the layout and the netlist alike. Its two [[fault]] entries must fail
+spec:dnl_cathodic and spec:full_scale_cathodic, and `signoff run signoff/stimchan.toml --only faults -j 2`
+at commit 4630761 caught both, with a cathodic full scale of 0.7353 to 0.7357 and a DNL at code 8 of
+5.09 LSB at tt, ss and ff.
 
-tests/faults/diffusion_spacing_cut.patch places the left dummy of both rows of scct_ndac 0.15 um nearer
-the first unit, so the gap between their diffusions falls from 0.37 um to 0.22 um. The tile keeps its
-size and ports, LVS still passes, and its [[fault]] entry must fail drc.
+tests/faults/compact_shorted_upper.patch ties the drain of every upper device in scct_ndac_compact to its
+inner node X with a met1 bar across the finger that carries no gate lane, the bias unit included. Only the
+layout changes, so LVS fails under the patch, and each NMOS unit becomes its lower device alone. Its
+[[fault]] entry must fail spec:compliance_cathodic. The worst cathodic figure is then at OUT = 0.5 V in
+every corner.
+
+tests/faults/compact_diffusion_spacing_cut.patch places the bias unit's diffusion of scct_ndac_compact
+0.15 um nearer the diffusion on its left before the wiring is drawn, so the gap falls from 0.30 um to
+0.15 um. LVS still passes, and its [[fault]] entry must fail drc.
 
 tests/faults/interlock_bypassed.patch draws the interlock with each NAND gate taking one input twice, so
 NG follows CATH and PG follows ANOD. Its [[fault]] entry must fail the project's overlap_supply row.
@@ -786,17 +825,17 @@ NG follows CATH and PG follows ANOD. Its [[fault]] entry must fail the project's
      - check
      - under the patch
      - without the patch
-   * - shorted_upper
+   * - compact_shorted_upper
      - compliance_cathodic at tt, ss and ff
      - 7.67, 8.13 and 7.39 %
      - 0.86, 1.04 and 0.81 %
-   * - diffusion_spacing_cut
+   * - compact_diffusion_spacing_cut
      - KLayout difftap.3 (0.27 um)
-     - 2 errors
+     - 1 error
      - none
-   * - diffusion_spacing_cut
+   * - compact_diffusion_spacing_cut
      - Magic diff/tap.15a (0.30 um)
-     - 39 errors
+     - 34 errors
      - none
    * - interlock_bypassed
      - overlap_supply at tt, ss and ff
@@ -807,9 +846,10 @@ NG follows CATH and PG follows ANOD. Its [[fault]] entry must fail the project's
      - 0.073 to 0.086 uA, met
      - 4.0e-6 to 8.7e-5 uA
 
-The shorted-upper and spacing patches test the NMOS tile only. Under the shorted-upper patch compliance_anodic stays at 1.25 to
-1.32 %. The figures of both patches come from `signoff run signoff/stimchan.toml` with the compliance
-figures still worked out in the deck, before they moved to `sikra.measure`.
+The shorted-upper and spacing patches test the NMOS DAC only. Under the shorted-upper patch
+compliance_anodic stays at 1.25 to 1.32 %. The figures of the three compact patches come from
+`signoff run signoff/stimchan.toml --only faults -j 2` at commit 4630761, and those of the interlock
+patch from an earlier `signoff run signoff/stimchan.toml`.
 
 Two more deliberate test bugs serve the safety bench's pytest (tests/test_safety_bench.py), which copies
 the library into a scratch folder, applies the patch there, builds the channel's netlist with

@@ -107,6 +107,57 @@ A tile of 8 or more units with no odd group above one unit has two rows, turned 
 centre. Every row ends in a dummy unit at each end (`--dummies 1`). A dummy has its gate, drain, source and
 inner node on the rail, so both of its devices are shorted and LVS drops them.
 
+Compact DAC
+-----------
+
+The channel's own DACs join every branch's drain into one port, OUT (DN and DP in the channel), which
+lets neighbouring units share a drain column. `sikra prim mirror --style scct --dev nfet_g5v0d10v5
+--ratio 1:2:4:8 --join-outputs` builds scct_ndac_compact, and the same with `--dev pfet_g5v0d10v5`
+builds scct_pdac_compact. Other widths are named scct_ndac3_compact, scct_ndac5_compact and so on. The
+option needs a binary DAC ratio and the default of one dummy, and a DAC with separate outputs keeps the
+form above. The ports are REF, G0 ... Gk, OUT and the rail, in that order.
+
+The slots come from the same common-centroid placer in two rows of units, without dummy units. Each row
+has an upper row of diffusion above a sub-row of lower devices.
+
+* The upper devices of the units in a row stand in one multi-finger device of the generator, with the
+  columns D X D for an NMOS unit (two 4 um fingers) and D X D X D for a PMOS unit (four 8 um fingers).
+  Neighbouring units share the D column between them, and each unit's fingers share its inner node X.
+* The bias unit's drain is REF, so it stands on a diffusion of its own, 0.3 um from its neighbours
+  (diff/tap.15a in Magic's rules). The LSB, at the bias unit's point image in the other row, stands alone
+  too, so that the two rows stay point images of each other. A row therefore has three diffusions.
+* Every diffusion of upper devices has one dummy finger at each end, of the units' finger width and
+  length. Its gate and its outer column are on the rail and its inner column is the end unit's drain, so it
+  is an off device, and the netlist holds it as one.
+* The lower devices of neighbouring slots stand in pairs, one two-finger device each, with the rail column
+  between them. Each pair sits under its two units, and pairs stand 1.875 um apart where the row allows
+  it (3 and 4 bits), so that no lower device has a neighbour's gate within 2 um of its diffusion. The
+  5-bit NMOS rows are too short for that, and there the pairs stand 0.3 um apart. The lower pairs carry no
+  dummy fingers. Every lower device sees the same diffusion end on one side and the shared rail column on
+  the other.
+* Each unit's gate contacts above the upper row are joined by a met1 bar. One met1 lane runs down over one
+  of its upper fingers, between the columns, through the gap under the upper row and over the lower finger
+  to the lower device's gate contact below it. The lane drops a via onto its branch's met2 track over the
+  upper row. The unit's X columns run down into the gap and join the lower device's drain. The gap has two
+  levels for these joins, and each unit takes the lane and the level that keep clear of every other net.
+* The met2 tracks over each upper row carry the rail, OUT, REF and G0 ... Gk. Every D column drops a via
+  onto OUT (REF on the bias unit's diffusion), and the dummy fingers onto the rail track. A rail track over
+  each lower sub-row takes the pairs' rail columns, and the rail tracks run out to the ring.
+* The second row is the first turned over, so that the gate contacts of the two upper rows face each
+  other 0.3 um apart (npc.2 asks 0.27 um). Connectors at the left end join each net's tracks of both rows
+  and carry the port labels. One ring encloses the DAC, as in the other tiles.
+
+.. image:: scct_ndac_compact.png
+
+.. image:: scct_pdac_compact.png
+
+The pictures are drawn from the build by `sikra render build/gds/scct_ndac_compact.gds
+doc/scct_ndac_compact.png --width 900 --height 420` and the same for the PMOS DAC at a height of 520.
+Row 0 is the lower one, with its lower pairs along the bottom edge.
+
+The builder stops with an error where a join cannot be drawn clear of the other nets. A 6-bit NMOS DAC is
+refused, because nine met2 tracks do not fit over the 4 um finger.
+
 Rule check
 ----------
 
@@ -128,7 +179,16 @@ the rules that the kit's decks do not check. Every cell that places generated de
      - Every group of two or more units has its centroid within 0.5 um of the tile's centroid, and the
        single-unit groups taken together have their mean within 0.5 um of it.
 
-The check finds the units from the drawn layout. The guard-ring rule applies to every cell that places
+A compact DAC records `sikra_form=compact` in the same property, and the check then reads it finger by
+finger. Each finger's gate net is traced from its poly through the contacts to the labels, and each
+column's net from its met1. A device in which every finger has a side on the rail is a lower pair. Any
+other device holds upper devices and must begin and end in a dummy finger, with its gate and its outer
+column on the rail, or the tile fails dummy_ends. The units are grouped by gate net. The bias unit is the
+one whose gate is its own drain, and its finger count gives the fingers of one unit. The centroid rule
+then holds each group's upper fingers, and separately its lower fingers, to the centre of the box around
+the upper diffusions. The bias unit and the LSB are the single-unit groups and are judged as a pair.
+
+The check finds the units of the other tiles from the drawn layout. The guard-ring rule applies to every cell that places
 devices, the channel's cells included, and each device must sit inside a ring of its own type.
 The dummy and centroid rules apply to mirror tiles, which are the cells named scct_ or hsccm_ and any cell
 that places two kinds of device of one type in equal numbers, three or more of each. The lower device of a
@@ -149,6 +209,15 @@ other top cells.
 
 The guard-ring fault of the tile set (tests/faults/guard_ring_removed.patch) removes the ring from every
 tile, and its [[fault]] entry expects `make rulecheck` to fail and print "no guard ring".
+
+Three faults of scct_ndac stay with the tile sign-off, while the channel's own versions edit the compact
+NDAC (doc/stimchan.rst, Faults). tests/faults/half_width_8lsb.patch draws both devices of every 8LSB unit
+at half width and must fail the project's row tile_full_scale_n, tests/faults/shorted_upper.patch ties
+every upper device's drain to its inner node and must fail tile_compliance_n, and
+tests/faults/diffusion_spacing_cut.patch moves the left dummies 0.15 um nearer the first unit and must
+fail drc. `signoff run signoff/tiles.toml -j 2` at commit 4630761 gave 41.76, 40.90 and 42.63 uA under
+the first at tt, ss and ff, against the row's least of 52.34 uA, and 7.67, 8.13 and 7.39 % under the
+second.
 
 Output files
 ------------
@@ -206,14 +275,16 @@ status 2 and writes nothing.
 Figures
 -------
 
-The figures below come from `signoff run signoff/tiles.toml` (signoff 1.6c) on the tiles built at the
-sizes above, in `.ci/run` on a clean clone at the commit that made each DAC's figures take off its own
-reference. Every bench runs on the extracted netlists with IREF = 3.673 uA. The ratio rows take the
+The figures below come from `signoff run signoff/tiles.toml -j 4` (signoff 1.6c) at commit 002154a, which
+ended SIGNOFF OPEN on the rival's goals alone, with drc, lvs and pex passing on all 29 cells and the four
+faults caught. Every bench runs on the extracted netlists with IREF = 3.673 uA. The ratio rows take the
 output at VDD/2. The rival bench gives each DAC's output resistance at code 15 from two points 50 mV
-either side of VDD/2. The sweep bench puts each DAC at code 15 behind a polarity switch of the starting
-sizes (NMOS 8 / 0.5 um, PMOS 20 / 0.5 um), sweeps OUT from 0.5 V to 4.5 V, and gives the worst of
-abs(I(V) / I(2.5 V) - 1). The decks print currents and levels, the ratio decks with IREF as read from
-their own source, and `python3 -m sikra.measure` (ratio 8, rival, sweep) works out the figures.
+either side of VDD/2. The sweep bench puts each DAC tile of separate outputs at code 15 behind a
+polarity switch of the starting sizes (NMOS 8 / 0.5 um, PMOS 20 / 0.5 um, the kit's devices in the deck),
+sweeps OUT from 0.5 V to 4.5 V, and gives the worst of abs(I(V) / I(2.5 V) - 1) and I(2.5 V). The compact
+bench does the same for the compact DACs behind the drawn npol and ppol cells, and gives I(2.5 V) over
+15 x IREF. The decks print currents and levels, the ratio and compact decks with IREF as read from their
+own source, and `python3 -m sikra.measure` (ratio 8, rival, sweep, compact) works out the figures.
 
 .. list-table::
    :header-rows: 1
@@ -253,6 +324,41 @@ their own source, and `python3 -m sikra.measure` (ratio 8, rival, sweep) works o
      - 1.320 %
      - 1.250 %
      - at most 2 % (project's own)
+   * - sweep.n_full_scale_ua
+     - 55.255
+     - 55.242
+     - 55.270
+     - 52.34 to 57.85 (project's own)
+   * - sweep.p_full_scale_ua
+     - 55.332
+     - 55.327
+     - 55.343
+     - 52.34 to 57.85 (project's own)
+   * - compact.n_full_scale
+     - 1.0029
+     - 1.0027
+     - 1.0032
+     - 0.95 to 1.05 (project's own)
+   * - compact.p_full_scale
+     - 1.0043
+     - 1.0042
+     - 1.0045
+     - 0.95 to 1.05 (project's own)
+   * - compact.n_compliance_pct
+     - 0.863 %
+     - 1.037 %
+     - 0.806 %
+     - at most 2 % (project's own)
+   * - compact.p_compliance_pct
+     - 1.261 %
+     - 1.322 %
+     - 1.251 %
+     - at most 2 % (project's own)
+
+The compact DACs give the figures of the tiles with separate outputs to within 0.002 % of compliance and
+0.01 % of full scale (1.0029 x 55.095 uA = 55.255 uA at tt), so sharing the drain columns and moving the
+lower devices into pairs changed neither. The ratio and rival rows were the same as in the run before the
+compact DACs.
 
 The sweep figures are held to 2% by the project's own rows tile_compliance_n and tile_compliance_p. The
 specification's compliance rows are measured on the whole channel, and these rows repeat the sizing study
@@ -289,10 +395,17 @@ on the drawn tiles.
      - scct_n_1to8, 623.46 um2
      - scct_p_1to8, 1582.8 um2
    * - 1:2:4:8
-     - scct_ndac, 1055.5 um2 (budget 600 um2)
-     - scct_pdac, 2510.7 um2 (budget 1700 um2)
+     - scct_ndac, 1055.5 um2
+     - scct_pdac, 2510.7 um2
+   * - 1:2:4:8, `--join-outputs`
+     - scct_ndac_compact, 579.3 um2 (budget 600 um2)
+     - scct_pdac_compact, 1753.1 um2 (budget 1800 um2)
 
-Both DAC tiles are above the budgets of the architecture of sikra-tile, which are estimates and not
-limits. The sizing study gives the reasons and the channel total that follows.
+The DACs' active gate area is 16 units of 8 x 1 + 1 x 2 = 10 um2 (NMOS) and of 32 x 1 + 4 x 3 = 44 um2
+(PMOS), 160 um2 and 704 um2. The tiles of separate outputs draw 6.60 and 3.57 times that, and the compact
+DACs 3.62 and 2.49 times. The budgets are those of the architecture of sikra-tile. The compact DACs of 3
+and 5 bits were built once outside CI with `sikra prim mirror ... --join-outputs` and passed drc, lvs and
+`sikra check`: scct_ndac3_compact 403.6 um2, scct_pdac3_compact 1100.3 um2, scct_ndac5_compact 922.6 um2
+and scct_pdac5_compact 3043.2 um2.
 
 Mismatch is not simulated by these rows, which set no sample count.

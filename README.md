@@ -6,8 +6,9 @@ devices come from Magic's sky130 device generators, klayout.db places and routes
 draws a closed guard ring, and the netlister writes the tile's SPICE subcircuit from the same description,
 never from the layout.
 
-The tile set holds the self-cascode (SCCT) current mirrors 1:1 to 1:8 and the 4-bit SCCT DACs `scct_ndac`
-and `scct_pdac` of both devices. The DACs are the current sources of `stimchan`, a 4-bit biphasic
+The tile set holds the self-cascode (SCCT) current mirrors 1:1 to 1:8, the 4-bit SCCT DACs `scct_ndac`
+and `scct_pdac` of both devices, and their compact forms `scct_ndac_compact` and `scct_pdac_compact`, whose
+branches share one output. The compact DACs are the current sources of `stimchan`, a 4-bit biphasic
 current-stimulator channel for a retinal implant. The channel's smaller cells (level shifters, code and
 polarity switches, discharge gate, VLOW-good detector and interlock) are drawn by the same compiler from
 transistor-level descriptions and signed off with the tiles.
@@ -49,7 +50,10 @@ A single tile is compiled with
 which writes `build/gds/scct_n_1to8.gds` and `build/netlist/scct_n_1to8.spice`, both or neither. The ratio
 lists the output branches in units, and every tile also holds one diode-connected bias unit, so `--ratio 1:8`
 has ten units. `--ratio 1:2:4:8` builds the 4-bit DAC, whose branches each have their own gate port. It is
-named `scct_ndac` for `nfet_g5v0d10v5` and `scct_pdac` for `pfet_g5v0d10v5`. `--name` gives another cell
+named `scct_ndac` for `nfet_g5v0d10v5` and `scct_pdac` for `pfet_g5v0d10v5`. `--join-outputs` joins every
+branch's drain into one port, OUT, and draws the compact DAC (`scct_ndac_compact`), in which neighbouring
+units share a drain column and every diffusion of output devices ends in a dummy finger (doc/tiles.rst,
+Compact DAC). `--name` gives another cell
 name, which must be a plain identifier. `--netlist-only` writes the netlist alone, so `--dummies`, which
 shapes only the layout, is refused beside it. `sikra build tiles` and `sikra build cells` build the whole
 sets, and take `--netlist-only` too.
@@ -119,8 +123,9 @@ A refused call writes nothing, and a tile or block whose build fails leaves its 
 - `make views` (the xschem symbol, LEF abstract, Verilog-A model and datasheet of each signed-off block) does
   not exist yet.
 - The residual sample-and-hold `residual_sh` is not built. Its rows stand in signoff/pending.
-- The channel misses its area row (9648 um2 against 6400 um2) and the OUT range rows at code 15, as
-  signoff/pending records.
+- The channel misses its area row (7969 um2 against 6400 um2) and the OUT range rows at code 15, as
+  signoff/pending records. The grouped cells of the plan's floorplan (switch row, shifter bank and
+  detector) are not built.
 
 ## Layout
 
