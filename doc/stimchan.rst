@@ -521,12 +521,11 @@ against the 1.82 MOhm that the 2 % row needs at full scale (DR-9).
 
 .. image:: stimchan_dnl.png
 
-The plots are drawn from the extracted channel by `sikra sim stimchan --corners tt,ss,ff --mc 0 --seed 7
--j 2` at commit 89e60aa, where the seed drew nothing (see Simulation), which writes them to build/plots (pulse_tt.png, compliance.png and
-dnl.png). The dac bench prints each current to six digits, about 3e-5 LSB, so the lower DNL panels show
+The plots are drawn from the extracted channel by `sikra sim stimchan --corners tt,ss,ff -j 4` at commit
+002154a, which writes them to build/plots (pulse_tt.png, compliance.png and dnl.png). The dac bench prints each current to six digits, about 3e-5 LSB, so the lower DNL panels show
 corner differences at that step and no finer. At each
 phase start OUT overshoots for 0.07 to 0.37 us while the DAC's drain node charges through the polarity
-switch. At code 15 and tt it reaches 0.29 V and 4.75 V, outside the 0.5 V to 4.5 V range, so the
+switch. At code 15 and tt it reaches 0.27 V and 4.75 V, outside the 0.5 V to 4.5 V range, so the
 project's rows out_least and out_greatest are missed there (BR-4). The charge of these edges is counted
 in the phase that they start.
 

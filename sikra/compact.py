@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from . import SikraError
-from .kit import device, rule
+from .kit import rule
 from .magic import unit_device
 from .placement import BIAS, DUMMY
 from .ring import TAP_WIDTH, draw_ring
@@ -96,9 +96,9 @@ def dummy_cards(placement, nets, model, finger, length):
     """One off device for each dummy finger: drain on the run's drain net, gate, source and body on the rail."""
     cards = []
     for run in runs_of(placement, nets):
-        for side in ("a", "b"):
-            name = f"XD{len(cards)}"
-            cards.append(f"{name} {run.drain} {nets.rail} {nets.rail} {nets.rail} {model} w={finger:g} l={length:g}")
+        for _ in range(2):
+            rail = nets.rail
+            cards.append(f"XD{len(cards)} {run.drain} {rail} {rail} {rail} {model} w={finger:g} l={length:g}")
     return cards
 
 
@@ -444,7 +444,8 @@ def draw_wiring(canvas, slot, frame, track_y, met1):
             x = snap(x)
             gate = gate_shapes(slot, x, gate_level, track_y)
             clash = met1.clashes(slot.gate, gate)
-            grown = db.Region([box.to_itype(met1.dbu) for box in gate]).sized(int(round(MET1_SPACE / met1.dbu)) - 1)
+            reach = int(round(MET1_SPACE / met1.dbu)) - 1
+            grown = db.Region([box.to_itype(met1.dbu) for box in gate]).sized(reach)
             if not (grown & db.Region([box.to_itype(met1.dbu) for box in inner])).is_empty():
                 clash.append(slot.inner)
             if clash:

@@ -98,3 +98,13 @@ def test_magic_exits_at_the_end_of_a_script_without_quit(kit, tmp_path, script, 
     else:
         with pytest.raises(SikraError, match=message):
             magic.run(path, tmp_path)
+
+
+def test_gate_contacts_below_name_their_own_cell():
+    from sikra.magic import device_key, draw_script
+    assert device_key(NMOS, 1, 2, 2) == "nfet_g5v0d10v5_w1_l2_nf2"
+    assert device_key(NMOS, 1, 2, 2, "bottom") == "nfet_g5v0d10v5_w1_l2_nf2_cb"
+    script = draw_script(NMOS, 1, 2, 2, "cell", "cell.gds", "bottom")
+    assert "dict set p topc 0" in script and "dict set p botc 1" in script
+    with pytest.raises(SikraError, match="top or the bottom, not 'left'"):
+        device_key(NMOS, 1, 2, 2, "left")
