@@ -559,8 +559,8 @@ Review of the compact DAC
 Before the compact DAC was drawn, its form as planned for the library was written out (placement, upper
 rows with islands for the bias unit and the LSB, lower pairs, wiring, netlist, rule check and the three
 fault patches) and read against the architecture of sikra-tile (Floorplan, Budgets, Primitive compiler,
-the fault table) and the plan's third review, by a reviewer who had no part in the design. The reviewer
-worked each case below by hand or with ngspice on the schematic, and the table gives what became of it.
+the fault table) and the plan's third review, in a review that had no part in the design. Each case below
+was worked with hand calculations or with ngspice on the schematic, and the table gives what became of it.
 The plan's rows R3-1 and R3-5 follow.
 
 .. list-table::
@@ -595,7 +595,7 @@ The plan's rows R3-1 and R3-5 follow.
      - moderate
      - Mended. A device is a lower pair only if every one of its fingers has a side on the rail, as the
        lower devices' sources are. Any finger between a drain and an inner node makes it a diffusion of
-       upper devices, held to the end rule. tests/test_compact.py holds the reviewer's case.
+       upper devices, held to the end rule. tests/test_compact.py holds the review's case.
    * - C16-4
      - The lower pairs carry no dummy fingers, against the plan's "every diffusion end". At 0.3 um
        apart the pairs at the ends of a sub-row face open field while the others face a gate 0.88 um
@@ -628,7 +628,7 @@ The plan's rows R3-1 and R3-5 follow.
      - Mended. The patch moves the island before any wiring is drawn, so the lower pairs and the joins
        follow. DRC fails with 1 difftap.3 error and 34 diff/tap.15a errors on the channel, and LVS passes.
 
-The reviewer judged three departures acceptable. The LSB's island costs no area, because the bias row
+The review judged three departures acceptable. The LSB's island costs no area, because the bias row
 sets the width, and it gives the LSB the bias unit's surroundings. The half-width fault is drawn as four
 of the eight 8LSB units with both gates on VSS, because a generated multi-finger device has one finger
 width and every lower pair holds one 8LSB unit. That gives exactly 0.733 of full scale and -5.09 LSB at

@@ -10,7 +10,8 @@ from .kit import rule
 from .magic import unit_device
 from .placement import BIAS, DUMMY
 from .ring import TAP_WIDTH, draw_ring
-from .route import (DUMMY_PROPERTY, PAD_H, PAD_W, RING_CLEARANCE, TRACK, Canvas, moved, read_device, snap)
+from .route import (DUMMY_PROPERTY, PAD_H, PAD_W, RING_CLEARANCE, TRACK, Canvas, label_ports, moved, read_device,
+                    snap)
 
 # Magic's diff/tap.15a for 5 V diffusion; the KLayout deck asks 0.27 um
 DIFF_GAP = 0.30
@@ -273,11 +274,7 @@ def build_compact(name, placement, nets, unit, polarity, cache, layout):
     canvas.trans = db.DTrans()
     top.shapes(canvas.layer("hvi")).insert(device_box)
 
-    ports[nets.rail] = db.DPoint((outer.left + inner.left) / 2, (inner.bottom + inner.top) / 2)
-    for net in nets.ports:
-        if net not in ports:
-            raise SikraError(f"{name}: port {net} has no metal in the tile")
-        top.shapes(canvas.layer("met1_label")).insert(db.DText(net, db.DTrans(ports[net])))
+    label_ports(canvas, name, nets, ports, inner, outer)
     return top
 
 

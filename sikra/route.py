@@ -344,11 +344,14 @@ def build_tile(name, placement, nets, lower, upper, polarity, layout=None):
     canvas.trans = db.DTrans()
     top.shapes(canvas.layer("hvi")).insert(device_box)
 
-    # port labels on metal
+    label_ports(canvas, name, nets, ports, inner, outer)
+    return layout, top
+
+
+def label_ports(canvas, name, nets, ports, inner, outer):
+    """Labels every port on met1 at its point, the rail on the left side of the ring."""
     ports[nets.rail] = db.DPoint((outer.left + inner.left) / 2, (inner.bottom + inner.top) / 2)
     for net in nets.ports:
         if net not in ports:
             raise SikraError(f"{name}: port {net} has no metal in the tile")
-        point = ports[net]
-        top.shapes(canvas.layer("met1_label")).insert(db.DText(net, db.DTrans(point)))
-    return layout, top
+        canvas.cell.shapes(canvas.layer("met1_label")).insert(db.DText(net, db.DTrans(ports[net])))

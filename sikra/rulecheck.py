@@ -309,7 +309,7 @@ def check_tile(layout, tile, devices, report):
 
     values = recorded_values(layout, tile)
     if [str(value) for value in values] == [FORM_RECORD]:
-        return failures + check_compact(layout, tile, devices, nets, report)
+        return failures + check_compact(layout, tile, devices, nets, report, polarities.pop())
     units = read_units(layout, tile, devices, nets)
     active = [unit for unit in units if not unit.dummy]
     if not active:
@@ -394,15 +394,14 @@ def diffusion_end_failures(cell, fingers, rails):
     return failures
 
 
-def check_compact(layout, tile, devices, nets, report):
+def check_compact(layout, tile, devices, nets, report, polarity):
     """A compact DAC: every upper diffusion between two dummy fingers, the units grouped by their gate nets.
 
     A device all of whose fingers have a side on the rail is a lower pair. Any other device holds upper devices,
     whose fingers lie between a drain and an inner node, and must begin and end in a dummy finger, with its gate
     and its outer column on the rail.
     """
-    rails = set(RAILS[polarity_of(layout, layout.cell(next(inst.cell_index for inst in tile.each_inst()
-                                                                        if inst.cell_index in devices)))])
+    rails = set(RAILS[polarity])
     failures = []
     upper, lower = [], []
     area = db.DBox()
