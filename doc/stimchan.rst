@@ -533,9 +533,15 @@ Mismatch
 ~~~~~~~~
 
 The stretch rows charge_cathodic_first_mc and charge_anodic_first_mc run the pulse bench on 40
-mismatch samples at tt, code 15, in every sign-off run. The mean plus and minus 3 sigma reaches 7.39 %
-(cathodic first) and -7.78 % (anodic first), against 3 %, so both are missed as DR-8 expects. They gate
-nothing and are named in signoff/pending.
+mismatch samples at tt, code 15, in every sign-off run. In `signoff run signoff/stimchan.toml -j 4` at
+commit f78b7b9 the mean plus and minus 3 sigma reached 8.75 % (cathodic first) and -9.28 % (anodic
+first), against 3 %, so both are missed as DR-8 expects. They gate nothing and are named in
+signoff/pending. The same run at commit a179981, with the DAC tiles of separate outputs, gave 7.39 % and
+-7.78 %. The devices and their sizes are the same in both, but the extracted netlists differ in their
+devices and order, so each sample draws other values. `signoff sim signoff/stimchan.toml pulse --corner tt
+--samples 40 --seed 11 --at code=15 -j 3` gave 3 sigma of 8.19 % and 7.87 % (cathodic and anodic first)
+with the compact DACs and 8.33 % and 7.37 % without, so the spread of 40 samples moves by that much from
+one draw to the next.
 
 `sikra sim stimchan --corners tt --mc 40 --seed 7 -j 2` at commit 522ab0b draws 40 samples of every
 bench at tt. The rows judge the nominal run, so all but the pending ones are met there, but the spread
