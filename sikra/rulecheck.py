@@ -278,10 +278,10 @@ def check_rings(layout, tile, devices, nets):
     return failures
 
 
-def is_mirror(layout, tile, devices):
-    """A mirror tile by name, by the compact DAC's record, or by form: two kinds of device of one type, equal in
-    number, three or more each."""
-    if tile.name.startswith(MIRROR_PREFIXES) or FORM_RECORD in [str(value) for value in recorded_values(layout, tile)]:
+def is_mirror(layout, tile, devices, records):
+    """A mirror tile by name, by the compact DAC's record among the tile's records, or by form: two kinds of device
+    of one type, equal in number, three or more each."""
+    if tile.name.startswith(MIRROR_PREFIXES) or FORM_RECORD in records:
         return True
     counts = {}
     for inst in tile.each_inst():
@@ -300,15 +300,16 @@ def check_tile(layout, tile, devices, report):
     """
     nets = Connectivity(layout, tile)
     failures = check_rings(layout, tile, devices, nets)
-    if not is_mirror(layout, tile, devices):
+    values = recorded_values(layout, tile)
+    records = [str(value) for value in values]
+    if not is_mirror(layout, tile, devices, records):
         return failures
     polarities = {polarity_of(layout, layout.cell(inst.cell_index))
                   for inst in tile.each_inst() if inst.cell_index in devices}
     if len(polarities) != 1:
         return failures + [Failure(tile.name, "devices", "the mirror tile mixes n- and p-channel devices")]
 
-    values = recorded_values(layout, tile)
-    if [str(value) for value in values] == [FORM_RECORD]:
+    if records == [FORM_RECORD]:
         return failures + check_compact(layout, tile, devices, nets, report, polarities.pop())
     units = read_units(layout, tile, devices, nets)
     active = [unit for unit in units if not unit.dummy]
