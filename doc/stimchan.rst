@@ -104,7 +104,7 @@ and their met2 tracks run the full tile width, so a switch reaches its branch ga
 straight down onto the track. Parts are 3.5 um apart in x and 4.2 um in y, which keeps 5 V n-wells of
 different parts apart (nwell.8, 2.0 um) and leaves room for the routing.
 
-The nets are routed by sikra.blocklayout on a 0.7 um grid of met2 and met3, with wires as wide as the
+The nets are routed by sikra.block_layout on a 0.7 um grid of met2 and met3, with wires as wide as the
 via pads. Over a cell both layers are blocked, because the cell holds its own met2 stubs and met3 tracks.
 A tile holds no met3, so routes pass over the DACs on met3. A cell's port is reached by a met2 strip
 dropped from its met3 track to the cell's nearer edge, clear of every other met2 in the cell. The strips
@@ -167,7 +167,7 @@ same run at commit a179981. The parts alone take 4635 um2.
 The compact DACs save 1235 um2 against the tiles of separate outputs (1055.5 and 2510.7 um2). With those
 tiles four floorplans had been tried, and the best routed at 9648 um2. The compact PDAC is narrower than
 that layout's switch row, so the rows were laid out again. Each floorplan below was routed
-once by sikra.blocklayout with the parts of commit 70adf2b, whose outlines are the same as the ones built.
+once by sikra.block_layout with the parts of commit 70adf2b, whose outlines are the same as the ones built.
 
 .. list-table::
    :header-rows: 1

@@ -48,7 +48,7 @@ def known_block(name):
 
 
 def cmd_mirror(args):
-    from .prims.mirror import Tile
+    from .tile import Tile
     if args.netlist_only and args.dummies is not None:
         raise SikraError("--dummies bear only on the layout, and --netlist-only draws nothing")
     tile = Tile.from_args(args.style, args.dev, args.ratio, 1 if args.dummies is None else args.dummies, args.name,
@@ -110,7 +110,7 @@ def cmd_build(args):
     if args.what not in ("tiles", "cells"):
         raise SikraError(f"unknown build target '{args.what}': use tiles or cells")
     if args.what == "tiles":
-        from .prims.mirror import mirror_set
+        from .tile import mirror_set
         parts = mirror_set()
     else:
         from .prims.cells import cell_set
@@ -121,7 +121,7 @@ def cmd_build(args):
         for path in write_together(netlists):
             print(path)
         return
-    from .layout import build_cell
+    from .cell_layout import build_cell
     for part in parts:
         gds, _ = part.build(args.out, args.cache) if args.what == "tiles" else build_cell(part, args.out, args.cache)
         print(gds)

@@ -8,9 +8,9 @@ import klayout.db as db
 
 from . import SikraError
 from .kit import LAYERS
-from .compact import FORM_RECORD
+from .tile_compact import FORM_RECORD
 from .placement import centroid_errors, worst
-from .route import DUMMY_PROPERTY, DUMMY_RECORD
+from .tile_layout import DUMMY_PROPERTY, DUMMY_RECORD
 
 CENTROID_LIMIT = 0.5
 ROW_TOLERANCE = 0.5

@@ -12,7 +12,7 @@ from pathlib import Path
 from . import SikraError, ngspice
 from .kit import KIT, device, pdk_root
 from .measure import as_current
-from .prims.mirror import UNITS, Device, Tile, Unit
+from .tile import UNITS, Device, Tile, Unit
 
 VDD = 5.0
 IREF = 3.673e-6

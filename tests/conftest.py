@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from sikra.prims.mirror import Tile
+from sikra.tile import Tile
 
 
 @pytest.fixture(scope="session")

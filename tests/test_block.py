@@ -175,7 +175,7 @@ def test_failed_parts_leave_every_output(built_3bit, magic_cache, monkeypatch, c
 
 
 def test_failed_routing_leaves_every_output(built_3bit, magic_cache, monkeypatch, capsys):
-    import sikra.blocklayout as blocklayout
+    import sikra.block_layout as blocklayout
 
     def unrouted(name, ports, placed):
         return None, ["VDD"]

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from sikra import SikraError
-from sikra.blocklayout import Access, Part, Pin, Placed, assign_accesses, draw_block, placement
+from sikra.block_layout import Access, Part, Pin, Placed, assign_accesses, draw_block, placement
 from sikra.blocks.stimchan import StimChan
 from sikra.kit import LAYERS
 

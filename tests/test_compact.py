@@ -4,12 +4,12 @@ import klayout.db as db
 import pytest
 from gdsedit import messages, rewrite
 
-import sikra.compact as compact
+import sikra.tile_compact as compact
 from sikra import SikraError
 from sikra.cli import main
 from sikra.kit import LAYERS
 from sikra.placement import BIAS
-from sikra.prims.mirror import Tile
+from sikra.tile import Tile
 from sikra.rulecheck import CENTROID_LIMIT, Finger, check_gds, diffusion_end_failures, is_lower_pair
 
 NMOS, PMOS = "nfet_g5v0d10v5", "pfet_g5v0d10v5"

@@ -8,7 +8,7 @@ from gdsedit import read
 from sikra import SikraError
 from sikra.cli import main
 from sikra.kit import LAYERS
-from sikra.layout import build_cell
+from sikra.cell_layout import build_cell
 from sikra.prims.cells import shifter
 from sikra.ring import ring_gds
 

@@ -6,7 +6,7 @@ from gdsedit import read
 
 from sikra import SikraError
 from sikra.cell import Cell, Fet
-from sikra.layout import build_cell, groups_of
+from sikra.cell_layout import build_cell, groups_of
 from sikra.rulecheck import check_gds
 
 N, P = "nfet_g5v0d10v5", "pfet_g5v0d10v5"

@@ -5,7 +5,7 @@ import pytest
 
 from sikra import SikraError
 from sikra.netlist import check_no_multiplier
-from sikra.prims.mirror import Tile
+from sikra.tile import Tile
 
 MODELS = {"nfet_g5v0d10v5": "sky130_fd_pr__nfet_g5v0d10v5", "pfet_g5v0d10v5": "sky130_fd_pr__pfet_g5v0d10v5"}
 RAILS = {"nfet_g5v0d10v5": "VSS", "pfet_g5v0d10v5": "VDD"}

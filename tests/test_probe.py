@@ -7,8 +7,8 @@ from gdsedit import messages, rewrite
 from sikra import SikraError
 from sikra.cell import Cell, Fet
 from sikra.cli import main
-from sikra.layout import build_cell
-from sikra.prims.mirror import Device, Tile, Unit
+from sikra.cell_layout import build_cell
+from sikra.tile import Device, Tile, Unit
 from sikra.ring import TAP_WIDTH, draw_ring
 from sikra.rulecheck import Connectivity, check_gds
 

@@ -5,8 +5,8 @@ from gdsedit import messages, rewrite
 from sikra import SikraError
 from sikra.cli import main
 from sikra.placement import worst
-from sikra.prims.mirror import Tile, mirror_set
-from sikra.route import DUMMY_PROPERTY
+from sikra.tile import Tile, mirror_set
+from sikra.tile_layout import DUMMY_PROPERTY
 from sikra.rulecheck import (CENTROID_LIMIT, Unit, centroid_failures, check_gds, end_failures, read_gds,
                              read_record, recorded_values)
 

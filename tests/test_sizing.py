@@ -6,7 +6,7 @@ import pytest
 from sikra import SikraError
 from sikra.netlist import check_no_multiplier
 from sikra.ngspice import OPTIONS, POINTS
-from sikra.prims.mirror import UNITS, Device, Unit
+from sikra.tile import UNITS, Device, Unit
 from sikra.sizing import (CANDIDATES, CORNERS, CSV_PATH, ROUT_TARGET_MOHM, Candidate, change_at, check_unit,
                           compliance, deck, output_resistance, read_table, size_columns, unit_subckt)
 

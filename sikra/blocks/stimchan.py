@@ -5,9 +5,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import SikraError
-from ..assemble import Block
+from ..block_description import Block
 from ..prims import cells
-from ..prims.mirror import Tile
+from ..tile import Tile
 from ..settings import Settings, settings_path
 
 # a 6-bit compact NDAC is refused by the tile builder, because its 9 met2 tracks do not fit over the upper
@@ -101,9 +101,9 @@ class StimChan:
 
     def parts_built(self, block, out, cache):
         """Builds every tile and cell of the block; returns each read back from its GDS."""
-        from ..blocklayout import Part
+        from ..block_layout import Part
         from ..cell import Cell
-        from ..layout import build_cell
+        from ..cell_layout import build_cell
         parts = {}
         for part in block.parts():
             if isinstance(part, Cell):
@@ -150,7 +150,7 @@ class StimChan:
 
     def layout(self, out="build", cache="build/cache/magic"):
         """The channel's layout, every part built first; raises if a net cannot be routed."""
-        from ..blocklayout import Placed, draw_block, placement
+        from ..block_layout import Placed, draw_block, placement
         block = self.description()
         parts = self.parts_built(block, out, cache)
         places = self.floorplan(block, parts)
@@ -170,7 +170,7 @@ class StimChan:
         built and the layout is routed in a scratch folder, and the parts are written with the views as one
         set, so a build that fails leaves OUT as it was."""
         from ..files import write_together
-        from ..route import write_views
+        from ..geometry import write_views
         text = self.netlist()
         bench = self.settings.toml(self.name)
         settings = settings_path(self.name, out)

@@ -2,12 +2,13 @@
 
 from dataclasses import dataclass
 
-from .. import SikraError
-from ..kit import device
-from ..magic import unit_device
-from ..netlist import check_cell_name, tile_netlist
-from ..placement import BIAS, parse_ratio, place
-from ..route import TileNets, build_tile, read_device, write_views
+from . import SikraError
+from .kit import device
+from .magic import unit_device
+from .netlist import check_cell_name, tile_netlist
+from .placement import BIAS, parse_ratio, place
+from .geometry import read_device, write_views
+from .tile_layout import TileNets, build_tile
 
 
 @dataclass(frozen=True)
@@ -118,7 +119,7 @@ class Tile:
     def dummy_cards(self, placement, nets):
         if not self.joined:
             return []
-        from ..compact import dummy_cards
+        from .tile_compact import dummy_cards
         upper = self.unit.upper
         return dummy_cards(placement, nets, device(self.dev)["model"], upper.finger, upper.l)
 
@@ -138,7 +139,7 @@ class Tile:
         layout = db.Layout()
         layout.dbu = 0.001
         if self.joined:
-            from ..compact import build_compact
+            from .tile_compact import build_compact
             build_compact(self.name, placement, nets, unit, polarity, cache, layout)
             return write_views(layout, self.name, netlist_text, out)
         geometry = {}

@@ -75,7 +75,7 @@ class Block:
     def netlist(self):
         """The parts' own subcircuits, then the block as a hierarchy of them."""
         self.check()
-        texts = [f"* {self.name}, written by sikra.assemble from the block description"]
+        texts = [f"* {self.name}, written by sikra.block_description from the block description"]
         defined = set()
         for part in self.parts():
             text = part.netlist()

@@ -10,8 +10,8 @@ from .kit import rule
 from .magic import unit_device
 from .placement import BIAS, DUMMY
 from .ring import TAP_WIDTH, draw_ring
-from .route import (DUMMY_PROPERTY, PAD_H, PAD_W, RING_CLEARANCE, TRACK, Canvas, label_ports, moved, read_device,
-                    snap)
+from .geometry import moved, read_device, snap
+from .tile_layout import DUMMY_PROPERTY, PAD_H, PAD_W, RING_CLEARANCE, TRACK, Canvas, label_ports
 
 # Magic's diff/tap.15a for 5 V diffusion; the KLayout deck asks 0.27 um
 DIFF_GAP = 0.30

@@ -8,7 +8,7 @@ from . import SikraError
 from .kit import LAYERS, rule
 from .magic import unit_device
 from .ring import NWELL_OVER_TAP, TAP_WIDTH, draw_ring
-from .route import read_device, snap, write_views
+from .geometry import read_device, snap, write_views
 
 VIA1 = rule("via.1a_a")
 VIA2 = rule("via2.1a_a")

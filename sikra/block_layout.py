@@ -1,7 +1,7 @@
 """Block layout: built tiles and cells placed as instances, their ports reached from outside, nets routed on a
 met2 and met3 grid.
 
-A cell built by sikra.layout has its ports on met3 tracks, and a port is reached by a met2 strip from the track
+A cell built by sikra.cell_layout has its ports on met3 tracks, and a port is reached by a met2 strip from the track
 to the cell's top or bottom edge. A tile's ports are met2 tracks under free met3, so the grid runs over a tile
 on met3 and drops a via2 onto the track. A tile's ring is reached by a via1 and a met2 strip, as a cell's track.
 """
