@@ -1,7 +1,8 @@
-"""Small mixed cells (switches, level shifters, logic): one description, drawn and netlisted apart."""
+"""Small mixed cells (switches, level shifters, logic) and cells grouped from them: one description, drawn and
+netlisted apart."""
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from . import SikraError
 from .kit import device
@@ -25,6 +26,10 @@ class Fet:
     w: float
     l: float
     nf: int = 1
+    # where the layout puts it: the slice, the row of its band, and whether it stands turned upright
+    slice: str = ""
+    row: int = 0
+    upright: bool = False
 
     @property
     def finger(self):
@@ -79,6 +84,8 @@ class Cell:
                                      "device generator draws to")
             if fet.l < MIN_L - 1e-9:
                 raise SikraError(f"{where}: L = {fet.l:g} um is below the 5 V device's {MIN_L} um")
+            if not isinstance(fet.row, int) or fet.row < 0:
+                raise SikraError(f"{where}: row must be a whole number from 0, not {fet.row}")
             if fet.polarity == "n" and fet.b != "VSS":
                 raise SikraError(f"{where}: an NMOS body must be VSS, the substrate, not {fet.b}")
             if fet.polarity == "p" and fet.b not in ("VDD", "VLOW"):
@@ -94,6 +101,27 @@ class Cell:
 
     def netlist(self):
         return cell_netlist(self)
+
+
+def grouped(name, ports, parts, about=""):
+    """A cell of slices side by side. Each part is (prefix, cell, pins, slice): pins maps every port of the cell to a
+    net of the group, the cell's inner nets and transistors take the prefix, and its transistors stand in the slice
+    (the prefix where slice is None)."""
+    fets = []
+    for prefix, cell, pins, slice_name in parts:
+        missing = [port for port in cell.ports if port not in pins]
+        extra = [pin for pin in pins if pin not in cell.ports]
+        if missing or extra:
+            raise SikraError(f"group {name}, part {prefix} of {cell.name}: unconnected ports {missing}, "
+                             f"unknown pins {extra}")
+
+        def net(inner):
+            return pins[inner] if inner in pins else f"{prefix}_{inner}"
+
+        for fet in cell.fets:
+            fets.append(replace(fet, name=f"{prefix}_{fet.name}", d=net(fet.d), g=net(fet.g), s=net(fet.s),
+                                b=net(fet.b), slice=slice_name or prefix))
+    return Cell(name, tuple(ports), tuple(fets), about)
 
 
 def fet_lines(fet):
