@@ -252,15 +252,30 @@ def zones_of(rows):
     return {(id(row), zone): 2 * index + (zone == "gate") for index, row in enumerate(rows) for zone in ("sd", "gate")}
 
 
-def choose_columns(cell, rows, index, left, right):
+def zone_nets(bands):
+    """The terminals of each net in each zone, keyed by (row id, zone). A band's rail with no terminal in the band
+    still runs in its first row, so that the ring reaches its port."""
+    found = {}
+    for band in bands:
+        for row in band.rows:
+            for zone in ("sd", "gate"):
+                found[id(row), zone] = {}
+            for terminal in row.terminals:
+                found[id(row), terminal.zone].setdefault(terminal.net, []).append(terminal)
+        if not any(band.rail in found[id(row), zone] for row in band.rows for zone in ("sd", "gate")):
+            found[id(band.rows[0]), "sd"][band.rail] = []
+    return found
+
+
+def choose_columns(cell, bands, nets, index, left, right):
     """A met3 column for every net that has terminals in two zones or more, and for every port."""
     zones = {}
     xs = {}
-    for row in rows:
-        for terminal in row.terminals:
-            zones.setdefault(terminal.net, set()).add(index[id(row), terminal.zone])
-            xs.setdefault(terminal.net, []).append(terminal.shape.center().x)
-    rails = {band.rail for row in rows for band in [row.band]}
+    for key, by_net in nets.items():
+        for net, terminals in by_net.items():
+            zones.setdefault(net, set()).add(index[key])
+            xs.setdefault(net, []).extend(terminal.shape.center().x for terminal in terminals)
+    rails = {band.rail for band in bands}
     columns = []
     for net, found in zones.items():
         if len(found) > 1 or net in cell.ports:
@@ -271,14 +286,16 @@ def choose_columns(cell, rows, index, left, right):
 
     # nets of one slice first, near their own terminals; the rails and the long nets take what is left
     def spread(column):
-        return max(xs[column.net]) - min(xs[column.net])
+        return max(xs[column.net], default=left) - min(xs[column.net], default=left)
 
     placed = []
     for column in sorted(columns, key=lambda item: (item.net in rails, spread(item), item.net)):
-        home = sum(xs[column.net]) / len(xs[column.net])
-        steps = int((right - left) / 0.05)
-        candidates = sorted((snap(left + step * 0.05) for step in range(steps + 1)),
-                            key=lambda x: (abs(x - home), x))
+        home = sum(xs[column.net]) / len(xs[column.net]) if xs[column.net] else left
+        # beyond the devices only where they leave no room, which widens the cell
+        reach = COLUMN_PITCH * len(columns)
+        steps = int((right - left + 2 * reach) / 0.05)
+        candidates = sorted((snap(left - reach + step * 0.05) for step in range(steps + 1)),
+                            key=lambda x: (not left <= x <= right, abs(x - home), x))
         for x in candidates:
             if all(abs(x - other.x) >= COLUMN_PITCH - 1e-9 for other in placed if column.meets(other)):
                 column.x = x
@@ -298,16 +315,13 @@ def gate_track(row, number):
     return snap(base + PAD_H / 2 + number * TRACK_PITCH)
 
 
-def assign_tracks(cell, rows, columns, index, rails_span):
+def assign_tracks(cell, rows, nets_of, columns, index, rails_span):
     """Each net's segment in each zone of each row, packed into tracks; returns the segments as
     {(row id, zone, net): (left, right, track y, vias2)}."""
     segments = {}
     for row in rows:
         for zone in ("sd", "gate"):
-            nets = {}
-            for terminal in row.terminals:
-                if terminal.zone == zone:
-                    nets.setdefault(terminal.net, []).append(terminal)
+            nets = nets_of[id(row), zone]
             rail = row.band.rail
             column_at = {net: column for net, column in columns.items()
                          if column.low <= index[id(row), zone] <= column.high}
@@ -387,12 +401,15 @@ def build_cell(cell, out, cache):
     boxes = [device.bbox for row in rows for device in row.devices]
     left = min(box.left for box in boxes)
     right = max(box.right for box in boxes)
-    columns = choose_columns(cell, rows, index, left + PAD3 / 2, right - PAD3 / 2)
+    nets = zone_nets(bands)
+    columns = choose_columns(cell, bands, nets, index, left + PAD3 / 2, right - PAD3 / 2)
+    left = min([left] + [column.x - PAD2 / 2 for column in columns.values()])
+    right = max([right] + [column.x + PAD2 / 2 for column in columns.values()])
 
     # rails run across the band to the ring's sides, which stand this far out
     ring_left = snap(left - RING_CLEARANCE - TAP_WIDTH / 2)
     ring_right = snap(right + RING_CLEARANCE + TAP_WIDTH / 2)
-    segments = assign_tracks(cell, rows, columns, index, (ring_left - PAD_W / 2, ring_right + PAD_W / 2))
+    segments = assign_tracks(cell, rows, nets, columns, index, (ring_left - PAD_W / 2, ring_right + PAD_W / 2))
 
     # rows bottom up, bands apart by their well and tap spacing
     y = 0.0

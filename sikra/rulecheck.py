@@ -219,7 +219,8 @@ def rows_of(units):
 
 
 def check_rings(layout, tile, devices, nets):
-    """Every device inside a closed tap ring of its own type, tied to a rail of that type."""
+    """Every device inside a closed tap ring of its own type, tied to a rail of that type; a device may stand inside
+    rings of other types too, as long as one of the rings round it serves."""
     tap_index = layer(layout, "tap")
     tap = db.Region() if tap_index is None else \
         db.Region(db.RecursiveShapeIterator(layout, tile, tap_index)).merged()
@@ -240,6 +241,30 @@ def check_rings(layout, tile, devices, nets):
             hole = db.Region(db.Polygon(list(polygon.each_point_hull()))) - db.Region(polygon)
             rings.append((polygon, hole))
 
+    verdicts = {}
+
+    def ring_problems(index, polarity):
+        """What keeps the ring from serving devices of this polarity: its tap type, its well, its net."""
+        if (index, polarity) in verdicts:
+            return verdicts[index, polarity]
+        problems = []
+        polygon = rings[index][0]
+        ring = db.Region(polygon)
+        implant, other = ("psdm", "nsdm") if polarity == "n" else ("nsdm", "psdm")
+        wrong = not (ring - implants[implant]).is_empty() or not (ring & implants[other]).is_empty()
+        wrong = wrong or (not (ring & nwell).is_empty() if polarity == "n" else not (ring - nwell).is_empty())
+        if wrong:
+            problems.append(f"the ring is not a {RING_KIND[polarity]} for {polarity}-channel devices")
+
+        # a trapezoid's centre lies inside the ring, where the probe finds its net
+        piece = next(iter(db.Region(polygon).decompose_trapezoids_to_region().each()))
+        net = nets.net_at("tap", piece.bbox().center().to_dtype(layout.dbu))
+        if net not in RAILS[polarity]:
+            named = "no net" if net is None else (f"an unlabelled net ({net})" if net.startswith("$") else net)
+            problems.append(f"the ring is tied to {named}, not {' or '.join(RAILS[polarity])}")
+        verdicts[index, polarity] = problems
+        return problems
+
     failures = []
     judged = set()
     diff_index = layer(layout, "diff")
@@ -255,26 +280,14 @@ def check_rings(layout, tile, devices, nets):
                                     f"guard ring not closed: no tap ring encloses the {polarity}-channel "
                                     f"device at ({where.x:.2f}, {where.y:.2f})"))
             continue
-        index = enclosing[0]
-        if (index, polarity) in judged:
+        found = {index: ring_problems(index, polarity) for index in enclosing}
+        if any(not problems for problems in found.values()):
             continue
-        judged.add((index, polarity))
-        polygon = rings[index][0]
-        ring = db.Region(polygon)
-        implant, other = ("psdm", "nsdm") if polarity == "n" else ("nsdm", "psdm")
-        wrong = not (ring - implants[implant]).is_empty() or not (ring & implants[other]).is_empty()
-        wrong = wrong or (not (ring & nwell).is_empty() if polarity == "n" else not (ring - nwell).is_empty())
-        if wrong:
-            failures.append(Failure(tile.name, "guard_ring",
-                                    f"the ring is not a {RING_KIND[polarity]} for {polarity}-channel devices"))
-
-        # a trapezoid's centre lies inside the ring, where the probe finds its net
-        piece = next(iter(db.Region(polygon).decompose_trapezoids_to_region().each()))
-        net = nets.net_at("tap", piece.bbox().center().to_dtype(layout.dbu))
-        if net not in RAILS[polarity]:
-            named = "no net" if net is None else (f"an unlabelled net ({net})" if net.startswith("$") else net)
-            failures.append(Failure(tile.name, "guard_ring",
-                                    f"the ring is tied to {named}, not {' or '.join(RAILS[polarity])}"))
+        # none of the rings round it serves: the innermost one is reported, once
+        index = min(enclosing, key=lambda item: rings[item][1].area())
+        if (index, polarity) not in judged:
+            judged.add((index, polarity))
+            failures += [Failure(tile.name, "guard_ring", problem) for problem in found[index]]
     return failures
 
 
