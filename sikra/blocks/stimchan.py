@@ -1,4 +1,4 @@
-"""The stimchan channel: NDAC and PDAC tiles, code and polarity switches, discharge gate, shifters, detector, interlock."""
+"""The stimchan channel: the compact NDAC and PDAC, the switch row, the shifter bank and the VLOW-good detector."""
 
 import tempfile
 from dataclasses import dataclass
@@ -6,6 +6,7 @@ from pathlib import Path
 
 from .. import SikraError
 from ..block_description import Block
+from ..geometry import snap
 from ..prims import cells
 from ..tile import Tile
 from ..settings import Settings, settings_path
@@ -13,9 +14,8 @@ from ..settings import Settings, settings_path
 # a 6-bit compact NDAC is refused by the tile builder, because its 9 met2 tracks do not fit over the upper
 # device's 4 um finger
 BITS = range(3, 6)
-# gaps between parts, for the n-well spacing and routing tracks
-GAP_X = 3.5
-GAP_Y = 4.2
+# parts stand this far apart, which keeps 5 V n-wells of different parts apart (nwell.8); the routing runs over them
+GAP = 2.0
 
 
 def parse_bits(text):
@@ -62,38 +62,26 @@ class StimChan:
         block = Block(self.name, self.ports())
         ndac = Tile.from_args("scct", "nfet_g5v0d10v5", self.ratio(), joined=True)
         pdac = Tile.from_args("scct", "pfet_g5v0d10v5", self.ratio(), joined=True)
-        shifter, shifter_hi = cells.shifter(), cells.shifter_hi()
-        supplies = {"GOOD": "GOOD", "BAD": "BAD", "VDD": "VDD", "VLOW": "VLOW", "VSS": "VSS"}
 
-        # inputs through the shifters, the detector holding them safe
-        block.add("detector", cells.vlowgood(), VLOW="VLOW", GOOD="GOOD", BAD="BAD", VDD="VDD", VSS="VSS")
-        for index in range(self.bits):
-            block.add(f"shift_code{index}", shifter, IN=f"CODE{index}", OUT=f"C{index}", OUTB=f"CB{index}",
-                      **supplies)
-        block.add("shift_cath", shifter, IN="CATH", OUT="CATH5", OUTB="CATHB5", **supplies)
-        block.add("shift_anod", shifter, IN="ANOD", OUT="ANOD5", OUTB="ANODB5", **supplies)
-        block.add("shift_disch", shifter_hi, IN="DISCH", OUT="DISCH5", OUTB="DISCHB5", **supplies)
+        # the grouped cells share the block's net names
+        def pins(cell):
+            return {port: port for port in cell.ports}
 
-        # DACs and their code switches
+        detector = cells.vlowgood()
+        shifters = cells.shifterbank(self.bits)
+        switches = cells.switchrow(self.bits)
+        block.add("detector", detector, **pins(detector))
+        block.add("shifters", shifters, **pins(shifters))
+        block.add("switches", switches, **pins(switches))
+
+        # each DAC's branch gates from the code switches, its drains to a polarity switch
         ndac_pins = {"REF": "IREFN", "OUT": "DN", "VSS": "VSS"}
         pdac_pins = {"REF": "IREFP", "OUT": "DP", "VDD": "VDD"}
         for index in range(self.bits):
             ndac_pins[f"G{index}"] = f"GN{index}"
             pdac_pins[f"G{index}"] = f"GP{index}"
-            block.add(f"nsw{index}", cells.nswitch(), BIAS="IREFN", G=f"GN{index}", EN=f"C{index}",
-                      ENB=f"CB{index}", VSS="VSS")
-            block.add(f"psw{index}", cells.pswitch(), BIAS="IREFP", G=f"GP{index}", EN=f"C{index}",
-                      ENB=f"CB{index}", VDD="VDD")
         block.add("ndac", ndac, **ndac_pins)
         block.add("pdac", pdac, **pdac_pins)
-
-        # polarity, interlock and discharge at the OUT end
-        block.add("interlock", cells.interlock(), CATH="CATH5", CATHB="CATHB5", ANOD="ANOD5",
-                  ANODB="ANODB5", NG="NG", PG="PG", VDD="VDD", VSS="VSS")
-        block.add("npol", cells.npol(), D="DN", OUT="OUT", G="NG", VSS="VSS")
-        block.add("ppol", cells.ppol(), D="DP", OUT="OUT", G="PG", VDD="VDD")
-        block.add("discharge", cells.tgate(), A="OUT", B="VMID", EN="DISCH5", ENB="DISCHB5", VDD="VDD",
-                  VSS="VSS")
         return block.check()
 
     def netlist(self):
@@ -114,18 +102,9 @@ class StimChan:
         return parts
 
     def floorplan(self, block, parts):
-        """Rows from the bottom: NDAC and detector; PDAC with the DISCH shifter, the discharge gate and the interlock
-        stacked beside it; the code switches with the polarity switches; three code shifters; the other code
-        shifters with the CATH and ANOD shifters. A tuple in a row is a stack, bottom up. Returns each instance's
-        lower left corner and orientation."""
-        codes = [f"shift_code{index}" for index in range(self.bits)]
-        rows = [
-            ["ndac", "detector"],
-            ["pdac", ("shift_disch", "discharge", "interlock")],
-            [name for index in range(self.bits) for name in (f"psw{index}", f"nsw{index}")] + ["npol", "ppol"],
-            codes[:3],
-            [*codes[3:], "shift_cath", "shift_anod"],
-        ]
+        """Rows from the bottom: the PDAC; the NDAC with the switch row beside it; the detector with the shifter bank
+        beside it, over the switch row. Returns each instance's lower left corner and orientation."""
+        rows = [["pdac"], ["ndac", "switches"], ["detector", "shifters"]]
         parts_of = {instance.name: parts[instance.part.name] for instance in block.instances}
 
         def size(name):
@@ -136,16 +115,10 @@ class StimChan:
         y = 0.0
         for row in rows:
             x = 0.0
-            height = 0.0
-            for entry in row:
-                stack = entry if isinstance(entry, tuple) else (entry,)
-                level = y
-                for name in stack:
-                    places[name] = (x, level, "R0")
-                    level += size(name)[1] + GAP_Y
-                x += max(size(name)[0] for name in stack) + GAP_X
-                height = max(height, level - GAP_Y - y)
-            y += height + GAP_Y
+            for name in row:
+                places[name] = (snap(x), snap(y), "R0")
+                x += size(name)[0] + GAP
+            y += max(size(name)[1] for name in row) + GAP
         return places
 
     def layout(self, out="build", cache="build/cache/magic"):
