@@ -1,11 +1,23 @@
-cell_interlock: truth table of the polarity switch gates
+cell_interlock: truth table of the polarity switch gates in the switch row
 Vdd vdd 0 {vdd}
 
-* one copy for each input combination, named by CATH then ANOD
-X00 0 vdd 0 vdd ng00 pg00 vdd 0 interlock
-X10 vdd 0 0 vdd ng10 pg10 vdd 0 interlock
-X01 0 vdd vdd 0 ng01 pg01 vdd 0 interlock
-X11 vdd 0 vdd 0 ng11 pg11 vdd 0 interlock
+* one switch row for each input combination, named by CATH then ANOD; NG and PG are its inner nets
+X00 0 vdd 0 0 0 0 vdd vdd vdd vdd
++ 0 vdd 0 vdd 0 vdd 0 vdd
++ 0 vdd 0 vdd 0 vdd
++ 0 0 0 0 vdd 0 switchrow
+X10 0 vdd 0 0 0 0 vdd vdd vdd vdd
++ 0 vdd 0 vdd 0 vdd 0 vdd
++ vdd 0 0 vdd 0 vdd
++ 0 0 0 0 vdd 0 switchrow
+X01 0 vdd 0 0 0 0 vdd vdd vdd vdd
++ 0 vdd 0 vdd 0 vdd 0 vdd
++ 0 vdd vdd 0 0 vdd
++ 0 0 0 0 vdd 0 switchrow
+X11 0 vdd 0 0 0 0 vdd vdd vdd vdd
++ 0 vdd 0 vdd 0 vdd 0 vdd
++ vdd 0 vdd 0 0 vdd
++ 0 0 0 0 vdd 0 switchrow
 
 .control
 op
@@ -13,10 +25,10 @@ let high = 0.9 * v(vdd)
 let low = 0.1 * v(vdd)
 
 * NG high only for CATH alone, PG low only for ANOD alone
-let idle = v(ng00) lt low and v(pg00) gt high
-let cathodic = v(ng10) gt high and v(pg10) gt high
-let anodic = v(ng01) lt low and v(pg01) lt low
-let both = v(ng11) lt low and v(pg11) gt high
+let idle = v(x00.ng) lt low and v(x00.pg) gt high
+let cathodic = v(x10.ng) gt high and v(x10.pg) gt high
+let anodic = v(x01.ng) lt low and v(x01.pg) lt low
+let both = v(x11.ng) lt low and v(x11.pg) gt high
 echo "idle_ok = $&idle"
 echo "cathodic_ok = $&cathodic"
 echo "anodic_ok = $&anodic"
@@ -25,14 +37,14 @@ let truth = idle and cathodic and anodic and both
 echo "truth_ok = $&truth"
 
 * gate levels
-let ng_idle = v(ng00)
-let pg_idle = v(pg00)
-let ng_cathodic = v(ng10)
-let pg_cathodic = v(pg10)
-let ng_anodic = v(ng01)
-let pg_anodic = v(pg01)
-let ng_both = v(ng11)
-let pg_both = v(pg11)
+let ng_idle = v(x00.ng)
+let pg_idle = v(x00.pg)
+let ng_cathodic = v(x10.ng)
+let pg_cathodic = v(x10.pg)
+let ng_anodic = v(x01.ng)
+let pg_anodic = v(x01.pg)
+let ng_both = v(x11.ng)
+let pg_both = v(x11.pg)
 echo "ng_idle_v = $&ng_idle"
 echo "pg_idle_v = $&pg_idle"
 echo "ng_cathodic_v = $&ng_cathodic"

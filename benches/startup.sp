@@ -3,38 +3,57 @@ startup: level shifters forced into each state while VDD rises with VLOW at 0 V,
 .option gmin=1e-15
 Vdd vdd 0 pwl 0 0 1m {vdd}
 Vlow vlow 0 pwl 0 0 3m 0 13m {vlow}
-Xdet vlow good bad vdd 0 vlowgood
-Vmid mid 0 {vdd/2}
 
 * bench switches set each latch and open at 0.5 ms (VDD at half) or 1.5 ms (VDD up)
 .model hold sw vt=2.5 vh=0.1 ron=100 roff=1e12
 Vearly early 0 pwl 0 5 0.5m 5 0.501m 0
 Vlate late 0 pwl 0 5 1.5m 5 1.501m 0
 
-Xlo_high_early 0 out_lo_high_early outb_lo_high_early good bad vdd vlow 0 shifter
+* A bank and its own detector, as in the channel, for each forced level and release. The CODE0 slice
+* takes the plain shifter's case and the DISCH slice the held-high one's; the other inputs stay low.
+Xdet_high_early vlow good_high_early bad_high_early vdd 0 vlowgood
+Xbank_high_early 0 out_lo_high_early outb_lo_high_early
++ 0 c1_high_early cb1_high_early 0 c2_high_early cb2_high_early 0 c3_high_early cb3_high_early
++ 0 cath5_high_early cathb5_high_early 0 anod5_high_early anodb5_high_early
++ 0 out_hi_high_early outb_hi_high_early
++ good_high_early bad_high_early vdd vlow 0 shifterbank
 Slo_high_early out_lo_high_early vdd early 0 hold
 Clo_high_early out_lo_high_early 0 20f
-Xlo_low_early 0 out_lo_low_early outb_lo_low_early good bad vdd vlow 0 shifter
-Slo_low_early out_lo_low_early 0 early 0 hold
-Clo_low_early out_lo_low_early 0 20f
-Xhi_low_early 0 out_hi_low_early outb_hi_low_early good bad vdd vlow 0 shifter_hi
-Shi_low_early out_hi_low_early 0 early 0 hold
-Chi_low_early out_hi_low_early 0 20f
-Xhi_high_early 0 out_hi_high_early outb_hi_high_early good bad vdd vlow 0 shifter_hi
 Shi_high_early out_hi_high_early vdd early 0 hold
 Chi_high_early out_hi_high_early 0 20f
-Xlo_high_late 0 out_lo_high_late outb_lo_high_late good bad vdd vlow 0 shifter
+
+Xdet_high_late vlow good_high_late bad_high_late vdd 0 vlowgood
+Xbank_high_late 0 out_lo_high_late outb_lo_high_late
++ 0 c1_high_late cb1_high_late 0 c2_high_late cb2_high_late 0 c3_high_late cb3_high_late
++ 0 cath5_high_late cathb5_high_late 0 anod5_high_late anodb5_high_late
++ 0 out_hi_high_late outb_hi_high_late
++ good_high_late bad_high_late vdd vlow 0 shifterbank
 Slo_high_late out_lo_high_late vdd late 0 hold
 Clo_high_late out_lo_high_late 0 20f
-Xlo_low_late 0 out_lo_low_late outb_lo_low_late good bad vdd vlow 0 shifter
-Slo_low_late out_lo_low_late 0 late 0 hold
-Clo_low_late out_lo_low_late 0 20f
-Xhi_low_late 0 out_hi_low_late outb_hi_low_late good bad vdd vlow 0 shifter_hi
-Shi_low_late out_hi_low_late 0 late 0 hold
-Chi_low_late out_hi_low_late 0 20f
-Xhi_high_late 0 out_hi_high_late outb_hi_high_late good bad vdd vlow 0 shifter_hi
 Shi_high_late out_hi_high_late vdd late 0 hold
 Chi_high_late out_hi_high_late 0 20f
+
+Xdet_low_early vlow good_low_early bad_low_early vdd 0 vlowgood
+Xbank_low_early 0 out_lo_low_early outb_lo_low_early
++ 0 c1_low_early cb1_low_early 0 c2_low_early cb2_low_early 0 c3_low_early cb3_low_early
++ 0 cath5_low_early cathb5_low_early 0 anod5_low_early anodb5_low_early
++ 0 out_hi_low_early outb_hi_low_early
++ good_low_early bad_low_early vdd vlow 0 shifterbank
+Slo_low_early out_lo_low_early 0 early 0 hold
+Clo_low_early out_lo_low_early 0 20f
+Shi_low_early out_hi_low_early 0 early 0 hold
+Chi_low_early out_hi_low_early 0 20f
+
+Xdet_low_late vlow good_low_late bad_low_late vdd 0 vlowgood
+Xbank_low_late 0 out_lo_low_late outb_lo_low_late
++ 0 c1_low_late cb1_low_late 0 c2_low_late cb2_low_late 0 c3_low_late cb3_low_late
++ 0 cath5_low_late cathb5_low_late 0 anod5_low_late anodb5_low_late
++ 0 out_hi_low_late outb_hi_low_late
++ good_low_late bad_low_late vdd vlow 0 shifterbank
+Slo_low_late out_lo_low_late 0 late 0 hold
+Clo_low_late out_lo_low_late 0 20f
+Shi_low_late out_hi_low_late 0 late 0 hold
+Chi_low_late out_hi_low_late 0 20f
 
 .control
 tran 2u 14m
