@@ -1,15 +1,14 @@
-"""Block layout: built tiles and cells placed as instances, their ports reached from outside, nets routed on a
-met2 and met3 grid.
+"""Block layout: built tiles and cells placed as instances, their nets routed on a met3 and met4 grid over them, and
+every port of the block brought to its outline.
 
-A cell built by sikra.cell_layout has its ports on met3 tracks, and a port is reached by a met2 strip from the track
-to the cell's top or bottom edge. A tile's ports are met2 tracks under free met3, so the grid runs over a tile
-on met3 and drops a via2 onto the track. A tile's ring is reached by a via1 and a met2 strip, as a cell's track.
+A tile has no met3: its ports are met2 tracks, reached by a via2 on the track, and its ring, reached by a via1 and
+via2 stack, each with a met3 stub to the nearest node. A cell's ports are met3 tracks or columns, reached by a met3
+node on the track or by a via3 on it with met4 to the nearest node. No part holds met4.
 """
 
 import heapq
-from dataclasses import dataclass, field
-
 import math
+from dataclasses import dataclass, field
 
 import klayout.db as db
 
@@ -18,48 +17,53 @@ from .kit import LAYERS, rule
 
 DBU = 0.001
 PITCH = 0.7
-VIA2 = rule("via2.1a_a")
+ROUTED = {"met3": 3, "met4": 4}
 VIA1 = rule("via.1a_a")
-PAD2 = round(VIA2 + 2 * rule("via2.5"), 3)
-PAD3 = round(VIA2 + 2 * rule("m3.4"), 3)
-# wires as wide as the via pads, so a pad on a wire leaves no notch
-WIRE = {2: PAD2, 3: PAD3}
+VIA2 = rule("via2.1a_a")
+VIA3 = rule("via3.1_a")
 PAD1 = round(VIA1 + 2 * rule("via.5a"), 3)
-SPACE = {2: rule("m2.2"), 3: rule("m3.2")}
-# a node's pad must clear a part's own metal of that layer
-CLEAR = {2: round(PAD2 / 2 + SPACE[2] + 0.01, 3), 3: round(PAD3 / 2 + SPACE[3] + 0.01, 3)}
+# one met2 pad serves a via2 and the via1 stacked under it
+PAD2 = round(VIA2 + 2 * rule("via2.5"), 3)
+# wires as wide as the via3 pads, so a pad on a wire leaves no notch
+WIRE = {3: round(VIA3 + 2 * rule("via3.5"), 3), 4: round(VIA3 + 2 * rule("m4.3"), 3)}
+SPACE = {3: rule("m3.2"), 4: rule("m4.2")}
+LEAST_AREA = {3: rule("m3.6"), 4: rule("m4.4a")}
+# a node's pad keeps this much beyond the spacing from a part's metal
+CLEAR_MARGIN = 0.01
 # a via2 dropped on a tile's track keeps this far from the tile's via1 cuts
 VIA1_KEEP = 0.3
-STRIP_STEP = 0.05
-# a strip this close to its node's column clears a strip or pad in the next column; farther off, that
-# column is kept for the pin
-JOG_FREE = round((PITCH - PAD2 / 2 - SPACE[2] - WIRE[2] / 2) / 2 - 0.005, 3)
+# an outermost node lies this far inside the outline at least, so its edge wire alone holds the least area
+EDGE_REACH = max(round(math.ceil((LEAST_AREA[layer] / WIRE[layer] - WIRE[layer] / 2) / 0.005) * 0.005, 3)
+                 for layer in ROUTED.values())
+# the outline stands this far beyond the parts, so that an outermost node at its least reach clears their metal
+EDGE_MARGIN = round(EDGE_REACH + WIRE[3] / 2 + SPACE[3] + CLEAR_MARGIN, 3)
+SIDES = ("left", "right", "bottom", "top")
+# a supply gets a pin on each of its sides, any other port one pin on any of its sides
+SUPPLY_SIDES = {"VDD": ("left", "right"), "VSS": ("left", "right")}
+OUTLINE = "outline"
 # a pin with this few ways in is given one of them before routing
 ASSIGNED_BELOW = 12
 ASSIGN_TRIES = 20000
-# short met3 pieces are lengthened to the kit's least met3 area
-MET3_MIN_AREA = 0.24
 COST_STEP = 1.0
 COST_ACROSS = 1.5
 COST_VIA = 4.0
 
-for layer in (2, 3):
-    if PITCH < max(PAD2 if layer == 2 else PAD3, WIRE[layer]) + SPACE[layer]:
-        raise SikraError(f"the routing pitch is below the met{layer} pad and spacing")
+for layer in ROUTED.values():
+    if PITCH < WIRE[layer] + SPACE[layer]:
+        raise SikraError(f"the routing pitch is below the met{layer} wire and spacing")
+    # a part's metal between two free nodes then blocks one of them, so no wire between free nodes meets it
+    if PITCH > WIRE[layer] + 2 * SPACE[layer]:
+        raise SikraError(f"the routing pitch leaves room for met{layer} between two nodes that clear it")
+if WIRE[3] < max(rule("m3.1"), VIA2 + 2 * rule("m3.4")) or WIRE[4] < rule("m4.1"):
+    raise SikraError("the routing wires are below the kit's width or do not enclose their vias")
+if PITCH < VIA3 + rule("via3.2"):
+    raise SikraError("the routing pitch is below the via3 width and spacing")
 
 LABEL_LAYERS = {LAYERS["met1_label"]: "met1", LAYERS["met2_label"]: "met2", LAYERS["met3_label"]: "met3"}
 
 
 def um(value):
     return int(round(value / DBU))
-
-
-def ibox(box):
-    return db.Box(um(box.left), um(box.bottom), um(box.right), um(box.top))
-
-
-def dbox(box):
-    return db.DBox(box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU)
 
 
 ORIENTS = {"R0": (0, False), "MX": (0, True), "MY": (2, True), "R180": (2, False)}
@@ -87,7 +91,7 @@ class Part:
         if layout.dbu != DBU:
             raise SikraError(f"{gds} has a database unit of {layout.dbu} um, not {DBU}")
         regions = {}
-        for key in ("met1", "met2", "met3", "via1", "via2"):
+        for key in ("met1", "met2", "met3", "met4", "via1"):
             index = layout.find_layer(*LAYERS[key])
             regions[key] = db.Region(top.begin_shapes_rec(index)).merged() if index is not None else db.Region()
         labels = []
@@ -123,6 +127,17 @@ class Placed:
     def region(self, key):
         return self.part.regions[key].transformed(self.trans)
 
+    def port_shapes(self, key):
+        """The part's merged shapes on one metal, each with the net of the port labelled on it, or None."""
+        found = []
+        for polygon in self.region(key).each():
+            net = None
+            for text, label_key, point in self.part.labels:
+                if label_key == key and polygon.inside(self.trans * db.Point(point.x, point.y)):
+                    net = self.pins.get(text)
+            found.append((polygon, net))
+        return found
+
 
 def placement(part, x, y, orient="R0"):
     """The transformation that puts the part's turned bounding box with its lower left corner at (x, y) um."""
@@ -135,11 +150,12 @@ def placement(part, x, y, orient="R0"):
 
 @dataclass
 class Access:
-    """One way to reach a pin: the grid node where routing starts, the shapes that join it to the pin, and the
-    nodes that no other net may take."""
+    """One way to reach a pin: the grid node where routing starts, the shapes that join it to the pin, the nodes
+    that no other net may take, and the port label it carries as (layer, point), if any."""
     node: tuple
     shapes: list
     reserve: list = field(default_factory=list)
+    label: tuple = None
 
 
 @dataclass
@@ -151,7 +167,7 @@ class Pin:
 
 
 class Table:
-    """A value for each node of two layers, indexed [layer, i, j] with layer 0 for met2 and 1 for met3."""
+    """A value for each node of the two routed layers, indexed [layer, i, j]."""
 
     def __init__(self, nx, ny):
         self.nx, self.ny = nx, ny
@@ -159,26 +175,30 @@ class Table:
 
     def __getitem__(self, key):
         layer, i, j = key
-        return self.values[(layer * self.nx + i) * self.ny + j]
+        return self.values[((layer - 3) * self.nx + i) * self.ny + j]
 
     def __setitem__(self, key, value):
         layer, i, j = key
-        self.values[(layer * self.nx + i) * self.ny + j] = value
-
-    def replace(self, old, new):
-        self.values = [new if value == old else value for value in self.values]
+        self.values[((layer - 3) * self.nx + i) * self.ny + j] = value
 
 
 class Grid:
-    """Nodes (layer, i, j) at (i, j) x PITCH; layer 2 is met2, layer 3 met3."""
+    """Nodes (layer, i, j) at multiples of PITCH, layer 3 on met3 and 4 on met4, the outermost ones EDGE_REACH or
+    more inside the outline.
 
-    def __init__(self, box):
-        self.x0 = math.floor(box.left / um(PITCH))
-        self.y0 = math.floor(box.bottom / um(PITCH))
-        self.nx = math.ceil(box.right / um(PITCH)) - self.x0 + 1
-        self.ny = math.ceil(box.top / um(PITCH)) - self.y0 + 1
-        # 0 free, -1 blocked, otherwise the owning net's number
+    owner holds 0 for a free node, -1 for a blocked one, or the number of the net that holds it; fixed holds
+    what the parts' own metal makes of each node, to which a released net's nodes return.
+    """
+
+    def __init__(self, outline, fixed=None):
+        reach = um(EDGE_REACH)
+        self.x0 = -(-(outline.left + reach) // um(PITCH))
+        self.y0 = -(-(outline.bottom + reach) // um(PITCH))
+        self.nx = (outline.right - reach) // um(PITCH) - self.x0 + 1
+        self.ny = (outline.top - reach) // um(PITCH) - self.y0 + 1
+        self.fixed = fixed or Table(self.nx, self.ny)
         self.owner = Table(self.nx, self.ny)
+        self.owner.values = list(self.fixed.values)
         self.reserved = Table(self.nx, self.ny)
 
     def point(self, node):
@@ -186,130 +206,75 @@ class Grid:
         return (i + self.x0) * um(PITCH), (j + self.y0) * um(PITCH)
 
     def index_x(self, x):
-        return x // um(PITCH) - self.x0
+        return int(round(x / um(PITCH))) - self.x0
 
     def index_y(self, y):
-        return y // um(PITCH) - self.y0
+        return int(round(y / um(PITCH))) - self.y0
 
     def inside(self, node):
-        layer, i, j = node
+        _, i, j = node
         return 0 <= i < self.nx and 0 <= j < self.ny
 
-    def block(self, layer, box, clear):
-        """Blocks every node of the layer whose pad would come within the layer's spacing of box."""
-        grow = um(clear)
-        low_i = max(0, -(-(box.left - grow) // um(PITCH)) - self.x0)
-        high_i = min(self.nx - 1, (box.right + grow) // um(PITCH) - self.x0)
-        low_j = max(0, -(-(box.bottom - grow) // um(PITCH)) - self.y0)
-        high_j = min(self.ny - 1, (box.top + grow) // um(PITCH) - self.y0)
-        if low_i <= high_i and low_j <= high_j:
-            for i in range(low_i, high_i + 1):
-                for j in range(low_j, high_j + 1):
-                    self.owner[layer - 2, i, j] = -1
-
     def free_for(self, node, net):
-        layer, i, j = node
-        owner = self.owner[layer - 2, i, j]
-        reserved = self.reserved[layer - 2, i, j]
-        return owner in (0, net) and reserved in (0, net)
+        return self.owner[node] in (0, net) and self.reserved[node] in (0, net)
 
-
-def grid_xs(grid, left, right):
-    """Grid x positions (dbu) within [left, right]."""
-    first = -(-left // um(PITCH))
-    last = right // um(PITCH)
-    return [index * um(PITCH) for index in range(first, last + 1)]
-
-
-def strip_accesses(grid, placed, land, land_layer, outer):
-    """Met2 strips from a landing box on met3 (via2) or met1 (via1) out of the part, toward its nearer edge.
-
-    land is the pin's shape, in block dbu; outer is the part's bounding box. A strip clears every met2 of the
-    part, or starts on one of the pin's own cuts and clears everything else. It may stand off the grid and then
-    jogs to its node on met2, and the column beyond the jog is kept from other nets.
-    """
-    met2 = placed.region("met2")
-    cut_layer = "via2" if land_layer == "met3" else "via1"
-    own_cuts = placed.region(cut_layer).interacting(db.Region(land))
-    half_pad = um(PAD2 / 2) if land_layer == "met3" else um(PAD1 / 2)
-    keep = um(PAD2 / 2 + SPACE[2])
-    half_wire = um(WIRE[2] / 2)
-    y_land = land.center().y
-    upward = y_land > outer.center().y
-    if upward:
-        y_node = -(-(outer.top + um(CLEAR[3])) // um(PITCH)) * um(PITCH)
-    else:
-        y_node = ((outer.bottom - um(CLEAR[3])) // um(PITCH)) * um(PITCH)
-
-    def clear(x, beyond):
-        """No met2 near a strip at x; from past the landing pad only, where the strip starts on a cut."""
-        start = half_pad + um(SPACE[2]) if beyond else -half_pad - um(SPACE[2])
-        if upward:
-            strip = db.Box(x - keep, y_land + start, x + keep, outer.top)
-        else:
-            strip = db.Box(x - keep, outer.bottom, x + keep, y_land - start)
-        return met2.interacting(db.Region(strip)).is_empty()
-
-    spots = []
-    # on a cut of the pin's own, past the stub that reaches it
-    for cut in own_cuts.each():
-        x = cut.bbox().center().x
-        if clear(x, True):
-            spots.append((x, True))
-    # anywhere on the track clear of all met2
-    x = land.left + half_pad
-    while x <= land.right - half_pad:
-        if clear(x, False):
-            spots.append((x, False))
-        x += um(STRIP_STEP)
-
-    best = {}
-    for x, on_cut in spots:
-        x_node = int(round(x / um(PITCH))) * um(PITCH)
-        node = (2, grid.index_x(x_node), grid.index_y(y_node))
-        if grid.inside(node) and abs(x - x_node) < abs(best.get(node, (None, 10 ** 9, False))[1] - x_node):
-            best[node] = (node, x, on_cut)
-    found = []
-    step = 1 if upward else -1
-    for node, x, on_cut in best.values():
-        x_node, _ = grid.point(node)
-        side = 1 if x > x_node else -1
-        beside = abs(x - x_node) > um(JOG_FREE)
-        # the first row of nodes outside the part, or the second, the strip passing the first
-        for rows in (0, 1):
-            end = (2, node[1], node[2] + step * rows)
-            if not grid.inside(end):
+    def near(self, node, shapes):
+        """The nodes other than node whose pads come within spacing of the shapes on their layer."""
+        found = set()
+        for key, box in shapes:
+            layer = ROUTED.get(key)
+            if layer is None:
                 continue
-            y_end = grid.point(end)[1]
-            low, high = sorted((y_land, y_end))
-            shapes = [("met2", db.Box(x - half_wire, low - half_wire, x + half_wire, high + half_wire)),
-                      ("met2", db.Box(min(x, x_node) - half_wire, y_end - half_wire,
-                                      max(x, x_node) + half_wire, y_end + half_wire))]
-            if not on_cut:
-                shapes += via2_shapes(x, y_land) if land_layer == "met3" else via1_shapes(x, y_land)
-            # every free node the strip or its jog passes is kept for the pin
-            columns = [node[1]] + ([node[1] + side] if beside else [])
-            j_land = grid.index_y(y_land)
-            reserve = []
-            for j in range(min(j_land, end[2]) - 1, max(j_land, end[2]) + 2):
-                for i in columns:
-                    item = (2, i, j)
-                    if item == end or not grid.inside(item) or grid.owner[0, i, j] != 0:
-                        continue
-                    x_item, y_item = grid.point(item)
-                    reach = um(PAD2 + SPACE[2])
-                    if low - reach < y_item < high + reach and abs(x_item - x) < reach + um(PAD2 / 2):
-                        reserve.append(item)
-            found.append(Access(end, shapes, reserve))
-    return found
+            reach = um(WIRE[layer] / 2 + SPACE[layer] + CLEAR_MARGIN)
+            for x in on_grid(box.left - reach + 1, box.right + reach - 1):
+                for y in on_grid(box.bottom - reach + 1, box.top + reach - 1):
+                    item = (layer, self.index_x(x), self.index_y(y))
+                    if item != node and self.inside(item):
+                        found.add(item)
+        return sorted(found)
 
 
-def via2_shapes(x, y):
-    return [("met2", square(x, y, PAD2)), ("via2", square(x, y, VIA2)), ("met3", square(x, y, PAD3))]
+def part_owners(grid, placed, numbers):
+    """What the parts' own metal makes of each node: blocked where the node's pad comes within spacing of it,
+    except that a pad that joins a shape labelled with a port, and clears all else, is that port's net's."""
+    fixed = Table(grid.nx, grid.ny)
+    for layer in ROUTED.values():
+        shapes = [item for each in placed for item in each.port_shapes(f"met{layer}")]
+        if not shapes:
+            continue
+        gap = um(SPACE[layer] + CLEAR_MARGIN)
+        pads = db.Region()
+        for i in range(grid.nx):
+            for j in range(grid.ny):
+                pads.insert(square(*grid.point((layer, i, j)), WIRE[layer]))
+
+        def mark(found, value):
+            for pad in found.each():
+                center = pad.bbox().center()
+                fixed[layer, grid.index_x(center.x), grid.index_y(center.y)] = value
+
+        mark(pads.interacting(db.Region([polygon for polygon, _ in shapes]).sized(gap)), -1)
+        for index, (polygon, net) in enumerate(shapes):
+            if net is None:
+                continue
+            others = db.Region([other for number, (other, _) in enumerate(shapes) if number != index])
+            landed = pads.overlapping(db.Region(polygon)).not_interacting(others.sized(gap))
+            mark(db.Region([pad for pad in landed.each() if joins(pad.bbox(), polygon.bbox())]), numbers[net])
+    return fixed
 
 
-def via1_shapes(x, y):
-    return [("met1", square(x, y, PAD1)), ("via1", square(x, y, VIA1)), ("met2", square(x, y, PAD1))]
+def joins(pad, shape):
+    """Whether a pad on a shape joins it with no neck: along x or along y, one spans the other."""
+    def spans(a_low, a_high, b_low, b_high):
+        return a_low <= b_low and b_high <= a_high or b_low <= a_low and a_high <= b_high
+    return spans(pad.left, pad.right, shape.left, shape.right) or spans(pad.bottom, pad.top, shape.bottom, shape.top)
+
+
+def on_grid(low, high):
+    """Multiples of the pitch (dbu) within [low, high]."""
+    first = -(-low // um(PITCH))
+    last = high // um(PITCH)
+    return [index * um(PITCH) for index in range(first, last + 1)]
 
 
 def square(x, y, size):
@@ -317,37 +282,119 @@ def square(x, y, size):
     return db.Box(x - half, y - half, x + half, y + half)
 
 
+def bridge(layer, via, node):
+    """The layer's metal from a via's pad to a node's pad, run on past the node until it holds the layer's least
+    area."""
+    half = um(WIRE[layer] / 2)
+    low_x, high_x = sorted((via[0], node[0]))
+    low_y, high_y = sorted((via[1], node[1]))
+    box = db.Box(low_x - half, low_y - half, high_x + half, high_y + half)
+    missing = round(LEAST_AREA[layer] / DBU ** 2) - box.area()
+    if missing <= 0:
+        return box
+    if via[1] == node[1] and via[0] != node[0]:
+        extra = -(-missing // (box.height() * 5)) * 5
+        if node[0] >= via[0]:
+            return db.Box(box.left, box.bottom, box.right + extra, box.top)
+        return db.Box(box.left - extra, box.bottom, box.right, box.top)
+    extra = -(-missing // (box.width() * 5)) * 5
+    if node[1] >= via[1]:
+        return db.Box(box.left, box.bottom, box.right, box.top + extra)
+    return db.Box(box.left, box.bottom - extra, box.right, box.top)
+
+
 def track_accesses(grid, placed, track):
-    """A via2 on a tile's met2 track, joined on met3 to the nearest grid node over the tile."""
+    """A via2 on a tile's met2 track, joined on met3 to the nearest node."""
     via1 = placed.region("via1")
     found = []
     y_track = track.center().y
-    j = int(round(y_track / um(PITCH))) - grid.y0
-    y_node = (j + grid.y0) * um(PITCH)
     keep = um(VIA1_KEEP + VIA2 / 2)
     reach = um(rule("via2.5") + VIA2 / 2)
-    for x in grid_xs(grid, track.left + reach, track.right - reach):
+    for x in on_grid(track.left + reach, track.right - reach):
         if not via1.interacting(db.Region(db.Box(x - keep, y_track - keep, x + keep, y_track + keep))).is_empty():
             continue
-        node = (3, grid.index_x(x), j)
+        node = (3, grid.index_x(x), grid.index_y(y_track))
         if not grid.inside(node):
             continue
-        half = um(WIRE[3] / 2)
-        low, high = sorted((y_track, y_node))
-        # long enough for the least met3 area even where the route leaves sideways
-        least = um(MET3_MIN_AREA / WIRE[3])
-        if high - low + 2 * half < least:
-            high = low + -(-(least - 2 * half) // 5) * 5
         # the track itself encloses the cut on met2
-        shapes = [("via2", square(x, y_track, VIA2)), ("met3", square(x, y_track, PAD3)),
-                  ("met3", db.Box(x - half, low - half, x + half, high + half))]
-        reserve = [(3, node[1], j - 1), (3, node[1], j + 1)]
-        reserve = [item for item in reserve if grid.inside(item)]
-        found.append(Access(node, shapes, reserve))
+        shapes = [("via2", square(x, y_track, VIA2)), ("met3", bridge(3, (x, y_track), grid.point(node)))]
+        found.append(Access(node, shapes, grid.near(node, shapes)))
     return found
 
 
-def pin_accesses(grid, placed):
+def ring_accesses(grid, placed, ring):
+    """A via1 and via2 stack on the bottom or top side of a tile's ring, clear of the tile's met2, joined on met3
+    to the nearest node."""
+    ring_box = ring.bbox()
+    met2 = placed.region("met2")
+    keep = um(PAD2 / 2 + rule("m2.2"))
+    found = []
+    for y in (ring_box.bottom + um(PAD1 / 2), ring_box.top - um(PAD1 / 2)):
+        for x in on_grid(ring_box.left + um(PAD1 / 2), ring_box.right - um(PAD1 / 2)):
+            if not (db.Region(square(x, y, PAD1)) - ring).is_empty():
+                continue
+            if not met2.interacting(db.Region(db.Box(x - keep, y - keep, x + keep, y + keep))).is_empty():
+                continue
+            node = (3, grid.index_x(x), grid.index_y(y))
+            if not grid.inside(node):
+                continue
+            shapes = [("met1", square(x, y, PAD1)), ("via1", square(x, y, VIA1)), ("met2", square(x, y, PAD2)),
+                      ("via2", square(x, y, VIA2)), ("met3", bridge(3, (x, y), grid.point(node)))]
+            found.append(Access(node, shapes, grid.near(node, shapes)))
+    return found
+
+
+def cell_track_accesses(grid, number, track):
+    """A cell's met3 track or column: every met3 node on it that is its net's, and a via3 on its centre line by
+    each grid line along it, joined on met4 to a node on either side.
+
+    A via3 is drawn only where no met3 node of the net stands within via3 spacing of it, so that no via3 of the
+    route comes too near.
+    """
+    box = track.bbox()
+    center = box.center()
+    found = []
+    half = um(WIRE[3] / 2)
+    for x in on_grid(box.left - half, box.right + half):
+        for y in on_grid(box.bottom - half, box.top + half):
+            node = (3, grid.index_x(x), grid.index_y(y))
+            if grid.inside(node) and grid.owner[node] == number and box.overlaps(square(x, y, WIRE[3])):
+                found.append(Access(node, []))
+    # the via keeps via3.5 to the track's ends and via3.4 to its sides, and meets a node on either side of it
+    ends = um(VIA3 / 2 + rule("via3.5"))
+    sides = um(VIA3 / 2 + rule("via3.4"))
+    horizontal = box.width() >= box.height()
+    low, high = (box.left + ends, box.right - ends) if horizontal else (box.bottom + ends, box.top - ends)
+    if low > high:
+        return found
+    reach = um(PITCH / 2)
+    beside = um(PITCH) - 1
+    if horizontal:
+        half_x, half_y = ends, sides
+        spots = [((min(max(x, low), high), center.y), (grid.index_x(x), grid.index_y(y)))
+                 for x in on_grid(low - reach, high + reach) for y in on_grid(center.y - beside, center.y + beside)]
+    else:
+        half_x, half_y = sides, ends
+        spots = [((center.x, min(max(y, low), high)), (grid.index_x(x), grid.index_y(y)))
+                 for y in on_grid(low - reach, high + reach) for x in on_grid(center.x - beside, center.x + beside)]
+    track_region = db.Region(track)
+    keep = um(VIA3 + rule("via3.2")) - 1
+    for (x, y), (i, j) in spots:
+        node = (4, i, j)
+        if not grid.inside(node):
+            continue
+        if not (db.Region(db.Box(x - half_x, y - half_y, x + half_x, y + half_y)) - track_region).is_empty():
+            continue
+        near = [(3, grid.index_x(x_node), grid.index_y(y_node)) for x_node in on_grid(x - keep, x + keep)
+                for y_node in on_grid(y - keep, y + keep)]
+        if any(grid.inside(item) and grid.owner[item] == number for item in near):
+            continue
+        shapes = [("via3", square(x, y, VIA3)), ("met4", bridge(4, (x, y), grid.point(node)))]
+        found.append(Access(node, shapes, grid.near(node, shapes)))
+    return found
+
+
+def pin_accesses(grid, placed, numbers):
     """Every port of a placed part with the ways to reach it."""
     pins = []
     part = placed.part
@@ -359,13 +406,13 @@ def pin_accesses(grid, placed):
         if text in seen:
             continue
         seen.add(text)
+        net = placed.pins[text]
         spot = db.Region(db.Box(point, point).enlarged(1, 1)).transformed(placed.trans)
-        outer = placed.bbox
         if key == "met3":
             shapes = placed.region("met3").interacting(spot)
             if shapes.is_empty():
                 raise SikraError(f"{placed.name}: label {text} of {part.name} is on no met3")
-            accesses = strip_accesses(grid, placed, shapes.bbox(), "met3", outer)
+            accesses = cell_track_accesses(grid, numbers[net], next(shapes.each()))
         elif key == "met1" and kind == "tile":
             tracks = placed.region("met2").interacting(spot)
             if not tracks.is_empty():
@@ -374,35 +421,57 @@ def pin_accesses(grid, placed):
                 ring = placed.region("met1").interacting(spot)
                 if ring.is_empty():
                     raise SikraError(f"{placed.name}: label {text} of {part.name} is on no metal")
-                accesses = ring_accesses(grid, placed, ring, outer)
+                accesses = ring_accesses(grid, placed, ring)
         else:
             raise SikraError(f"{placed.name}: label {text} of {part.name} is on {key}, which the block "
                              "cannot reach")
-        pins.append(Pin(placed.name, text, placed.pins[text], accesses))
+        pins.append(Pin(placed.name, text, net, accesses))
     missing = sorted(set(placed.pins) - seen)
     if missing:
         raise SikraError(f"{placed.name}: ports {', '.join(missing)} of {part.name} have no label in its layout")
     return pins
 
 
-def ring_accesses(grid, placed, ring, outer):
-    """Via1 on the bottom or top side of a tile's ring, a met2 strip out of the tile."""
-    ring_box = ring.bbox()
+def edge_accesses(grid, outline, side, metal):
+    """A wire from each outermost node of a side to the outline, met3 on the left and right sides and met4 on the
+    bottom and top, where it clears the parts' metal."""
+    layer = 3 if side in ("left", "right") else 4
+    half = um(WIRE[layer] / 2)
+    gap = um(SPACE[layer] + CLEAR_MARGIN)
+    if layer == 3:
+        i = 0 if side == "left" else grid.nx - 1
+        nodes = [(layer, i, j) for j in range(grid.ny)]
+    else:
+        j = 0 if side == "bottom" else grid.ny - 1
+        nodes = [(layer, i, j) for i in range(grid.nx)]
     found = []
-    for side in ("bottom", "top"):
-        band = um(PAD1)
-        if side == "bottom":
-            probe = db.Box(ring_box.left, ring_box.bottom, ring_box.right, ring_box.bottom + band)
-        else:
-            probe = db.Box(ring_box.left, ring_box.top - band, ring_box.right, ring_box.top)
-        side_metal = ring & db.Region(probe)
-        if side_metal.is_empty():
-            continue
-        box = side_metal.bbox()
-        y = box.center().y
-        land = db.Box(box.left + band, y - band // 2, box.right - band, y + band // 2)
-        found += strip_accesses(grid, placed, land, "met1", outer)
+    for node in nodes:
+        x, y = grid.point(node)
+        wire = {"left": db.Box(outline.left, y - half, x + half, y + half),
+                "right": db.Box(x - half, y - half, outline.right, y + half),
+                "bottom": db.Box(x - half, outline.bottom, x + half, y + half),
+                "top": db.Box(x - half, y - half, x + half, outline.top)}[side]
+        if metal[layer].interacting(db.Region(wire.enlarged(gap, gap))).is_empty():
+            found.append(Access(node, [(f"met{layer}", wire)], label=(f"met{layer}_label", wire.center())))
     return found
+
+
+def edge_pins(grid, outline, ports, sides, metal):
+    """The pins of the ports on the outline: a supply one on each of its sides, any other port one on any of its."""
+    unknown = sorted({side for allowed in sides.values() for side in allowed} - set(SIDES))
+    if unknown:
+        raise SikraError(f"unknown sides {', '.join(unknown)}: use {', '.join(SIDES)}")
+    strangers = sorted(set(sides) - set(ports))
+    if strangers:
+        raise SikraError(f"sides are given for {', '.join(strangers)}, which are no ports")
+    by_side = {side: edge_accesses(grid, outline, side, metal) for side in SIDES}
+    pins = []
+    for port in ports:
+        allowed = sides.get(port, SUPPLY_SIDES.get(port, SIDES))
+        groups = [[side] for side in allowed] if port in SUPPLY_SIDES else [allowed]
+        for group in groups:
+            pins.append(Pin(OUTLINE, port, port, [access for side in group for access in by_side[side]]))
+    return pins
 
 
 def route(grid, pins_by_net, order):
@@ -419,17 +488,22 @@ def route(grid, pins_by_net, order):
     return results, failed
 
 
+def keep(grid, number, node):
+    """Keeps a node from other nets; one that two nets keep is kept from all."""
+    grid.reserved[node] = number if grid.reserved[node] in (0, number) else -1
+
+
 def claim(grid, number, access):
-    layer, i, j = access.node
-    grid.owner[layer - 2, i, j] = number
+    grid.owner[access.node] = number
     for node in access.reserve:
-        grid.reserved[node[0] - 2, node[1], node[2]] = number
+        keep(grid, number, node)
 
 
 def usable(grid, number, access):
+    """The access's node is free for the net, and no other net holds a node near its shapes."""
     if not grid.free_for(access.node, number):
         return False
-    return all(grid.free_for(node, number) for node in access.reserve)
+    return all(grid.owner[node] in (0, number) for node in access.reserve)
 
 
 def route_net(grid, number, net, pins):
@@ -480,7 +554,7 @@ def route_net(grid, number, net, pins):
         claim(grid, number, access)
         chosen.append(access)
         for node in path:
-            grid.owner[node[0] - 2, node[1], node[2]] = number
+            grid.owner[node] = number
             tree.add(node)
         edges += list(zip(path, path[1:]))
         pending.pop(index)
@@ -488,12 +562,13 @@ def route_net(grid, number, net, pins):
 
 
 def release(grid, number):
-    grid.owner.replace(number, 0)
-    grid.reserved.replace(number, 0)
+    grid.owner.values = [fixed if value == number else value
+                         for value, fixed in zip(grid.owner.values, grid.fixed.values)]
+    grid.reserved.values = [0 if value == number else value for value in grid.reserved.values]
 
 
 def search(grid, number, starts, targets):
-    """A* from any start node to any target node; met2 runs in y and met3 in x, either may turn."""
+    """A* from any start node to any target node; met3 runs in x and met4 in y, either may turn."""
     if not starts or not targets:
         return None
     tx = [node[1] for node in targets]
@@ -524,15 +599,11 @@ def search(grid, number, starts, targets):
         layer, i, j = node
         steps = []
         for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-            along = (dj != 0) if layer == 2 else (di != 0)
+            along = (di != 0) if layer == 3 else (dj != 0)
             steps.append(((layer, i + di, j + dj), COST_STEP if along else COST_ACROSS))
-        steps.append(((5 - layer, i, j), COST_VIA))
+        steps.append(((7 - layer, i, j), COST_VIA))
         for other, step in steps:
-            olayer, oi, oj = other
-            if not (0 <= oi < grid.nx and 0 <= oj < grid.ny):
-                continue
-            # a via's far layer is the only new node; the near one is already the net's
-            if not grid.free_for(other, number):
+            if not grid.inside(other) or not grid.free_for(other, number):
                 continue
             total = cost + step
             if total < best.get(other, float("inf")):
@@ -543,29 +614,22 @@ def search(grid, number, starts, targets):
 
 
 def draw_net(grid, result, shapes):
-    """Wires between routed nodes, a via2 where the route changes layer, and the accesses' own shapes."""
+    """A pad on every routed node, wires between them, a via3 where the route changes layer, and the accesses'
+    own shapes."""
     for access in result["accesses"]:
         shapes.extend(access.shapes)
     for node in result["nodes"]:
-        layer = node[0]
         x, y = grid.point(node)
-        half = um(WIRE[layer] / 2)
-        shapes.append((f"met{layer}", db.Box(x - half, y - half, x + half, y + half)))
+        shapes.append((f"met{node[0]}", square(x, y, WIRE[node[0]])))
     for a, b in result["edges"]:
         ax, ay = grid.point(a)
         bx, by = grid.point(b)
         if a[0] != b[0]:
-            shapes.extend(via2_shapes(ax, ay))
+            shapes.append(("via3", square(ax, ay, VIA3)))
             continue
         half = um(WIRE[a[0]] / 2)
         shapes.append((f"met{a[0]}", db.Box(min(ax, bx) - half, min(ay, by) - half,
                                             max(ax, bx) + half, max(ay, by) + half)))
-
-
-def label_point(grid, result):
-    """Where a port's label goes: the first access node."""
-    node = result["accesses"][0].node
-    return node[0], grid.point(node)
 
 
 def copy_part(layout, part):
@@ -584,8 +648,24 @@ def copy_part(layout, part):
     return target
 
 
-def footprint(access):
-    return {access.node, *access.reserve}
+def keep_apart(pins):
+    """Makes two accesses of different pins whose shapes come within spacing each keep the other's node, so that
+    no two of them are taken at once."""
+    items = sorted(((box, ROUTED[key], index, access) for index, pin in enumerate(pins) for access in pin.accesses
+                    for key, box in access.shapes if key in ROUTED), key=lambda item: item[0].left)
+    for place, (box, layer, index, access) in enumerate(items):
+        grown = box.enlarged(um(SPACE[layer] + CLEAR_MARGIN), um(SPACE[layer] + CLEAR_MARGIN))
+        for other_box, other_layer, other_index, other in items[place + 1:]:
+            if other_box.left >= grown.right:
+                break
+            if other_layer == layer and other_index != index and grown.overlaps(other_box) and not clash(access, other):
+                access.reserve.append(other.node)
+                other.reserve.append(access.node)
+
+
+def clash(access, other):
+    """Whether either access's node lies by the other's shapes."""
+    return access.node == other.node or access.node in other.reserve or other.node in access.reserve
 
 
 def assign_accesses(pins):
@@ -601,21 +681,20 @@ def assign_accesses(pins):
         if index == len(few):
             return {}
         pin = few[index]
-        options = [item for item in pin.accesses if not footprint(item) & taken]
+        options = [item for item in pin.accesses if not any(clash(item, other) for other in taken)]
         others = few[index + 1:]
-        options.sort(key=lambda item: sum(1 for other in others for rival in other.accesses
-                                          if footprint(rival) & footprint(item)))
+        options.sort(key=lambda item: sum(1 for other in others for rival in other.accesses if clash(rival, item)))
         for item in options:
             budget[0] -= 1
             if budget[0] < 0:
                 return None
-            rest = place(index + 1, taken | footprint(item))
+            rest = place(index + 1, taken + [item])
             if rest is not None:
                 rest[id(pin)] = item
                 return rest
         return None
 
-    chosen = place(0, set())
+    chosen = place(0, [])
     if chosen is None:
         return next((pin for pin in few if not pin.accesses), few[0] if few else None)
     for pin in few:
@@ -623,36 +702,34 @@ def assign_accesses(pins):
     return None
 
 
-def fresh_grid(area, placed, pins=(), numbers=None):
-    """A grid with the parts blocked, and the ways into each pin that has few of them kept for its net."""
-    grid = Grid(area)
-    for item in placed:
-        grid.block(2, item.bbox, CLEAR[2])
-        if item.part.kind() == "cell":
-            grid.block(3, item.bbox, CLEAR[3])
+def fresh_grid(outline, fixed, pins, numbers):
+    """A grid with the parts' metal marked, and the way into each pin that has one taken for its net."""
+    grid = Grid(outline, fixed)
     for pin in pins:
-        if len(pin.accesses) != 1:
-            continue
-        number = numbers[pin.net]
-        for access in pin.accesses:
-            for layer, i, j in [access.node] + access.reserve:
-                if grid.owner[layer - 2, i, j] == 0 and grid.reserved[layer - 2, i, j] == 0:
-                    grid.reserved[layer - 2, i, j] = number
+        if len(pin.accesses) == 1:
+            claim(grid, numbers[pin.net], pin.accesses[0])
     return grid
 
 
 def wirelength(pins):
     xs, ys = [], []
     for pin in pins:
+        if pin.instance == OUTLINE:
+            continue
         for access in pin.accesses[:1]:
             xs.append(access.node[1])
             ys.append(access.node[2])
     return (max(xs) - min(xs) + max(ys) - min(ys)) if xs else 0
 
 
-def draw_block(name, ports, placed, attempts=12):
-    """Lays out placed parts and routes their nets; returns the layout and a list of what failed (empty when
-    every net is routed)."""
+def draw_block(name, ports, placed, sides=None, attempts=12):
+    """Lays out placed parts, routes their nets and brings every port to the outline, which is the parts'
+    bounding box with EDGE_MARGIN around it; returns the layout and a list of the nets that could not be routed
+    (empty when every net is routed).
+
+    sides maps a port to the sides of the outline its pin may take (default: any); VDD and VSS get a pin on
+    each of theirs, by default the left and the right.
+    """
     layout = db.Layout()
     layout.dbu = DBU
     top = layout.create_cell(name)
@@ -663,33 +740,42 @@ def draw_block(name, ports, placed, attempts=12):
             if item.bbox.overlaps(other.bbox):
                 raise SikraError(f"{name}: instances {item.name} and {other.name} overlap")
 
-    area = db.Box()
+    outline = db.Box()
     for item in placed:
-        area += item.bbox
-    area = area.enlarged(um(3), um(3))
+        outline += item.bbox
+    outline = outline.enlarged(um(EDGE_MARGIN), um(EDGE_MARGIN))
 
-    grid = fresh_grid(area, placed)
+    all_nets = sorted({net for item in placed for net in item.pins.values()})
+    numbers = {net: index + 1 for index, net in enumerate(all_nets)}
+    grid = Grid(outline)
+    fixed = part_owners(grid, placed, numbers)
+    grid = Grid(outline, fixed)
     pins = []
     for item in placed:
-        pins += pin_accesses(grid, item)
-    by_net = {}
-    for pin in pins:
-        by_net.setdefault(pin.net, []).append(pin)
+        pins += pin_accesses(grid, item, numbers)
+    keep_apart(pins)
     for item in placed:
         stuck = assign_accesses([pin for pin in pins if pin.instance == item.name])
         if stuck is not None:
             raise SikraError(f"{name}: port {stuck.port} of {stuck.instance} cannot be reached from outside "
                              "its part")
-    missing = [port for port in ports if port not in by_net]
+    missing = [port for port in ports if port not in numbers]
     if missing:
         raise SikraError(f"{name}: ports {', '.join(missing)} reach no pin")
+    metal = {layer: db.Region() for layer in ROUTED.values()}
+    for item in placed:
+        for layer in ROUTED.values():
+            metal[layer] += item.region(f"met{layer}")
+    pins += edge_pins(grid, outline, ports, sides or {}, metal)
+    by_net = {}
+    for pin in pins:
+        by_net.setdefault(pin.net, []).append(pin)
 
     nets = sorted(by_net, key=lambda net: (wirelength(by_net[net]), net))
-    numbers = {net: index + 1 for index, net in enumerate(sorted(by_net))}
     failed = nets
     results = {}
     for _ in range(attempts):
-        grid = fresh_grid(area, placed, pins, numbers)
+        grid = fresh_grid(outline, fixed, pins, numbers)
         results, failed = route(grid, by_net, [(numbers[net], net) for net in nets])
         if not failed:
             break
@@ -701,13 +787,14 @@ def draw_block(name, ports, placed, attempts=12):
             parts[item.part.name] = copy_part(layout, item.part)
         top.insert(db.CellInstArray(parts[item.part.name].cell_index(), item.trans))
     shapes = []
-    for net, result in results.items():
+    for result in results.values():
         draw_net(grid, result, shapes)
     for key, box in shapes:
         top.shapes(layout.layer(*LAYERS[key])).insert(box)
-    for port in ports:
-        if port not in results:
-            continue
-        layer, (x, y) = label_point(grid, results[port])
-        top.shapes(layout.layer(*LAYERS[f"met{layer}_label"])).insert(db.Text(port, db.Trans(x, y)))
+    for net, result in results.items():
+        for access in result["accesses"]:
+            if access.label is not None:
+                key, point = access.label
+                top.shapes(layout.layer(*LAYERS[key])).insert(db.Text(net, db.Trans(point.x, point.y)))
+    top.shapes(layout.layer(*LAYERS["boundary"])).insert(outline)
     return layout, failed
