@@ -16,43 +16,51 @@ POINTS = 20000
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 
-# both decks run at the tt corner of the sign-off, 37 C, VDD 5 V and VLOW 1.8 V
+# both decks run at the tt corner of the sign-off, 37 C, VDD 5 V and VLOW 1.8 V; in each switch row the parts
+# not under test stand open with no voltage across them, as in the bench
 SWITCHES_AND_SHIFTER = """second simulation of the switch and shifter figures at tt
 .lib "{library}" tt
-.include npol.spice
-.include ppol.spice
-.include tgate.spice
-.include shifter.spice
+.include switchrow.spice
+.include shifterbank.spice
 .temp 37
 
 Vdd vdd 0 5
 Vlow vlow 0 1.8
 Vmid mid 0 2.5
 
-* closed at VDD/2, a current forced into OUT (A for the discharge gate)
+* closed at VDD/2, a current forced into OUT
 Vnd nd 0 2.5
 Inon 0 non 0
-Xnon nd non vdd 0 npol
+Xnon 0 vdd 0 0 0 0 vdd vdd vdd vdd 0 vdd 0 vdd 0 vdd 0 vdd
++ vdd 0 0 vdd 0 vdd nd non non non vdd 0 switchrow
 Vpd pd 0 2.5
 Ipon 0 pon 0
-Xpon pd pon 0 vdd ppol
+Xpon 0 vdd 0 0 0 0 vdd vdd vdd vdd 0 vdd 0 vdd 0 vdd 0 vdd
++ 0 vdd vdd 0 0 vdd pon pd pon pon vdd 0 switchrow
 Iton 0 ton 0
-Xton ton mid vdd 0 vdd 0 tgate
+Xton 0 vdd 0 0 0 0 vdd vdd vdd vdd 0 vdd 0 vdd 0 vdd 0 vdd
++ 0 vdd 0 vdd vdd 0 ton ton ton mid vdd 0 switchrow
 
-* open, OUT left floating on 10 pF from the bench's level
-Cnoff noff 0 10p
-Xnoff 0 noff 0 0 npol
+* open, OUT held at the far end of the swing and D left floating from its rail
+Vnout nout 0 4.5
+Cnoff noff 0 1n
+Xnoff 0 vdd 0 0 0 0 vdd vdd vdd vdd 0 vdd 0 vdd 0 vdd 0 vdd
++ 0 vdd 0 vdd 0 vdd noff nout nout nout vdd 0 switchrow
+Vpout pout 0 0.5
 Cpoff poff 0 10p
-Xpoff vdd poff vdd vdd ppol
-.ic v(noff)=4.5 v(poff)=0.5
+Xpoff 0 vdd 0 0 0 0 vdd vdd vdd vdd 0 vdd 0 vdd 0 vdd 0 vdd
++ 0 vdd 0 vdd 0 vdd pout poff pout pout vdd 0 switchrow
+.ic v(noff)=0 v(poff)=5
 
-* held in each state, the current returned on VSS
+* every shifter of a bank held in one state, the current returned on VSS
 Vgood good 0 5
 Vbad bad 0 0
 Vreth reth 0 0
-Xhigh vlow sh shb good bad vdd vlow reth shifter
+Xhigh vlow sh0 shb0 vlow sh1 shb1 vlow sh2 shb2 vlow sh3 shb3 vlow sh4 shb4 vlow sh5 shb5 vlow sh6 shb6
++ good bad vdd vlow reth shifterbank
 Vretl retl 0 0
-Xlow 0 sl slb good bad vdd vlow retl shifter
+Xlow 0 sl0 slb0 0 sl1 slb1 0 sl2 slb2 0 sl3 slb3 0 sl4 slb4 0 sl5 slb5 0 sl6 slb6
++ good bad vdd vlow retl shifterbank
 
 .control
 set num_threads = 1
@@ -60,9 +68,11 @@ set numdgt = 16
 op
 let static_high_i = i(vreth)
 let static_low_i = i(vretl)
-let high_out_v = v(sh)
-let low_out_v = v(sl)
-print static_high_i static_low_i high_out_v low_out_v
+let high_out_v = v(sh0)
+let high_hi_out_v = v(sh6)
+let low_out_v = v(sl0)
+let low_hi_out_v = v(sl6)
+print static_high_i static_low_i high_out_v high_hi_out_v low_out_v low_hi_out_v
 
 dc Inon -10u 10u 20u
 let npol_slope = (v(non)[1] - v(non)[0]) / 20u
@@ -76,9 +86,9 @@ print tgate_slope
 
 tran 10u 10m
 let last = length(v(noff)) - 1
-let npol_drain_i = 10p * (v(noff)[0] - v(noff)[last]) / 10m
-let ppol_fill_i = 10p * (v(poff)[last] - v(poff)[0]) / 10m
-print npol_drain_i ppol_fill_i
+let npol_fill_i = 1n * (v(noff)[last] - v(noff)[0]) / 10m
+let ppol_drain_i = 10p * (v(poff)[0] - v(poff)[last]) / 10m
+print npol_fill_i ppol_drain_i
 .endc
 .end
 """
@@ -139,31 +149,33 @@ def test_on_resistance_against_the_slope_of_a_current_sweep(second, figure, slop
     assert not measured == pytest.approx(second[slope] / 2, rel=0.05)
 
 
-def test_polarity_switch_leakage_against_a_floating_output(second):
-    # the bench holds OUT and reads its source; here OUT drifts on 10 pF for 10 ms, by about 40 mV,
-    # and the source current of the bench is into its + node, so leakage out of OUT reads negative
+def test_polarity_switch_leakage_against_a_floating_drain(second):
+    # the bench holds D and reads its source; here D drifts for 10 ms from its rail, on 1 nF by about 0.3 mV for
+    # npol and on 10 pF by about 0.2 mV for ppol. The source current of the bench is into its + node, so the
+    # leakage into DN reads positive and that out of DP negative.
     values = bench("cell_switches")
     figures = switch_figures(values)
-    assert -values["npol_leak_i"] == pytest.approx(second["npol_drain_i"], rel=0.05)
-    assert values["ppol_leak_i"] == pytest.approx(second["ppol_fill_i"], rel=0.05)
-    assert figures["npol_leak_pa"] == pytest.approx(second["npol_drain_i"] * 1e12, rel=0.05)
-    assert figures["ppol_leak_pa"] == pytest.approx(second["ppol_fill_i"] * 1e12, rel=0.05)
-    for figure, current in (("npol_leak_pa", "npol_drain_i"), ("ppol_leak_pa", "ppol_fill_i")):
+    assert values["npol_leak_i"] == pytest.approx(second["npol_fill_i"], rel=0.05)
+    assert -values["ppol_leak_i"] == pytest.approx(second["ppol_drain_i"], rel=0.05)
+    assert figures["npol_leak_pa"] == pytest.approx(second["npol_fill_i"] * 1e12, rel=0.05)
+    assert figures["ppol_leak_pa"] == pytest.approx(second["ppol_drain_i"] * 1e12, rel=0.05)
+    for figure, current in (("npol_leak_pa", "npol_fill_i"), ("ppol_leak_pa", "ppol_drain_i")):
         assert not figures[figure] == pytest.approx(2e12 * second[current], rel=0.05)
         assert not figures[figure] == pytest.approx(0.5e12 * second[current], rel=0.05)
 
 
 def test_shifter_static_current_against_the_current_on_vss(second):
-    # the bench adds the currents from VDD and VLOW, the second simulation reads VSS
-    assert second["high_out_v"] > 4.5
-    assert second["low_out_v"] < 0.5
+    # the bench adds the currents from VDD and VLOW of a bank with every shifter in one state, the second
+    # simulation reads VSS
+    assert second["high_out_v"] > 4.5 and second["high_hi_out_v"] > 4.5
+    assert second["low_out_v"] < 0.5 and second["low_hi_out_v"] < 0.5
     figures = shifter_figures(bench("cell_shifter"))
     for state in ("high", "low"):
         returned = second[f"static_{state}_i"] * 1e9
         assert figures[f"static_{state}_na"] == pytest.approx(returned, rel=0.05)
         assert not figures[f"static_{state}_na"] == pytest.approx(2 * returned, rel=0.05)
         assert not figures[f"static_{state}_na"] == pytest.approx(returned / 2, rel=0.05)
-    # the two states differ by more than 40%, so their figures cannot stand in for each other
+    # the two states differ by about 25%, so their figures cannot stand in for each other
     assert not figures["static_high_na"] == pytest.approx(second["static_low_i"] * 1e9, rel=0.05)
     assert not figures["static_low_na"] == pytest.approx(second["static_high_i"] * 1e9, rel=0.05)
 

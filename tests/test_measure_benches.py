@@ -252,13 +252,14 @@ def switch_values(**resistances):
 
 
 def test_switch_figures():
+    # the bench reads leakage into DN and out of DP, so the two currents come with opposite signs
     figures = figures_of(switch_figures, switch_values(npol_ron_mid_ohm=434.9), tgate_low_v=2.0,
-                         tgate_low_i=2.0 / 870, npol_leak_i=-39.6e-12, ppol_leak_i=19.8e-12)
+                         tgate_low_i=2.0 / 870, npol_leak_i=29.18e-12, ppol_leak_i=-0.2007e-12)
     assert figures["npol_ron_mid_ohm"] == pytest.approx(434.9)
     assert figures["tgate_ron_low_ohm"] == pytest.approx(870)
     assert figures["nswitch_ron_ohm"] == pytest.approx(500)
-    assert figures["npol_leak_pa"] == pytest.approx(39.6)
-    assert figures["ppol_leak_pa"] == pytest.approx(19.8)
+    assert figures["npol_leak_pa"] == pytest.approx(29.18)
+    assert figures["ppol_leak_pa"] == pytest.approx(0.2007)
     assert sorted(figures) == sorted([*SWITCH_RESISTANCES, *SWITCH_LEAKAGES])
 
 
@@ -300,18 +301,18 @@ def test_switch_with_a_garbled_value_fails():
 
 # shifter
 
-SHIFTER = {"static_high_vdd_i": -4.0932e-11, "static_high_vlow_i": -1.81e-12, "static_low_vdd_i": -2.4068e-11,
-           "static_low_vlow_i": -5.7582e-12, "static_out_high_v": 5.0, "static_out_low_v": 2e-8,
-           "static_rail_v": 5.0, "rise_s": 2.8198e-9, "fall_s": 1.8547e-9, "hi_rise_s": 2.8028e-9,
-           "hi_fall_s": 1.8299e-9}
+SHIFTER = {"static_high_vdd_i": -2.6966e-10, "static_high_vlow_i": -1.267e-11, "static_low_vdd_i": -1.8534e-10,
+           "static_low_vlow_i": -4.0307e-11, "static_out_high_v": 5.0, "static_out_low_v": 2e-8,
+           "static_rail_v": 5.0, "rise_s": 2.7471e-9, "fall_s": 1.7392e-9, "hi_rise_s": 2.7751e-9,
+           "hi_fall_s": 1.7445e-9}
 
 
 def test_shifter_figures():
     figures = figures_of(shifter_figures, SHIFTER)
-    assert figures["static_high_na"] == pytest.approx(0.042742)
-    assert figures["static_low_na"] == pytest.approx(0.0298262)
-    assert figures["delay_rise_ns"] == pytest.approx(2.8198)
-    assert figures["hi_delay_fall_ns"] == pytest.approx(1.8299)
+    assert figures["static_high_na"] == pytest.approx(0.28233)
+    assert figures["static_low_na"] == pytest.approx(0.225647)
+    assert figures["delay_rise_ns"] == pytest.approx(2.7471)
+    assert figures["hi_delay_fall_ns"] == pytest.approx(1.7445)
 
 
 @pytest.mark.parametrize("state", ["high", "low"])
@@ -402,7 +403,7 @@ def test_detector_with_a_garbled_value_fails():
     (["rival"], rival_values(), "scct_n_mohm = 9.6"),
     (["idle"], idle_values(), "hand_uw = "),
     (["switches"], switch_values(), "npol_ron_mid_ohm = 500"),
-    (["shifter"], SHIFTER, "static_high_na = 0.042742"),
+    (["shifter"], SHIFTER, "static_high_na = 0.28233"),
     (["detector"], DETECTOR, "power_good_uw = 0.00041046"),
 ])
 def test_post_command(tmp_path, monkeypatch, capsys, kind, values, figure):
