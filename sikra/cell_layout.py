@@ -169,6 +169,10 @@ def turned(fet, geometry):
         return db.DTrans()
     if fet.nf != 1:
         raise SikraError(f"{fet.name}: an upright device is drawn with one finger, not {fet.nf}")
+    # its gate is reached on the source and drain tracks, which its contact must span
+    if geometry.pads[0].width() < PAD_H + TRACK_PITCH:
+        raise SikraError(f"{fet.name}: an upright device's gate contact must span a track, and at L = {fet.l:g} um "
+                         f"it is {geometry.pads[0].width():.2f} um long, under {PAD_H + TRACK_PITCH:.2f} um")
     # turned a quarter left, its source at the bottom end, its drain at the top and its gate on the left
     return db.DTrans(db.DTrans.R90)
 

@@ -29,8 +29,13 @@ def test_channel_netlist(bits, ndac, pdac):
     assert ports == ["VDD", "VSS", "VLOW", "IREFN", "IREFP", *[f"CODE{k}" for k in range(bits)],
                      "CATH", "ANOD", "DISCH", "OUT", "VMID"]
     parts = Counter(card[-1] for card in cards)
-    assert parts == {"vlowgood": 1, "shifter": bits + 2, "shifter_hi": 1, "nswitch": bits, "pswitch": bits,
-                     ndac: 1, pdac: 1, "interlock": 1, "npol": 1, "ppol": 1, "tgate": 1}
+    bank, row = ("shifterbank", "switchrow") if bits == 4 else (f"shifterbank{bits}", f"switchrow{bits}")
+    assert parts == {"vlowgood": 1, bank: 1, row: 1, ndac: 1, pdac: 1}
+    # every finger of the parts' shifters and switches, one card each
+    shifter_fingers = 9 * (bits + 3)
+    switch_fingers = 4 * bits + 2 + 4 + 3 + 10
+    assert len(circuits[bank][1]) == shifter_fingers
+    assert len(circuits[row][1]) == switch_fingers
     for tile, unit, rail, model in ((ndac, "scct_n_unit", "VSS", "sky130_fd_pr__nfet_g5v0d10v5"),
                                     (pdac, "scct_p_unit", "VDD", "sky130_fd_pr__pfet_g5v0d10v5")):
         units = [card for card in circuits[tile][1] if card[-1] == unit]

@@ -81,8 +81,15 @@ def test_assignment_names_a_pin_with_no_way():
     assert stuck is not None and stuck.port in ("A", "B")
 
 
-def test_channel_layout(tmp_path, magic_cache):
-    gds, netlist, _ = StimChan.from_args(4).build(tmp_path, magic_cache)
+@pytest.fixture(scope="module")
+def channel(magic_cache, tmp_path_factory):
+    out = tmp_path_factory.mktemp("channel")
+    gds, netlist, _ = StimChan.from_args(4).build(out, magic_cache)
+    return out, gds, netlist
+
+
+def test_channel_layout(channel):
+    _, gds, netlist = channel
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
@@ -118,6 +125,25 @@ def test_channel_layout(tmp_path, magic_cache):
     box = top.dbbox()
     assert max(box.width(), box.height()) <= 3 * min(box.width(), box.height())
     assert netlist.read_text().count(".subckt stimchan ") == 1
+
+
+def test_channel_area_against_its_parts_by_hand(channel):
+    out, gds, _ = channel
+
+    def size(name):
+        layout = db.Layout()
+        layout.read(str(out / "gds" / f"{name}.gds"))
+        box = layout.top_cell().dbbox()
+        return box.width(), box.height()
+
+    # the floorplan's three rows, bottom up, 2 um apart, with the edge margin all round
+    rows = [["scct_pdac_compact"], ["scct_ndac_compact", "switchrow"], ["vlowgood", "shifterbank"]]
+    width = max(sum(size(name)[0] for name in row) + 2.0 * (len(row) - 1) for row in rows) + 2 * EDGE_MARGIN
+    height = sum(max(size(name)[1] for name in row) for row in rows) + 2.0 * 2 + 2 * EDGE_MARGIN
+    layout = db.Layout()
+    layout.read(str(gds))
+    box = layout.top_cell().dbbox()
+    assert box.width() * box.height() == pytest.approx(width * height, rel=0.05)
 
 
 def one_cell(tmp_path, shapes, texts, pins):

@@ -379,11 +379,11 @@ def test_build_cells_netlists_all_or_none(tmp_path, capsys):
     out = tmp_path / "out"
     assert main(["build", "cells", "--netlist-only", "--out", str(out)]) == 0
     printed = capsys.readouterr().out.split()
-    assert printed[0] == str(out / "netlist" / "shifter.spice") and len(printed) == 9
+    assert printed[0] == str(out / "netlist" / "shifterbank.spice") and len(printed) == 3
     last = Path(printed[-1])
     last.unlink()
     last.mkdir()
-    (out / "netlist" / "shifter.spice").write_text("* old shifter\n")
+    (out / "netlist" / "shifterbank.spice").write_text("* old shifter bank\n")
     before = snapshot(out)
     assert main(["build", "cells", "--netlist-only", "--out", str(out)]) == 2
     assert f"cannot write {last}: a folder stands" in error_line(capsys)

@@ -123,6 +123,13 @@ def test_upright_device_of_two_fingers_refused(tmp_path, magic_cache):
     assert not (tmp_path / "out").exists()
 
 
+def test_short_upright_device_refused(tmp_path, magic_cache):
+    cell = Cell("upright_short", ("A", "G", "VDD"), (Fet("M", P, "A", "G", "VDD", "VDD", 2, 0.5, upright=True),))
+    with pytest.raises(SikraError, match="gate contact must span a track, and at L = 0.5 um"):
+        build_cell(cell, tmp_path / "out", magic_cache)
+    assert not (tmp_path / "out").exists()
+
+
 def test_ring_alone_reaches_its_port(tmp_path, magic_cache):
     # the VLOW well holds a device with no terminal on VLOW, so only the ring joins the port
     cell = Cell("ring_only", ("A", "G", "B", "VDD", "VLOW"), (Fet("M1", P, "A", "G", "B", "VLOW", 2, 0.5),
