@@ -1,4 +1,7 @@
 cell_switches: on-resistance and off-leakage of the code, polarity and discharge switches of the switch row
+* the default gmin of 1 pS across each junction outweighs the leakage of the open switches (it alone
+* gave 2.5 pA on VMID at tt), so it is set far below it.
+.option gmin=1e-15
 .param step = 10m
 Vdd vdd 0 {vdd}
 
