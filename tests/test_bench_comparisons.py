@@ -152,7 +152,8 @@ def test_on_resistance_against_the_slope_of_a_current_sweep(second, figure, slop
 def test_polarity_switch_leakage_against_a_floating_drain(second):
     # the bench holds D and reads its source; here D drifts for 10 ms from its rail, on 1 nF by about 0.3 mV for
     # npol and on 10 pF by about 0.2 mV for ppol. The source current of the bench is into its + node, so the
-    # leakage into DN reads positive and that out of DP negative.
+    # leakage into DN reads positive and that out of DP negative. The bench sets gmin to 1e-15 S; each D stands
+    # at its body's level, so the default gmin here adds nothing.
     values = bench("cell_switches")
     figures = switch_figures(values)
     assert values["npol_leak_i"] == pytest.approx(second["npol_fill_i"], rel=0.05)

@@ -13,8 +13,8 @@ the name = number lines of their ngspice logs, unchanged.
 | safety_interlock_bypassed_tt.txt | benches/safety.sp at tt on the extracted channel built with tests/faults/interlock_bypassed.patch applied, the name = number lines of its ngspice log, from `signoff sim signoff/stimchan.toml safety --corner tt` at the commit that added the free start-up case |
 
 The three cell logs below were written at tt by `signoff run signoff/tiles.toml -j 2` (signoff 1.6c) at commit
-17c2681, the first whose benches instance the grouped cells switchrow and shifterbank, on the cells extracted
-from the layouts that `make tiles cells` built there (vlowgood in its new layout). They are kept as they were written, and the
+586905c, whose benches instance the grouped cells switchrow and shifterbank, on the cells extracted from the
+layouts that `make tiles cells` built there (vlowgood in its new layout). They are kept as they were written, and the
 comparison tests read their figures against second simulations.
 
 | file | written by |
