@@ -6,8 +6,15 @@ Irefn vdd refn {iref}
 Irefp refp 0 {iref}
 Xndac refn refn refn refn refn dn 0 scct_ndac_compact
 Xpdac refp refp refp refp refp dp vdd scct_pdac_compact
-Xnpol dn outn vdd 0 npol
-Xppol dp outp 0 vdd ppol
+* each polarity switch closed in a switch row whose other parts stand open with no voltage across them
+Xnrow 0 vdd 0 0 0 0 vdd vdd vdd vdd
++ 0 vdd 0 vdd 0 vdd 0 vdd
++ vdd 0 0 vdd 0 vdd
++ dn outn outn outn vdd 0 switchrow
+Xprow 0 vdd 0 0 0 0 vdd vdd vdd vdd
++ 0 vdd 0 vdd 0 vdd 0 vdd
++ 0 vdd vdd 0 0 vdd
++ outp dp outp outp vdd 0 switchrow
 Vn outn 0 2.5
 Vp outp 0 2.5
 
