@@ -5,13 +5,16 @@ stimchan channel
 from the electrode during the cathodic phase and a PMOS DAC (scct_pdac_compact) sources it during the anodic
 phase. Both are the compact form of doc/tiles.rst, with every branch's drain joined into DN and DP.
 Each DAC holds a diode-connected bias unit fed by its reference pin and output branches of 1, 2, 4 and 8
-SCCT units, and each branch is switched by its gate. A code switch (nswitch for the NDAC, pswitch for the
-PDAC) connects the gate of branch k to the bias line when CODE[k] is high and to the rail when it is low.
-The DAC outputs reach OUT through the polarity switches npol and ppol, whose gates the interlock drives
-from CATH and ANOD, so that both stay open while CATH and ANOD are high together. The discharge gate tgate
-closes OUT to VMID while DISCH is high. Seven level shifters take CODE[3:0], CATH, ANOD and DISCH from the
-1.8 V side, and the VLOW-good detector forces them into the safe state (CODE, CATH and ANOD low, DISCH high)
-until VLOW is valid. doc/tiles.rst and doc/cells.rst describe the parts.
+SCCT units, and each branch is switched by its gate. A code switch connects the gate of branch k to the
+bias line when CODE[k] is high and to the rail when it is low. The DAC outputs reach OUT through the
+polarity switches, whose gates the interlock drives from CATH and ANOD, so that both stay open while CATH
+and ANOD are high together. The discharge gate closes OUT to VMID while DISCH is high. Seven level
+shifters take CODE[3:0], CATH, ANOD and DISCH from the 1.8 V side, and the VLOW-good detector forces them
+into the safe state (CODE, CATH and ANOD low, DISCH high) until VLOW is valid.
+
+The channel is five parts: the two compact DACs, the switch row (the eight code switches, both polarity
+switches, the discharge gate and the interlock), the shifter bank (the seven level shifters) and the
+detector. doc/tiles.rst describes the DACs and doc/cells.rst the other three, which are grouped cells.
 
 Ports
 -----
@@ -96,162 +99,94 @@ Layout
 
 The picture is drawn from the build by `sikra render build/gds/stimchan.gds doc/stimchan.png`.
 
-The parts stand in rows, each in its own guard ring. From the bottom, the rows are the NDAC with the
-VLOW-good detector beside it; the PDAC with the DISCH shifter, the discharge gate and the interlock stacked
-at its right; the code switches in pairs from the left with npol and ppol; three code shifters; and the
-last code shifter with the CATH and ANOD shifters along the top edge. The DACs have their pins on the left
-and their met2 tracks run the full tile width, so a switch reaches its branch gate by a via2 dropped
-straight down onto the track. Parts are 3.5 um apart in x and 4.2 um in y, which keeps 5 V n-wells of
-different parts apart (nwell.8, 2.0 um) and leaves room for the routing.
+The five parts stand in three rows, 2 um apart. From the bottom, the rows are the PDAC; the NDAC with the
+switch row at its right; and the detector with the shifter bank at its right, over the switch row. The
+switch row so touches both DACs, whose gates, drains and references it switches, and the shifter bank,
+with which it shares 14 nets. Every part's bounding box holds its own wells, so 2 um between the parts
+keeps the 5 V n-wells of different parts 2.0 um apart (nwell.8). With 1.6 um between them, Magic reported
+nwell.8 in a trial build.
 
-The nets are routed by sikra.block_layout on a 0.7 um grid of met2 and met3, with wires as wide as the
-via pads. Over a cell both layers are blocked, because the cell holds its own met2 stubs and met3 tracks.
-A tile holds no met3, so routes pass over the DACs on met3. A cell's port is reached by a met2 strip
-dropped from its met3 track to the cell's nearer edge, clear of every other met2 in the cell. The strips
-of one cell are chosen together before routing, so that no two take the same column. Nets are routed one
-at a time as trees, and a net that cannot be routed is moved to the front and the whole set routed again,
-up to 12 times. A net left unrouted is an error, and nothing is written. Every port is labelled on met2 or
-met3 in the top cell, and the parts' own labels are removed from their copies. A port is labelled where
-the router first reaches it, just outside its part, so only CATH, ANOD and DISCH are labelled near the
-top edge. CODE0 to CODE3 are labelled in the gap above the code shifters, and the other ports in the gap
-between the PDAC and the switch row.
+The nets are routed by sikra.block_layout on a 0.7 um grid of met3 and met4 over the parts, met3
+preferred in x and met4 in y. A grid node is blocked only where its pad would come within spacing of a
+part's own metal on that layer. The DACs hold met1 and met2 only, so both layers are free over them. The
+grouped cells hold met3 columns, so the routes cross them on met4, and on met3 only where the columns
+leave room. A DAC's port is reached by a via2 on its met2 track, and its ring by a via1 and via2 stack,
+each with a met3 stub to the grid. A cell's port is reached by a met3 node on its column, or by a via3
+with a short met4 link to a node beside it. Nets are routed one at a time as trees, and a net that cannot
+be routed is moved to the front and the whole set routed again, up to 12 times. A net left unrouted is an
+error, and nothing is written.
+
+The outline is the parts' bounding box enlarged by 1.065 um, the least margin at which an outermost grid
+node clears the parts' metal with room for a met4 pin of the least area, and is drawn on the boundary
+layer (235/4). Every port is brought to it, so that the block can be placed and routed to from outside
+and its LEF pins lie on the outline. A pin is a met3 wire to the left or right edge or a met4 wire to the
+top or bottom edge, labelled on that wire. VDD and VSS have a pin on each of the left and right edges.
+The router takes the nearest free edge node, so CODE0 to CODE3, CATH, ANOD and DISCH leave at the top
+over the shifter bank, OUT, VMID, IREFN and IREFP on the right beside the switch row, and VLOW on the left
+beside the detector.
 
 Area
 ----
 
-The bounding box is 7969 um2 (88.6 um x 90.0 um, aspect 1.02) in `signoff run signoff/stimchan.toml -j 4`
-at commit f78b7b9, against the 6400 um2 limit and the 4000 um2 stretch row, so the area row is missed and
-stands in signoff/pending. The first layout, with the DAC tiles of separate outputs, took 9648 um2 in the
-same run at commit a179981. The parts alone take 4635 um2.
+The bounding box is 4884.2 um2 (67.41 um x 72.46 um, aspect 1.07) in `signoff run signoff/stimchan.toml
+-j 4` at commit ecc6828, against the 6400 um2 limit, so the area row is met. The stretch row of 4000 um2
+is missed. The same parts in rings of their own, with routing channels between them, took 7969 um2 at
+commit f78b7b9, and 9648 um2 before the compact DACs.
 
 .. list-table::
    :header-rows: 1
 
    * - part
-     - instances
+     - cell
      - area, um2
-   * - scct_pdac_compact
-     - 1
-     - 1753.1
-   * - scct_ndac_compact
-     - 1
-     - 579.3
-   * - shifter and shifter_hi
-     - 7
-     - 1089.1
-   * - vlowgood
-     - 1
-     - 625.3
-   * - pswitch
-     - 4
-     - 167.6
-   * - interlock
-     - 1
-     - 161.4
-   * - nswitch
-     - 4
-     - 114.0
-   * - tgate
-     - 1
-     - 61.8
-   * - ppol
-     - 1
-     - 53.4
-   * - npol
-     - 1
-     - 30.3
-   * - gaps and routing
-     -
-     - 3333
-
-The compact DACs save 1235 um2 against the tiles of separate outputs (1055.5 and 2510.7 um2). With those
-tiles four floorplans had been tried, and the best routed at 9648 um2. The compact PDAC is narrower than
-that layout's switch row, so the rows were laid out again. Each floorplan below was routed
-once by sikra.block_layout with the parts of commit 70adf2b, whose outlines are the same as the ones built.
-
-.. list-table::
-   :header-rows: 1
-
-   * - floorplan, rows from the bottom
-     - gaps x, y (um)
-     - result
-   * - old rows (switch row with the interlock, npol, discharge gate and ppol; four code shifters; three
-       shifters)
-     - 3.5, 4.2
-     - VDD left unrouted
-   * - NDAC and detector; PDAC with the CATH, ANOD and DISCH shifters stacked beside it; switches with
-       npol and ppol; interlock, discharge gate and two code shifters; two code shifters
-     - 3.5, 4.2
-     - 4 nets left unrouted
-   * - the same
-     - 4.2, 5.0
-     - routed, 9000 um2
-   * - NDAC and detector; PDAC with the interlock and the discharge gate stacked; switches with npol and
-       ppol; three shifters; three shifters; one shifter
-     - 3.5, 4.2
-     - routed, 8617 um2
-   * - the same
-     - 3.0, 3.6
-     - 5 nets left unrouted
-   * - the same with four code shifters, then three shifters
-     - 3.5, 4.2
-     - routed, 9381 um2
-   * - the same as the 8617 um2 plan with the PDAC row below the NDAC row
-     - 3.5, 4.2
-     - 2 nets left unrouted
-   * - NDAC and detector; PDAC with the interlock, the discharge gate and the DISCH shifter stacked;
-       switches with npol and ppol; three code shifters; the last code shifter with CATH and ANOD
-     - 3.5, 4.2
-     - routed, 8221 um2
-   * - the same
-     - 3.0, 3.6
-     - 5 nets left unrouted
-   * - the same with the stack ordered DISCH shifter, discharge gate, interlock (the one built)
-     - 3.5, 4.2
-     - routed, 7969 um2
-   * - the same with the stack ordered DISCH shifter, interlock, discharge gate
-     - 3.5, 4.2
-     - routed, 7969 um2
-   * - the one built
-     - 3.5, 3.9
-     - 3 nets left unrouted
-   * - the one built
-     - 3.0, 4.2
-     - routed, 7967 um2
-   * - the one built, mirrored left to right
-     - 3.5, 4.2
-     - VDD left unrouted
-
-The limit leaves 1765 um2 for gaps, rings between parts and routing over the parts' own 4635 um2, and
-the rows still spend 3333 um2, because every gap carries routing tracks across the block and a short part
-wastes height beside a tall one. The plan's next step is the grouped cells (switch row, shifter bank and
-detector sharing their guard rings) and routing on met3 and met4 over the parts.
-
-.. list-table::
-   :header-rows: 1
-
-   * - group
-     - drawn, um2
      - budget, um2
-   * - NDAC and PDAC
-     - 2332
-     - 2400
-   * - seven level shifters
-     - 1089
+   * - compact PDAC
+     - scct_pdac_compact
+     - 1753.1
+     - 1800
+   * - compact NDAC
+     - scct_ndac_compact
+     - 579.3
      - 600
-   * - switches, discharge gate, interlock and detector
-     - 1214
-     - 740
-   * - gaps, rings between parts and routing
-     - 3333
+   * - shifter bank
+     - shifterbank
+     - 594.6
+     - 600
+   * - switch row
+     - switchrow
+     - 437.1
+     - 420, missed by 4 %
+   * - detector
+     - vlowgood
+     - 266.1
+     - 320
+   * - gaps, edge margin and routing
+     -
+     - 1254.0
      - 1200
 
-The 3-bit and 5-bit channels are checked outside CI. At commit 002154a they were built with
-`sikra block stimchan --bits 3` (and 5) and checked by `signoff run --only drc,lvs -j 4` on a configuration
-of kind analog that lists the cells stimchan3 and stimchan5, each with density on, and includes no
-limits. Both passed drc and lvs, at 7269 um2 and 11558 um2 (8250 um2 and 15592 um2 with the DAC tiles of
-separate outputs). In CI, test_block.py draws and routes the 5-bit channel but runs no drc or lvs on it.
-Six bits are refused, because the tile builder cannot draw scct_ndac6_compact. Its
+The parts' areas are from the tile sign-off (see doc/cells.rst and doc/tiles.rst). The parts take
+3630.2 um2. By hand, the widest row is the NDAC and the switch row, 35.67 + 2 + 27.61 = 65.28 um, and
+the rows stack to 30.88 + 2 + 16.24 + 2 + 19.20 = 70.33 um, which with 1.065 um all round gives
+67.41 um x 72.46 um, the drawn box. tests/test_blocklayout.py holds the drawn area to this hand figure
+within 5 %. The routing adds no area of its own, because it runs over the parts, and the 1254 um2 beyond
+the parts are the 2 um gaps, the edge margin and the corners that the rows leave empty (the top row is
+15.7 um shorter than the middle one, the bottom row 8.5 um).
+
+The floorplan was chosen once with the grouped cells. The switch row shares nets with every other part,
+so it stands in the middle row, beside the NDAC, under the shifter bank and over the PDAC, and the
+detector, which feeds only the shifter bank, stands beside the bank. The channel was routed with it as built, with 2.3 um and 2.9 um between
+the parts, and with edge margins of 0.6 um (4755.0 um2) and 0.8 um, and passed drc and lvs each time.
+The margin is kept at the least that the rules give rather than the least that routed. With the old
+parts in rings of their own, the new router took the floorplan of commit f78b7b9 from 7969 um2 to
+7578 um2.
+
+The 3-bit and 5-bit channels are checked outside CI. At commit 2c7465c they were built with
+`sikra block stimchan --bits 3` (and 5) and checked by `signoff run --only drc,lvs -j 2` on a
+configuration of kind analog that lists the cells stimchan3 and stimchan5, each with density on, and
+includes no limits. Both passed drc and lvs, at 3885.8 um2 and 7294.8 um2 (7269 um2 and 11558 um2 with
+the parts in rings of their own). In CI, test_block.py draws and routes the 5-bit channel but runs no
+drc or lvs on it. Six bits are refused, because the tile builder cannot draw scct_ndac6_compact. Its
 nine met2 tracks do not fit over the upper device's 4 um finger.
 
 Benches
@@ -369,11 +304,11 @@ Figures
 -------
 
 The figures below are from the spec check of `signoff run signoff/stimchan.toml -j 4` (signoff 1.6c) on the
-extracted layout, with parasitic capacitance, at commit f78b7b9, the first with the compact DACs. Drc, lvs
-and pex passed, and the spec check ended open on the rows area, out_least and out_greatest, which stand
-in signoff/pending. The same run's faults check failed, because the NDAC fault patches still edited
-scct_ndac. Their rewritten versions were caught by `signoff run signoff/stimchan.toml --only faults -j 2`
-at commit 4630761 (see Faults).
+extracted layout, with parasitic capacitance, at commit ecc6828, the first with the grouped cells and the
+five-part floorplan. Drc, lvs, pex and the faults check passed, and the spec check ended open on the rows
+out_least and out_greatest, which stand in signoff/pending. The charge errors are worked out of charges
+that the bench prints to six digits, so a figure of 0.000 % means the two charges agreed to within about
+0.0004 %.
 
 .. list-table::
    :header-rows: 1
@@ -394,44 +329,44 @@ at commit 4630761 (see Faults).
      - 1.0045
      - 0.95 to 1.05
    * - dnl_cathodic, LSB
-     - 5.9e-5
-     - 7.4e-5
-     - 6.2e-5
+     - 5.9e-05
+     - 7.4e-05
+     - 6.2e-05
      - at most 0.5
    * - dnl_anodic, LSB
-     - 1.2e-4
-     - 1.3e-4
-     - 1.1e-4
+     - 1.2e-04
+     - 1.3e-04
+     - 1.1e-04
      - at most 0.5
    * - charge_cathodic_first, code 1, %
-     - 0.171
-     - 0.181
-     - 0.162
+     - 0.175
+     - 0.182
+     - 0.161
      - -3 to 3
    * - charge_cathodic_first, code 15, %
-     - 0.020
+     - 0.019
      - 0.052
-     - 0.005
+     - 0.000
      - -3 to 3
    * - charge_anodic_first, code 1, %
-     - 0.160
+     - 0.159
      - 0.172
-     - 0.153
+     - 0.157
      - -3 to 3
    * - charge_anodic_first, code 15, %
-     - -0.403
-     - -0.395
-     - -0.411
+     - -0.400
+     - -0.396
+     - -0.406
      - -3 to 3
    * - charge_code_edge_cathodic_first, code 15, % (project's own)
-     - 0.063
-     - 0.096
-     - 0.029
+     - 0.058
+     - 0.094
+     - 0.042
      - -3 to 3
    * - charge_code_edge_anodic_first, code 15, % (project's own)
-     - -0.510
+     - -0.513
      - -0.507
-     - -0.496
+     - -0.523
      - -3 to 3
    * - compliance_cathodic, %
      - 0.863
@@ -449,14 +384,14 @@ at commit 4630761 (see Faults).
      - 9.48
      - at most 15
    * - startup_charge, nC
-     - 0.0080
+     - 0.0081
      - -0.0082
-     - 0.0078
+     - 0.0079
      - -1 to 1
    * - overlap_current, uA
-     - 8.9e-6
-     - 8.7e-5
-     - 4.0e-6
+     - 8.9e-06
+     - 8.7e-05
+     - 4.0e-06
      - at most 0.1
    * - overlap_supply, uA (project's own)
      - 0.0005
@@ -464,10 +399,10 @@ at commit 4630761 (see Faults).
      - 0.0004
      - -0.5 to 1
    * - area, um2
-     - 7969
+     - 4884.2
      -
      -
-     - at most 6400, missed
+     - at most 6400
    * - dac_code1_cathodic (project's own)
      - 1.0029
      - 1.0027
@@ -489,31 +424,38 @@ at commit 4630761 (see Faults).
      - 0.0015
      - -0.5 to 1
    * - out_least, code 1, V (project's own)
-     - 0.999
-     - 1.449
-     - 1.773
+     - 0.887
+     - 1.441
+     - 1.214
      - at least 0.5
    * - out_least, code 15, V (project's own)
-     - 0.269
-     - 0.294
-     - 0.232
+     - 0.262
+     - 0.286
+     - 0.218
      - at least 0.5, missed
    * - out_greatest, code 1, V (project's own)
-     - 4.478
-     - 4.104
-     - 3.750
+     - 4.453
+     - 4.156
+     - 4.340
      - at most 4.5
    * - out_greatest, code 15, V (project's own)
-     - 4.749
-     - 4.736
-     - 4.770
+     - 4.760
+     - 4.745
+     - 4.774
      - at most 4.5, missed
 
 The worst margins of the rows that are met are compliance_anodic (0.678 % to spare at ss), idle_power
-(5.2 uW at ss) and the charge rows, where the CODE-at-the-edge row anodic first leaves 2.49 % at tt
-(-0.510 %) and the specification's own charge rows 2.59 % (-0.411 %, anodic first at code 15, ff). The
+(5.2 uW at ss) and the charge rows, where the CODE-at-the-edge row anodic first leaves 2.48 % at ff
+(-0.523 %) and the specification's own charge rows 2.59 % (-0.406 %, anodic first at code 15, ff). The
 compliance sweeps at tt imply 4.20 MOhm (cathodic) and 2.87 MOhm (anodic) at the worse end of the swing,
 against the 1.82 MOhm that the 2 % row needs at full scale (DR-9).
+
+Against the run at commit f78b7b9, with the same devices in parts of their own, the figures of full
+scale, DNL, compliance, idle power and overlap are the same to the digits given, the charge rows moved by
+at most 0.013 % and the start-up charge by at most 0.0001 nC. OUT's extremes moved more, as they hang on
+the wiring capacitance of OUT and the drain nodes: by up to 14 mV at code 15, and by up to 0.59 V at code
+1, where the bench's 2 us step does not resolve the excursion of about 1 ns at a phase start (plan, Phase
+start).
 
 .. image:: stimchan_pulse.png
 
@@ -522,23 +464,25 @@ against the 1.82 MOhm that the 2 % row needs at full scale (DR-9).
 .. image:: stimchan_dnl.png
 
 The plots are drawn from the extracted channel by `sikra sim stimchan --corners tt,ss,ff -j 4` at commit
-002154a, which writes them to build/plots (pulse_tt.png, compliance.png and dnl.png). The dac bench prints each current to six digits, about 3e-5 LSB, so the lower DNL panels show
-corner differences at that step and no finer. At each
-phase start OUT overshoots for 0.07 to 0.37 us while the DAC's drain node charges through the polarity
-switch. At code 15 and tt it reaches 0.27 V and 4.75 V, outside the 0.5 V to 4.5 V range, so the
-project's rows out_least and out_greatest are missed there (BR-4). The charge of these edges is counted
-in the phase that they start.
+0257b62, whose channel is drawn as at ecc6828, which writes them to build/plots (pulse_tt.png,
+compliance.png and dnl.png). The run took 59 s with -j 4 on an 8-core machine. The dac bench prints each current to
+six digits, about 3e-5 LSB, so the lower DNL panels show corner differences at that step and no finer. At
+each phase start OUT overshoots while the DAC's drain node charges through the polarity switch. At code 15
+and tt it reaches 0.26 V and 4.76 V, outside the 0.5 V to 4.5 V range, so the project's rows out_least
+and out_greatest are missed there (BR-4). The charge of these edges is counted in the phase that they
+start.
 
 Mismatch
 ~~~~~~~~
 
 The stretch rows charge_cathodic_first_mc and charge_anodic_first_mc run the pulse bench on 40
 mismatch samples at tt, code 15, in every sign-off run. In `signoff run signoff/stimchan.toml -j 4` at
-commit f78b7b9 the mean plus and minus 3 sigma reached 8.75 % (cathodic first) and -9.28 % (anodic
+commit ecc6828 the mean plus and minus 3 sigma reached 8.08 % (cathodic first) and -5.70 % (anodic
 first), against 3 %, so both are missed as DR-8 expects. They gate nothing and are named in
-signoff/pending. The same run at commit a179981, with the DAC tiles of separate outputs, gave 7.39 % and
--7.78 %. The devices and their sizes are the same in both, but the extracted netlists differ in their
-devices and order, so each sample draws other values. `signoff sim signoff/stimchan.toml pulse --corner tt
+signoff/pending. The same run at commit f78b7b9, with the small parts in rings of their own, gave 8.75 %
+and -9.28 %, and at commit a179981, with the DAC tiles of separate outputs, 7.39 % and -7.78 %. The
+devices and their sizes are the same in all three, but the extracted netlists differ in their devices and
+order, so each sample draws other values. `signoff sim signoff/stimchan.toml pulse --corner tt
 --samples 40 --seed 11 --at code=15 -j 3` gave 3 sigma of 8.19 % and 7.87 % (cathodic and anodic first)
 with the compact DACs and 8.33 % and 7.37 % without, so the spread of 40 samples moves by that much from
 one draw to the next.
@@ -683,11 +627,11 @@ Start-up
 
 The safety bench counts the start-up charge in three cases. The two forced channels count from the
 release of the bench switches at 0.8 ms, after VDD is up, and the free channel counts from the start of
-the VDD ramp with nothing forced and OUT free. The figures below are from
-`signoff sim signoff/stimchan.toml safety --corner tt,ss,ff -j 3` and, for the crossings, from
-`signoff sim benches/stimchan_crossings.toml safety --samples 0 -j 2` at the six crossings, both on the
-extracted channel at the commit that added the free case. startup_charge_nc is the largest in magnitude
-of the three, and the limit is -1 nC to 1 nC.
+the VDD ramp with nothing forced and OUT free. The figures below are from the sign-off run at commit
+ecc6828 (tt, ss and ff) and, for the crossings, from
+`signoff sim benches/stimchan_crossings.toml safety --samples 0 -j 3` at the six crossings at commit
+2c7465c, whose channel is drawn as at ecc6828, both on the extracted channel. startup_charge_nc is the
+largest in magnitude of the three, and the limit is -1 nC to 1 nC.
 
 .. list-table::
    :header-rows: 1
@@ -699,52 +643,52 @@ of the three, and the limit is -1 nC to 1 nC.
    * - tt
      - 0.0081
      - -0.0078
-     - 1.9e-5
+     - -1.1e-6
    * - ss
      - 0.0081
-     - -0.0081
-     - -8.8e-5
+     - -0.0082
+     - -1.5e-4
    * - ff
      - 0.0079
      - -0.0076
-     - 3.4e-5
+     - 2.9e-5
    * - slow_cold
      - 0.0082
      - -0.0078
-     - 2.5e-5
+     - 3.5e-5
    * - fast_hot_low
-     - 0.0081
-     - -0.0083
-     - -1.8e-4
+     - 0.0076
+     - -0.0088
+     - -7.4e-4
    * - slow_devices_fast_passives
      - 0.0081
-     - -0.0081
-     - -8.8e-5
+     - -0.0082
+     - -1.5e-4
    * - fast_devices_slow_passives
      - 0.0079
      - -0.0076
-     - 3.4e-5
+     - 2.9e-5
    * - fs
      - 0.0082
      - -0.0081
-     - 2.4e-5
+     - 2.6e-5
    * - sf
      - 0.0082
      - -0.0077
-     - -2.1e-5
+     - 1.4e-5
 
-In the free case OUT follows VMID up the ramp to within 1 mV, and the largest current into the electrode
-was 33 nA at tt. The detector holds every shifter safe from the first volt of VDD, so the ramp itself
+In the free case OUT followed VMID up the ramp to within 1 mV in the run of the separate parts, with a
+largest current into the electrode of 33 nA at tt, and that run is not repeated here. The detector holds every shifter safe from the first volt of VDD, so the ramp itself
 adds no measurable charge, and the forced states remain the binding cases.
 
 Crossings
 ~~~~~~~~~
 
 benches/stimchan_crossings.toml includes the locked rows of the channel and the six crossings, so
-`signoff sim benches/stimchan_crossings.toml BENCH --corner slow_cold,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives,fs,sf --samples 0 -j 2`
+`signoff sim benches/stimchan_crossings.toml BENCH --corner slow_cold,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives,fs,sf --samples 0 -j 3`
 judges each binding row of the bench at every crossing. It ran the dac, idle, compliance, pulse (codes 1
-and 15) and safety benches of the extracted channel once, outside CI, at the commit that added the free
-start-up case. Every binding row was met at each crossing. The project's own rows of
+and 15) and safety benches of the extracted channel once, outside CI, at commit 2c7465c, whose channel is
+drawn as at ecc6828. Every binding row was met at each crossing. The project's own rows of
 signoff/stimchan.toml are not in that configuration, and mismatch was not run.
 
 .. list-table::
@@ -760,8 +704,8 @@ signoff/stimchan.toml are not in that configuration, and mismatch was not run.
      - 1.0047
      - fast_hot_low
    * - DNL, cathodic and anodic
-     - at most 1.34e-4 LSB
-     - fast_devices_slow_passives
+     - at most 1.48e-4 LSB
+     - slow_cold
    * - compliance, cathodic
      - 1.037 %
      - slow_devices_fast_passives
@@ -769,7 +713,7 @@ signoff/stimchan.toml are not in that configuration, and mismatch was not run.
      - 1.322 %
      - slow_devices_fast_passives
    * - charge error, cathodic first
-     - 0.193 % (code 1)
+     - 0.203 % (code 1)
      - fs
    * - charge error, anodic first
      - -0.510 % (code 15)
@@ -778,13 +722,13 @@ signoff/stimchan.toml are not in that configuration, and mismatch was not run.
      - 10.15 uW
      - slow_cold
    * - start-up charge
-     - -0.0083 nC
+     - -0.0088 nC
      - fast_hot_low
    * - overlap current
      - 5.3e-4 uA
      - fast_hot_low
    * - least and greatest OUT at code 15 (project's rows, not judged there)
-     - 0.225 V and 4.775 V
+     - 0.218 V and 4.774 V
      - fast_devices_slow_passives
 
 CODE at the phase edge
@@ -792,9 +736,9 @@ CODE at the phase edge
 
 With preset = 0 the pulse bench steps CODE from 0 to 15 at the first edge (DR-11), and the project's
 rows charge_code_edge_cathodic_first and charge_code_edge_anodic_first hold the charge error to -3 % to
-3 %. The charge error was 0.056 %, 0.084 % and 0.035 % (cathodic first) and -0.508 %,
--0.505 % and -0.510 % (anodic first) at tt, ss and ff. Against the same pulses with CODE set before the
-edge, the step moves the error by about 0.03 % and 0.1 %.
+3 %. In the sign-off run at commit ecc6828 the charge error was 0.058 %, 0.094 % and 0.042 % (cathodic
+first) and -0.513 %, -0.507 % and -0.523 % (anodic first) at tt, ss and ff. Against the same pulses with
+CODE set before the edge, the step moves the error by about 0.04 % and 0.11 %.
 
 Faults
 ------
@@ -806,9 +750,9 @@ tests/faults/compact_half_width_8lsb.patch is a deliberate test bug that halves 
 A generated multi-finger device has one finger width, and every lower pair holds one 8LSB unit, so the
 branch is halved by count: four of its eight units, the two of row 0 nearest the left end and their point
 images, have both gates on VSS, in the layout and the netlist alike. Its two [[fault]] entries must fail
-spec:dnl_cathodic and spec:full_scale_cathodic, and `signoff run signoff/stimchan.toml --only faults -j 2`
-at commit 4630761 caught both, with a cathodic full scale of 0.7353 to 0.7357 and a DNL at code 8 of
-5.09 LSB at tt, ss and ff.
+spec:dnl_cathodic and spec:full_scale_cathodic, and the faults check of `signoff run
+signoff/stimchan.toml -j 4` at commit ecc6828 caught both, with a cathodic full scale of 0.7353 to 0.7357
+and a DNL at code 8 of 5.09 LSB at tt, ss and ff.
 
 tests/faults/compact_shorted_upper.patch ties the drain of every upper device in scct_ndac_compact to its
 inner node X with a met1 bar across the finger that carries no gate lane, the bias unit included. Only the
@@ -820,8 +764,9 @@ tests/faults/compact_diffusion_spacing_cut.patch places the bias unit's diffusio
 0.15 um nearer the diffusion on its left before the wiring is drawn, so the gap falls from 0.30 um to
 0.15 um. LVS still passes, and its [[fault]] entry must fail drc.
 
-tests/faults/interlock_bypassed.patch draws the interlock with each NAND gate taking one input twice, so
-NG follows CATH and PG follows ANOD. Its [[fault]] entry must fail the project's overlap_supply row.
+tests/faults/interlock_bypassed.patch draws the interlock slice of the switch row with each NAND gate
+taking one input twice, so NG follows CATH and PG follows ANOD. Its [[fault]] entry must fail the
+project's overlap_supply row.
 
 .. list-table::
    :header-rows: 1
@@ -839,7 +784,7 @@ NG follows CATH and PG follows ANOD. Its [[fault]] entry must fail the project's
      - 1 error
      - none
    * - compact_diffusion_spacing_cut
-     - Magic diff/tap.15a (0.30 um)
+     - Magic diff/tap.15a (0.30 um), at commit 4630761
      - 34 errors
      - none
    * - interlock_bypassed
@@ -852,21 +797,23 @@ NG follows CATH and PG follows ANOD. Its [[fault]] entry must fail the project's
      - 4.0e-6 to 8.7e-5 uA
 
 The shorted-upper and spacing patches test the NMOS DAC only. Under the shorted-upper patch
-compliance_anodic stays at 1.25 to 1.32 %. The figures of the three compact patches come from
-`signoff run signoff/stimchan.toml --only faults -j 2` at commit 4630761, and those of the interlock
-patch from an earlier `signoff run signoff/stimchan.toml`.
+compliance_anodic stays at 1.25 to 1.32 % (at commit 4630761). The other figures under the patches come
+from the faults check of `signoff run signoff/stimchan.toml -j 4` at commit ecc6828, and those without
+them from its spec check.
 
 Two more deliberate test bugs serve the safety bench's pytest (tests/test_safety_bench.py), which copies
 the library into a scratch folder, applies the patch there, builds the channel's netlist with
 `--netlist-only` and runs the bench on the schematic at tt. Both change the netlist only, so they have no
 [[fault]] entry. tests/faults/stuck_latch.patch ties CATH5 to VSS through 1 ohm, and the bench must report
 the cathodic start state as not taken. tests/faults/no_detector.patch leaves out the VLOW-good detector
-and holds GOOD high and BAD low, and the startup_charge row must be missed. In a run of that test,
-startup_charge_cath_nc was -195.06 nC.
+and holds GOOD high and BAD low, and the startup_charge row must be missed. In a run of that test with
+the grouped cells, startup_charge_cath_nc was -195.066 nC.
 
 Not built yet
 -------------
 
-`make mc` (500 samples outside CI) is not built, and no mismatch was run at the crossings. The area row
-is missed, as given under Area, and the rows out_least and out_greatest are missed at code 15 (BR-4).
-No design change for the phase-start excursion has been tried.
+`make mc` (500 samples outside CI) is not built, and no mismatch was run at the crossings. The rows
+out_least and out_greatest are missed at code 15 (BR-4), and no design change for the phase-start
+excursion has been tried. The stretch area row of 4000 um2 is missed at 4884 um2. The plan's estimate for
+it puts the switch row's and the detector's PMOS inside the PDAC's well and their NMOS inside the NDAC's
+ring, which no builder here draws.
