@@ -9,9 +9,10 @@ never from the layout.
 The tile set holds the self-cascode (SCCT) current mirrors 1:1 to 1:8, the 4-bit SCCT DACs `scct_ndac`
 and `scct_pdac` of both devices, and their compact forms `scct_ndac_compact` and `scct_pdac_compact`, whose
 branches share one output. The compact DACs are the current sources of `stimchan`, a 4-bit biphasic
-current-stimulator channel for a retinal implant. The channel's smaller cells (level shifters, code and
-polarity switches, discharge gate, VLOW-good detector and interlock) are drawn by the same compiler from
-transistor-level descriptions and signed off with the tiles.
+current-stimulator channel for a retinal implant. The channel's smaller circuits (level shifters, code and
+polarity switches, discharge gate, VLOW-good detector and interlock) are described at transistor level and
+drawn as three grouped cells, `switchrow`, `shifterbank` and `vlowgood`, in which the circuits stand as
+slices across shared wells and guard rings. They are signed off with the tiles.
 
 ## Set-up and use
 
@@ -56,7 +57,7 @@ units share a drain column and every diffusion of output devices ends in a dummy
 Compact DAC). `--name` gives another cell
 name, which must be a plain identifier. `--netlist-only` writes the netlist alone, so `--dummies`, which
 shapes only the layout, is refused beside it. `sikra build tiles` and `sikra build cells` build the whole
-sets, and take `--netlist-only` too.
+sets (the tiles, and the three grouped cells of the 4-bit channel), and take `--netlist-only` too.
 
 `sikra prim ring --around FILE.gds --kind pwell` (or `nwell`) draws a guard ring around the top cell of a GDS
 file of NMOS (or PMOS) devices and writes FILE_ring.gds beside it, or the file given by `--out`. The input is
@@ -77,8 +78,10 @@ doc/sizing.rst the choice of unit sizes, doc/cells.rst the cells and doc/stimcha
 
     .venv/bin/sikra block stimchan --bits 4
 
-builds them and draws and routes the whole channel into build/gds/stimchan.gds beside its netlist
-build/netlist/stimchan.spice. `--bits` takes 3 to 5, and a channel of 3 or 5 bits is written as stimchan3 or
+builds its parts and draws and routes the whole channel into build/gds/stimchan.gds beside its netlist
+build/netlist/stimchan.spice. The five parts (the two compact DACs and the three grouped cells) stand 2 um
+apart, the nets run on met3 and met4 over them, and every port has a pin on the block's outline, the
+supplies on both sides. `--bits` takes 3 to 5, and a channel of 3 or 5 bits is written as stimchan3 or
 stimchan5 beside the 4-bit views. Only the 4-bit channel is signed off and has benches. 6 bits is refused
 before anything is written, because the tile builder cannot fit the 6-bit DAC's drain tracks in its unit.
 
@@ -123,15 +126,20 @@ A refused call writes nothing, and a tile or block whose build fails leaves its 
 - `make views` (the xschem symbol, LEF abstract, Verilog-A model and datasheet of each signed-off block) does
   not exist yet.
 - The residual sample-and-hold `residual_sh` is not built. Its rows stand in signoff/pending.
-- The channel misses its area row (7969 um2 against 6400 um2) and the OUT range rows at code 15, as
-  signoff/pending records. The grouped cells of the plan's floorplan (switch row, shifter bank and
-  detector) are not built.
+- The channel misses its OUT range rows at code 15, as signoff/pending records. It meets its area row at
+  4884 um2 and misses the 4000 um2 stretch row.
+- The calibrated channel `stimchan_cal` and the sign-off of the 3- and 5-bit channels
+  (signoff/stimchan_widths.toml) are not built. Their rows stand in signoff/pending.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| sikra/ | the library: kit access, Magic driver, placement, routing, ring, netlister, tiles, cell descriptions and their layout builder, rule check, sizing study, bench runs and plots, command line |
+| sikra/ | the library: kit access (kit.py), Magic driver (magic.py), device and view helpers (geometry.py), guard ring (ring.py), netlister (netlist.py), rule check (rulecheck.py), sizing study, bench runs and plots, command line, and for each level its description and its layout builder side by side |
+| sikra/tile.py, tile_layout.py, tile_compact.py, placement.py | the mirror and DAC tiles: units and nets, the common-centroid placement, the layout of the tiles of separate outputs and of the compact DACs |
+| sikra/cell.py, cell_layout.py | cells of transistors, and grouped cells of slices: the description, and the builder that draws devices in bands with one ring each |
+| sikra/block_description.py, block_layout.py | blocks of tiles and cells: the description with its netlist, and the layout that places the parts and routes the nets on met3 and met4 |
+| sikra/prims/cells.py, sikra/blocks/stimchan.py | the channel's cells and the channel itself |
 | benches/ | ngspice decks, one for each bench, and configurations for `signoff sim` outside sign-off (cells_sim.toml, and crossings.toml and stimchan_crossings.toml, which share crossing_corners.toml) |
 | signoff/ | sign-off configurations, the copies of the locked limits, and the pending list |
 | doc/ | reference manual and the design review table |
