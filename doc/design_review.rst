@@ -12,7 +12,8 @@ the channel's level shifters, switches, discharge gate, VLOW-good detector and i
 benches, and the channel as a block with its dac, compliance, idle, pulse and safety benches and its
 faults, run once at the six crossings. Part 5, the repairs that the review of the checks called for, is
 the last table. The compact DACs of part 6 are built and placed in the channel, with the review of their
-form as the last table. The grouped cells, the rival and the sample-and-hold are not built.
+form in its own table. The grouped cells and the five-part floorplan of part 7 are built, with their
+review as the last table. The rival and the sample-and-hold are not built.
 
 First review
 ------------
@@ -659,3 +660,65 @@ the circuit of today's fault, because both fingers share X and the drain.
 `sikra check` passes the compact NDAC under the half-width patch, because a finger whose gate is on the
 rail in the middle of a diffusion is read as an off device, not as a unit, and the rule has no case for
 it.
+
+Review of the grouped cells
+---------------------------
+
+The grouped cells (the switch row, the shifter bank and the detector), their builder, the rule check's
+change and the five-part floorplan were read against the architecture of sikra-tile (Channel circuit,
+Floorplan, Budgets, Primitive compiler, Verification) and the work order, in a review that had no part in
+the design, at commit ad7afb4, before the block router and the benches were moved over. Each case below
+was shown by a run, and the table gives what became of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 52
+
+   * - ID
+     - failing case
+     - severity
+     - status
+   * - C17-1
+     - At commit ad7afb4 the cell benches, signoff/tiles.toml, benches/cells_sim.toml and
+       benches/crossings.toml still named the nine small cells, which `sikra build cells` no longer
+       built, so the grouped cells had no drc, lvs or bench in any configuration, and the tile sign-off
+       errored from a clean build.
+     - serious
+     - Mended. The benches instance the grouped cells, one instance for each condition, and the three
+       configurations list them (doc/cells.rst, Testbenches). `signoff run signoff/tiles.toml -j 3` at
+       commit 0257b62 passed drc, lvs and pex on all 23 cells, met all 21 rows and caught its 4 faults,
+       and ended open on the rival's goals only.
+   * - C17-2
+     - The switch row misses its 420 um2 budget at 437.1 um2.
+     - minor
+     - Stands, and is recorded in doc/stimchan.rst (Area). The channel meets its area row at 4884.2 um2.
+   * - C17-3
+     - An upright device that no track can reach was refused with a message that named its gate net, not
+       the cause (a PMOS 2/0.5 um drawn upright).
+     - minor
+     - Mended. An upright device whose gate contact is shorter than a via pad and a track pitch is
+       refused with its name and its L. tests/test_layout.py holds the case.
+   * - C17-4
+     - The interlock-bypassed patch still reached the switch row through the interlock's description,
+       but its header gave the figures of the old channel, which at commit ad7afb4 did not route.
+     - minor
+     - Mended. The header names the switch row and gives the figures of the faults check of
+       `signoff run signoff/stimchan.toml -j 4` at commit ecc6828, 55.33 to 55.34 uA from VDD.
+
+The review also ran these cases, which held: the netlist of the new channel against the old one in
+netgen at 3, 4 and 5 bits (the circuits matched, 96 devices and 66 nets at 4 bits); drc and lvs of the
+grouped cells at 3, 4 and 5 bits; the compiler's rule check on every cell and tile; the unrouted floorplan
+at 3, 4 and 5 bits in drc; the VLOW well at least 2.41 um from any VDD well in the floorplan; the
+extracted detector's threshold and re-arm at tt, ss, ff and the six crossings; the extracted shifter bank
+at fs and sf at 0 C and 1.62 V, every output flipping both ways; the extracted switch row's code switches
+and interlock at tt; the safety bench on the schematic at tt, ss and ff; a rule-check case with an
+unconnected p+ ring round the whole switch row (passes, every device still inside its own ring) and the
+same with the n+ ring of the VDD band cut (fails); and eight builder inputs beyond the channel's cells
+(an upright NMOS, an upright PMOS diode, VLOW and VDD wells with NMOS between, rows 0 and 2 only, a
+five-finger 40 um PMOS beside a 0.42/8 NMOS, source and drain both on VSS, fourteen nets over 0.42 um
+devices, and a net from the VLOW band to the VDD band), each clean in drc, lvs and the rule check.
+
+The review noted that the grouped cells' met3 columns leave room over them for only four to six
+horizontal met3 wires, so the block crosses them mostly on met4. The block router then written blocks a
+met3 node only near a part's own met3, and the channel routes with it.
+
