@@ -1,12 +1,15 @@
 Channel cells
 =============
 
-The small cells of the channel (the level shifters, the VLOW-good detector, the interlock and the switches)
-are described in sikra/prims/cells.py. `sikra build cells` (`make cells`) draws each one as
-build/gds/CELL.gds and writes its netlist as build/netlist/CELL.spice. Every transistor is a 5 V device
-(nfet_g5v0d10v5 or pfet_g5v0d10v5), the 1.8 V inverter of the shifter included. Every NMOS body is VSS.
-Every PMOS body is VDD, except the shifter's input inverter, whose n-well is on VLOW. Sizes below are
-W / L in um, and a folded device is written as one instance for each finger.
+The small circuits of the channel (the level shifters, the VLOW-good detector, the interlock and the
+switches) are described in sikra/prims/cells.py as cells of transistors, and the channel places them as
+three grouped cells: `shifterbank` (the seven level shifters), `switchrow` (the eight code switches, the two
+polarity switches, the discharge gate and the interlock) and `vlowgood` (the detector). `sikra build cells`
+(`make cells`) draws each grouped cell as build/gds/CELL.gds and writes its netlist as
+build/netlist/CELL.spice. Every transistor is a 5 V device (nfet_g5v0d10v5 or pfet_g5v0d10v5), the 1.8 V
+inverter of the shifter included. Every NMOS body is VSS. Every PMOS body is VDD, except the shifter's
+input inverter, whose n-well is on VLOW. Sizes below are W / L in um, and a folded device is written as
+one instance for each finger.
 
 Level shifters
 --------------
@@ -68,7 +71,7 @@ so A rises, the latch returns to the BAD state and the shifters are forced safe 
 series leak far less than one, and the 8 um fingers of LK sit in a model bin that leaks several times more
 per um than 4 um fingers, which is why both are drawn that way. A first version with a single 1.5 / 1 NV
 and a 2 / 0.5 LK never re-armed, and 4 um fingers of LK did not re-arm at sf or at ss 85 C. The re-arm
-takes 0.8 ms to 68 ms after VLOW reaches 0 V, and the project's own row detector_rearm holds it at tt, ss
+takes 0.6 ms to 51 ms after VLOW reaches 0 V, and the project's own row detector_rearm holds it at tt, ss
 and ff. Note also that the contest between the stack and PA below the threshold draws current while VLOW
 is rising (the peak current on the ramp in the results below).
 
@@ -155,61 +158,100 @@ Switches
 The code switches only charge branch gates, so their resistance matters little. The resistance of the
 discharge gate over the swing of OUT is given in the results below.
 
-Layout
-------
+Grouped cells
+-------------
 
-`sikra build cells` draws every cell from its description with the layout builder and writes the netlist
-from the same description. The devices come from Magic's device generators, one cell for each size, and
-stand side by side in one row with their diffusions aligned at the bottom. The NMOS devices share one p+
-tap ring on VSS. The PMOS devices take one n-well with its n+ tap ring for each body net. A VLOW well is
-placed left of the NMOS ring and the VDD well right of it, so the NMOS ring keeps the two wells the 2.0 um
-apart that nwell.8 needs.
-
-Every net runs on a horizontal met3 track. Source and drain columns are reached by a via on the foot of
-each column and a met2 stub down to a band of tracks below the row. Gates are reached from a met1 line over
-the gate contacts by a met2 stub up to a band of tracks above the row. A gate goes down instead when its
-net also has sources or drains and its channel is long enough for the stub to pass between the source and
-drain stubs (L of about 0.75 um and longer). A net with tracks in both bands is joined by a met2 connector
-left of the rings. Tracks in one band share a row where their spans do not overlap. Every port is labelled
-on its met3 track, and each ring reaches its net by a stub from its lower left corner.
-
-The area and the extracted wiring capacitance of each cell (figures CELL.area_um2 and CELL.wiring_fF) are
-from the sign-off run below. The extraction holds no wire resistance, because signoff extracts it only for
-configurations with parasitics = "rc".
+A grouped cell is written as slices side by side. Each slice is one of the small cells above, or two of
+them, with its ports tied to the group's nets and its inner nets and transistors renamed with the part's
+name as a prefix (code0_MN1, code0_X1). The netlist is the flat list of every slice's transistors, so it
+holds exactly the devices of the parts it replaces. The ports take the channel's net names.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
+     - slices, left to right
+     - ports
+   * - `shifterbank`
+     - code0 to code3 (shifter), cath (shifter), anod (shifter), disch (shifter_hi)
+     - CODE0 C0 CB0 ... CODE3 C3 CB3, CATH CATH5 CATHB5, ANOD ANOD5 ANODB5, DISCH DISCH5 DISCHB5 (each
+       shifter's IN, OUT and OUTB), GOOD, BAD, VDD, VLOW, VSS
+   * - `switchrow`
+     - code0 to code3 (nswitch and pswitch of one bit), polarity (npol and ppol), discharge (tgate),
+       interlock
+     - IREFN, IREFP (the BIAS of every nswitch and pswitch), GN0 to GN3, GP0 to GP3 (the branch gates), C0
+       CB0 ... C3 CB3, CATH5 CATHB5 ANOD5 ANODB5 (the interlock's inputs), DISCH5 DISCHB5, DN, DP, OUT, VMID,
+       VDD, VSS
+   * - `vlowgood`
+     - one
+     - VLOW, GOOD, BAD, VDD, VSS
+
+NG and PG, the interlock's outputs, drive npol and ppol inside the switch row and are not ports.
+`switchrow(bits)` and `shifterbank(bits)` give the cells of a 3- or 5-bit channel, named switchrow3,
+shifterbank5 and so on.
+
+Layout
+------
+
+The layout builder, sikra.cell_layout, puts every transistor in a band by its well and tap: the NMOS in
+the substrate, and the PMOS in one n-well for each body net. A VLOW well stands below the NMOS band and a
+VDD well above it, so the two wells never meet and the NMOS band keeps them far more than the 2.0 um of
+nwell.8 apart. Each band has one closed tap ring: a p+ ring on VSS round the NMOS band, and an n+ ring on
+the well's net inside each n-well. The devices come from Magic's device generators, one cell for each size.
+Each slice takes the width of its widest row, and its devices in every band are centred in that width, so
+a slice stands across all the bands under the rings that serve every slice. A band holds one row of
+devices or more (the shifter's pull-downs stand in two rows). Within a row the diffusions are aligned at
+the top, so every gate contact stands at one height, and devices stand 0.3 um apart at their diffusion or
+metal, 0.5 um beside an upright device. A device marked upright is drawn turned a quarter left, with its
+source at the bottom, its drain at the top and its gate contact along its left side. The detector's PA
+and PB stand that way beside the leaker LK, which keeps its six 8 um fingers.
+
+Sources and drains are reached on horizontal met2 tracks over the devices, each net's segment joined to
+its columns by via1, and a column is drawn longer downward in met1 where its track lies below the
+diffusion. Gates are reached on met2 tracks over the gate contacts, the lowest on the gate line itself and
+the others by a met1 stub upward. Tracks of one zone share a row where their spans do not overlap, and a
+net takes the lowest row that every one of its terminals reaches. A net with tracks in two zones or more,
+and every port, has a vertical met3 column that drops a via2 onto each of its tracks. The columns stand
+0.65 um apart where their zones meet or neighbour each other, and a column is drawn at least 0.8 um long,
+for the least met3 area. A cell whose columns find no room over its devices is drawn wider. Each band's
+rail runs on a track across the band to both sides of its ring, and a rail with no terminal in its band
+still gets a track in the band's first row, so that the ring reaches its port. Every port is labelled on
+its met3 column.
+
+The area and the extracted wiring capacitance of each grouped cell (figures CELL.area_um2 and
+CELL.wiring_fF) are from `signoff run signoff/tiles.toml -j 3` at commit 0257b62. The extraction holds no
+wire resistance, because signoff extracts it only for configurations with parasitics = "rc". The budgets
+are the plan's. Drawn apart, each in rings of its own, the channel's 21 small parts took 2302.9 um2 in all
+(doc/stimchan.rst gives them by part), against 1297.8 um2 for the three grouped cells, and a shifter
+carried 27.5 fF of wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size
      - area
+     - budget
      - wiring capacitance
-   * - shifter
-     - 155.6 um2
-     - 27.5 fF
-   * - shifter_hi
-     - 155.6 um2
-     - 27.3 fF
+   * - shifterbank
+     - 33.69 x 17.65 um
+     - 594.6 um2
+     - 600 um2
+     - 154.8 fF
+   * - switchrow
+     - 27.61 x 15.83 um
+     - 437.1 um2
+     - 420 um2, missed by 4 %
+     - 111.7 fF
    * - vlowgood
-     - 625.3 um2
-     - 101.2 fF
-   * - interlock
-     - 161.4 um2
-     - 31.1 fF
-   * - nswitch
-     - 28.5 um2
-     - 4.3 fF
-   * - pswitch
-     - 41.9 um2
-     - 11.3 fF
-   * - npol
-     - 30.3 um2
-     - 4.5 fF
-   * - ppol
-     - 53.4 um2
-     - 15.7 fF
-   * - tgate
-     - 61.8 um2
-     - 13.5 fF
+     - 13.86 x 19.20 um
+     - 266.1 um2
+     - 320 um2
+     - 56.2 fF
+
+The 3- and 5-bit cells were built at commit 4022abf and passed drc and lvs in a configuration that lists
+them, outside CI: switchrow3 390.2 um2, switchrow5 483.9 um2, shifterbank3 516.3 um2 and shifterbank5
+673.0 um2.
 
 Testbenches
 -----------
@@ -218,7 +260,9 @@ Each testbench is an ngspice deck under benches/ that prints as "name = number".
 cell_switches and cell_vlowgood decks print currents and levels, and the figures below are worked out of
 them by `python3 -m sikra.measure shifter`, `switches` and `detector`, which signoff runs after each deck.
 The shifter measure fails when a held OUT is not within 10% of its rail, and the switch measure fails
-when a closed switch carries current against its drop.
+when a closed switch carries current against its drop. Where a condition needs a part of its own, the deck
+instances the grouped cell once for it, and ties every port of the other parts to a level at which they
+stand open with no voltage across them.
 
 .. list-table::
    :header-rows: 1
@@ -227,18 +271,22 @@ when a closed switch carries current against its drop.
      - cells
      - figures
    * - cell_shifter
-     - shifter, shifter_hi
+     - shifterbank
      - delay_rise_ns and delay_fall_ns (IN at VLOW/2 to OUT at VDD/2, 2 ns input edges, 20 fF on each
-       output), the same with prefix ``hi_`` for shifter_hi, and static_high_na and static_low_na (VDD and
-       VLOW current of a shifter held at each state)
+       output) of the CODE0 slice, the same with prefix ``hi_`` for the DISCH slice (shifter_hi), the other
+       inputs low; and static_high_na and static_low_na, the VDD and VLOW current of a whole bank with all
+       seven inputs high or low, each bank on its own supplies, with the worst of its seven outputs held
+       within 10 % of its rail
    * - cell_switches
-     - nswitch, pswitch, npol, ppol, tgate
+     - switchrow
      - on-resistance from a 10 mV step at the working point, tie-down resistance of the code switches, and
-       leakage across each open switch in pA
+       leakage across each open switch in pA, each current read on the side that only the part under test
+       touches (D, VMID or G); twelve switch rows, one for the code switches and one for each condition of
+       the switches on OUT
    * - cell_interlock
-     - interlock
-     - idle_ok, cathodic_ok, anodic_ok and both_open_ok (1 when NG and PG are within 10% of the expected
-       rails), truth_ok (1 when all four are 1), and the NG and PG levels of each case
+     - switchrow
+     - idle_ok, cathodic_ok, anodic_ok and both_open_ok (1 when NG and PG, read inside the row, are within
+       10% of the expected rails), truth_ok (1 when all four are 1), and the NG and PG levels of each case
    * - cell_vlowgood
      - vlowgood
      - BAD at VDD = 1 V and 2 V on a 100 us ramp with VLOW at 0 V, rising_threshold_v on a 1 V/ms VLOW ramp to
@@ -249,23 +297,29 @@ when a closed switch carries current against its drop.
        rearmed (1 when good_end_v is below VDD/2) and, when rearmed is 1, rearm_ms (the time from VLOW
        reaching 0 V to GOOD falling through VDD/2)
    * - startup
-     - vlowgood, shifter, shifter_hi
-     - eight shifters set by bench switches to OUT high and OUT low while VDD ramps over 1 ms with VLOW at
-       0 V, released at 0.5 ms or 1.5 ms. For each case, NAME_taken (OUT within 10% of its rail just before
-       release), NAME_safe (shifter OUT low, shifter_hi OUT high, at 2.9 ms) and NAME_follows (OUT low with
-       IN low after VLOW ramps to {vlow} from 3 ms to 13 ms), and startup_all_ok as the product of all 24
+     - vlowgood, shifterbank
+     - four banks, each with a detector of its own, set by bench switches to OUT high and OUT low while VDD
+       ramps over 1 ms with VLOW at 0 V, released at 0.5 ms or 1.5 ms; in each bank the CODE0 slice takes
+       the plain shifter's case and the DISCH slice the held-high one's, so the eight cases of the separate
+       cells stand. For each case, NAME_taken (OUT within 10% of its rail just before release), NAME_safe
+       (shifter OUT low, shifter_hi OUT high, at 2.9 ms) and NAME_follows (OUT low with IN low after VLOW
+       ramps to {vlow} from 3 ms to 13 ms), and startup_all_ok as the product of all 24
 
 The detector's testbenches and startup set gmin to 1e-15 S. The default of 1 pS leaks more from node A
-than the devices do at 0 C and 37 C and would re-arm the latch on its own.
+than the devices do at 0 C and 37 C and would re-arm the latch on its own. cell_switches sets it too,
+because 1 pS alone puts 2.5 pA across an open switch at 2.5 V, more than most of the leakage it measures.
+cell_shifter keeps the default, so its static figures hold about 40 % of gmin current at tt. The detector
+benches load GOOD and BAD with 50 fF and 25 fF, the load assumed for seven shifters, which was not compared
+with the drawn bank's wiring.
 
 Sign-off rows
 -------------
 
 The project's own rows in signoff/tiles.toml gate the cells in every `signoff run` of the tile set, and
-so in CI (`make signoff`), at tt, ss and ff. The figures below are from the sign-off run in `.ci/run` on
-a clean clone at the commit that made each DAC's figures take off its own reference, on the extracted
-netlists. tile_compliance_n and tile_compliance_p hold the DAC tiles behind switches of the npol and ppol
-sizes.
+so in CI (`make signoff`), at tt, ss and ff. The figures below are from `signoff run signoff/tiles.toml -j
+3` at commit 0257b62, on the extracted netlists. tile_compliance_n and tile_compliance_p hold the DAC
+tiles behind switches of the npol and ppol sizes. The shifter rows judge the whole bank against the 10 nA
+that held one shifter before, so they bound every shifter of it.
 
 .. list-table::
    :header-rows: 1
@@ -288,12 +342,12 @@ sizes.
    * - shifter_static_high
      - cell_shifter.static_high_na
      - at most 10 nA
-     - 0.125 nA (ss)
+     - 0.831 nA (ss, bank of seven)
      - met
    * - shifter_static_low
      - cell_shifter.static_low_na
      - at most 10 nA
-     - 0.093 nA (ss)
+     - 0.697 nA (ss, bank of seven)
      - met
    * - detector_power
      - cell_vlowgood.power_good_uw
@@ -303,7 +357,7 @@ sizes.
    * - detector_threshold
      - cell_vlowgood.rising_threshold_v
      - 1.0 V to 1.5 V
-     - 1.289 V to 1.315 V
+     - 1.288 V to 1.315 V
      - met
    * - detector_rearm
      - cell_vlowgood_rearm.rearmed
@@ -344,8 +398,8 @@ so crossings.toml also holds tt, which is not run from it.
 Results
 -------
 
-Every figure in this section is from the extracted netlists of the drawn cells (signoff 1.6c, ngspice 45,
-Magic 8.3.629). The cells were built with `make tiles cells`, and the runs were:
+Every figure in this section is from the extracted netlists of the drawn grouped cells (signoff 1.6c), at
+commit 0257b62. The runs were:
 
 .. list-table::
    :header-rows: 1
@@ -353,37 +407,24 @@ Magic 8.3.629). The cells were built with `make tiles cells`, and the runs were:
    * - run
      - command
    * - corners
-     - `signoff sim signoff/tiles.toml cell_shifter cell_switches cell_interlock cell_vlowgood
-       cell_vlowgood_rearm startup --corner tt,ss,ff -j 3 --out build/signoff/cells_extracted_corners`
+     - the spec check of `signoff run signoff/tiles.toml -j 3`
    * - crossings
      - `signoff sim benches/crossings.toml cell_shifter cell_switches cell_interlock cell_vlowgood
        cell_vlowgood_rearm startup --corner slow_cold,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives,fs,sf
-       -j 3 --out build/signoff/cells_extracted_crossings`
+       -j 4 --out build/signoff/cells_crossings`
    * - mismatch
-     - `signoff sim benches/crossings.toml cell_shifter --corner fs,sf --samples 30 -j 3 --out
-       build/signoff/cells_extracted_mismatch`
-   * - sign-off
-     - `signoff run signoff/tiles.toml -j 3 --out build/signoff/cells_area_run`
-   * - detector corners
-     - `signoff sim signoff/tiles.toml cell_vlowgood cell_vlowgood_rearm --corner tt,ss,ff -j 6 --out
-       build/signoff/vlowgood_corners`
-   * - detector crossings
-     - `signoff sim benches/crossings.toml cell_vlowgood cell_vlowgood_rearm startup --corner
-       slow_cold,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives,fs,sf -j 6 --out
-       build/signoff/vlowgood_crossings`
-
-The detector was changed after the corners, crossings and sign-off runs (the NMOS stack and the wider LK
-described above). Its figures, those of the startup testbench and the detector's area and sign-off rows
-come from the two detector runs and from a second `signoff run signoff/tiles.toml` made after the change.
-The other cells were not changed, and their testbenches do not contain the detector.
+     - `signoff sim benches/crossings.toml cell_shifter --corner fs,sf --samples 30 -j 4 --out
+       build/signoff/cells_mismatch`
 
 In each table below, tt, ss and ff are from the corners run and the other rows from the crossings run. The
 crossing "slow devices, fast passives" gave exactly the figures of ss, and "fast devices, slow passives"
 those of ff, so neither has a row of its own. No cell contains a resistor or capacitor device, and the
 res and cap settings of a corner do not scale the extracted wiring capacitance.
 
-Level shifter (shifter), delays in ns and static current in nA, from the corners and crossings runs.
-shifter_hi is 0.01 to 0.05 ns faster than shifter in every delay.
+Level shifters, delays in ns of the CODE0 slice (shifter) and the DISCH slice (shifter_hi), and static
+current in nA of the bank of seven. The held-high slice is 0.003 to 0.04 ns slower than the plain one in
+every delay. Drawn apart, shifter_hi was 0.01 to 0.05 ns faster, and a lone shifter drew 0.043 nA and
+0.030 nA at tt.
 
 .. list-table::
    :header-rows: 1
@@ -391,47 +432,56 @@ shifter_hi is 0.01 to 0.05 ns faster than shifter in every delay.
    * - corner
      - delay rising
      - delay falling
+     - shifter_hi rising, falling
      - static, OUT high
      - static, OUT low
    * - tt
-     - 2.77
-     - 1.82
-     - 0.043
-     - 0.030
+     - 2.75
+     - 1.74
+     - 2.78, 1.74
+     - 0.282
+     - 0.226
    * - ss
-     - 4.09
-     - 2.85
-     - 0.125
-     - 0.093
+     - 4.06
+     - 2.72
+     - 4.10, 2.73
+     - 0.831
+     - 0.697
    * - ff
      - 2.06
-     - 1.35
-     - 0.025
-     - 0.017
+     - 1.27
+     - 2.08, 1.28
+     - 0.169
+     - 0.132
    * - slow and cold
-     - 3.80
-     - 2.94
-     - 0.017
-     - 0.012
+     - 3.77
+     - 2.82
+     - 3.81, 2.84
+     - 0.116
+     - 0.090
    * - fast and hot at low supply
-     - 3.11
-     - 2.08
-     - 0.820
-     - 0.571
+     - 3.08
+     - 2.01
+     - 3.11, 2.01
+     - 5.38
+     - 4.36
    * - fs
-     - 4.17
-     - 3.16
-     - 0.017
-     - 0.012
+     - 4.15
+     - 3.12
+     - 4.20, 3.12
+     - 0.114
+     - 0.088
    * - sf
-     - 2.77
-     - 2.28
-     - 0.044
-     - 0.027
+     - 2.76
+     - 2.19
+     - 2.79, 2.22
+     - 0.285
+     - 0.211
 
 Level shifters with mismatch, from the mismatch run (30 samples in each of the kit's fs_mm and sf_mm
-sections, drawn by signoff for `--samples`). Every sample of both shifters flipped in both directions and
-held its static levels.
+sections, drawn by signoff for `--samples`). In every sample all seven outputs of each bank were held
+within 10 % of their rails in both static states, so every shifter flipped both ways, and both slices
+timed switched in both directions.
 
 .. list-table::
    :header-rows: 1
@@ -442,18 +492,18 @@ held its static levels.
      - delay rising, shifter_hi
      - delay falling, shifter_hi
    * - fs_mm
-     - 3.85 to 4.38 ns
-     - 2.92 to 3.29 ns
-     - 3.93 to 4.40 ns
-     - 2.87 to 3.29 ns
+     - 3.89 to 4.33 ns
+     - 2.98 to 3.34 ns
+     - 3.97 to 4.40 ns
+     - 2.88 to 3.26 ns
    * - sf_mm
-     - 2.66 to 2.86 ns
-     - 2.14 to 2.45 ns
-     - 2.69 to 2.85 ns
-     - 2.12 to 2.45 ns
+     - 2.66 to 2.83 ns
+     - 2.10 to 2.29 ns
+     - 2.71 to 2.87 ns
+     - 2.05 to 2.32 ns
 
-VLOW-good detector, from the detector runs. BAD was within 0.5 mV of VDD at VDD = 2 V and 5 V after the
-ramp at every corner and crossing, and rearmed was 1 at every corner and crossing.
+VLOW-good detector. BAD was within 0.3 mV of VDD at VDD = 2 V and within 4 uV of 5 V after the ramp at
+every corner and crossing, and rearmed was 1 at every corner and crossing.
 
 .. list-table::
    :header-rows: 1
@@ -473,63 +523,65 @@ ramp at every corner and crossing, and rearmed was 1 at every corner and crossin
      - 0.013 nA
      - 4.1e-4 uW
      - 80 uA
-     - 25.5 ms
+     - 19.3 ms
    * - ss
-     - 1.289 V
-     - 1.000 V
+     - 1.288 V
+     - 1.001 V
      - 0.100 nA
      - 0.040 nA
      - 5.0e-4 uW
      - 63 uA
-     - 13.6 ms
+     - 10.4 ms
    * - ff
      - 1.315 V
-     - 1.001 V
+     - 0.998 V
      - 0.100 nA
      - 0.0052 nA
      - 5.0e-4 uW
      - 100 uA
-     - 18.7 ms
+     - 14.0 ms
    * - slow and cold
      - 1.346 V
-     - 0.776 V
+     - 1.012 V
      - 0.052 nA
      - 0.00054 nA
      - 2.6e-4 uW
      - 74 uA
-     - 68.2 ms
+     - 51.1 ms
    * - fast and hot at low supply
-     - 1.262 V
-     - 0.999 V
+     - 1.261 V
+     - 1.000 V
      - 0.55 nA
      - 0.38 nA
      - 0.0027 uW
      - 86 uA
-     - 0.85 ms
+     - 0.62 ms
    * - fs
      - 1.420 V
-     - 0.584 V
+     - 0.892 V
      - 0.069 nA
      - 0.00032 nA
      - 3.5e-4 uW
      - 86 uA
-     - 53.2 ms
+     - 40.1 ms
    * - sf
      - 1.242 V
-     - 0.918 V
+     - 0.940 V
      - 0.089 nA
      - 0.020 nA
      - 4.5e-4 uW
      - 85 uA
-     - 23.7 ms
+     - 17.7 ms
 
-At slow and cold and at fs, BAD is not yet at VDD when VDD is 1 V, and it follows VDD from 2 V. The
-startup testbench releases its early cases at VDD = 2.5 V, so the start-up states are unaffected.
+At fs and sf, BAD is not yet at VDD when VDD is 1 V, and it follows VDD from 2 V. The startup testbench
+releases its early cases at VDD = 2.5 V, so the start-up states are unaffected. The detector drawn apart
+re-armed in 0.85 ms to 68.2 ms.
 
 Switches, resistance in Ohm and leakage in pA, from the corners and crossings runs. nswitch is measured at
 G = 1.2 V, pswitch at VDD - 1.5 V, npol and ppol at OUT = 2.5 V and at the end of each swing (0.5 V and
 4.5 V), and the open polarity switches with OUT at the far end (4.5 V for npol, 0.5 V for ppol). The
-discharge gate is 475 to 1002 Ohm over OUT from 0.5 V to 4.5 V.
+discharge gate is 475 to 1002 Ohm over OUT from 0.5 V to 4.5 V. The discharge gate's leakage of 0.0025 pA
+at most crossings is the floor that gmin sets, 1e-15 S at 2.5 V.
 
 .. list-table::
    :header-rows: 1
@@ -541,79 +593,56 @@ discharge gate is 475 to 1002 Ohm over OUT from 0.5 V to 4.5 V.
      - ppol 2.5 V, 4.5 V, leak
      - tgate 0.5 V, 2.5 V, 4.5 V, leak
    * - tt
-     - 1108, 902, 4.7
-     - 2006, 1346, 1.5
-     - 435, 241, 40
-     - 700, 296, 20
-     - 870, 581, 850, 8.7
+     - 1108, 902, 3.5
+     - 2006, 1346, 0.010
+     - 435, 241, 29
+     - 700, 296, 0.20
+     - 870, 581, 850, 0.0009
    * - ss
-     - 1367, 1083, 20
-     - 2374, 1558, 1.7
-     - 558, 289, 179
-     - 837, 346, 23
-     - 1002, 727, 995, 8.2
+     - 1367, 1083, 18.6
+     - 2374, 1558, 0.19
+     - 558, 289, 163
+     - 837, 346, 3.0
+     - 1002, 727, 995, 0.50
    * - ff
-     - 932, 778, 2.0
-     - 1716, 1177, 1.5
-     - 351, 208, 16
-     - 588, 257, 20
-     - 773, 475, 737, 8.8
+     - 932, 778, 0.83
+     - 1716, 1177, 0.0008
+     - 351, 208, 6.5
+     - 588, 257, 0.020
+     - 773, 475, 737, 0.0025
    * - slow and cold
-     - 1031, 841, 1.3
-     - 1931, 1280, 1.5
-     - 408, 223, 9.7
-     - 706, 281, 19
-     - 865, 559, 847, 8.7
+     - 1031, 841, 0.080
+     - 1931, 1280, 0.00006
+     - 408, 223, 0.66
+     - 706, 281, 0.0009
+     - 865, 559, 847, 0.0025
    * - fast and hot at low supply
-     - 1220, 989, 115
-     - 2102, 1426, 3.3
-     - 476, 266, 1032
-     - 703, 316, 58
-     - 890, 616, 865, 8.2
+     - 1220, 989, 114
+     - 2102, 1426, 1.7
+     - 476, 266, 977
+     - 703, 316, 33
+     - 890, 616, 865, 0.51
    * - fs
-     - 1019, 831, 1.2
-     - 1737, 1195, 1.5
-     - 411, 222, 9.3
-     - 585, 261, 20
-     - 824, 527, 787, 8.7
+     - 1019, 831, 0.027
+     - 1737, 1195, 0.0020
+     - 411, 222, 0.22
+     - 585, 261, 0.044
+     - 824, 527, 787, 0.0025
    * - sf
-     - 944, 787, 3.7
-     - 1912, 1261, 1.5
-     - 351, 209, 29
-     - 714, 277, 20
-     - 810, 504, 792, 8.7
+     - 944, 787, 2.5
+     - 1912, 1261, 0.00004
+     - 351, 209, 19
+     - 714, 277, 0.0003
+     - 810, 504, 792, 0.0025
+
+The on-resistances are those of the cells drawn apart to the figure given, as the devices are the same
+and no wire resistance is extracted. The leakages are lower than those given for the cells drawn apart
+(4.7, 1.5, 40, 20 and 8.7 pA at tt), because those were read where the simulator's default gmin of 1 pS
+added its own current.
 
 In the corners and crossings runs the interlock gave all four cases right (truth_ok = 1) at tt, ss, ff and
-at every crossing, with NG and PG within 0.3 uV of their rails. startup_all_ok was 1 at tt, ss, ff and at
-every crossing, so every forced state was taken, held safe by the detector with VLOW at 0 V, and followed
-IN once VLOW was up.
-
-Extracted against schematic
----------------------------
-
-The corners, crossings and mismatch runs were repeated on the schematic netlists, each with `--schematic`
-added and its output in build/signoff/cells_schematic_corners, build/signoff/cells_schematic_crossings and
-build/signoff/cells_schematic_mismatch. The extracted figures differ from the schematic ones by more than a
-few percent only in these places:
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - extracted against schematic
-     - note
-   * - shifter and shifter_hi delays
-     - rising 17 to 23 % and falling 19 to 39 % longer at every corner and crossing. The mismatch ranges
-       moved by 18 to 46 % (fs_mm 3.25 to 3.53 ns rising and 2.31 to 2.61 ns falling on the schematic).
-       shifter_hi was within 0.01 ns of shifter on the schematic.
-     - the drawn shifter carries 27.5 fF of wiring capacitance
-   * - tgate leakage at ss and at fast and hot at low supply
-     - 6 % lower (8.2 pA against 8.7 and 8.8 pA)
-     - as above
-
-The on-resistances agree to four figures, because no wire resistance is extracted. The comparison was
-made on the first version of the detector and was not repeated after the detector changed, so the
-detector has no row in the table.
+at every crossing. startup_all_ok was 1 at tt, ss, ff and at every crossing, so every forced state was
+taken, held safe by the detector with VLOW at 0 V, and followed IN once VLOW was up.
 
 Not run
 -------
@@ -621,6 +650,7 @@ Not run
 No extraction with wire resistance was made. The shifter's switching testbench was run with mismatch at fs
 and sf only, and the other testbenches without mismatch. The VLOW level at which a shifter flips was not
 measured by a testbench, only the delay at the corner's VLOW. The VDD at which BAD starts to follow the
-ramp at slow and cold and at fs was not measured between 1 V and 2 V. benches/cells_sim.toml was not run,
-because its corners are those of the corners run. The earlier PB length of 1 um in the detector was not
-simulated on a layout. The changed detector was not run on its schematic netlist.
+ramp at fs and sf was not measured between 1 V and 2 V. benches/cells_sim.toml was not run, because its
+corners are those of the corners run. The grouped cells were not run on their schematic netlists, so the
+comparison of extracted and schematic figures made on the cells drawn apart (shifter delays 17 to 39 %
+longer extracted, with 27.5 fF of wiring on a shifter) was not repeated.

@@ -189,7 +189,10 @@ then holds each group's upper fingers, and separately its lower fingers, to the 
 the upper diffusions. The bias unit and the LSB are the single-unit groups and are judged as a pair.
 
 The check finds the units of the other tiles from the drawn layout. The guard-ring rule applies to every cell that places
-devices, the channel's cells included, and each device must sit inside a ring of its own type.
+devices, the channel's grouped cells included, and each device must sit inside a closed ring of its own
+type, tied to its rail. A device may stand inside rings of other types as well, as long as one ring round
+it serves. A device outside every ring fails, and where none of the rings round a device serves, the
+innermost one is reported.
 The dummy and centroid rules apply to mirror tiles, which are the cells named scct_ or hsccm_ and any cell
 that places two kinds of device of one type in equal numbers, three or more of each. The lower device of a
 unit is the kind with a source side on the rail, and a unit stands at the place of its upper device,
@@ -277,12 +280,15 @@ Figures
 
 The figures below come from `signoff run signoff/tiles.toml -j 4` (signoff 1.6c) at commit 002154a, which
 ended SIGNOFF OPEN on the rival's goals alone, with drc, lvs and pex passing on all 29 cells and the four
-faults caught. Every bench runs on the extracted netlists with IREF = 3.673 uA. The ratio rows take the
+faults caught. `signoff run signoff/tiles.toml -j 3` at commit 0257b62, with the channel's small cells
+drawn as three grouped cells (23 cells in all), gave the same figures for every tile to the digits below
+and ended the same way. Every bench runs on the extracted netlists with IREF = 3.673 uA. The ratio rows take the
 output at VDD/2. The rival bench gives each DAC's output resistance at code 15 from two points 50 mV
 either side of VDD/2. The sweep bench puts each DAC tile of separate outputs at code 15 behind a
 polarity switch of the starting sizes (NMOS 8 / 0.5 um, PMOS 20 / 0.5 um, the kit's devices in the deck),
 sweeps OUT from 0.5 V to 4.5 V, and gives the worst of abs(I(V) / I(2.5 V) - 1) and I(2.5 V). The compact
-bench does the same for the compact DACs behind the drawn npol and ppol cells, and gives I(2.5 V) over
+bench does the same for the compact DACs behind the drawn npol and ppol, each closed inside a switch row
+whose other parts stand open, and gives I(2.5 V) over
 15 x IREF. The decks print currents and levels, the ratio and compact decks with IREF as read from their
 own source, and `python3 -m sikra.measure` (ratio 8, rival, sweep, compact) works out the figures.
 
