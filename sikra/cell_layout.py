@@ -120,7 +120,6 @@ class Row:
     number: int
     devices: list = field(default_factory=list)
     terminals: list = field(default_factory=list)
-    tracks: dict = field(default_factory=dict)
     offset: float = 0.0
 
 
@@ -321,7 +320,7 @@ def gate_track(row, number):
 
 def assign_tracks(cell, rows, nets_of, columns, index, rails_span):
     """Each net's segment in each zone of each row, packed into tracks; returns the segments as
-    {(row id, zone, net): (left, right, track y, vias2)}."""
+    {(row id, zone, net): (left, right, track y in the row's frame)}."""
     segments = {}
     for row in rows:
         for zone in ("sd", "gate"):
@@ -348,8 +347,7 @@ def assign_tracks(cell, rows, nets_of, columns, index, rails_span):
             placed = pack(cell.name, row, zone, spans, nets)
             for net, number in placed.items():
                 y = sd_track(number) if zone == "sd" else gate_track(row, number)
-                segments[id(row), zone, net] = (*spans[net], snap(y), net in column_at)
-            row.tracks[zone] = 1 + max(placed.values(), default=-1)
+                segments[id(row), zone, net] = (*spans[net], snap(y))
     return segments
 
 
@@ -382,7 +380,7 @@ def row_extent(row, segments):
     """Lowest and highest point of the row's devices and metal in its own frame."""
     low = min(device.bbox.bottom for device in row.devices)
     high = max(device.bbox.top for device in row.devices)
-    for (row_id, zone, net), (left, right, y, _) in segments.items():
+    for (row_id, zone, net), (left, right, y) in segments.items():
         if row_id == id(row):
             low, high = min(low, y - PAD2 / 2), max(high, y + PAD2 / 2)
     return low, high
@@ -449,7 +447,7 @@ def build_cell(cell, out, cache):
                 draw("met1", line.moved(shift))
         for zone in ("sd", "gate"):
             zone_y[index[id(row), zone]] = {}
-        for (row_id, zone, net), (low, high, track, _) in segments.items():
+        for (row_id, zone, net), (low, high, track) in segments.items():
             if row_id != id(row):
                 continue
             y = track + row.offset
