@@ -158,8 +158,7 @@ def bands_of(cell):
     goes below the NMOS band and the VDD well above it, so the two wells never meet."""
     found = {}
     for fet in cell.fets:
-        key = ("pwell", "VSS") if fet.polarity == "n" else ("nwell", fet.b)
-        found.setdefault(key, Band(*key))
+        found.setdefault(band_key(fet), Band(*band_key(fet)))
     return sorted(found.values(), key=lambda band: BAND_ORDER.get(band.rail, 3))
 
 
