@@ -59,7 +59,9 @@ two NMOS (NV and NV2, 3 / 1 each, gates on VLOW) against PA (0.42 / 4, gate on B
 of an inverter of PB (0.42 / 8) and NB (0.42 / 1) driven by A. With VLOW low, A is high and B is low (the
 BAD state). Once VLOW passes the threshold set by the ratio of the stack to PA, A falls, B rises and PA
 turns off, so the stack then holds A low without a contest. Output inverters of 0.42 / 0.5 give BAD = not B
-and GOOD = not A and drive the gates of the seven shifters.
+and GOOD = not A and drive the gates of the seven shifters. The threshold holds with VDD at its level. When
+VDD and VLOW rise together, the latch releases at a lower VLOW, because the stack outweighs PA sooner while
+VDD is still low, so VDD must be up before VLOW rises.
 
 PB is kept weaker than PA so that A rises ahead of B while VDD ramps with VLOW at 0 V, and the latch comes
 up in the BAD state. With PB at 0.42 / 1 the latch came up in the GOOD state at ff and 85 C on the 1 ms VDD
@@ -89,7 +91,9 @@ is rising (the peak current on the ramp in the results below).
      - high once VLOW is above the threshold
    * - BAD
      - 5 V
-     - high while VLOW is below the threshold and from the start of the VDD ramp
+     - high while VLOW is below the threshold and from the start of the VDD ramp; the threshold holds with
+       VDD at its level, and when VDD and VLOW rise together the latch releases at a lower VLOW, so VDD
+       must be up before VLOW rises
    * - VDD, VSS
      - 5 V, 0 V
      - supplies

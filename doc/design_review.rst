@@ -444,9 +444,10 @@ charge flowing back.
      - minor
      - Open, and judged in every sign-off run. The project's rows out_least and out_greatest hold the
        least and greatest OUT of the pulse bench to 0.5 V and 4.5 V at codes 1 and 15. They are met at
-       code 1 and missed at code 15 (0.225 V and 4.775 V at ff), and stand in signoff/pending. The charge
-       rows count these edges and are met. Holding the DAC's drain node near its working level while the
-       polarity switch is open would shorten the step, and is not tried yet.
+       code 1 only with the bench's 100 ns input ramps, and missed at code 15 (0.225 V and 4.775 V at
+       ff), and stand in signoff/pending. The charge rows count these edges and are met. Holding the DAC's
+       drain node near its working level while the polarity switch is open would shorten the step, and is
+       not tried yet.
 
 That review did not run the crossings, mismatch beyond the one run at tt, code 1 of the CODE-edge case,
 or the layout faults. The startup_charge row speaks of the charge while VDD rises, and the bench then

@@ -10,7 +10,8 @@ bias line when CODE[k] is high and to the rail when it is low. The DAC outputs r
 polarity switches, whose gates the interlock drives from CATH and ANOD, so that both stay open while CATH
 and ANOD are high together. The discharge gate closes OUT to VMID while DISCH is high. Seven level
 shifters take CODE[3:0], CATH, ANOD and DISCH from the 1.8 V side, and the VLOW-good detector forces them
-into the safe state (CODE, CATH and ANOD low, DISCH high) until VLOW is valid.
+into the safe state (CODE, CATH and ANOD low, DISCH high) until VLOW is valid, provided that VDD is up
+before VLOW rises.
 
 The channel is five parts: the two compact DACs, the switch row (the eight code switches, both polarity
 switches, the discharge gate and the interlock), the shifter bank (the seven level shifters) and the
@@ -444,6 +445,9 @@ that the bench prints to six digits, so a figure of 0.000 % means the two charge
      - 4.774
      - at most 4.5, missed
 
+The code-1 figures of out_least and out_greatest hold for the bench's 100 ns input ramps on CATH and ANOD
+only; when CATH and ANOD switch in 1 ns, out_greatest is missed at code 1 too.
+
 The worst margins of the rows that are met are compliance_anodic (0.678 % to spare at ss), idle_power
 (5.2 uW at ss) and the charge rows, where the CODE-at-the-edge row anodic first leaves 2.48 % at ff
 (-0.523 %) and the specification's own charge rows 2.59 % (-0.406 %, anodic first at code 15, ff). The
@@ -813,7 +817,7 @@ Not built yet
 -------------
 
 `make mc` (500 samples outside CI) is not built, and no mismatch was run at the crossings. The rows
-out_least and out_greatest are missed at code 15 (BR-4), and no design change for the phase-start
-excursion has been tried. The stretch area row of 4000 um2 is missed at 4884 um2. The plan's estimate for
-it puts the switch row's and the detector's PMOS inside the PDAC's well and their NMOS inside the NDAC's
-ring, which no builder here draws.
+out_least and out_greatest are missed at code 15, and at code 1 when the phase inputs switch in 1 ns
+(BR-4), and no design change for the phase-start excursion has been tried. The stretch area row of 4000
+um2 is missed at 4884 um2. The plan's estimate for it puts the switch row's and the detector's PMOS inside
+the PDAC's well and their NMOS inside the NDAC's ring, which no builder here draws.

@@ -126,8 +126,8 @@ A refused call writes nothing, and a tile or block whose build fails leaves its 
 - `make views` (the xschem symbol, LEF abstract, Verilog-A model and datasheet of each signed-off block) does
   not exist yet.
 - The residual sample-and-hold `residual_sh` is not built. Its rows stand in signoff/pending.
-- The channel misses its OUT range rows at code 15, as signoff/pending records. It meets its area row at
-  4884 um2 and misses the 4000 um2 stretch row.
+- The channel misses its OUT range rows at code 15, and at code 1 when the phase inputs switch in 1 ns, as
+  signoff/pending records. It meets its area row at 4884 um2 and misses the 4000 um2 stretch row.
 - The calibrated channel `stimchan_cal` and the sign-off of the 3- and 5-bit channels
   (signoff/stimchan_widths.toml) are not built. Their rows stand in signoff/pending.
 
